@@ -2,9 +2,15 @@ Design review
 =============
 
 The plan went through a design review before any design work, and each of its eleven findings came with a small
-failing case and a fix that the hushqa architecture now carries. Issue 6, a second reading of the plan, added three
-more cases. The table follows each case to the test or run that holds it in the project, or to the issue that will
-build that test.
+failing case and a fix that the hushqa architecture now carries. A second review of the plan added three more
+cases, numbered S1 to S3. The table follows each case to the test or run that holds it in the project, or says
+what is still missing.
+
+The figures in the failing cases are the ones that the reviews found. Where the project has since reproduced a
+figure, the last column names the command that did it. No command in this repository reproduces the others: the
+levels of cases 1 and 2, the OpenROAD results of cases 3 and 4 (the resizer messages, the 14.1 um tap distance and
+the placement of the stand-ins for srwldrv_1), the pin count of case 5, the 390 off-grid cells of case 8, the run
+times and sizes of cases 9 and 10, and the load and leakage of case S1.
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +28,21 @@ build that test.
      - high
      - slpinv_1 gets a separate Liberty file at each corner, with slew thresholds at 30 % and 60 %. The
        characteriser fails when an output does not cross a threshold.
-     - Not built yet (issue 3). ``signoff run --only logic,arcs,spec`` must pass slpinv_1 at both corners, and a
-       unit case whose output stops just short of the upper threshold must fail.
+     - Not built yet, because the characteriser and the two corner libraries are not built.
+       ``signoff run --only logic,arcs,spec`` must pass slpinv_1 at both corners, and a unit case whose output
+       stops just short of the upper threshold must fail.
    * - 2
      - At ss the low of slpinv_1 is 0.431 V (0.27 of the supply) 6 ns after the edge, failing the 0.25 row, and
        0.379 V at 10 ns. At DC the high climbs to 1.50 V, so the verdict depends on when Y is read.
      - high
      - Levels are read 10 ns after the input edge in the bench, the characteriser and sign-off (``step_ns = 10``),
        and the read time is stated with the limits. The sleep devices are sized with margin at ss.
-     - The slpinv_1 swing study reads its levels 10 ns after the edge and sizes the sleep devices for 0.02 of
-       margin at ss on the schematic. On the extracted netlist its bench reads 0.228 low and 0.665 high at ss,
-       so the high keeps only 0.015 (Swing study of slpinv_1, section After extraction). Sign-off's logic check
-       on slpinv_1 runs with ``step_ns = 10`` and the stated levels (0.25 and 0.65 of the supply). The swing
-       rows stay pending until the slpinv_1 bench of issue 3 exists.
+     - ``python3 benches/study/slpinv_swing.py`` reads the levels 10 ns after the edge and sizes the sleep
+       devices for 0.02 of margin at ss on the schematic. On the RC-extracted netlist the same bench reads 0.228
+       low and 0.665 high at ss (``make extract && python3 benches/study/extracted_check.py``), so the high keeps
+       only 0.015 of margin over the 0.65 row (Swing study of slpinv_1, section After extraction). Sign-off's
+       logic check on slpinv_1 runs with ``step_ns = 10`` and the stated levels (0.25 and 0.65 of the supply).
+       The swing rows stay pending until the slpinv_1 bench of sign-off is written.
    * - 3
      - With all hs cells set dont_use, ``buffer_ports``, ``repair_design`` and ``repair_timing`` stop with
        RSZ-0022 (no buffers) and clock tree synthesis stops with RSZ-0110. With the hs cells allowed,
@@ -42,8 +50,9 @@ build that test.
      - high
      - Our own OpenROAD script without resizer or clock tree steps. It uses the platform's tracks, tapcell and pdn
        scripts, and KLayout streams the GDS.
-     - Not built yet, no issue filed. A block step will list the routed masters and fail on any hs cell other
-       than tap and fill and on any of our cells that is missing, and ``signoff run`` must pass routed.
+     - Not built yet, and no work is planned for it yet. A block step will list the routed masters and fail on
+       any hs cell other than tap and fill and on any of our cells that is missing, and ``signoff run`` must pass
+       routed.
    * - 4
      - ``tapcell -distance 14`` places taps 27.84 um apart in inner rows, staggered by 13.92 um, and 13.92 um
        apart in the end rows. No placeable cell then has diffusion more than about 14.1 um from a tap, so the tap
@@ -52,9 +61,10 @@ build that test.
      - high
      - The template states the checkerboard and the widest cell (57 sites, 28 in the end rows), and srwldrv_1 is
        sized to fit. The taps rule reads the placed block, and the tap fault removes taps from that block.
-     - ``tests/test_template.py`` has the sites cases at 57 sites (fits) and 58 sites (fails), and reads the tap
-       policy back from ``tapcell.tcl``: 27.84 um inner pitch, 13.92 um stagger and end-row pitch, and 57 and 28
-       sites widest. The taps rule, the tap fault and srwldrv_1 are not built yet, no issue filed.
+     - ``.venv/bin/python -m pytest tests/test_template.py`` has the sites cases at 57 sites (fits) and 58 sites
+       (fails), and reads the tap policy back from ``tapcell.tcl`` (27.84 um inner pitch, 13.92 um stagger and
+       end-row pitch, and 57 and 28 sites widest). The taps rule, the tap fault and srwldrv_1 are not built yet,
+       and no work is planned for them yet.
    * - 5
      - Met1 crossings at x = 0.185 + 0.37 j never meet a li1 track at 0.24 + 0.48 i (in 5 nm units
        74 j − 96 i = 11, whose left side is always even), so no 0.17 um li1 pin holds a centred mcon on a
@@ -63,26 +73,27 @@ build that test.
      - medium
      - Access is judged on the horizontal met1 tracks only (y = 0.185 + 0.37 k, from 0.555 um to 2.775 um) at
        any x on the grid, with the landing clear of other met1.
-     - The template holds the access range 0.555 um to 2.775 um, which ``tests/test_template.py`` reads back.
-       The access rule itself is not built yet, no issue filed. In both cells A, SLP and SLPB hold their li1
-       pads on the 1.295 um track, at least 0.68 um apart, and Y runs along its strip, which the rule will judge
-       once it is built.
+     - The template holds the access range 0.555 um to 2.775 um, which
+       ``.venv/bin/python -m pytest tests/test_template.py`` reads back. The access rule itself is not built
+       yet, and no work is planned for it yet. In both cells A, SLP and SLPB hold their li1 pads on the
+       1.295 um track, at least 0.68 um apart (as the committed LEF views show), and Y runs along its strip,
+       which the rule will judge once it is built.
    * - 6
      - Joining diff through licon to li1 makes the VPWR and VVPWR contacts of one sleep device a single net.
        The rails rule then fails each clean cell and can't tell the strap fault apart.
      - medium
      - MOS device extraction in LayoutToNetlist, with source and drain as diff minus poly and the taps connected
        on their own.
-     - Not built yet, no issue filed. A single sleep device must give two nets, and the strap fault must fail
-       the rule.
+     - Not built yet, and no work is planned for it yet. A single sleep device must give two nets, and the strap
+       fault must fail the rule.
    * - 7
      - A strap labelled VGND and VVGND extracts as one net named ``VGND,VVGND``. ``net_by_name`` of either name
        returns None, so a look-up by name passes the very short it must catch, and passes a missing label too.
      - high
      - All labels of all nets are read. A net that carries a virtual rail and VPWR or VGND fails, and so does a
        rail of the manifest that labels no net.
-     - Not built yet, no issue filed. A strap labelled VVGND and VGND must fail, a cell without its VVGND label
-       must fail, and the clean srinv_1 must pass.
+     - Not built yet, and no work is planned for it yet. A strap labelled VVGND and VGND must fail, a cell
+       without its VVGND label must fail, and the clean srinv_1 must pass.
    * - 8
      - The hs tap cell has psdm from 0.19 um to 1.275 um, no implant up to 2.04 um and nsdm from there to
        3.14 um, while fill cells switch at 1.655 um and logic cells at 1.66 um. An edge that must equal the
@@ -92,10 +103,12 @@ build that test.
      - Implants are judged on the merged pair (no nsdm over psdm, all diffusion inside its own implant). All
        three kit edges are kept and paired with each cell, and the outline comes from areaid.sc.
      - ``template/sky130hs.toml`` keeps the three kit edges and the areaid.sc outline, and
-       ``tests/test_template.py`` reads them back (logic split at 1.66 um, fill split at 1.655 um, tap psdm from
-       0.19 um to 1.275 um, no implant up to 2.04 um, nsdm from 2.04 um to 3.14 um). ``signoff run`` abutment
-       passes srinv_1 and slpinv_1 beside sky130_fd_sc_hs__tapvpwrvgnd_1, fill_1 and inv_1. This is the abutment
-       check of sign-off, not the kit's pairs rule, which is not built yet (no issue filed).
+       ``.venv/bin/python -m pytest tests/test_template.py`` reads them back (logic split at 1.66 um, fill
+       split at 1.655 um, tap psdm from 0.19 um to 1.275 um, no implant up to 2.04 um, nsdm from 2.04 um to
+       3.14 um). The abutment
+       check of ``signoff run signoff/hushqa.toml`` passes srinv_1 and slpinv_1 beside
+       sky130_fd_sc_hs__tapvpwrvgnd_1, fill_1 and inv_1. That is sign-off's check, not the kit's pairs rule,
+       which is not built yet and has no work planned yet.
    * - 9
      - 13 by 20 tables over 36 side states plus the three-state arcs come to about 35,000 transients. At 0.65 s
        each and 5.4 s of model loading per process, that is 48 min on 8 cores and 3.2 h on 2.
@@ -103,8 +116,8 @@ build that test.
      - One ngspice session per cell and corner that loops with ``alterparam`` under ``set num_threads=1``. Side
        states are surveyed at the middle point and the full 5 by 5 table is run only for the slowest, which
        makes about 2,300 transients or 3 min on 8 cores.
-     - Not built yet (issue 3). ``hushqa char`` will print its run count and wall time, and ``make lib`` on two
-       cores (``taskset -c 0,1``) must stay within its share of the budget.
+     - Not built yet, because the characteriser is not built. ``hushqa char`` will print its run count and wall
+       time, and ``make lib`` on two cores (``taskset -c 0,1``) must stay within its share of the budget.
    * - 10
      - The 152,100 ordered hs pairs in four arrangements make 608,400 junctions (about 681 CPU-s at 1.12 ms
        each) and about 120 MB of rows, and each fault command repeats the run.
@@ -112,15 +125,16 @@ build that test.
      - Pairs are judged by edge class on the template layers (33 left and 17 right classes, about 561 class
        pairs per arrangement). Per-pair rows are written only for failing classes, and the fault commands run on
        hushqa_hs alone.
-     - Not built yet, no issue filed. The summary will print the class and pair counts and the wall time on
-       two cores, and a cell with a non-template shape at a side must be checked pair by pair.
+     - Not built yet, and no work is planned for it yet. The summary will print the class and pair counts and
+       the wall time on two cores, and a cell with a non-template shape at a side must be checked pair by pair.
    * - 11
      - No rule reads the CDL or the Liberty, so a garbled CDL or a Liberty file missing a pin passes the kit.
      - medium
      - The views rule holds the port sets of the GDS labels, LEF, CDL and Liberty equal, and the Liberty area
        to the LEF's. An unreadable file stops the run with its name.
-     - Not built yet, no issue filed. A garbled CDL and a Liberty missing a pin must each fail.
-   * - I6.1
+     - Not built yet, and no work is planned for it yet. A garbled CDL and a Liberty missing a pin must each
+       fail.
+   * - S1
      - The retention rows read Y 10 ns after the mode change and can't tell a driven level from stored charge.
        srinv_1 at ss with Y at 1.6 V and about 8 fF of load, put into deep sleep instead of retain 1, stays near
        the full supply for those 10 ns. Its off devices leak far less than the 130 nA that a 0.16 V drop (the
@@ -129,13 +143,14 @@ build that test.
      - After the 10 ns reading a short current pulse pulls Y 30 % of the supply off its rail and is released.
        Y is read again once the rails have settled, and the worse of the two readings is reported. This only
        tightens the locked rows.
-     - A schematic simulation was run at ss (``benches/study/retention_disturb.py``). Deep sleep entered from Y
-       high reads 1.056 of the supply 10 ns after entry and 0.758 twenty ns after the pulse, so the pulse
-       turns the false pass into a miss. Retain 1 reads 1.000 and recovers to 1.000 after the pulse. The
-       figures for both directions are in the srinv_1 sizing study, section on the retention disturbance
-       (Sizing of srinv_1, section Retention disturbance). The retention rows stay pending until the srinv_1
-       bench of issue 3 exists.
-   * - I6.2
+     - ``python3 benches/study/retention_disturb.py`` runs the case on the schematic at ss. Deep sleep entered
+       from Y high reads 1.056 of the supply 10 ns after entry and 0.758 twenty ns after the pulse, so the
+       pulse turns the false pass into a miss. Retain 1 reads 1.000 and recovers to 1.000 after the pulse. The
+       same run puts the floating Y at 9.69 fF with Y high and 8.67 fF with Y low, and gives both directions
+       (Sizing of srinv_1, section Retention disturbance). The two disturbed rows are in the sign-off
+       configuration, and they stay pending with the other retention rows until the srinv_1 bench of sign-off
+       is written.
+   * - S2
      - Stacked pairs are judged by their left and right edge classes, which say nothing about the shared rail.
        A cell with an nwell notch at its top (x from 2.0 um to 3.3 um, y from 3.0 um to 3.52 um) is legal alone,
        because the notch is 1.3 um wide against the 1.27 um nwell spacing. Under an FS cell whose nwell starts
@@ -144,16 +159,16 @@ build that test.
      - high
      - Stacked pairs are classed by the whole top or bottom edge to the depth of the largest spacing rule
        (the nwell spacing, 1.27 um) and checked at each site offset at which the two cells overlap.
-     - Not built yet, no issue filed. The rule is written into Kit rules, section Pairs, and the case stands on
-       the pending list. The geometry holds: ``python3 benches/study/review_geometry.py`` finds no nwell spacing
+     - Not built yet, and no work is planned for it yet. The rule is written into Kit rules, section Pairs, and
+       the case stands on the pending list. ``python3 benches/study/review_geometry.py`` finds no nwell spacing
        marker on the notched cell alone and two, around one closed hole, under the FS cell.
-   * - I6.3
+   * - S3
      - li1 pins A and B, 0.17 um wide and 0.17 um apart, can each hold an mcon on one track only
        (y = 1.295 um), with the mcon centres 0.34 um apart. The narrowest met1 landings (0.23 um wide) leave
        0.11 um between them against the 0.14 um met1 spacing, yet the access rule passes each pin alone.
      - medium
      - Access requires one choice of landings, one per signal pin, that keep met1 spacing to each other as well
        as to the rest of the cell's met1.
-     - Not built yet, no issue filed. The rule is written into Kit rules, section Access, and the case stands
-       on the pending list. The same script finds one met1 spacing marker between the two landings. Our cells
-       keep their pins at least 0.68 um apart on the 1.295 um track.
+     - Not built yet, and no work is planned for it yet. The rule is written into Kit rules, section Access, and
+       the case stands on the pending list. ``python3 benches/study/review_geometry.py`` finds one met1 spacing
+       marker between the two landings. Our cells keep their pins at least 0.68 um apart on the 1.295 um track.

@@ -1,93 +1,95 @@
 Kit rules
 =========
 
-``hushqa check`` reads the GDS, LEF, CDL and Liberty of each cell together with the library manifest and the row
-template. It runs the cell rules on each cell, the pairs rule on each ordered pair of cells, and the taps rule on a
-placed block. On hushqa_hs any finding fails the build. We also run the kit on the whole sky130_fd_sc_hs library from
-the platform's GDS and LEF, where findings are counted and reported but are not required to be zero.
+The kit is meant to catch what the usual tools miss in a row cell. ``hushqa check`` will read the GDS, LEF, CDL
+and Liberty of each cell together with the library manifest and the row template. It will run the cell rules on
+each cell, the pairs rule on each ordered pair of cells, and the taps rule on a placed block. On hushqa_hs every
+finding will fail the build. We will also run the kit on the whole sky130_fd_sc_hs library from the platform's GDS
+and LEF, where findings are counted and reported but need not be zero.
 
-A rule ends in one of three verdicts: pass, fail with the places in um, or not run with the reason. A rule that
-can't run on an input is not a pass. On hushqa_hs a rule that was not run fails the build as a finding does,
-because nothing has been shown, and on the hs library it is counted in the summary. An input that can't be read at
-all (a missing or garbled file, or a cell absent from one of the views) stops the run with an error naming the
-file.
+Neither the command nor any of its rules exists yet, so this page describes a design. The parts that the rules
+will stand on are built and tested.
 
-Each cell and each pair gets a report that lists the rules with their verdicts. The places also go to a KLayout
-marker database that opens on the layout. The summary counts findings by rule and by cell, and prints the class and
-pair counts and the wall time.
+================================  ====================================================  ==========================
+part                              where                                                 tests
+================================  ====================================================  ==========================
+row template                      ``template/sky130hs.toml``                            ``tests/test_template.py``
+read-back from the platform       ``readback`` in ``hushqa/template.py``                ``tests/test_template.py``
+width and height checks           ``check_width`` and ``check_height`` in               ``tests/test_template.py``
+                                  ``hushqa/template.py``
+LEF writer                        ``hushqa/draw/lef.py``, called by ``hushqa draw``     ``tests/test_lef.py``
+================================  ====================================================  ==========================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 60 30
+The read-back compares every number of the template with what the platform's files give (the technology LEF,
+``make_tracks.tcl``, ``tapcell.tcl``, the layer map, and the kit's tap, fill and logic cells), so a wrong number
+fails ``.venv/bin/python -m pytest tests/test_template.py``. Every figure of the row template on this page (rails,
+tracks, implant edges, tap pitches and the widest cell) is read back by that run. The width check refuses a width
+that is not a whole number of 0.48 um sites or that is over 57 sites, and the height check refuses any height but
+3.33 um. Both take a number, and nothing reads the width and height from a GDS or LEF yet. The generator refuses
+to draw a cell over 57 sites.
 
-   * - Rule
-     - What it holds
-     - Status
-   * - template
-     - Each number of the row template equals what the platform's files give (technology LEF, tracks, tapcell,
-       layer map, and the kit's tap, fill and logic cells).
-     - Built in ``hushqa/template.py``, read back by ``tests/test_template.py``.
-   * - grid
-     - All GDS vertices and LEF coordinates lie on the 0.005 um grid.
-     - Not built yet.
-   * - sites
-     - Width is a whole number of 0.48 um sites and at most 57 sites, and height is 3.33 um, in the GDS and the
-       LEF alike.
-     - The width limit and the height check are built in ``hushqa/template.py``, with cases at 57 and 58 sites.
-       Reading the sizes from the GDS and LEF is not built yet.
-   * - views
-     - LEF SIZE, PINs and OBS equal the GDS outline, pin shapes and other metal, layer by layer after merging. The
-       ports of the GDS labels, LEF, CDL and Liberty are one set, and the Liberty area is the LEF's.
-     - Not built yet.
-   * - access
-     - One set of mcon landings, one for each signal pin, with each mcon inside the pin's li1 and centred on a
-       met1 track from 0.555 um to 2.775 um, at an x on the grid. The landings keep 0.14 um met1 spacing to each
-       other and to the rest of the cell's met1.
-     - Not built yet.
-   * - edges
-     - The left and right edges, in N and FS, show the template's rails and nwell, implants that join one of the
-       three kit edges without overlap or gap, and nothing else within half a spacing of the side.
-     - Not built yet.
-   * - pairs
-     - Each ordered pair, side by side in N and FS rows and stacked across a shared rail at each overlapping site
-       offset, has continuous rails and nwell, no nsdm over psdm, all diffusion inside its own implant, and no
-       virtual rail meeting a shape of the other cell.
-     - Not built yet.
-   * - rails
-     - No extracted net carries both a virtual rail and VPWR or VGND, and each rail and virtual rail of the
-       manifest labels some net.
-     - Not built yet.
-   * - taps
-     - In a placed block, all diffusion lies within 15 um of a tap of the same well.
-     - Not built yet.
+Verdicts and reports
+--------------------
 
-No issue has been filed yet for the rules that are not built.
+A rule will end in one of three verdicts: pass, fail with the places in um, or not run with the reason. A rule that
+can't run on an input is not a pass. On hushqa_hs a rule that was not run will fail the build as a finding does,
+because nothing has been shown, and on the hs library it will be counted in the summary. An input that can't be
+read at all (a missing or garbled file, or a cell absent from one of the views) will stop the run with an error
+naming the file.
+
+Each cell and each pair will get a report that lists the rules with their verdicts. The places will also go to a
+KLayout marker database that opens on the layout. The summary will count findings by rule and by cell, and print
+the class and pair counts and the wall time.
+
+========  ====================================================================================================
+rule      what it will hold
+========  ====================================================================================================
+grid      Every GDS vertex and LEF coordinate lies on the 0.005 um grid.
+sites     Width is a whole number of 0.48 um sites and at most 57 sites, and height is 3.33 um, in the GDS and
+          the LEF alike.
+views     LEF SIZE, PINs and OBS equal the GDS outline, pin shapes and other metal, layer by layer after
+          merging. The ports of the GDS labels, LEF, CDL and Liberty are one set, and the Liberty area is the
+          LEF's.
+access    One set of mcon landings, one for each signal pin, with each mcon inside the pin's li1 and centred on
+          a met1 track from 0.555 um to 2.775 um, at an x on the grid. The landings keep 0.14 um met1 spacing
+          to each other and to the rest of the cell's met1.
+edges     The left and right edges, in N and FS, show the template's rails and nwell, implants that join one of
+          the three kit edges without overlap or gap, and nothing else within half a spacing of the side.
+pairs     Each ordered pair, side by side in N and FS rows and stacked across a shared rail at each overlapping
+          site offset, has continuous rails and nwell, no nsdm over psdm, all diffusion inside its own implant,
+          and no virtual rail meeting a shape of the other cell.
+rails     No extracted net carries both a virtual rail and VPWR or VGND, and each rail and virtual rail of the
+          manifest labels some net.
+taps      In a placed block, all diffusion lies within 15 um of a tap of the same well.
+========  ====================================================================================================
 
 Grid
 ----
 
 The manufacturing grid of the technology LEF is 0.005 um. DRC reads only the GDS, so an off-grid LEF coordinate
-(1.2475, say) is seen by no other tool. The rule needs nothing beyond the GDS and LEF that each cell has, so once
-the inputs are read it always runs.
+(1.2475, say) is seen by no other tool. The rule will need nothing beyond the GDS and LEF that each cell has, so
+once the inputs are read it will always run.
 
 Sites
 -----
 
-The width comes from the areaid.sc outline in the GDS and from SIZE in the LEF. We don't use the bounding box,
+The width will come from the areaid.sc outline in the GDS and from SIZE in the LEF. We don't use the bounding box,
 because the hs GDS has no 235/4 boundary and its bounding boxes include the nwell overhang, which would put all hs
 cells off the site grid. The limit of 57 sites is the widest cell that fits between two inner-row taps of the tap
 policy, so a 58-site cell (27.84 um) fails although it is a whole number of sites. A GDS cell that does not hold
-one areaid.sc box is listed as not run with that reason.
+one areaid.sc box will be listed as not run with that reason. The rule will apply the width and height checks that
+exist today to the sizes it reads.
 
 Views
 -----
 
 The LEF is written from the layout, but nothing else compares the two, and netgen compares devices rather than the
-abstract. The rule merges each layer on both sides and compares SIZE with the outline, each PIN with the labelled
-li1 of its port, and OBS with the remaining li1 and met1. A pin that is moved in the GDS and not in the LEF fails
-here. The port sets of the four views must be equal, so a Liberty file that has lost a pin fails, and the Liberty
-area must equal the LEF width times the height. When a view is absent for a whole library (the kit ships no CDL for
-its hs cells), that comparison is listed as not run with the reason and the other comparisons still run.
+abstract. The rule will merge each layer on both sides and compare SIZE with the outline, each PIN with the
+labelled li1 of its port, and OBS with the remaining li1 and met1. A pin that is moved in the GDS and not in the
+LEF will fail here. The port sets of the four views must be equal, so a Liberty file that has lost a pin fails, and
+the Liberty area must equal the LEF width times the height. When a view is absent for a whole library (the kit
+ships no CDL for its hs cells), that comparison will be listed as not run with the reason, and the other
+comparisons will still run.
 
 The body ports VPB and VNB need care. Our cells label them on the wells only and have no metal for them, so their
 LEF has no PIN for them, while the kit's hs LEF draws both as small met1 squares on the rails. The rule will take
@@ -98,87 +100,95 @@ Access
 ------
 
 Pins are reached on the horizontal met1 tracks only, at y = 0.185 + 0.37 k um. The x positions of the met1 grid
-(0.185 + 0.37 j) never coincide with a li1 track (0.24 + 0.48 i), so access is judged at any x on the grid. The two
-outer tracks lie under the rails, which leaves the tracks from 0.555 um to 2.775 um. A signal pin can be reached
-when its li1 holds a 0.17 um mcon centred on one of these tracks.
+(0.185 + 0.37 j) never coincide with a li1 track (0.24 + 0.48 i), so access will be judged at any x on the grid.
+The two outer tracks lie under the rails, which leaves the tracks from 0.555 um to 2.775 um. A signal pin can be
+reached when its li1 holds a 0.17 um mcon centred on one of these tracks.
 
 A pin that can be reached alone is not enough, because two pins may compete for the same room. Take two li1 pins,
 A and B, 0.17 um wide and 0.17 um apart, each able to hold an mcon on the 1.295 um track only. The mcon centres are
 0.34 um apart and the narrowest met1 landings are 0.23 um wide, which leaves 0.11 um between them against the
-0.14 um met1 spacing. The rule therefore looks for one choice of landings, one per signal pin (SLP and SLPB
-included), in which each landing keeps the met1 spacing to the other landings and to the rest of the cell's met1.
-The cell fails when no such choice exists, and the report names the pins that could not be placed together.
+0.14 um met1 spacing. ``python3 benches/study/review_geometry.py`` builds this case in klayout.db and finds one met1
+spacing marker between the two landings. The rule will therefore look for one choice of landings, one per signal
+pin (SLP and SLPB included), in which each landing keeps the met1 spacing to the other landings and to the rest of
+the cell's met1. The cell will fail when no such choice exists, and the report will name the pins that could not
+be placed together.
 
-In both of our cells A, SLP and SLPB hold their pads on the 1.295 um track, at least 0.68 um apart, so that
-0.23 um landings leave 0.45 um between them, and Y runs as a vertical strip across several tracks. The met1 bars
-that join the virtual rails lie on the 0.555 um and 2.775 um tracks, so Y lands between them. A cell with no signal pins (the tap and fill cells) is listed as not run, with the
+In both of our cells A, SLP and SLPB hold their pads on the 1.295 um track, at least 0.68 um apart, so 0.23 um
+landings leave 0.45 um between them. Y runs as a vertical strip across several tracks. The met1 bars that join the
+virtual rails lie on the 0.555 um and 2.775 um tracks, so Y lands between them. These positions can be read from
+the committed LEF views. A cell with no signal pins (the tap and fill cells) will be listed as not run, with the
 reason, because there is nothing to reach.
 
 Edges
 -----
 
-A one-cell DRC does not see a neighbour, so each side of the cell is held to what a neighbour can rely on. The side
-must show the template's met1 and li1 rails and its nwell, and its implants must join one of the three kit edges.
-These differ. Logic cells switch from nsdm to psdm at 1.66 um and fill cells at 1.655 um, while the tap cell has
-psdm from 0.19 um to 1.275 um, no implant up to 2.04 um and nsdm from there to 3.14 um. Any other shape within half
-of its layer's spacing rule of the side is a finding. The rule needs only the GDS and the template, so once the
-inputs are read it always runs.
+A one-cell DRC does not see a neighbour, so each side of the cell will be held to what a neighbour can rely on. The
+side must show the template's met1 and li1 rails and its nwell, and its implants must join one of the three kit
+edges. These differ. Logic cells switch from nsdm to psdm at 1.66 um and fill cells at 1.655 um, while the tap cell
+has psdm from 0.19 um to 1.275 um, no implant up to 2.04 um and nsdm from there to 3.14 um. Any other shape within
+half of its layer's spacing rule of the side is a finding. The rule needs only the GDS and the template, so once
+the inputs are read it will always run.
 
 Pairs
 -----
 
-No deck builds the pairs, so the rule builds them. The ordered pairs are those of the library under check, and for
-hushqa_hs also each of our cells with the kit's tap, fill and logic cells. Each pair is placed side by side in an N
-row and in an FS row, and stacked across a shared rail. At each junction the merged layout must have continuous
-rails and nwell, no nsdm over psdm, all diffusion inside its own implant, and no virtual rail of either cell meeting
-a shape of the other.
+No deck builds the pairs, so the rule will build them. The ordered pairs are those of the library under check, and
+for hushqa_hs also each of our cells with the kit's tap, fill and logic cells. Each pair will be placed side by side
+in an N row and in an FS row, and stacked across a shared rail. At each junction the merged layout must have
+continuous rails and nwell, no nsdm over psdm, all diffusion inside its own implant, and no virtual rail of either
+cell meeting a shape of the other.
 
-Side-by-side pairs are judged by edge class. Two cells whose sides hold the same rails, nwell and implants within
-0.2 um of the side behave alike at a junction, so one class pair stands for all of its cell pairs. The 390 hs cells
-fall into 33 left and 17 right classes, about 561 class pairs in place of 152,100 ordered pairs in each arrangement.
-A per-pair row is written only for a failing class, and a cell with any other shape near its side is checked pair by
-pair.
+Side-by-side pairs will be judged by edge class. Two cells whose sides hold the same rails, nwell and implants
+within 0.2 um of the side behave alike at a junction, so one class pair stands for all of its cell pairs. The
+design review of the plan counted 33 left and 17 right classes among the 390 hs cells, about 561 class pairs in
+place of 152,100 ordered pairs in each arrangement (Design review, case 10). No command in this repository repeats
+that count yet, and the kit's summary will print it. A per-pair row will be written only for a failing class, and
+a cell with any other shape near its side will be checked pair by pair.
 
 Stacked pairs can't be classed by their sides, because the sides say nothing about the shared rail. Consider a cell
 with an nwell notch at its top, from x = 2.0 um to 3.3 um and y = 3.0 um to 3.52 um. It is legal alone, since the
 notch is 1.3 um wide against the 1.27 um nwell spacing. Stacked under an FS cell whose nwell starts at y = 3.14 um,
-it leaves a closed gap 0.14 um high. Its sides are a plain cell's, so a side class would let the plain cell stand in
-for it. A stacked pair is therefore classed by the whole top edge (across VPWR) or bottom edge (across VGND) of each
-cell, to a depth of 1.27 um, which is the nwell spacing and the largest spacing rule of the layers involved.
-Stacked cells can also meet at any site offset, so each class pair is checked at all offsets at which the two cells
-overlap. Two 7-site cells such as srinv_1 and slpinv_1 overlap at 13 offsets.
+it leaves a closed gap 0.14 um high. ``python3 benches/study/review_geometry.py`` finds no nwell spacing marker on
+the notched cell alone and two, around one closed hole, under the FS cell. Its sides are a plain cell's, so a side
+class would let the plain cell stand in for it. A stacked pair will therefore be classed by the whole top edge
+(across VPWR) or bottom edge (across VGND) of each cell, to a depth of 1.27 um, which is the nwell spacing and the
+largest spacing rule of the layers involved. Stacked cells can also meet at any site offset, so each class pair
+will be checked at all offsets at which the two cells overlap. srinv_1 and slpinv_1, which ``hushqa draw`` reports
+at 9 and 14 sites, overlap at 22 offsets.
 
-The virtual-rail part is listed as not run for a pair of kit cells, which have no virtual rails. A cell whose width
-is not a whole number of sites has no defined offsets, so its stacked pairs are listed as not run with that reason.
+The virtual-rail part will be listed as not run for a pair of kit cells, which have no virtual rails. A cell whose
+width is not a whole number of sites has no defined offsets, so its stacked pairs will be listed as not run with
+that reason.
 
 Rails
 -----
 
 The virtual rails VVPWR and VVGND must not join VPWR or VGND, and no other tool knows which nets they are. The rule
-extracts each cell with klayout.db's LayoutToNetlist on the sky130 stack with its MOS device extraction, so a
+will extract each cell with klayout.db's LayoutToNetlist on the sky130 stack with its MOS device extraction, so a
 transistor's source and drain are separate nets (diff minus poly). Taps connect on their own, poly reaches li1
 through licon and li1 reaches met1 through mcon. A net that carries two labels is named after both
-(``VGND,VVGND``), which is why the rule reads all labels of all nets instead of looking a net up by name. A look-up
-by name returns nothing for such a net and would pass the short it is meant to catch.
+(``VGND,VVGND``), which is why the rule will read all labels of all nets instead of looking a net up by name. A
+look-up by name returns nothing for such a net and would pass the short it is meant to catch.
 
-A net that carries a virtual rail of the manifest together with VPWR or VGND fails, and so does a rail or virtual
-rail of the manifest that labels no net. In a clean srinv_1, VVPWR and VVGND each label a separate net. A cell
-without a manifest entry (any hs cell) is listed as not run, because its virtual rails are unknown.
+A net that carries a virtual rail of the manifest together with VPWR or VGND will fail, and so will a rail or
+virtual rail of the manifest that labels no net. In a clean srinv_1, VVPWR and VVGND each label a separate net. A
+cell without a manifest entry (any hs cell) will be listed as not run, because its virtual rails are unknown.
 
 Taps
 ----
 
 Our cells are tapless, so the latch-up rule can only be judged once the block is placed. ``tapcell -distance 14``
-places sky130_fd_sc_hs__tapvpwrvgnd_1 in a checkerboard, 27.84 um apart in inner rows and staggered by 13.92 um from
-row to row, and 13.92 um apart in the end rows. The rule reads the placed block and measures each diffusion against
-the nearest tap of the same well, with a limit of 15 um. A clean block should show about 14.1 um at worst, and the
-tap fault, which removes taps from the placed block, about 22 um. Without a placed block the rule is listed as not
-run with that reason.
+places sky130_fd_sc_hs__tapvpwrvgnd_1 in a checkerboard, 27.84 um apart in inner rows and staggered by 13.92 um
+from row to row, and 13.92 um apart in the end rows. The rule will read the placed block and measure each diffusion
+against the nearest tap of the same well, with a limit of 15 um. The design review of the plan put the worst
+distance in a clean block at about 14.1 um (Design review, case 4), and the tap fault is to remove enough taps from
+the placed block to leave some diffusion about 22 um from a tap. Neither distance has been measured on a placed
+block yet, because there is none. Without a placed block the rule will be listed as not run with that reason.
 
 Tests
 -----
 
-Each rule gets a case just past each of its limits, unequal values in both orders wherever it picks a worst, and a
-missing or garbled input, which must fail. The two cases above become test inputs. The notched cell stacked under
-an FS cell must fail pairs, and the two pins 0.17 um apart must fail access. Each kind of distance or count that the
-kit reports is compared at one point with a hand calculation.
+Each rule will get a case just past each of its limits, unequal values in both orders wherever it picks a worst,
+and a missing or garbled input, which must fail. The two cases of the review geometry above will become test
+inputs. The notched cell stacked under an FS cell must fail pairs, and the two pins 0.17 um apart must fail access.
+Each kind of distance or count that the kit reports will be compared at one point with a hand calculation.

@@ -90,8 +90,8 @@ Sizings the layout can draw
 The two-row layout can't draw that sizing. The SLP gates of the p row are joined by a poly strap just
 above the sleep pfets, and the strap runs past the logic pfet, whose endcap it must clear by 0.21 um.
 With the sleep pfets at 1.13 um, this leaves at most 0.865 um for the logic pfet. Every nfet is drawn at
-0.42 um. The second table of the same command tries logic pfets of 0.86, 0.80 and 0.70 um with one or
-two head pfet fingers, all standard threshold.
+0.42 um. The second table of ``python3 benches/study/srinv_sizing.py`` tries logic pfets of 0.86, 0.80
+and 0.70 um with one or two head pfet fingers, all standard threshold.
 
 =======  ======  ========  ==========  ========  ==========  ==========  ========  ========
 logic p  head p  n finger  sleep pfet  width um  tt tpHL ps  tt tpLH ps  tt ratio  ss ratio
@@ -106,9 +106,9 @@ logic p  head p  n finger  sleep pfet  width um  tt tpHL ps  tt tpLH ps  tt rati
 
 A single head pfet finger can't balance the edges (1.32 and above), because the pull-up is two pfets in
 series. With two fingers only the widest logic pfet falls inside the window, and the same rule as above
-picks it. The drawn cell is 9 sites (4.32 um) wide, against 3 sites for sky130_fd_sc_hs__inv_1. The logic nfet
-and pfet share one poly column, and VVPWR and VVGND each stand in two columns that met1 joins on the outer
-access tracks.
+picks it. The drawn cell is 9 sites (4.32 um) wide, as ``hushqa draw`` prints it, against 3 sites for
+sky130_fd_sc_hs__inv_1 in the kit's LEF. The logic nfet and pfet share one poly column, and VVPWR and
+VVGND each stand in two columns that met1 joins on the outer access tracks.
 
 ===========  ==========  =============  =============  ======
 device       model       best free      drawn          L um
@@ -122,7 +122,7 @@ foot_p       pfet_01v8   1 x 1.00       1 x 1.13       0.15
 ===========  ==========  =============  =============  ======
 
 The drawn sizing has these delays and retention levels on the schematic, the levels as shares of the
-supply.
+supply, as the last table of ``python3 benches/study/srinv_sizing.py`` gives them.
 
 ==============  =======  =======  =========  ==============  ==============
 corner          tpHL ps  tpLH ps  tpLH/tpHL  retain 1 level  retain 0 level
@@ -146,8 +146,9 @@ Retention disturbance
 
 The retention rows read Y 10 ns after the mode is entered. In deep sleep (SLP high, SLPB low) both
 virtual rails are cut and Y floats, yet it still holds its level after 10 ns. The level row alone
-therefore cannot tell a driven Y from a floating one. We check this at ss_100C_1v60 with the drawn
-sizing and the same load, entering each mode from active with the matching output. After the 10 ns
+therefore cannot tell a driven Y from a floating one. We check this with
+``python3 benches/study/retention_disturb.py`` at ss_100C_1v60, with the drawn sizing and the same load,
+entering each mode from active with the matching output. After the 10 ns
 reading, a current pulse pulls Y towards the other rail. It starts 0.5 ns after the reading and has
 50 ps edges and a 0.45 ns top, so it delivers its peak current for 0.5 ns in effect.
 
@@ -177,25 +178,30 @@ After extraction
 ----------------
 
 The edge and retention bench was run again on the netlist that ``signoff extract signoff/hushqa.toml``
-writes from the layout, for the cell under test and for its four loads. That netlist has the drawn
-junction areas and the capacitance between nets.
-
-==============  =======  =======  =========  ==============  ==============
-corner          tpHL ps  tpLH ps  tpLH/tpHL  retain 1 level  retain 0 level
-==============  =======  =======  =========  ==============  ==============
-tt_025C_1v80    88.9     94.8     1.067      1.000           0.000
-ss_100C_1v60    151.9    120.3    0.792      1.000           0.000
-==============  =======  =======  =========  ==============  ==============
-
-At tt the ratio is 1.067, inside the row of the specification, and close to the 1.073 of the schematic. Both
-edges are about 13 ps slower than on the schematic. At ss the ratio is 0.792, where the specification
-has no row. Both retention levels are full at both corners. These are the study benches on the
-extracted netlist, not the sign-off bench of issue 3, which is still pending. The retention
-disturbance has not been run on the extracted netlist.
+writes from the layout, for the cell under test and for its four loads. The sign-off configuration sets
+``parasitics = "rc"``, so the netlist has the drawn junction areas, the capacitance between nets and the
+resistance of the wiring. The RC rows come from this extraction, and the C-only rows keep the earlier
+run on the extraction with capacitance only for comparison.
 
 .. code-block:: sh
 
    make extract && python3 benches/study/extracted_check.py
+
+==============  ==========  =======  =======  =========  ==============  ==============
+corner          extraction  tpHL ps  tpLH ps  tpLH/tpHL  retain 1 level  retain 0 level
+==============  ==========  =======  =======  =========  ==============  ==============
+tt_025C_1v80    RC          93.4     102.4    1.097      1.000           0.000
+tt_025C_1v80    C only      88.9     94.8     1.067      1.000           0.000
+ss_100C_1v60    RC          157.4    126.8    0.805      1.000           0.000
+ss_100C_1v60    C only      151.9    120.3    0.792      1.000           0.000
+==============  ==========  =======  =======  =========  ==============  ==============
+
+At tt the RC ratio is 1.097, inside the 0.8 to 1.25 row of the specification. Against the schematic the
+falling edge is about 18 ps slower and the rising edge about 21 ps, where capacitance alone cost both
+edges about 13 ps, so the wire resistance slows the rising edge more. At ss the ratio is 0.805, where
+the specification has no row. Both retention levels are full at both corners. These are the study
+benches on the extracted netlist, not the srinv_1 bench of sign-off, which is not written yet. The
+retention disturbance has not been run on the extracted netlist.
 
 The check takes about 8 s after the extraction and also runs the slpinv_1 bench (Swing study of
 slpinv_1, section After extraction). It stops with an error when an extracted netlist is missing or a

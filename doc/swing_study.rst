@@ -113,34 +113,39 @@ sleep p      pfet_01v8_lvt       3        1.00          0.35
 ===========  ==================  =======  ============  ======
 
 At ss it gives a low of 0.220 and a high of 0.675 of the supply 10 ns after the edge, and 0.214 and
-0.708 at tt. The high margin at ss is 0.025, against 0.022 with 0.64 um fingers. We asked for 0.02 at
-ss because the wiring on Y and VVPWR was expected to slow the creep further. The drawn cell is 14 sites
-(6.72 um) wide, against 3 sites for sky130_fd_sc_hs__inv_1. Note that the combined models have no bin
-for a finger narrower than 0.42 um at L = 0.15 um, so the layout minimum of 0.36 um for an nfet cannot
-be simulated.
+0.708 at tt, as the last row that ``python3 benches/study/slpinv_swing.py`` prints. The high margin at
+ss is 0.025, against 0.022 with 0.64 um fingers. We asked for 0.02 at ss because the wiring on Y and
+VVPWR was expected to slow the creep further. The drawn cell is 14 sites (6.72 um) wide, as
+``hushqa draw`` prints it, against 3 sites for sky130_fd_sc_hs__inv_1 in the kit's LEF. Note that the
+combined models have no bin for a finger narrower than 0.42 um at L = 0.15 um, so the layout minimum of
+0.36 um for an nfet cannot be simulated.
 
 After extraction
 ----------------
 
 The same bench was run on the netlist that ``signoff extract signoff/hushqa.toml`` writes from the
-layout, for the cell under test and for its four loads. That netlist has the drawn junction areas and
-the capacitance between nets. Each margin is the distance from the level to its limit.
-
-======  =========  ==========  ==========  ===========
-corner  low 10 ns  high 10 ns  low margin  high margin
-======  =========  ==========  ==========  ===========
-tt      0.219      0.702       0.031       0.052
-ss      0.228      0.665       0.022       0.015
-======  =========  ==========  ==========  ===========
-
-Both limits hold at both corners, but the high level at ss keeps only 0.015 of margin, less than the
-0.02 that the schematic study aimed for. Against the schematic of the drawn size, extraction lowers the
-ss high by 0.010 and raises the ss low by 0.008. These are the study benches on the extracted netlist,
-not the sign-off bench of issue 3, which is still pending.
+layout, for the cell under test and for its four loads. The sign-off configuration sets
+``parasitics = "rc"``, so the netlist has the drawn junction areas, the capacitance between nets and
+the resistance of the wiring. The levels below come from this RC extraction, and the last two columns
+keep the earlier run on the extraction with capacitance only for comparison. Each margin is the distance
+from the RC level to its limit.
 
 .. code-block:: sh
 
    make extract && python3 benches/study/extracted_check.py
+
+======  =========  ==========  ==========  ===========  ===========  ============
+corner  low 10 ns  high 10 ns  low margin  high margin  low, C only  high, C only
+======  =========  ==========  ==========  ===========  ===========  ============
+tt      0.219      0.702       0.031       0.052        0.219        0.702
+ss      0.228      0.665       0.022       0.015        0.228        0.665
+======  =========  ==========  ==========  ===========  ===========  ============
+
+Wire resistance leaves both levels the same to three decimals at both corners. Both limits hold at both
+corners, but the high level at ss keeps only 0.015 of margin over the 0.65 row, less than the 0.02 that
+the schematic study aimed for. Against the schematic of the drawn size, extraction lowers the ss high by
+0.010 and raises the ss low by 0.008. These are the study benches on the extracted netlist, not the
+slpinv_1 bench of sign-off, which is not written yet.
 
 The check takes about 8 s after the extraction and also runs the srinv_1 bench (Sizing of srinv_1,
 section After extraction). It stops with an error when an extracted netlist is missing or a run fails.

@@ -3,50 +3,171 @@
 import argparse
 import importlib.util
 import pathlib
+import re
+import shutil
 import sys
+import tempfile
 import time
 
-from hushqa import manifest
-from hushqa.draw import rowcell
-from hushqa.draw.canvas import DrawError
+from hushqa import manifest as manifest_mod
+from hushqa import template as template_mod
+from hushqa.draw import DrawError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KINDS = ("gds", "lef")
 
 
-def load_recipes(cells_dir):
-    found = []
+def load_families(cells_dir):
+    """The recipes of each family, from cells/FAMILY/recipe.py."""
+    from hushqa.draw.rowcell import Recipe
+
+    families = {}
     for path in sorted(pathlib.Path(cells_dir).glob("*/recipe.py")):
         spec = importlib.util.spec_from_file_location(f"recipe_{path.parent.name}", path)
         module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        found.extend(module.recipes())
-    return found
+        # whatever a recipe raises is reported against its file
+        try:
+            spec.loader.exec_module(module)
+            found = list(module.recipes())
+        except Exception as error:
+            raise DrawError(f"{path}: {type(error).__name__}: {error}") from None
+        for recipe in found:
+            if not isinstance(recipe, Recipe):
+                raise DrawError(f"{path}: recipes() gives {recipe!r}, which is not a Recipe")
+        families[path.parent.name] = found
+    return families
+
+
+def load_recipes(cells_dir):
+    return [recipe for found in load_families(cells_dir).values() for recipe in found]
+
+
+def library_template(library):
+    """The row template that the manifest names, with the manifest's site checked against it."""
+    path = ROOT / library.template
+    if not path.is_file():
+        raise manifest_mod.ManifestError(f"{library.path}: [library] template {library.template} does not exist")
+    row = template_mod.load(path)
+    if row["row"]["site"] != library.site:
+        raise manifest_mod.ManifestError(f"{library.path}: [library] site {library.site!r} differs from row.site "
+                                         f"{row['row']['site']!r} of {library.template}")
+    return row
+
+
+def pair_recipes(library, families, cells_dir):
+    """Each manifest cell with its recipe; a cell without a recipe, or a recipe without a cell, is an error."""
+    recipes = {}
+    for name, entry in library.cells.items():
+        family = entry["family"]
+        source = pathlib.Path(cells_dir) / family / "recipe.py"
+        if family not in families:
+            raise manifest_mod.ManifestError(f"{library.path}: cell {name} is of family {family}, "
+                                             f"which has no {source}")
+        found = [recipe for recipe in families[family] if recipe.name == name]
+        if not found:
+            raise manifest_mod.ManifestError(f"{library.path}: cell {name} has no recipe in {source}")
+        if len(found) > 1:
+            raise DrawError(f"{source}: {name} has {len(found)} recipes")
+        recipes[name] = found[0]
+    for family, found in families.items():
+        for recipe in found:
+            if recipe.name not in recipes or library.cells[recipe.name]["family"] != family:
+                raise DrawError(f"{pathlib.Path(cells_dir) / family / 'recipe.py'}: {recipe.name} is not a cell "
+                                f"of family {family} in {library.path}")
+    return recipes
+
+
+def draw_cell(recipe, entry, library, staged):
+    """Draw one cell and its LEF into the staging folders."""
+    from hushqa.draw import lef, rowcell
+
+    # a malformed recipe can fail anywhere in the generator, so whatever it raises is reported against the cell
+    try:
+        canvas, width = rowcell.draw(recipe)
+    except DrawError:
+        raise
+    except Exception as error:
+        raise DrawError(f"{recipe.name}: {type(error).__name__}: {error}") from None
+    sites = round(width / rowcell.SITE)
+    if sites != entry["sites"]:
+        raise DrawError(f"{recipe.name}: drawn {sites} sites wide, but {library.path} gives sites = {entry['sites']}")
+
+    gds = staged["gds"] / f"{recipe.name}.gds"
+    canvas.write(gds)
+    try:
+        text = lef.text(gds, recipe.name, entry)
+    except DrawError as error:
+        raise DrawError(f"{recipe.name}: {error}") from None
+    (staged["lef"] / f"{recipe.name}.lef").write_text(text)
+    return sites
+
+
+def discard(path):
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path)
+    else:
+        path.unlink(missing_ok=True)
 
 
 def cmd_draw(args):
-    from hushqa.draw import lef
     started = time.monotonic()
-    gds_dir = pathlib.Path(args.out) / "gds"
-    lef_dir = pathlib.Path(args.out) / "lef"
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    lef_dir.mkdir(parents=True, exist_ok=True)
-    recipes = load_recipes(args.cells)
-    if args.cell:
-        recipes = [recipe for recipe in recipes if recipe.name in args.cell]
-        missing = set(args.cell) - {recipe.name for recipe in recipes}
-        if missing:
-            raise DrawError(f"no recipe for {', '.join(sorted(missing))}")
-    for recipe in recipes:
-        canvas, width = rowcell.draw(recipe)
-        gds = gds_dir / f"{recipe.name}.gds"
-        canvas.write(gds)
-        lef.write(gds, recipe.name, lef_dir / f"{recipe.name}.lef", args.manifest)
-        print(f"{recipe.name}: {round(width / rowcell.SITE)} sites, {gds}")
-    print(f"hushqa draw: {len(recipes)} cells in {time.monotonic() - started:.1f} s")
+    out = pathlib.Path(args.out)
+    built = {kind: out / kind for kind in KINDS}
+    named = list(dict.fromkeys(args.cell))
+    previous = None
+    try:
+        from hushqa.draw import layers, rowcell
+
+        previous = layers.ROW
+        library = manifest_mod.load(args.manifest)
+        rowcell.use(library_template(library))
+        recipes = pair_recipes(library, load_families(args.cells), args.cells)
+        unknown = [name for name in named if name not in library.cells]
+        if unknown:
+            raise DrawError(f"{library.path} has no cell {', '.join(unknown)}")
+        names = named or list(library.cells)
+
+        # Every cell is drawn into a fresh folder first, and the built views are replaced only once all of
+        # them are written, so a failed draw never leaves a mix of old and new layouts.
+        out.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix=".draw-", dir=out) as staging:
+            staged = {kind: pathlib.Path(staging) / kind for kind in KINDS}
+            for folder in staged.values():
+                folder.mkdir()
+            for name in names:
+                sites = draw_cell(recipes[name], library.cells[name], library, staged)
+                print(f"{name}: {sites} sites", flush=True)
+            if named:
+                for kind in KINDS:
+                    built[kind].mkdir(exist_ok=True)
+                    for name in names:
+                        (staged[kind] / f"{name}.{kind}").replace(built[kind] / f"{name}.{kind}")
+            else:
+                for kind in KINDS:
+                    discard(built[kind])
+                for kind in KINDS:
+                    staged[kind].rename(built[kind])
+    except BaseException:
+        # the old views no longer match the sources, so none of them may be signed off
+        for kind in KINDS:
+            if not named:
+                discard(built[kind])
+            for name in named:
+                if re.fullmatch(r"\w+", name):
+                    discard(built[kind] / f"{name}.{kind}")
+        raise
+    finally:
+        if previous is not None:
+            rowcell.use(previous)
+    cells = f"{len(names)} cell" if len(names) == 1 else f"{len(names)} cells"
+    print(f"hushqa draw: {cells} into {built['gds']} and {built['lef']} in {time.monotonic() - started:.1f} s",
+          flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hushqa")
     sub = parser.add_subparsers(dest="command", required=True)
-    draw = sub.add_parser("draw", help="draw every cell's layout and LEF")
+    draw = sub.add_parser("draw", help="draw every cell's layout and LEF, or the named cells'")
     draw.add_argument("--cells", default="cells")
     draw.add_argument("--manifest", default="cells/library.toml")
     draw.add_argument("--out", default="build")
@@ -55,9 +176,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (DrawError, manifest.ManifestError, FileNotFoundError) as error:
-        print(f"hushqa: {error}", file=sys.stderr)
+    except (DrawError, manifest_mod.ManifestError, template_mod.TemplateError, OSError) as error:
+        print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("hushqa: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

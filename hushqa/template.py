@@ -21,6 +21,38 @@ SOURCES = (CONFIG, TECH_LEF, CELL_LEF, TRACKS, TAPCELL, LAYER_MAP, GDS)
 
 SECTIONS = ("kit", "row", "tracks", "rails", "nwell", "edges", "outline", "taps", "widest", "layers")
 
+# kinds of template value
+NUMBER = "a number"
+INTEGER = "an integer"
+TEXT = "a string"
+FLAG = "true or false"
+SPANS = "a list of [low, high] pairs"
+LAYER = "a [layer, datatype] pair"
+
+KEYS = {
+    "kit": {"pdk": TEXT, "platform": TEXT},
+    "row": {"site": TEXT, "height": NUMBER, "site_width": NUMBER, "grid": NUMBER},
+    "tracks": {
+        "met1": {"direction": TEXT, "offset": NUMBER, "pitch": NUMBER, "access_low": NUMBER, "access_high": NUMBER},
+        "li1": {"direction": TEXT, "offset": NUMBER, "pitch": NUMBER},
+    },
+    "rails": {
+        "met1": {"width": NUMBER, "vgnd_y": NUMBER, "vpwr_y": NUMBER},
+        "li1": {"width": NUMBER, "vgnd_y": NUMBER, "vpwr_y": NUMBER, "mcon_offset": NUMBER, "mcon_pitch": NUMBER},
+    },
+    "nwell": {"bottom": NUMBER, "top": NUMBER, "overhang": NUMBER},
+    "edges": {kind: {"cell": TEXT, "nsdm": SPANS, "psdm": SPANS} for kind in ("logic", "fill", "tap")},
+    "outline": {"layer": TEXT, "boundary": FLAG},
+    "taps": {"master": TEXT, "pattern": TEXT, "distance": NUMBER, "width": NUMBER, "inner_pitch": NUMBER,
+             "stagger": NUMBER, "end_pitch": NUMBER, "latchup": NUMBER},
+    "widest": {"inner_sites": INTEGER, "inner_width": NUMBER, "end_sites": INTEGER, "end_width": NUMBER},
+}
+
+# layers that the drawing and the LEF writer put shapes on
+DRAWN_LAYERS = ("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "nsdm", "psdm", "npc", "lvtn",
+                "hvtp", "areaid.sc", "li1.label", "met1.label", "met1.pin", "nwell.label", "nwell.pin",
+                "pwell.label", "pwell.pin")
+
 # our own choices, with nothing on the platform to compare
 CHOSEN = {"kit.pdk", "kit.platform", "edges.logic.cell"}
 
@@ -69,7 +101,48 @@ def load(path):
     missing = [name for name in SECTIONS if not isinstance(data.get(name), dict)]
     if missing:
         raise TemplateError(f"{path}: no [{'], ['.join(missing)}] section")
+    _check_keys(path, data, KEYS)
+    for name in DRAWN_LAYERS:
+        if name not in data["layers"]:
+            raise TemplateError(f"{path}: layers.{name} is missing")
+    for name, value in data["layers"].items():
+        if not _KINDS[LAYER](value):
+            raise TemplateError(f"{path}: layers.{name} = {value!r} is not {LAYER}")
     return Template(path, data)
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _is_integer(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+_KINDS = {
+    NUMBER: _is_number,
+    INTEGER: _is_integer,
+    TEXT: lambda value: isinstance(value, str),
+    FLAG: lambda value: isinstance(value, bool),
+    SPANS: lambda value: isinstance(value, list) and len(value) > 0 and all(
+        isinstance(span, list) and len(span) == 2 and all(_is_number(end) for end in span) for span in value),
+    LAYER: lambda value: isinstance(value, list) and len(value) == 2 and all(
+        _is_integer(number) and number >= 0 for number in value),
+}
+
+
+def _check_keys(path, data, keys, prefix=""):
+    for name, kind in keys.items():
+        key = prefix + name
+        if name not in data:
+            raise TemplateError(f"{path}: {key} is missing")
+        value = data[name]
+        if isinstance(kind, dict):
+            if not isinstance(value, dict):
+                raise TemplateError(f"{path}: {key} = {value!r} is not a table")
+            _check_keys(path, value, kind, key + ".")
+        elif not _KINDS[kind](value):
+            raise TemplateError(f"{path}: {key} = {value!r} is not {kind}")
 
 
 def kit_dir(name):

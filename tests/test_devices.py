@@ -2,6 +2,7 @@ import pytest
 
 from hushqa.draw.canvas import Canvas, DrawError
 from hushqa.draw.devices import device, licon_count, stack, well_tap
+from hushqa.draw.layers import LAYERS
 
 # least L of each device, as the combined models bin it
 FIVE = {
@@ -120,10 +121,30 @@ def test_stack_pitch(name, l, pitch):
 
 
 # well taps
+#
+# A 0.34 by 0.29 tap holds one licon (0.06 + 0.17 + 0.06), centred at (0.17, 0.145). Its implant reaches 0.125
+# past the tap on every side, and the li1 over the licon 0.08 past its ends.
 
-@pytest.mark.parametrize("polarity", ["n", "p"])
-def test_tap_polarity_accepted(polarity):
-    well_tap(Canvas("tap"), polarity, 0.0, 0.0, 0.34, 0.29)
+def drawn(canvas):
+    names = {number: name for name, number in LAYERS.items()}
+    shapes = {}
+    for polygon in canvas.cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        box = tuple(round(value, 3) for value in (x0, y0, x1, y1))
+        shapes.setdefault(names[(polygon.layer, polygon.datatype)], []).append(box)
+    return shapes
+
+
+@pytest.mark.parametrize("polarity, implant", [("n", "nsdm"), ("p", "psdm")])
+def test_tap_polarity_accepted(polarity, implant):
+    canvas = Canvas("tap")
+    well_tap(canvas, polarity, 0.0, 0.0, 0.34, 0.29)
+    assert drawn(canvas) == {
+        "tap": [(0.0, 0.0, 0.34, 0.29)],
+        implant: [(-0.125, -0.125, 0.465, 0.415)],
+        "licon1": [(0.085, 0.06, 0.255, 0.23)],
+        "li1": [(0.085, -0.02, 0.255, 0.31)],
+    }
 
 
 @pytest.mark.parametrize("polarity", ["x", "", "N", "np"])

@@ -1,9 +1,12 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "study"))
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "study" / "extracted_check.py"
+sys.path.insert(0, str(SCRIPT.parent))
 
 import extracted_check  # noqa: E402
 
@@ -47,3 +50,45 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(extracted_check, "EXTRACTED", tmp_path)
     with pytest.raises(extracted_check.StudyError, match="make extract"):
         extracted_check.wrapper("slpinv_1")
+
+
+# the command itself
+
+@pytest.fixture
+def command(monkeypatch, tmp_path):
+    """extracted_check run as from the shell, on netlists in tmp_path, without running ngspice."""
+    monkeypatch.setattr(extracted_check, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(extracted_check, "WORK", tmp_path / "work")
+    monkeypatch.setattr(sys, "argv", ["extracted_check.py"])
+
+    def run():
+        with pytest.raises(SystemExit) as stop:
+            extracted_check.run_main(extracted_check.main)
+        return stop.value.code
+
+    return run
+
+
+def test_no_netlists(command, capsys):
+    assert command() == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("error: ") and "hushqa_hs__slpinv_1.spice is missing: run `make extract`" in lines[0]
+
+
+def test_pdk_root_unset(command, capsys, monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    (tmp_path / "extracted").mkdir()
+    for short in ("slpinv_1", "srinv_1"):
+        (tmp_path / "extracted" / f"hushqa_hs__{short}.spice").write_text(f".subckt hushqa_hs__{short} A Y\n.ends\n")
+    assert command() == 1
+    assert capsys.readouterr().err.splitlines() == ["error: PDK_ROOT is not set"]
+
+
+def test_pdk_root_unset_from_the_shell(tmp_path):
+    # whether or not build/extracted holds netlists, the script stops on one line
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 1
+    assert len(result.stderr.splitlines()) == 1 and result.stderr.startswith("error: ")

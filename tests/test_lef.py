@@ -1,5 +1,4 @@
 import copy
-import math
 import pathlib
 import random
 import re
@@ -11,19 +10,16 @@ from hushqa.cli import load_recipes
 from hushqa.draw import lef, rowcell
 from hushqa.draw import rules
 from hushqa.draw.canvas import Canvas, DrawError
+from hushqa import manifest
 from hushqa.manifest import ManifestError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "draw"
 MANIFEST = ROOT / "cells" / "library.toml"
 RECIPES = {recipe.name: recipe for recipe in load_recipes(ROOT / "cells")}
+CELLS = manifest.load(MANIFEST).cells
 PADS = "hushqa_hs__pads_1"
 PAD_X = {"A": 0.24, "SLP": 0.72, "SLPB": 1.2, "Y": 1.68}
-
-
-def cell_width(recipe):
-    needed = rowcell.columns(recipe)[-1] + rowcell.EDGE_TERMINAL
-    return math.ceil(round(needed / rowcell.SITE, 6)) * rowcell.SITE
 
 
 def pin_names(text):
@@ -78,15 +74,15 @@ def pad_labels(**moved):
 
 # real cells
 
-@pytest.mark.parametrize("name", sorted(RECIPES))
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_real_cell_lef(tmp_path, name):
     canvas, _ = rowcell.draw(copy.deepcopy(RECIPES[name]))
     gds, lef_path = tmp_path / f"{name}.gds", tmp_path / f"{name}.lef"
     canvas.write(gds)
     lef.write(gds, name, lef_path, MANIFEST)
     text = lef_path.read_text()
-    size = f"  SIZE {cell_width(RECIPES[name]):.3f} BY {rowcell.HEIGHT:.3f} ;"
-    assert size in text.splitlines()
+    size = re.findall(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
+    assert size == [(f"{CELLS[name]['sites'] * rowcell.SITE:.3f}", f"{rowcell.HEIGHT:.3f}")]
     assert "  SITE unit ;" in text.splitlines()
     assert pin_names(text) == ["A", "SLP", "SLPB", "VGND", "VPWR", "Y"]
     assert pin_rects(text, "A") == [label_pad(gds, name, "A")]

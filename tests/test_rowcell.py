@@ -7,7 +7,10 @@ import time
 import klayout.db as db
 import pytest
 
+from hushqa import manifest
+from hushqa import template as template_mod
 from hushqa.cli import load_recipes
+from hushqa.draw import layers as layers_mod
 from hushqa.draw import rowcell
 from hushqa.draw import rules as r
 from hushqa.draw.canvas import Canvas, DrawError
@@ -16,6 +19,7 @@ from hushqa.draw.rowcell import Gate, Recipe
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RECIPES = {recipe.name: recipe for recipe in load_recipes(ROOT / "cells")}
+CELLS = manifest.load(ROOT / "cells" / "library.toml").cells
 SRINV = "hushqa_hs__srinv_1"
 SLPINV = "hushqa_hs__slpinv_1"
 LVT_NFET = "nfet_01v8_lvt"
@@ -91,13 +95,82 @@ def same(first, second):
 
 # real recipes
 
-@pytest.mark.parametrize("name", sorted(RECIPES))
-def test_real_recipe_draws(name):
-    canvas, width = rowcell.draw(recipe(name))
-    assert width == pytest.approx(sites_needed(RECIPES[name]) * rowcell.SITE)
+def test_every_manifest_cell_has_a_recipe():
+    assert sorted(RECIPES) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_real_recipe_draws(tmp_path, name):
+    canvas, _ = rowcell.draw(recipe(name))
+    gds = tmp_path / f"{name}.gds"
+    canvas.write(gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    outline = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["areaid.sc"])))
+    assert outline.count() == 1 and outline.is_box()
+    assert outline.bbox() == db.Box(0, 0, CELLS[name]["sites"] * nm(rowcell.SITE), nm(rowcell.HEIGHT))
     labels = sorted(label.text for label in canvas.cell.labels
                     if (label.layer, label.texttype) == LAYERS["li1.label"])
     assert labels == ["A", "SLP", "SLPB", "Y"]
+
+
+# errors name the cell
+
+@pytest.mark.parametrize("row, index, width", [("n", 1, 0.4225), ("p", 3, 1.1325)])
+def test_off_grid_gate_names_the_cell(row, index, width):
+    wide = recipe()
+    gate = getattr(wide, row)[index]
+    getattr(wide, row)[index] = Gate(gate.net, gate.device, width, gate.l)
+    message = f"{SRINV}: {gate.device} W = {width} um, L = {gate.l} um: {width:.6f} um is off the 0.005 um grid"
+    with pytest.raises(DrawError, match=f"^{re.escape(message)}$"):
+        rowcell.draw(wide)
+
+
+@pytest.fixture
+def row_template(tmp_path):
+    """Draw on a copy of the template with one line changed, then go back to the real one."""
+    real = layers_mod.ROW
+
+    def use(old, new):
+        text = real.path.read_text()
+        assert text.count(f"\n{old}\n") == 1
+        path = tmp_path / "row.toml"
+        path.write_text(text.replace(f"\n{old}\n", f"\n{new}\n"))
+        rowcell.use(template_mod.load(path))
+        return path
+
+    yield use
+    rowcell.use(real)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("height = 3.33", "height = 3.332", "row.height = 3.332 um is off the 0.005 um grid"),
+    ("site_width = 0.48", "site_width = 0.482", "row.site_width = 0.482 um is off the 0.005 um grid"),
+    ("bottom = 1.66", "bottom = 1.662", "nwell.bottom = 1.662 um is off the 0.005 um grid"),
+    ("overhang = 0.19", "overhang = 0.1875", "nwell.overhang = 0.1875 um is off the 0.005 um grid"),
+    ("nsdm = [[-0.19, 1.66]]", "nsdm = [[-0.19, 1.662]]", "edges.logic.nsdm[0][1] = 1.662 um is off the 0.005 um grid"),
+    ("mcon_offset = 0.24", "mcon_offset = 0.2425", "rails.li1.mcon_offset = 0.2425 um is off the 0.005 um grid"),
+    ("width = 0.49", "width = 0.485", "rails.met1.width = 0.485 um puts the rail edges off the 0.005 um grid"),
+    ("mcon_pitch = 0.48", "mcon_pitch = 0.0", "rails.li1.mcon_pitch = 0.0 is not positive"),
+    ("grid = 0.005", "grid = 0.0", "row.grid = 0.0 is not positive"),
+])
+def test_template_off_grid(row_template, old, new, problem):
+    path = row_template(old, new)
+    with pytest.raises(DrawError, match=re.escape(f"{SRINV}: {path}: {problem}")):
+        rowcell.draw(recipe())
+
+
+@pytest.mark.parametrize("old, new", [("height = 3.33", "height = 3.335"), ("width = 0.49", "width = 0.48")])
+def test_template_on_grid_draws(row_template, old, new):
+    row_template(old, new)
+    canvas, _ = rowcell.draw(recipe())
+    assert canvas.cell.polygons
+
+
+def test_template_restored():
+    assert layers_mod.ROW.path == layers_mod.TEMPLATE
+    assert rowcell.HEIGHT == 3.33 and rowcell.SITE == 0.48
 
 
 # width in sites

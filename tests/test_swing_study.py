@@ -175,11 +175,18 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
         Device("sky130_fd_pr__pfet_01v8", 1, 1.22),
         Device("sky130_fd_pr__pfet_01v8", 1, 0.42),
         Device("sky130_fd_pr__pfet_01v8_lvt", 2, 1.00, 0.35),
+        Device("sky130_fd_pr__nfet_01v8_lvt", 1, 0.64),
         Device("sky130_fd_pr__pfet_01v8_hvt", 1, 1.00, 0.25),
+        Device("sky130_fd_pr__pfet_01v8_hvt", 1, 1.00, 0.15),
+        Device("sky130_fd_pr__nfet_01v8", 1, 0.51),
     ],
 )
 def test_device_inside_limits(device):
-    device.check()
+    # lines() checks the device first, and gives one instance a finger at the checked size
+    lines = device.lines("m", "d", "g", "s", "b")
+    assert len(lines) == device.fingers
+    for index, line in enumerate(lines):
+        assert line.startswith(f"Xm_{index} d g s b {device.model} w={device.width:.2f} l={device.length:.2f} ")
 
 
 @pytest.mark.parametrize(
@@ -190,6 +197,7 @@ def test_device_inside_limits(device):
         Device("sky130_fd_pr__pfet_01v8", 1, 1.23),
         Device("sky130_fd_pr__pfet_01v8", 1, 0.41),
         Device("sky130_fd_pr__pfet_01v8_lvt", 1, 1.00, 0.34),
+        Device("sky130_fd_pr__pfet_01v8_hvt", 1, 1.00, 0.14),
         Device("sky130_fd_pr__nfet_01v8_lvt", 1, 0.64, 0.16),
         Device("sky130_fd_pr__nfet_01v8", 1, 0.505),
         Device("sky130_fd_pr__nfet_01v8", 0, 0.64),

@@ -66,56 +66,69 @@ def changed(data, path, value):
     return data
 
 
-def platform_copy(tmp_path):
+def platform_copy(platform, tmp_path):
     folder = tmp_path / "sky130hs"
     for name in template.SOURCES:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(PLATFORM / name, folder / name)
+        shutil.copy(platform / name, folder / name)
     return folder
 
 
 REAL = template.load(TEMPLATE)
-PLATFORM = template.kit_dir(REAL["kit"]["platform"])
 NUMBERS = [(name, path, value) for name, path, value in leaves(REAL.data)
            if isinstance(value, (int, float)) and not isinstance(value, bool)]
 WORDS = [(name, path, value) for name, path, value in leaves(REAL.data)
          if isinstance(value, (str, bool)) and name not in template.CHOSEN]
 
 
+@pytest.fixture(scope="session")
+def platform():
+    """The platform folder under FLOW_HOME; only the tests that read the platform need it."""
+    try:
+        return template.kit_dir(REAL["kit"]["platform"])
+    except TemplateError as error:
+        pytest.fail(f"the sky130hs platform can't be read: {error}", pytrace=False)
+
+
 # read-back of the real template
 
-def test_real_template_reads_back_clean():
-    assert template.readback(REAL, PLATFORM) == []
+def test_real_template_reads_back_clean(platform):
+    assert template.readback(REAL, platform) == []
 
 
 @pytest.mark.parametrize("direction", [1, -1], ids=["up", "down"])
 @pytest.mark.parametrize("name, path, value", NUMBERS, ids=[name for name, _, _ in NUMBERS])
-def test_number_one_step_off(tmp_path, name, path, value, direction):
+def test_number_one_step_off(platform, tmp_path, name, path, value, direction):
     step = 1 if isinstance(value, int) else 0.005
     moved = round(value + direction * step, 6) if isinstance(value, float) else value + direction * step
     copy_path = write_toml(changed(REAL.data, path, moved), tmp_path / "moved.toml")
-    mismatches = template.readback(template.load(copy_path), PLATFORM)
+    mismatches = template.readback(template.load(copy_path), platform)
     assert [(m.name, m.template) for m in mismatches] == [(name, moved)]
     assert mismatches[0].platform == pytest.approx(value)
 
 
 @pytest.mark.parametrize("name, path, value", WORDS, ids=[name for name, _, _ in WORDS])
-def test_word_changed(tmp_path, name, path, value):
+def test_word_changed(platform, tmp_path, name, path, value):
     other = (not value) if isinstance(value, bool) else value + "x"
     copy_path = write_toml(changed(REAL.data, path, other), tmp_path / "changed.toml")
-    mismatches = template.readback(template.load(copy_path), PLATFORM)
+    mismatches = template.readback(template.load(copy_path), platform)
     assert [(m.name, m.template, m.platform) for m in mismatches] == [(name, other, value)]
 
 
-def test_number_left_out_of_template(tmp_path):
+def test_number_left_out_of_template(platform, tmp_path):
     data = copy.deepcopy(REAL.data)
     del data["widest"]["inner_sites"]
-    mismatches = template.readback(template.load(write_toml(data, tmp_path / "short.toml")), PLATFORM)
+    path = write_toml(data, tmp_path / "short.toml")
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: widest.inner_sites is missing")):
+        template.load(path)
+
+    # the read-back reports it too, for a template that was not loaded through the key check
+    mismatches = template.readback(template.Template(path, data), platform)
     assert [(m.name, m.template, m.platform) for m in mismatches] == [("widest.inner_sites", None, 57)]
 
 
-def test_implant_edge_moved_in_platform_gds(tmp_path):
-    folder = platform_copy(tmp_path)
+def test_implant_edge_moved_in_platform_gds(platform, tmp_path):
+    folder = platform_copy(platform, tmp_path)
     layout = kdb.Layout()
     layout.read(str(folder / template.GDS))
     cell = layout.cell("sky130_fd_sc_hs__tapvpwrvgnd_1")
@@ -182,8 +195,8 @@ def test_height_is_exactly_row_height():
 # missing and garbled inputs
 
 @pytest.mark.parametrize("name", template.SOURCES)
-def test_missing_platform_file(tmp_path, name):
-    folder = platform_copy(tmp_path)
+def test_missing_platform_file(platform, tmp_path, name):
+    folder = platform_copy(platform, tmp_path)
     (folder / name).unlink()
     with pytest.raises(TemplateError, match=re.escape(name)):
         template.readback(REAL, folder)
@@ -200,8 +213,8 @@ def test_missing_platform_file(tmp_path, name):
     (template.CELL_LEF, r"MACRO sky130_fd_sc_hs__fill_1\n", "MACRO sky130_fd_sc_hs__fill_1x\n"),
     (template.LAYER_MAP, r"'[\w.]+ : \d+/\d+'", ""),
 ])
-def test_garbled_platform_file(tmp_path, name, pattern, replacement):
-    folder = platform_copy(tmp_path)
+def test_garbled_platform_file(platform, tmp_path, name, pattern, replacement):
+    folder = platform_copy(platform, tmp_path)
     path = folder / name
     text, count = re.subn(pattern, replacement, path.read_text())
     assert count
@@ -210,18 +223,18 @@ def test_garbled_platform_file(tmp_path, name, pattern, replacement):
         template.readback(REAL, folder)
 
 
-def test_truncated_platform_gds(tmp_path):
-    folder = platform_copy(tmp_path)
+def test_truncated_platform_gds(platform, tmp_path):
+    folder = platform_copy(platform, tmp_path)
     path = folder / template.GDS
     path.write_bytes(path.read_bytes()[:5000])
     with pytest.raises(TemplateError, match=re.escape(template.GDS)):
         template.readback(REAL, folder)
 
 
-def test_logic_cell_missing_from_gds(tmp_path):
+def test_logic_cell_missing_from_gds(platform, tmp_path):
     data = changed(REAL.data, ("edges", "logic", "cell"), "sky130_fd_sc_hs__nocell_1")
     with pytest.raises(TemplateError, match="nocell"):
-        template.readback(template.load(write_toml(data, tmp_path / "nocell.toml")), PLATFORM)
+        template.readback(template.load(write_toml(data, tmp_path / "nocell.toml")), platform)
 
 
 def test_garbled_template(tmp_path):
@@ -243,9 +256,71 @@ def test_missing_template(tmp_path):
         template.load(tmp_path / "absent.toml")
 
 
+# keys and kinds of value
+
+LEAVES = [(name, path, value) for name, path, value in leaves(REAL.data) if path[0] != "layers" and "[" not in name]
+
+
+@pytest.mark.parametrize("name, path, value", LEAVES, ids=[name for name, _, _ in LEAVES])
+def test_every_key_required(tmp_path, name, path, value):
+    data = copy.deepcopy(REAL.data)
+    holder = data
+    for step in path[:-1]:
+        holder = holder[step]
+    del holder[path[-1]]
+    path = write_toml(data, tmp_path / "short.toml")
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: {name} is missing")):
+        template.load(path)
+
+
+@pytest.mark.parametrize("name, path, value", LEAVES, ids=[name for name, _, _ in LEAVES])
+def test_every_key_of_the_wrong_kind(tmp_path, name, path, value):
+    other = "3.33" if not isinstance(value, str) else 3.33
+    path = write_toml(changed(REAL.data, path, other), tmp_path / "kind.toml")
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: {name} = {other!r} is not ")):
+        template.load(path)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("row.height", True),
+    ("row.height", [3.33]),
+    ("widest.inner_sites", 57.0),
+    ("widest.inner_sites", False),
+    ("outline.boundary", 0),
+    ("edges.tap.nsdm", []),
+    ("edges.tap.nsdm", [[-0.19, 0.19], [2.04]]),
+    ("edges.tap.nsdm", [-0.19, 0.19]),
+    ("edges.logic.psdm", [[1.66, "3.52"]]),
+])
+def test_value_of_the_wrong_kind(tmp_path, name, value):
+    path = write_toml(changed(REAL.data, tuple(name.split(".")), value), tmp_path / "kind.toml")
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: {name} = {value!r} is not ")):
+        template.load(path)
+
+
+def test_whole_number_is_a_number(tmp_path):
+    assert template.load(write_toml(changed(REAL.data, ("taps", "distance"), 14), tmp_path / "whole.toml"))
+
+
+@pytest.mark.parametrize("value", [[68, -1], [68], [68, 20, 0], ["68", 20], [68.0, 20]])
+def test_layer_not_a_pair(tmp_path, value):
+    path = write_toml(changed(REAL.data, ("layers", "met1"), value), tmp_path / "layer.toml")
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: layers.met1 = {value!r} is not")):
+        template.load(path)
+
+
+@pytest.mark.parametrize("name", template.DRAWN_LAYERS)
+def test_drawn_layer_required(tmp_path, name):
+    data = copy.deepcopy(REAL.data)
+    del data["layers"][name]
+    path = write_toml(data, tmp_path / "layers.toml")
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: layers.{name} is missing")):
+        template.load(path)
+
+
 # kit names
 
-def test_kit_names_on_this_machine():
+def test_kit_names_on_this_machine(platform):
     assert template.kit_dir("sky130hs") == Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs"
     assert template.kit_dir("sky130A") == Path(os.environ["PDK_ROOT"]) / "sky130A"
 
@@ -256,7 +331,7 @@ def test_kit_not_on_this_machine(name):
         template.kit_dir(name)
 
 
-def test_template_naming_nokit(tmp_path):
+def test_template_naming_nokit(platform, tmp_path):
     data = changed(REAL.data, ("kit", "pdk"), "nokit")
     with pytest.raises(TemplateError, match="nokit"):
-        template.readback(template.load(write_toml(data, tmp_path / "nokit.toml")), PLATFORM)
+        template.readback(template.load(write_toml(data, tmp_path / "nokit.toml")), platform)

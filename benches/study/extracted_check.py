@@ -8,7 +8,7 @@ import sys
 
 import slpinv_swing
 import srinv_sizing
-from studylib import CORNERS, ROOT, Job, StudyError, format_table, run_jobs, worker_count
+from studylib import CORNERS, ROOT, Job, StudyError, format_table, run_jobs, run_main, worker_count
 
 COMMAND = "python3 benches/study/extracted_check.py"
 WORK = ROOT / "build" / "study" / "extracted"
@@ -108,4 +108,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    run_main(main)

@@ -1,0 +1,2 @@
+class DrawError(ValueError):
+    pass

@@ -4,19 +4,16 @@ import datetime
 
 import gdstk
 
+from . import DrawError, rules
 from .layers import LAYERS
-from .rules import GRID
-
-
-class DrawError(ValueError):
-    pass
 
 
 def on_grid(value):
-    steps = round(value / GRID)
-    if abs(steps * GRID - value) > 1e-6:
-        raise DrawError(f"{value:.6f} um is off the {GRID} um grid")
-    return round(steps * GRID, 3)
+    grid = rules.GRID
+    steps = round(value / grid)
+    if abs(steps * grid - value) > 1e-6:
+        raise DrawError(f"{value:.6f} um is off the {grid} um grid")
+    return round(steps * grid, 3)
 
 
 class Canvas:

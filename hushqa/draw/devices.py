@@ -35,7 +35,10 @@ def device(name, w, l):
     if name not in DEVICES:
         raise DrawError(f"the kit has no device {name!r}")
     dev = DEVICES[name]
-    w, l = on_grid(w), on_grid(l)
+    try:
+        w, l = on_grid(w), on_grid(l)
+    except DrawError as error:
+        raise DrawError(f"{name} W = {w} um, L = {l} um: {error}") from None
     if dev.polarity == "n" and w < NFET_W_MIN_STANDARDC:
         raise DrawError(f"{name} W = {w} um: an nfet under areaid.sc must be at least {NFET_W_MIN_STANDARDC} um wide")
     if w < MODEL_W_MIN or w > MODEL_W_MAX:

@@ -5,9 +5,9 @@ import pathlib
 import klayout.db as db
 
 from hushqa import manifest as manifest_mod
+from . import layers, rowcell
 from .canvas import DrawError
 from .layers import LAYERS
-from .rowcell import HEIGHT
 
 SUPPLY_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 
@@ -86,7 +86,7 @@ def abstract(gds_path, cell_name, entry):
 
 def text(gds_path, cell_name, entry):
     outline, pins, obstructions = abstract(gds_path, cell_name, entry)
-    if outline.left != 0 or outline.bottom != 0 or outline.height() != round(HEIGHT * 1000):
+    if outline.left != 0 or outline.bottom != 0 or outline.height() != round(rowcell.HEIGHT * 1000):
         raise DrawError(f"{gds_path}: outline {outline} is not a row cell at the origin")
     lines = [
         f"# Written by hushqa draw from the layout of {cell_name}; do not edit.",
@@ -99,12 +99,12 @@ def text(gds_path, cell_name, entry):
         f"  FOREIGN {cell_name} ;",
         f"  SIZE {_um(outline.width())} BY {_um(outline.height())} ;",
         "  SYMMETRY X Y ;",
-        "  SITE unit ;",
+        f"  SITE {layers.ROW['row']['site']} ;",
     ]
     for name in entry["ports"]:
         if name in ("VPB", "VNB"):
             continue
-        layers = pins[name]
+        shapes = pins[name]
         lines.append(f"  PIN {name}")
         if name in SUPPLY_USE:
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLY_USE[name]} ;", "    SHAPE ABUTMENT ;"]
@@ -114,9 +114,9 @@ def text(gds_path, cell_name, entry):
             lines += ["    DIRECTION INPUT ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
         for layer in ("li1", "met1"):
-            if layer in layers:
+            if layer in shapes:
                 lines.append(f"      LAYER {layer} ;")
-                lines += _rect_lines(_rects(layers[layer]))
+                lines += _rect_lines(_rects(shapes[layer]))
         lines += ["    END", f"  END {name}"]
     lines.append("  OBS")
     for layer in ("li1", "mcon", "met1"):
@@ -128,7 +128,7 @@ def text(gds_path, cell_name, entry):
 
 
 def write(gds_path, cell_name, lef_path, manifest_path):
-    cells = manifest_mod.load(manifest_path)
+    cells = manifest_mod.load(manifest_path).cells
     if cell_name not in cells:
         raise DrawError(f"{manifest_path}: no entry for {cell_name}")
     pathlib.Path(lef_path).write_text(text(gds_path, cell_name, cells[cell_name]))

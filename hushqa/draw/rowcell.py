@@ -10,23 +10,57 @@ the channel, which a poly jog ties to that net's gates in the other row.
 from dataclasses import dataclass, field
 import math
 
+from . import layers
 from . import rules as r
 from .canvas import Canvas, DrawError, on_grid
 from .devices import DEVICES, device, diff_contacts, gate_pitch, poly_contact, vt_box
-from .layers import ROW
 
-HEIGHT = ROW["row"]["height"]
-SITE = ROW["row"]["site_width"]
-NWELL_Y0 = ROW["nwell"]["bottom"]
-NWELL_Y1 = ROW["nwell"]["top"]
-NWELL_OVERHANG = ROW["nwell"]["overhang"]
-IMPLANT_Y0 = ROW["edges"]["logic"]["nsdm"][0][0]
-IMPLANT_SPLIT = ROW["edges"]["logic"]["nsdm"][0][1]
-MET1_RAIL_HALF = ROW["rails"]["met1"]["width"] / 2
-LI_RAIL_HALF = ROW["rails"]["li1"]["width"] / 2
-RAIL_MCON_X0 = ROW["rails"]["li1"]["mcon_offset"]
-RAIL_MCON_PITCH = ROW["rails"]["li1"]["mcon_pitch"]
-WIDEST_SITES = ROW["widest"]["inner_sites"]
+
+def use(row):
+    """Draw on this row template from now on: its grid, layers, rails, wells and widest cell."""
+    global HEIGHT, SITE, NWELL_Y0, NWELL_Y1, NWELL_OVERHANG, IMPLANT_Y0, IMPLANT_SPLIT
+    global MET1_RAIL_HALF, LI_RAIL_HALF, RAIL_MCON_X0, RAIL_MCON_PITCH, WIDEST_SITES
+    layers.ROW = row
+    # other modules hold this dict itself, so it is refilled rather than replaced
+    layers.LAYERS.clear()
+    layers.LAYERS.update((name, tuple(value)) for name, value in row["layers"].items())
+    r.GRID = row["row"]["grid"]
+    HEIGHT = row["row"]["height"]
+    SITE = row["row"]["site_width"]
+    NWELL_Y0 = row["nwell"]["bottom"]
+    NWELL_Y1 = row["nwell"]["top"]
+    NWELL_OVERHANG = row["nwell"]["overhang"]
+    IMPLANT_Y0 = row["edges"]["logic"]["nsdm"][0][0]
+    IMPLANT_SPLIT = row["edges"]["logic"]["nsdm"][0][1]
+    MET1_RAIL_HALF = row["rails"]["met1"]["width"] / 2
+    LI_RAIL_HALF = row["rails"]["li1"]["width"] / 2
+    RAIL_MCON_X0 = row["rails"]["li1"]["mcon_offset"]
+    RAIL_MCON_PITCH = row["rails"]["li1"]["mcon_pitch"]
+    WIDEST_SITES = row["widest"]["inner_sites"]
+
+
+use(layers.ROW)
+
+
+def check_template():
+    """Refuse a template whose frame would fall off the grid, naming the file and the key."""
+    path, grid = layers.ROW.path, r.GRID
+    sizes = {"row.grid": grid, "row.height": HEIGHT, "row.site_width": SITE, "rails.met1.width": 2 * MET1_RAIL_HALF,
+             "rails.li1.width": 2 * LI_RAIL_HALF, "rails.li1.mcon_pitch": RAIL_MCON_PITCH,
+             "widest.inner_sites": WIDEST_SITES}
+    for key, value in sizes.items():
+        if value <= 0:
+            raise DrawError(f"{path}: {key} = {value} is not positive")
+    lengths = {"row.height": HEIGHT, "row.site_width": SITE, "nwell.bottom": NWELL_Y0, "nwell.top": NWELL_Y1,
+               "nwell.overhang": NWELL_OVERHANG, "edges.logic.nsdm[0][0]": IMPLANT_Y0,
+               "edges.logic.nsdm[0][1]": IMPLANT_SPLIT, "rails.li1.mcon_offset": RAIL_MCON_X0,
+               "rails.li1.mcon_pitch": RAIL_MCON_PITCH}
+    for key, value in lengths.items():
+        if abs(round(value / grid) * grid - value) > 1e-6:
+            raise DrawError(f"{path}: {key} = {value} um is off the {grid} um grid")
+    for key, half in (("rails.met1.width", MET1_RAIL_HALF), ("rails.li1.width", LI_RAIL_HALF)):
+        if abs(round(half / grid) * grid - half) > 1e-6:
+            raise DrawError(f"{path}: {key} = {2 * half} um puts the rail edges off the {grid} um grid")
 
 N_TOP = 1.05          # n diffusion hangs from here
 P_BOTTOM = 1.87       # p diffusion stands on here
@@ -140,7 +174,17 @@ def _terminal_span(row, xs, rects, index):
 
 
 def draw(recipe):
-    """Draw the recipe and return the canvas and the cell width in um."""
+    """Draw the recipe and return the canvas and the cell width in um. Every error names the cell."""
+    try:
+        return _draw(recipe)
+    except DrawError as error:
+        if str(error).startswith(recipe.name):
+            raise
+        raise DrawError(f"{recipe.name}: {error}") from None
+
+
+def _draw(recipe):
+    check_template()
     _check_rows(recipe)
     xs = columns(recipe)
     sites = width_sites(recipe)

@@ -8,6 +8,7 @@ site = "unit"
 name = "hushqa_hs__pads_1"
 family = "pads"
 drive = 1
+sites = 4
 function = "!A"
 inputs = ["A"]
 outputs = ["Y"]

@@ -1,0 +1,20 @@
+# inv_2 is drawn by the inv recipe but left out here.
+[library]
+name = "hushqa_hs"
+template = "template/sky130hs.toml"
+site = "unit"
+
+[[cell]]
+name = "hushqa_hs__inv_1"
+family = "inv"
+drive = 1
+sites = 3
+function = "!A"
+inputs = ["A"]
+outputs = ["Y"]
+sleep = []
+supplies = ["VGND", "VNB", "VPB", "VPWR"]
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+virtual_rails = []
+legal = "1"
+modes = ["active"]

@@ -37,14 +37,37 @@ the srinv_1 sizing study (`doc/`), whose benches also run on the extracted netli
 
 On a fresh machine of the project's kind, from the project's root:
 
-    bash .ci/run          # installs the Python environment and runs the tests, the build and the sign-off
     make                  # builds the layouts and LEF, runs the sign-off and prints the pending list
+    bash .ci/run          # installs what CI uses and runs `make test`: pytest, the build and the sign-off
 
-`make test` is the test command that CI calls: pytest, then the build and `signoff run signoff/hushqa.toml`.
-Other targets are `gds`, `lef`, `extract` (`signoff extract`), `views` (copies the built LEF over the committed
-one after a layout change) and `clean`. Each step prints its wall time.
+Nothing else needs to be typed. The Makefile makes the project's Python environment in `.venv` from
+`pyproject.toml` on first use (with `python3.11`, or `python3` where there is no 3.11) and runs every step with
+it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts from a fresh `.venv` and `build`.
+
+| target | what it does | where the outputs land |
+|---|---|---|
+| `all` (the default) | `signoff`, then `pending` | as for those targets |
+| `venv` | makes the Python environment from `pyproject.toml` | `.venv/` |
+| `gds`, `lef` | draws every cell of `cells/library.toml` and writes its LEF, all or none | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
+| `extract` | `signoff extract signoff/hushqa.toml`, the netlists that the benches simulate | `build/extracted/CELL.spice` |
+| `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
+| `views` | copies the built LEF over the committed copies, after a layout change | `views/lef/` |
+| `signoff` | `signoff run signoff/hushqa.toml` | `build/signoff/hushqa/` (report.json and each tool's log) |
+| `pytest` | the unit tests | none |
+| `pending` | prints `signoff/pending` | none |
+| `test` | `pytest`, `signoff` and `pending`; this is the test command that CI calls | as above |
+| `clean` | removes `build/` | none |
+
+Each step prints its wall time. Each built layout and LEF is a target of its own, so a missing or empty one is
+drawn again. A draw that fails for any cell leaves no `build/gds` or `build/lef` behind, so no older layout can be
+signed off in its place.
 
 The project needs the machine's `signoff` command, which judges the drawn cells (DRC, LVS, extraction, LEF,
 abutment, originality), their models and the specification. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. The build also needs
-Magic, Netgen, KLayout and ngspice on PATH, `PDK_ROOT` with sky130A and `FLOW_HOME` with the sky130hs platform.
+Magic, Netgen, KLayout and ngspice on PATH, and two folders in the environment:
+
+| variable | what it must hold |
+|---|---|
+| `PDK_ROOT` | `sky130A` with its `libs.tech` (the set-up of Magic and Netgen, and the combined ngspice models in `libs.tech/combined/sky130.lib.spice`) |
+| `FLOW_HOME` | OpenROAD-flow-scripts' `flow` folder with `platforms/sky130hs` (`config.mk`, the technology and merged LEF, `make_tracks.tcl`, `tapcell.tcl`, the layer map and `gds/sky130_fd_sc_hs.gds`) |
