@@ -395,6 +395,12 @@ def _draw_vt(recipe, canvas, vt_boxes, row_gates, gate_x):
             else:
                 merged.append(box)
         for box in merged:
+            # The row above or below is flipped across the shared rail, so its copy of this box lies as far
+            # beyond the rail's centre line as this one lies short of it.
+            if box[1] < r.VT_SPACE / 2 - 1e-9 or box[3] > HEIGHT - r.VT_SPACE / 2 + 1e-9:
+                raise DrawError(f"{recipe.name}: the {layer} from {box[1]:.3f} to {box[3]:.3f} um comes within "
+                                f"{r.VT_SPACE / 2} um of a rail's centre line, closer than half the implant "
+                                f"spacing to the flipped row")
             for (_, net), gates in row_gates.items():
                 for slot, gate, y0, y1 in gates:
                     if DEVICES[gate.device].vt_layer == layer:
