@@ -46,6 +46,8 @@ class Sizing:
         parts = []
         for name, device in self.devices:
             tag = "h" if device.model == PFET_HVT else ""
+            if abs(device.length - 0.15) > 1e-9:
+                tag += f"l{round(device.length * 100)}"
             parts.append(f"{name.replace('_', '')}{device.fingers}x{round(device.width * 100)}{tag}")
         return "_".join(parts)
 
@@ -53,11 +55,11 @@ class Sizing:
 # the pick of srinv_sizing.py, used by the other studies
 CHOSEN = Sizing(
     logic_n=Device(NFET, 1, 0.42),
-    logic_p=Device(PFET, 1, 0.86),
+    logic_p=Device(PFET, 1, 0.83),
     head_p=Device(PFET, 2, 1.13),
     head_n=Device(NFET, 1, 0.42),
     foot_n=Device(NFET, 1, 0.42),
-    foot_p=Device(PFET, 1, 1.13),
+    foot_p=Device(PFET_HVT, 1, 1.09, 0.25),
 )
 
 

@@ -56,20 +56,20 @@ MACRO hushqa_hs__srinv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.645 0.675 2.815 2.635 ;
+        RECT 2.645 0.675 2.815 2.620 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 4.320 0.085 ;
       RECT 1.535 0.085 1.705 1.005 ;
-      RECT 3.595 0.085 3.765 2.940 ;
+      RECT 3.695 0.085 3.865 2.920 ;
       RECT 1.965 0.470 2.135 1.005 ;
-      RECT 3.165 0.470 3.335 2.940 ;
+      RECT 3.165 0.470 3.335 2.920 ;
       RECT 0.175 0.675 0.345 3.245 ;
       RECT 0.855 0.675 1.025 2.940 ;
       RECT 1.535 1.930 1.705 3.245 ;
-      RECT 1.965 1.965 2.135 2.860 ;
+      RECT 1.965 1.950 2.135 2.860 ;
       RECT 0.000 3.245 4.320 3.415 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
