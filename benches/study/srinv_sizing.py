@@ -253,7 +253,7 @@ def device_text(device: Device) -> str:
 
 def search_table(rows, columns: list[tuple[str, str]]) -> str:
     headers = [title for title, _ in columns] + [
-        "sites", "tt tpLH/tpHL", "50 ps tpLH/tpHL", "tt tp / inv_1", "tt energy / inv_1", "tt active / inv_1", "tt deep sleep / inv_1",
+        "sites", "tt tpLH ps", "tt tpHL ps", "tt tpLH/tpHL", "50 ps tpLH/tpHL", "tt tp / inv_1", "tt energy / inv_1", "tt active / inv_1", "tt deep sleep / inv_1",
         "ss deep sleep / inv_1", "ss tpLH/tpHL", "goals"]
     lines = []
     for sizing, sites, result in rows:
@@ -261,6 +261,8 @@ def search_table(rows, columns: list[tuple[str, str]]) -> str:
         missed = misses(result)
         lines.append([device_text(getattr(sizing, name)) for _, name in columns] + [
             str(sites),
+            f"{tt['srinv']['tplh_ps']:.1f}",
+            f"{tt['srinv']['tphl_ps']:.1f}",
             f"{tt['srinv']['balance']:.3f}",
             f"{result['edges']['ratio']:.3f}",
             f"{tt['ratio']['tp_ps']:.3f}",
