@@ -18,128 +18,274 @@ foot_p      pfet    VVGND and VGND  SLP   weak VGND in active and retain 1
 ==========  ======  ==============  ====  ==================================================
 
 In the active mode all four sleep devices are on, so Y swings rail to rail, but every edge goes
-through a sleep device in series with the logic device. The pull-up path is the weaker one. The
-specification asks for tpLH/tpHL between 0.8 and 1.25 at tt_025C_1v80 after extraction, with four of
-the cell's own inputs as load. We size the schematic for 0.9 to 1.1 to leave room for extraction, with
-the smallest cell width.
+through a sleep device in series with the logic device. The specification asks for tpLH/tpHL between
+0.8 and 1.25 at tt_025C_1v80 after extraction, with four of the cell's own inputs as load. We size the
+schematic for 0.9 to 1.1 to leave room for extraction. The sizing also aims at an active leakage no
+higher than that of sky130_fd_sc_hs__inv_1, a deep-sleep leakage of at most 1/100 of it, a cell no
+wider than 9 sites, and delay and energy as near inv_1 as these allow, in that order.
 
-Testbench
----------
+The drawn sizing is the one below. Against the previous sizing, the foot pfet is now a high-threshold
+device of 0.25 um length and the logic pfet is 0.03 um narrower.
 
-The bench is the one of the slpinv_1 swing study (Swing study of slpinv_1, section Testbench), with
-every finger a separate instance and 0.29 um of diffusion on each side, and these settings.
+===========  =============  ====================  ====================
+device       model          previous (W x L um)   drawn (W x L um)
+===========  =============  ====================  ====================
+logic_n      nfet_01v8      0.42 x 0.15           0.42 x 0.15
+logic_p      pfet_01v8      0.86 x 0.15           0.83 x 0.15
+head_p       pfet_01v8      2 x 1.13 x 0.15       2 x 1.13 x 0.15
+head_n       nfet_01v8      0.42 x 0.15           0.42 x 0.15
+foot_n       nfet_01v8      0.42 x 0.15           0.42 x 0.15
+foot_p       pfet_01v8      1.13 x 0.15           1.09 x 0.25, hvt
+===========  =============  ====================  ====================
 
-============  ==========================================================================================
-item          setting
-============  ==========================================================================================
-input A       linear ramp of 50 ps from 10 % to 90 %, rising at 1 ns and falling at 6 ns
-load          four srinv_1 of the same sizing with A on Y, kept active, outputs open
-delays        from A to Y at 50 % of the supply, tpHL on the rising input and tpLH on the falling one
-retain 1      from active with Y high, SLPB falls at 11 ns and Y is read 10 ns later
-retain 0      from active with Y low, SLP rises at 30 ns and Y is read 10 ns later
-============  ==========================================================================================
+The cell stays 9 sites (4.32 um) wide, as ``hushqa draw`` prints it, against 3 sites for inv_1 in the
+kit's LEF.
 
-The first search has one finger for every nfet, a head nfet of 0.64 um and a foot pfet of 1.00 um. We
-sweep the logic pfet (1 or 2 fingers of 1.00 um), the head pfet (1 to 3 fingers of 1.00 um), the sleep
-pfet type (pfet_01v8 or pfet_01v8_hvt, both L = 0.15 um, used for head_p and foot_p), and one finger
-width shared by logic_n and foot_n (0.64 down to 0.42 um). Narrowing the two series nfets slows the
-falling edge and lightens the load, and it costs no width. The combined models have no bin below
-0.42 um at L = 0.15 um, so the 0.36 um layout minimum is not used. A second search then tries the
-sizings that the layout can draw.
+Comparison bench
+----------------
+
+``python3 benches/study/srinv_compare.py`` puts srinv_1 and inv_1 into one ngspice session for each
+corner, so every ratio to inv_1 comes from the same run. inv_1 is the netlist that ``make kitref``
+extracts with Magic from the platform's GDS (devices and capacitance, no wire resistance). srinv_1 is
+the hand-written schematic unless ``--extracted`` or ``--netlist`` names another netlist.
+
+==============  ========================================================================================
+item            setting
+==============  ========================================================================================
+input A         linear ramp of 100 ps from 10 % to 90 %, rising at 1 ns and falling at 6 ns
+load            four inputs of the same cell (srinv_1 kept active, or inv_1), outputs open
+delays          from A to Y at 50 % of the supply, and their mean
+energy          charge drawn from the cell's own VPWR and VPB source over the 4 ns after the input edge
+                starts, times the supply; it includes the charge of the load inputs, and the leakage is
+                left in (under 0.01 fJ)
+retention       from active with Y high, SLPB falls at 11 ns (retain 1); from active with Y low, SLP
+                rises at 30 ns (retain 0); Y is read 10 ns after each mode edge
+leakage         ``.op`` with the mode's static inputs and Y open, one cell for each mode and level of A,
+                each on its own supply; mean over A at gmin 1e-18, and again at gmin 1e-15
+area            sites x 0.48 x 3.33 um for srinv_1, SIZE from the platform's merged LEF for inv_1
+==============  ========================================================================================
+
+The ``.op`` gives the settled state. A transient is not used for leakage because the retention modes
+settle slowly after they are entered. The energy of a falling output edge is negative for
+both cells, because the rising input pushes charge back into VPWR through the pfet gate, and its ratio
+to inv_1 is therefore a ratio of two returned charges. The sum of the rising and falling energies is the
+energy of a full cycle.
+
+Leakage figures below 0.1 pA are at the numerical floor and are printed as such. ngspice's default gmin
+of 1e-12 would add its own current at every node, which is why the bench lowers it, and the two gmins of
+the bench agree within 1 % above 1 pA.
+
+The bench exits with a non-zero code and a line for each goal that a corner misses (balance at tt,
+both retention levels, and the two leakage goals), and stops with an error on a missing netlist, a
+missing or garbled reading or an ngspice run that does not finish.
+
+Where the leakage goes
+----------------------
+
+Only one device of the inverter is off in the active mode, so the active leakage is half the leakage
+of the off logic pfet (A high) plus a negligible share from the off logic nfet. With the combined
+models the logic pfet of the previous sizing already kept srinv_1 at 0.75 of inv_1, whose own pfet is
+1.12 um wide. The combined models are continuous in width, and the leakage of a pfet grows smoothly
+with it, so a narrower logic pfet leaks less but slows the rising edge.
+
+In deep sleep the header and footer cut both rails, so the stack leaks very little. The previous
+deep-sleep figure (1.41 pA at tt, 0.0096 of inv_1) came almost entirely from the foot pfet, whose
+gate sits at the full supply on SLP while its drain is at VGND. That is gate-induced drain leakage from
+the n-well into VGND, and it does not depend on the stack. A high-threshold foot pfet of the minimum
+length leaks a little more, but at 0.25 um or 0.35 um the figure drops by more than ten times. Every
+nfet stays at 0.42 um, the narrowest width that the models bin, except where the search widens the foot
+nfet.
+
+The search runs in two steps. It first chooses the foot pfet with the other devices as drawn before,
+by the least deep-sleep leakage at tt among the candidates that meet every goal. It then tries the
+logic pfet, the foot nfet and the header type with that foot pfet, and keeps the narrowest sizing that
+meets every goal, then the one with the mean delay nearest inv_1's. Every candidate is drawn by the
+srinv_1 recipe to find its width, and a candidate that the generator refuses is listed with the reason.
+The goals include tpLH/tpHL within 0.9 and 1.1 on both the 100 ps bench and the 50 ps edge bench of
+``extracted_check.py``.
+
+The first table of ``python3 benches/study/srinv_sizing.py`` (ratios to inv_1, schematic netlists with
+0.29 um of diffusion on each side of a finger):
+
+===============  ============  ==============  ==================  =====================  =====================
+foot pfet        tt tpLH/tpHL  tt tp / inv_1   tt active / inv_1   tt deep sleep / inv_1  ss deep sleep / inv_1
+===============  ============  ==============  ==================  =====================  =====================
+1.13/0.15 svt    1.065         1.191           0.753               0.0093                 0.0079
+1.09/0.15 hvt    1.065         1.191           0.753               0.0102                 0.0081
+1.09/0.25 hvt    1.065         1.191           0.753               0.0003                 0.0078
+1.09/0.35 hvt    1.065         1.191           0.753               0.0008                 0.0078
+===============  ============  ==============  ==================  =====================  =====================
+
+The foot pfet is not wider than 1.09 um because its hvtp would then come within 0.19 um of the VPWR
+rail's centre line, and the row above is flipped across that rail, so the two boxes would be closer
+than the 0.38 um implant spacing (sign-off's abutment check reports hvtp.2 for a 1.13 um foot pfet). The
+generator refuses such a box. At ss the deep-sleep figure hardly moves, because there it is the
+junction leakage of the diffusions at 100 C. The hand-written schematic has no junction areas and reads
+0.1 pA there.
+
+In the second table the logic pfet runs from 0.86 um (the widest that the SLP strap passes) down to
+0.55 um, the foot nfet from 0.42 um to 0.48 um, and the headers are 1.13 um standard-threshold or
+1.09 um high-threshold pfets. These rows have the 0.42 um foot nfet and standard-threshold headers.
+
+=======  =======  =======  ============  ===============  =============  =================  =================
+logic p  tt tpLH  tt tpHL  tt tpLH/tpHL  50 ps tpLH/tpHL  tt tp / inv_1  tt energy / inv_1  tt active / inv_1
+=======  =======  =======  ============  ===============  =============  =================  =================
+0.86     93.8     88.1     1.065         1.074            1.191          0.562              0.753
+0.83     93.9     86.8     1.082         1.094            1.183          0.550              0.705
+0.80     94.1     85.5     1.101         1.115            1.176          0.538              0.656
+0.74     94.6     82.7     1.144         1.165            1.162          0.514              0.553
+0.64     96.7     78.0     1.239         1.277            1.145          0.473              0.369
+0.55     100.8    73.8     1.365         1.431            1.144          0.437              0.203
+=======  =======  =======  ============  ===============  =============  =================  =================
+
+The rising edge changes little with the logic pfet, because the two header fingers in series with it
+set much of its speed and a narrower pfet also lightens the load. The falling edge gets faster as the
+load shrinks, so the balance limits how narrow the logic pfet can be. A wider foot nfet speeds the
+falling edge and moves the ratio up by about 0.02 for each 0.03 um. High-threshold headers slow the
+rising edge by about 3 ps and cannot be 1.13 um wide, so they leave only logic pfets of 0.80 um or
+less, which are all outside the window. The pick is the 0.83 um logic pfet, the fastest sizing inside
+the window. The search made 104 ngspice runs in 231 s with ``--workers 3``.
 
 Results
 -------
 
-With every device at one full-width finger, tpLH/tpHL is 1.94 at tt, so the pull-up needs a second
-head pfet finger at least. The table gives the 19 of the 84 candidates that fall between 0.9 and 1.1
-at tt, with their ratio at ss_100C_1v60, as ``python3 benches/study/srinv_sizing.py`` prints them in
-its first table. Width is an estimate of the cell width that the six devices take, at 0.45 um a
-finger.
+The rows below come from ``python3 benches/study/srinv_compare.py`` on the hand-written schematic (2
+ngspice runs, 6 s to 10 s each on 2 workers). The previous schematic is the one at commit fce2405, run
+with ``git show fce2405:cells/srinv/hushqa_hs__srinv_1.spice > build/srinv_old.spice`` and
+``python3 benches/study/srinv_compare.py --netlist build/srinv_old.spice --sites 9``. Every ratio is
+srinv_1 over inv_1 from the same run, and every leakage ratio is over inv_1's active leakage.
 
-=======  ======  =========  ==========  ========  ==========  ==========  ========  ========
-logic p  head p  n finger   sleep pfet  width um  tt tpHL ps  tt tpLH ps  tt ratio  ss ratio
-=======  ======  =========  ==========  ========  ==========  ==========  ========  ========
-1x1.00   2x1.00  0.45       svt         3.15      79.0        85.8        1.086     0.820
-1x1.00   2x1.00  0.42       svt         3.15      82.0        84.3        1.029     0.755
-1x1.00   2x1.00  0.42       hvt         3.15      81.9        87.8        1.072     0.809
-1x1.00   3x1.00  0.52       svt         3.60      74.1        81.4        1.099     0.859
-1x1.00   3x1.00  0.48       svt         3.60      76.7        79.6        1.039     0.785
-1x1.00   3x1.00  0.45       svt         3.60      79.1        78.2        0.989     0.728
-1x1.00   3x1.00  0.42       svt         3.60      82.0        76.8        0.936     0.668
-1x1.00   3x1.00  0.48       hvt         3.60      76.6        82.1        1.072     0.828
-1x1.00   3x1.00  0.45       hvt         3.60      79.0        80.7        1.021     0.768
-1x1.00   3x1.00  0.42       hvt         3.60      82.0        79.3        0.967     0.706
-2x1.00   1x1.00  0.42       svt         3.15      124.8       135.9       1.089     0.786
-2x1.00   2x1.00  0.60       svt         3.60      97.3        100.2       1.029     0.820
-2x1.00   2x1.00  0.56       svt         3.60      104.0       98.5        0.947     0.752
-2x1.00   2x1.00  0.56       hvt         3.60      104.0       107.6       1.035     0.834
-2x1.00   2x1.00  0.52       hvt         3.60      109.2       105.9       0.970     0.777
-2x1.00   2x1.00  0.48       hvt         3.60      114.5       104.1       0.910     0.709
-2x1.00   3x1.00  0.64       svt         4.05      91.7        86.4        0.942     0.752
-2x1.00   3x1.00  0.64       hvt         4.05      91.7        90.9        0.992     0.817
-2x1.00   3x1.00  0.60       hvt         4.05      97.5        89.8        0.921     0.756
-=======  ======  =========  ==========  ========  ==========  ==========  ========  ========
+======  ==================  =============  ========  ==========  ========  =======
+corner  figure              previous       ratio     drawn       ratio     inv_1
+======  ==================  =============  ========  ==========  ========  =======
+tt      area um2            14.39          3.000     14.39       3.000     4.80
+tt      tpLH ps             91.2           0.932     91.3        0.933     97.9
+tt      tpHL ps             85.3           1.556     84.0        1.532     54.8
+tt      mean tp ps          88.2           1.156     87.6        1.148     76.3
+tt      tpLH/tpHL           1.070                    1.087                 1.786
+tt      energy rise fJ      25.38          0.556     24.81       0.543     45.65
+tt      energy fall fJ      -1.69          1.564     -1.63       1.508     -1.08
+tt      energy cycle fJ     23.68          0.531     23.17       0.520     44.57
+tt      active pA           110            0.7531    103         0.7055    146
+tt      deep sleep pA       1.41           0.0096    0.10        0.0007
+tt      retain 1 pA         49.9           0.3405    19.8        0.1352
+tt      retain 0 pA         5.76           0.0394    3.13        0.0214
+ss      area um2            14.39          3.000     14.39       3.000     4.80
+ss      tpLH ps             108.8          0.957     109.0       0.958     113.8
+ss      tpHL ps             134.8          1.819     132.4       1.786     74.1
+ss      mean tp ps          121.8          1.297     120.7       1.285     93.9
+ss      tpLH/tpHL           0.808                    0.824                 1.535
+ss      energy rise fJ      19.81          0.552     19.36       0.540     35.88
+ss      energy fall fJ      -1.24          1.716     -1.20       1.656     -0.72
+ss      energy cycle fJ     18.57          0.528     18.16       0.517     35.16
+ss      active pA           716            0.8020    685         0.7672    893
+ss      deep sleep pA       0.412          0.0005    0.106       0.0001
+ss      retain 1 pA         455            0.5091    263         0.2943
+ss      retain 0 pA         123            0.1375    122         0.1362
+======  ==================  =============  ========  ==========  ========  =======
 
-The best free sizing is the narrowest candidate and, among equal widths, the one whose tt ratio is
-nearest to 1. It is the second row (1.029 at tt and 0.755 at ss), and its devices are listed beside
-the drawn ones in the next section.
+Both retention levels are full (1.000 and 0.000 of the supply) at both corners for both sizings. At
+gmin 1e-15 the drawn sizing reads 103 pA active and 0.109 pA in deep sleep at tt, and 685 pA and
+0.114 pA at ss.
 
-Sizings the layout can draw
----------------------------
+The same bench on the extracted netlists (``make extract`` and ``python3
+benches/study/srinv_compare.py --extracted``, 2 ngspice runs in 8 s; the previous layout's netlist was
+extracted at commit fce2405 and run with ``--netlist``):
 
-The two-row layout can't draw that sizing. The SLP gates of the p row are joined by a poly strap just
-above the sleep pfets, and the strap runs past the logic pfet, whose endcap it must clear by 0.21 um.
-With the sleep pfets at 1.13 um, this leaves at most 0.865 um for the logic pfet. Every nfet is drawn at
-0.42 um. The second table of ``python3 benches/study/srinv_sizing.py`` tries logic pfets of 0.86, 0.80
-and 0.70 um with one or two head pfet fingers, all standard threshold.
+======  ==================  =============  ========  ==========  ========  =======
+corner  figure              previous       ratio     drawn       ratio     inv_1
+======  ==================  =============  ========  ==========  ========  =======
+tt      tpLH ps             115.0          1.175     115.2       1.177     97.9
+tt      tpHL ps             106.4          1.942     104.9       1.915     54.8
+tt      mean tp ps          110.7          1.450     110.1       1.442     76.3
+tt      tpLH/tpHL           1.081                    1.098                 1.786
+tt      energy rise fJ      31.44          0.689     30.84       0.676     45.65
+tt      energy fall fJ      -0.53          0.490     -0.51       0.468     -1.08
+tt      active pA           110            0.7528    103         0.7052    146
+tt      deep sleep pA       1.36           0.0093    < 0.1       0.0003
+tt      retain 1 pA         49.8           0.3402    19.7        0.1348
+tt      retain 0 pA         5.71           0.0390    3.08        0.0210
+ss      tpLH ps             139.9          1.230     140.5       1.235     113.8
+ss      tpHL ps             171.4          2.313     168.8       2.278     74.1
+ss      mean tp ps          155.6          1.657     154.6       1.646     93.9
+ss      tpLH/tpHL           0.816                    0.832                 1.535
+ss      energy rise fJ      24.67          0.687     24.20       0.675     35.88
+ss      energy fall fJ      -0.21          0.293     -0.20       0.275     -0.72
+ss      active pA           723            0.8102    693         0.7757    893
+ss      deep sleep pA       7.43           0.0083    6.79        0.0076
+ss      retain 1 pA         462            0.5172    270         0.3027
+ss      retain 0 pA         131            0.1462    130         0.1452
+======  ==================  =============  ========  ==========  ========  =======
 
-=======  ======  ========  ==========  ========  ==========  ==========  ========  ========
-logic p  head p  n finger  sleep pfet  width um  tt tpHL ps  tt tpLH ps  tt ratio  ss ratio
-=======  ======  ========  ==========  ========  ==========  ==========  ========  ========
-1x0.86   1x1.13  0.42      svt         2.70      75.6        99.9        1.322     -
-1x0.86   2x1.13  0.42      svt         3.15      75.8        81.3        1.073     0.788
-1x0.80   1x1.13  0.42      svt         2.70      72.9        99.1        1.359     -
-1x0.80   2x1.13  0.42      svt         3.15      73.1        81.5        1.115     -
-1x0.70   1x1.13  0.42      svt         2.70      68.3        98.4        1.441     -
-1x0.70   2x1.13  0.42      svt         3.15      68.4        82.4        1.204     -
-=======  ======  ========  ==========  ========  ==========  ==========  ========  ========
+The extracted srinv_1 carries wire resistance and inv_1's netlist does not, so the extracted delay
+ratios overstate the difference somewhat.
 
-A single head pfet finger can't balance the edges (1.32 and above), because the pull-up is two pfets in
-series. With two fingers only the widest logic pfet falls inside the window, and the same rule as above
-picks it. The drawn cell is 9 sites (4.32 um) wide, as ``hushqa draw`` prints it, against 3 sites for
-sky130_fd_sc_hs__inv_1 in the kit's LEF. The logic nfet and pfet share one poly column, and VVPWR and
-VVGND each stand in two columns that met1 joins on the outer access tracks.
+Goals
+-----
 
-===========  ==========  =============  =============  ======
-device       model       best free      drawn          L um
-===========  ==========  =============  =============  ======
-logic_n      nfet_01v8   1 x 0.42       1 x 0.42       0.15
-logic_p      pfet_01v8   1 x 1.00       1 x 0.86       0.15
-head_p       pfet_01v8   2 x 1.00       2 x 1.13       0.15
-head_n       nfet_01v8   1 x 0.64       1 x 0.42       0.15
-foot_n       nfet_01v8   1 x 0.42       1 x 0.42       0.15
-foot_p       pfet_01v8   1 x 1.00       1 x 1.13       0.15
-===========  ==========  =============  =============  ======
+============================  ============================================================  ============
+goal                          drawn sizing                                                  state
+============================  ============================================================  ============
+tpLH/tpHL at tt, 0.9 to 1.1   1.087 (100 ps) and 1.094 (50 ps) on the schematic             met
+tpLH/tpHL at tt, 0.8 to 1.25  1.098 (100 ps) and 1.121 (50 ps) after extraction             met
+retention levels              1.000 and 0.000 at both corners, schematic and extracted      met
+active leakage                0.71 of inv_1 at tt and 0.77 at ss (0.71 and 0.78 extracted)  met
+deep-sleep leakage            0.0007 at tt and 0.0001 at ss (0.0003 and 0.0076 extracted)   met
+width                         9 sites, as before                                            not narrower
+delay and energy              mean delay 1.15 of inv_1 at tt, cycle energy 0.52             best found
+============================  ============================================================  ============
 
-The drawn sizing has these delays and retention levels on the schematic, the levels as shares of the
-supply, as the last table of ``python3 benches/study/srinv_sizing.py`` gives them.
+The cell is no narrower. The recipe needs 4.04 um of the 4.32 um for its six gate columns, three of
+which carry the gate contacts of A, SLP and SLPB at 0.68 um pitch, and both rows need a diffusion
+break. Eight sites (3.84 um) would need one column fewer, which this arrangement of the rows cannot
+give, so a narrower srinv_1 needs another arrangement, which this study did not try.
+
+The mean delay stays about 15 % above inv_1's at tt on the schematic. inv_1's falling edge is fast (a
+0.74 um low-threshold nfet alone), and its edges differ by 1.79. srinv_1 must keep its edges within
+the window, and its rising edge is set by the two header fingers in series with the logic pfet. The
+headers are already as wide as the SLP strap allows, and the search found no balanced sizing with a
+faster rising edge in this layout.
+
+Original models
+---------------
+
+The kit also ships its original ngspice models, which are binned by device size rather than
+continuous. Figures made with them differ from ours, and ``python3 benches/study/srinv_compare.py
+--models original`` reproduces them (2 ngspice runs in 18 s). With these models the previous schematic
+leaks 259 pA against inv_1's 66 pA at tt (3.92), and 1.12 pA in deep sleep (0.0169). The drawn
+schematic leaks 283 pA (4.29) in the active mode and under 0.1 pA (0.0014) in deep sleep. On the same
+netlists these models give the previous 0.86 um logic pfet about 2.4 times the leakage that the combined
+models give (259 pA against 110 pA), and inv_1 with its 1.12 um pfet less than half (66 pA against
+146 pA). The project's benches use the combined models, and the goals above are judged with them.
+With the original models the active goal would need a logic pfet well below 0.83 um, and the second
+table shows that the edges leave the window below about 0.8 um, with nfets that are already at their
+narrowest binned width.
+
+After extraction
+----------------
+
+The 50 ps edge and retention bench of the sizing study (four srinv_1 as load) was run again on the
+netlist that ``signoff extract signoff/hushqa.toml`` writes from the layout, for the cell under test and
+for its four loads. The sign-off configuration sets ``parasitics = "rc"``.
+
+.. code-block:: sh
+
+   make extract && python3 benches/study/extracted_check.py
 
 ==============  =======  =======  =========  ==============  ==============
 corner          tpHL ps  tpLH ps  tpLH/tpHL  retain 1 level  retain 0 level
 ==============  =======  =======  =========  ==============  ==============
-tt_025C_1v80    75.8     81.3     1.073      1.000           0.000
-ss_100C_1v60    127.3    100.3    0.788      1.000           0.000
+tt_025C_1v80    91.6     102.7    1.121      1.000           0.000
+ss_100C_1v60    154.7    127.3    0.823      1.000           0.000
 ==============  =======  =======  =========  ==============  ==============
 
-Both retention rows (retain 1 at least 0.9, retain 0 at most 0.1) hold at both corners with full
-levels, because in each retention mode the good rail still drives Y.
-
-The edges do not stay balanced at ss. The falling edge slows from 76 ps to 127 ps and the rising one
-only from 81 ps to 100 ps, so the ratio drops to 0.788. Every candidate of the first search that is
-balanced at tt lies between 0.67 and 0.86 at ss. The edge rows apply at tt only, so this is no miss,
-but the Liberty views will show it. In the first search, hvt sleep pfets of the same width gave a
-better balance at ss (1.072 at tt and 0.809 at ss, against 1.029 and 0.755). The layout table has no
-hvt rows.
+The same bench gives 1.094 at tt on the schematic (74.4 ps and 81.4 ps, the last table of
+``python3 benches/study/srinv_sizing.py``), so extraction adds about 0.03 to the ratio, which stays
+inside the 0.8 to 1.25 row of the specification. At ss the ratio is 0.823, where the specification has
+no row. The check makes 4 ngspice runs in about 13 s after the extraction and also runs the slpinv_1
+bench (Swing study of slpinv_1, section After extraction). It stops with an error when an extracted
+netlist is missing or a run fails, and it exits with a non-zero code and a line for each miss when a
+figure lies past a locked limit.
 
 Retention disturbance
 ---------------------
@@ -148,81 +294,45 @@ The retention rows read Y 10 ns after the mode is entered. In deep sleep (SLP hi
 virtual rails are cut and Y floats, yet it still holds its level after 10 ns. The level row alone
 therefore cannot tell a driven Y from a floating one. We check this with
 ``python3 benches/study/retention_disturb.py`` at ss_100C_1v60, with the drawn sizing and the same load,
-entering each mode from active with the matching output. After the 10 ns
-reading, a current pulse pulls Y towards the other rail. It starts 0.5 ns after the reading and has
-50 ps edges and a 0.45 ns top, so it delivers its peak current for 0.5 ns in effect.
+entering each mode from active with the matching output. After the 10 ns reading, a current pulse
+pulls Y towards the other rail. It starts 0.5 ns after the reading and has 50 ps edges and a 0.45 ns
+top, so it delivers its peak current for 0.5 ns in effect.
 
 The pulse is sized from the capacitance of the floating Y in deep sleep, which includes the four load
 inputs and, through the on logic device, the cut virtual rail. We measure it as charge over swing in
-two rounds, starting from a 5 fC trial. It comes to 9.69 fF with Y high and 8.67 fF with Y low, so
-the pulse that moves the floating node by 30 % of the 1.6 V supply is 4.65 fC (9.30 uA) downwards and
-4.16 fC (8.32 uA) upwards. We read Y at the peak of its excursion, 20 ns after the pulse ends, and at
-the same time in a run without the pulse.
+two rounds, starting from a 5 fC trial. It comes to 9.51 fF with Y high and 8.51 fF with Y low, so
+the pulse that moves the floating node by 30 % of the 1.6 V supply is 4.56 fC (9.13 uA) downwards and
+4.09 fC (8.17 uA) upwards. We read Y at the peak of its excursion, 20 ns after the pulse ends, and at
+the same time in a run without the pulse. The study makes 12 ngspice runs in about 28 s.
 
 ==========  ============  =====  ==========  ===========  =====================  =====================
 mode        entered with  10 ns  pulse peak  20 ns later  20 ns later, no pulse  row after the pulse
 ==========  ============  =====  ==========  ===========  =====================  =====================
-deep sleep  Y high        1.056  0.756       0.758        1.053                  misses retain1 >= 0.9
-retain 1    Y high        1.000  0.955       1.000        1.000                  holds
+deep sleep  Y high        1.056  0.756       0.759        1.053                  misses retain1 >= 0.9
+retain 1    Y high        1.000  0.954       1.000        1.000                  holds
 retain 0    Y low         0.000  0.042       0.000        0.000                  holds
-deep sleep  Y low         0.007  0.307       0.312        0.016                  misses retain0 <= 0.1
+deep sleep  Y low         0.006  0.306       0.312        0.016                  misses retain0 <= 0.1
 ==========  ============  =====  ==========  ===========  =====================  =====================
 
 Without the pulse, deep sleep passes the retain 1 row with 1.053 although nothing drives Y. Y reads
 above the supply because the edges of SLP and SLPB couple into the floating Y and VVPWR as the mode is
 entered. With the pulse, the floating Y stays where it was pushed, while the two retention modes dip by
-0.045 and 0.042 of the supply and are driven back to the rail. A bench that judges the retention rows
+0.046 and 0.042 of the supply and are driven back to the rail. A bench that judges the retention rows
 needs such a disturbance to tell the two apart.
-
-After extraction
-----------------
-
-The edge and retention bench was run again on the netlist that ``signoff extract signoff/hushqa.toml``
-writes from the layout, for the cell under test and for its four loads. The sign-off configuration sets
-``parasitics = "rc"``, so the netlist has the drawn junction areas, the capacitance between nets and the
-resistance of the wiring. The RC rows come from this extraction, and the C-only rows keep the earlier
-run on the extraction with capacitance only for comparison.
-
-.. code-block:: sh
-
-   make extract && python3 benches/study/extracted_check.py
-
-==============  ==========  =======  =======  =========  ==============  ==============
-corner          extraction  tpHL ps  tpLH ps  tpLH/tpHL  retain 1 level  retain 0 level
-==============  ==========  =======  =======  =========  ==============  ==============
-tt_025C_1v80    RC          93.4     102.4    1.097      1.000           0.000
-tt_025C_1v80    C only      88.9     94.8     1.067      1.000           0.000
-ss_100C_1v60    RC          157.4    126.8    0.805      1.000           0.000
-ss_100C_1v60    C only      151.9    120.3    0.792      1.000           0.000
-==============  ==========  =======  =======  =========  ==============  ==============
-
-At tt the RC ratio is 1.097, inside the 0.8 to 1.25 row of the specification. Against the schematic the
-falling edge is about 18 ps slower and the rising edge about 21 ps, where capacitance alone cost both
-edges about 13 ps, so the wire resistance slows the rising edge more. At ss the ratio is 0.805, where
-the specification has no row. Both retention levels are full at both corners. These are the study
-benches on the extracted netlist, not the srinv_1 bench of sign-off, which is not written yet. The
-retention disturbance has not been run on the extracted netlist.
-
-The check takes about 8 s after the extraction and also runs the slpinv_1 bench (Swing study of
-slpinv_1, section After extraction). It stops with an error when an extracted netlist is missing or a
-run fails, and it exits with a non-zero code and a line for each miss when a figure lies past a locked
-limit (swing at both corners, edge balance at tt, retention at both corners).
 
 Reproducing the tables
 ----------------------
 
-Both studies run from the repository root.
+Every study runs from the repository root, after ``make kitref`` for inv_1 and ``make extract`` for the
+extracted rows. Decks and logs go to ``build/study/``.
 
 .. code-block:: sh
 
-   python3 benches/study/srinv_sizing.py
+   python3 benches/study/srinv_sizing.py --workers 3
+   python3 benches/study/srinv_compare.py
+   python3 benches/study/srinv_compare.py --extracted
    python3 benches/study/retention_disturb.py
 
-The sizing study runs the 84 candidates at tt and the 19 balanced ones at ss, then the six drawable
-sizings at tt and the balanced one at ss, at most six ngspice processes at a time. It takes about
-2 minutes on the shared 8-core machine. The disturbance study runs four calibration decks and eight
-mode decks in about 17 s. Decks and logs go to ``build/study/srinv_sizing/`` and
-``build/study/retention_disturb/``. The disturbance study takes the sizing from ``CHOSEN`` in
-``benches/study/srinv_cell.py``. The sizing study exits with a non-zero code if its drawable pick
-differs from ``CHOSEN``, if no candidate balances the edges, if a run fails or a reading is missing, or if the
-pick misses a retention row.
+The sizing study exits with a non-zero code if no candidate meets every goal, if its pick differs from
+``CHOSEN`` in ``benches/study/srinv_cell.py`` (which the disturbance study uses), if a run fails or a
+reading is missing, or if the pick misses a retention row.
