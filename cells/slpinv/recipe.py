@@ -2,24 +2,33 @@
 
 from hushqa.draw.rowcell import Gate, Recipe
 
-# 0.68 um keeps the lvtn of the nfets 0.19 um clear of the VGND rail's centre line
+# 0.68 um and 1.09 um keep the lvtn of the sleep fingers 0.19 um clear of the rail centre lines
 N_SLEEP = Gate("SLPB", "nfet_01v8_lvt", 0.68)
-P_SLEEP = Gate("SLP", "pfet_01v8_lvt", 1.0, 0.35)
+P_SLEEP = Gate("SLP", "pfet_01v8_lvt", 1.09, 0.35)
+HEADER_FINGERS = 8
+FOOTER_FINGERS = 2
+
+# The inverter is kept small because its gates are the load that the sleep devices must charge.
+INVERTER_N = Gate("A", "nfet_01v8", 0.42)
+INVERTER_P = Gate("A", "pfet_01v8", 0.5)
 
 
 def recipes():
-    # Six nfet fingers feed VVPWR from VPWR and three pfet fingers drain VVGND to VGND, both sized by the
+    # The nfet fingers feed VVPWR from VPWR and the pfet fingers drain VVGND to VGND, both sized by the
     # swing study. The sleep gates of each row are joined in the channel, their virtual rails in met1.
     header = ["VVPWR"]
-    for _ in range(3):
-        header += [N_SLEEP, "VPWR", N_SLEEP, "VVPWR"]
-    idle = [None] * len(header)
+    for index in range(HEADER_FINGERS):
+        header = ["VPWR" if index % 2 == 0 else "VVPWR", N_SLEEP] + header
+    footer = ["VVGND"]
+    for index in range(FOOTER_FINGERS):
+        footer += [P_SLEEP, "VGND" if index % 2 == 0 else "VVGND"]
+    inverter_slot = HEADER_FINGERS
     return [Recipe(
         name="hushqa_hs__slpinv_1",
-        n=header + [None, "Y", Gate("A", "nfet_01v8", 0.64), "VVGND", None, None, None, None, None, None],
-        p=idle[:-1] + ["VVPWR", Gate("A", "pfet_01v8", 1.0), "Y", None,
-                       "VVGND", P_SLEEP, "VGND", P_SLEEP, "VVGND", P_SLEEP, "VGND"],
-        pads={"SLPB": (2, "low", "n"), "A": (6, "low", "p"), "SLP": (9, "low", "p")},
+        n=header + [None, "Y", INVERTER_N] + ["VVGND"] + [None] * (len(footer) - 1),
+        p=[None] * (len(header) - 1) + ["VVPWR", INVERTER_P, "Y", None] + footer,
+        pads={"SLPB": (2, "low", "n"), "A": (inverter_slot, "low", "p"),
+              "SLP": (inverter_slot + 2 + FOOTER_FINGERS // 2, "low", "p")},
         channel_straps=("SLPB", "SLP"),
         joins={"VVPWR": 0.555, "VVGND": 2.775},
     )]

@@ -14,7 +14,7 @@ MACRO hushqa_hs__slpinv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.345 1.160 3.515 1.490 ;
+        RECT 4.205 1.160 4.375 1.490 ;
     END
   END A
   PIN SLP
@@ -22,7 +22,7 @@ MACRO hushqa_hs__slpinv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.175 1.160 5.345 1.490 ;
+        RECT 6.035 1.160 6.205 1.490 ;
     END
   END SLP
   PIN SLPB
@@ -56,23 +56,24 @@ MACRO hushqa_hs__slpinv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.685 0.395 3.855 2.875 ;
+        RECT 4.545 0.675 4.715 2.285 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 6.720 0.085 ;
-      RECT 4.835 0.085 5.005 2.875 ;
-      RECT 6.145 0.085 6.315 2.875 ;
+      RECT 5.695 0.085 5.865 2.920 ;
       RECT 0.175 0.375 0.345 1.045 ;
       RECT 0.605 0.375 0.775 3.245 ;
       RECT 1.035 0.375 1.205 1.045 ;
       RECT 1.715 0.375 1.885 3.245 ;
       RECT 2.145 0.375 2.315 1.045 ;
       RECT 2.575 0.375 2.745 3.245 ;
-      RECT 3.005 0.375 3.175 2.875 ;
-      RECT 4.205 0.395 4.375 2.875 ;
-      RECT 5.515 1.865 5.685 2.875 ;
+      RECT 3.005 0.375 3.175 1.045 ;
+      RECT 3.435 0.375 3.605 3.245 ;
+      RECT 3.865 0.375 4.035 2.285 ;
+      RECT 5.065 0.675 5.235 2.920 ;
+      RECT 6.375 1.910 6.545 2.920 ;
       RECT 0.000 3.245 6.720 3.415 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
@@ -93,8 +94,9 @@ MACRO hushqa_hs__slpinv_1
       RECT 1.035 0.470 1.205 0.640 ;
       RECT 2.145 0.470 2.315 0.640 ;
       RECT 3.005 0.470 3.175 0.640 ;
-      RECT 4.205 2.690 4.375 2.860 ;
-      RECT 5.515 2.690 5.685 2.860 ;
+      RECT 3.865 0.470 4.035 0.640 ;
+      RECT 5.065 2.690 5.235 2.860 ;
+      RECT 6.375 2.690 6.545 2.860 ;
       RECT 0.155 3.245 0.325 3.415 ;
       RECT 0.635 3.245 0.805 3.415 ;
       RECT 1.115 3.245 1.285 3.415 ;
@@ -110,8 +112,8 @@ MACRO hushqa_hs__slpinv_1
       RECT 5.915 3.245 6.085 3.415 ;
       RECT 6.395 3.245 6.565 3.415 ;
     LAYER met1 ;
-      RECT 0.115 0.440 3.235 0.670 ;
-      RECT 4.145 2.660 5.745 2.890 ;
+      RECT 0.115 0.440 4.095 0.670 ;
+      RECT 5.005 2.660 6.605 2.890 ;
   END
 END hushqa_hs__slpinv_1
 END LIBRARY
