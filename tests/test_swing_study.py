@@ -95,7 +95,7 @@ def test_levels_fail_on_zero_supply():
         slpinv_swing.swing_levels({"low_1_6": 0.4, "low_1_10": 0.4, "high_1_6": 1.0, "high_1_10": 1.0}, 0.0)
 
 
-# swing limits, with the 0.02 margin at ss only
+# swing limits, with the 0.03 margin at both corners
 
 def levels_at(low, high):
     return {("low", 10): low, ("high", 10): high}
@@ -106,21 +106,148 @@ def test_limits_fail_without_ss():
         slpinv_swing.holds({"tt": levels_at(0.2, 0.7)})
 
 
-def test_limits_hold_inside():
-    assert slpinv_swing.holds({"tt": levels_at(0.249, 0.651), "ss": levels_at(0.229, 0.671)})
+def test_limits_hold_just_inside():
+    assert slpinv_swing.holds({"tt": levels_at(0.219, 0.681), "ss": levels_at(0.219, 0.681)})
+
+
+def test_limits_hold_at_the_margin():
+    assert slpinv_swing.holds({"tt": levels_at(0.22, 0.68), "ss": levels_at(0.22, 0.68)})
 
 
 @pytest.mark.parametrize(
     "tt, ss",
     [
-        ((0.251, 0.70), (0.20, 0.70)),
-        ((0.20, 0.649), (0.20, 0.70)),
-        ((0.20, 0.70), (0.231, 0.70)),
-        ((0.20, 0.70), (0.20, 0.669)),
+        ((0.221, 0.70), (0.20, 0.70)),
+        ((0.20, 0.679), (0.20, 0.70)),
+        ((0.20, 0.70), (0.221, 0.70)),
+        ((0.20, 0.70), (0.20, 0.679)),
     ],
 )
 def test_limits_fail_just_past(tt, ss):
     assert not slpinv_swing.holds({"tt": levels_at(*tt), "ss": levels_at(*ss)})
+
+
+def test_margins_hand_calculation():
+    assert slpinv_swing.margins(levels_at(0.213, 0.714)) == pytest.approx((0.037, 0.064))
+
+
+# benches
+
+def bench_deck(name, corner="ss"):
+    return slpinv_swing.deck(slpinv_swing.DRAWN, studylib.CORNERS[corner], slpinv_swing.BENCHES[name])
+
+
+def instance_lines(deck, prefix):
+    return [line for line in deck.splitlines() if line.startswith(prefix)]
+
+
+def test_both_benches_build_with_their_choice_in_the_title():
+    shared, split = bench_deck("shared"), bench_deck("split")
+    assert "shared bench: loads on the DUT's VPWR source, VPB of each cell on its own VPWR" in shared.splitlines()[0]
+    assert "split bench: loads on a VPWR source of their own, VPB of every cell on the DUT's VPWR" in split.splitlines()[0]
+
+
+def test_shared_bench_wiring():
+    deck = bench_deck("shared")
+    assert instance_lines(deck, "Xdut") == ["Xdut a slp slpb y vpwr 0 vpwr 0 slpinv_1"]
+    assert instance_lines(deck, "Xload1 ") == ["Xload1 y slp slpb out1 vpwr 0 vpwr 0 slpinv_1"]
+    assert not instance_lines(deck, "Vload")
+
+
+def test_split_bench_wiring():
+    deck = bench_deck("split")
+    assert instance_lines(deck, "Xdut") == ["Xdut a slp slpb y vpwr 0 vpwr 0 slpinv_1"]
+    assert instance_lines(deck, "Xload1 ") == ["Xload1 y slp slpb out1 load_pwr 0 vpwr 0 slpinv_1"]
+    assert instance_lines(deck, "Vload") == ["Vload load_pwr 0 1.6"]
+
+
+def test_loaded_outputs_add_a_second_rank():
+    deck = slpinv_swing.deck(slpinv_swing.DRAWN, studylib.CORNERS["tt"],
+                             slpinv_swing.Bench("loaded", load_outputs="loaded"))
+    assert instance_lines(deck, "Xnext4") == ["Xnext4 out4 slp slpb end4 vpwr 0 vpwr 0 slpinv_1"]
+
+
+def test_choice_benches_change_one_thing_each():
+    shared = slpinv_swing.BENCHES["shared"]
+    names = [field for field in vars(shared) if field != "name"]
+    for bench in slpinv_swing.CHOICE_BENCHES:
+        changed = [field for field in names if getattr(bench, field) != getattr(shared, field)]
+        if bench.name == "split":
+            assert changed == ["load_supply", "wells"]
+        elif bench.name != "shared":
+            assert len(changed) == 1, bench.name
+
+
+@pytest.mark.parametrize("bench", [
+    slpinv_swing.Bench("garbled", wells="nwell"),
+    slpinv_swing.Bench("garbled", load_supply=""),
+    slpinv_swing.Bench("no ramp", ramp_ps=0.0),
+    slpinv_swing.Bench("too fast", half_period_ns=10.9),
+])
+def test_garbled_bench_fails(bench):
+    with pytest.raises(StudyError):
+        slpinv_swing.deck(slpinv_swing.DRAWN, studylib.CORNERS["tt"], bench)
+
+
+def test_fastest_toggle_that_still_reads_at_10_ns():
+    slpinv_swing.Bench("fast", half_period_ns=11.0).check()
+
+
+def test_missing_netlist_fails(tmp_path):
+    netlist = slpinv_swing.Netlist("extracted", tmp_path / "none.spice", "run `make extract` first")
+    with pytest.raises(StudyError, match="make extract"):
+        slpinv_swing.deck(netlist, studylib.CORNERS["tt"])
+
+
+# edge ratio: Y falls 100 ps after A rises and rises 200 ps after A falls, so tpLH/tpHL is 2
+
+def test_edge_ratio_second_simulation(tmp_path):
+    bench = slpinv_swing.BENCHES["shared"]
+    ramp = bench.ramp_ps / 1000
+    a_points, y_points = ["0 0"], ["0 1.8"]
+    for index, edge in enumerate(bench.edges_ns):
+        rising = index % 2 == 0
+        delay = 0.1 if rising else 0.2
+        a_points += [f"{edge:g}n {0 if rising else 1.8}", f"{edge + ramp:g}n {1.8 if rising else 0}"]
+        y_points += [f"{edge + delay:g}n {1.8 if rising else 0}", f"{edge + delay + ramp:g}n {0 if rising else 1.8}"]
+    deck = "\n".join([
+        "edge ratio",
+        f"Va a 0 PWL({' '.join(a_points)})",
+        f"Vy y 0 PWL({' '.join(y_points)})",
+        *control_block(bench.stop_ns, slpinv_swing.delay_measures(1.8)),
+    ]) + "\n"
+    readings = run_job(Job(tmp_path / "ratio", deck, ["tphl", "tplh"]))
+    assert readings["tphl"] == pytest.approx(100e-12, rel=1e-3)
+    assert slpinv_swing.edge_ratio(readings) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_zero_edge_delay_fails():
+    with pytest.raises(StudyError):
+        slpinv_swing.edge_ratio({"tphl": 0.0, "tplh": 80e-12})
+
+
+# creep readings: a 1k and 3k divider on 1.6 V, read at the operating point and in the transient
+
+def test_creep_readings_hand_calculation(tmp_path):
+    measures = [(name, "find v(low) at=1n") for name in slpinv_swing.creep_names() if not name.endswith("dc")]
+    deck = "\n".join([
+        "creep shares",
+        "Vpwr vpwr 0 1.6",
+        "Rtop vpwr low 3k",
+        "Rbottom low 0 1k",
+        *slpinv_swing.creep_control(2.0, {"low_dc": "low", "high_dc": "vpwr"}, measures),
+    ]) + "\n"
+    readings = run_job(Job(tmp_path / "creep", deck, slpinv_swing.creep_names()))
+    shares = dict(zip(slpinv_swing.creep_names(), slpinv_swing.creep_shares(readings, 1.6)))
+    assert shares["low_dc"] == pytest.approx(0.25, abs=1e-6)
+    assert shares["high_dc"] == pytest.approx(1.0, abs=1e-6)
+    assert shares["high_1000"] == pytest.approx(0.25, abs=1e-5)
+
+
+def test_creep_fails_on_a_missing_reading():
+    readings = {name: 0.5 for name in slpinv_swing.creep_names() if name != "high_dc"}
+    with pytest.raises(KeyError):
+        slpinv_swing.creep_shares(readings, 1.6)
 
 
 # hand calculation: dividers of 1k and 3k on 1.6 V give exactly a quarter and three quarters

@@ -128,15 +128,15 @@ def deck_header(corner: Corner) -> list[str]:
     ]
 
 
-def ramp_source(name: str, node: str, points: list[tuple[float, float]]) -> str:
-    """A PWL source from (time in ns, level in V) steps, each step a RAMP_PS linear ramp."""
+def ramp_source(name: str, node: str, points: list[tuple[float, float]], ramp_ps: float = RAMP_PS) -> str:
+    """A PWL source from (time in ns, level in V) steps, each step a linear ramp of ramp_ps."""
     text = [f"0 {points[0][1]:g}"]
     level = points[0][1]
     for time_ns, value in points[1:]:
         if value == level:
             continue
         text.append(f"{time_ns:g}n {level:g}")
-        text.append(f"{time_ns + RAMP_PS / 1000:g}n {value:g}")
+        text.append(f"{time_ns + ramp_ps / 1000:g}n {value:g}")
         level = value
     return f"V{name} {node} 0 PWL({' '.join(text)})"
 
