@@ -26,6 +26,23 @@ def test_levels_just_past_fail(figures, word):
     assert len(found) == 1 and word in found[0]
 
 
+@pytest.mark.parametrize("low, high", [(0.219, 0.681), (0.22, 0.68)])
+def test_swing_margin_just_inside(low, high):
+    for bench in ("shared", "split"):
+        assert extracted_check.short_of_margin(bench, "ss", low, high) == []
+
+
+@pytest.mark.parametrize("low, high, word", [(0.221, 0.70, "low"), (0.20, 0.679, "high")])
+def test_swing_margin_just_past(low, high, word):
+    found = extracted_check.short_of_margin("split", "tt", low, high)
+    assert len(found) == 1 and word in found[0] and "split bench" in found[0]
+
+
+def test_swing_margin_is_stricter_than_the_limits():
+    assert extracted_check.misses("slpinv_1", "ss", {"low": 0.23, "high": 0.66}) == []
+    assert len(extracted_check.short_of_margin("shared", "ss", 0.23, 0.66)) == 2
+
+
 @pytest.mark.parametrize("ratio, missed", [(0.8, False), (0.799, True), (1.25, False), (1.251, True)])
 def test_edge_balance_window_at_tt(ratio, missed):
     assert bool(extracted_check.misses("srinv_1", "tt", dict(GOOD_SRINV, ratio=ratio))) == missed

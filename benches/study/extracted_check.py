@@ -1,5 +1,5 @@
-"""The swing of slpinv_1 and the edge balance and retention of srinv_1, read on the netlists that
-`signoff extract signoff/hushqa.toml` writes, with the study benches. Run `make extract` first."""
+"""The swing of slpinv_1 in both of its benches and the edge balance and retention of srinv_1, read on the
+netlists that `signoff extract signoff/hushqa.toml` writes, with the study benches. Run `make extract` first."""
 
 from __future__ import annotations
 
@@ -48,6 +48,16 @@ LIMITS = {
 }
 
 
+def short_of_margin(bench: str, corner: str, low: float, high: float) -> list[str]:
+    """slpinv_1 levels that keep less than the swing study's margin from the locked limits."""
+    found = []
+    for kind, margin in zip(("low", "high"), slpinv_swing.margins({("low", 10): low, ("high", 10): high})):
+        if margin < slpinv_swing.MARGIN - 1e-9:
+            found.append(f"slpinv_1 {corner}, {bench} bench: {kind} keeps {margin:.3f} of margin, "
+                         f"less than {slpinv_swing.MARGIN}")
+    return found
+
+
 def misses(cell: str, corner: str, figures: dict[str, float]) -> list[str]:
     """The limits that a cell's figures at one corner miss; a figure that is absent is a miss too."""
     found = []
@@ -71,16 +81,16 @@ def main() -> int:
 
     slpinv = Extracted("slpinv_1")
     srinv = Extracted("srinv_1")
-    slpinv_swing.cell_lines = lambda sizing: sizing.lines
     srinv_sizing.cell_lines = lambda sizing: sizing.lines
     jobs, keys = [], []
     for key, corner in CORNERS.items():
-        names = [name for name, _ in slpinv_swing.measures()]
-        jobs.append(Job(WORK / f"slpinv_1_{key}", slpinv_swing.deck(slpinv, corner), names))
-        keys.append(("slpinv_1", key))
+        for bench in slpinv_swing.BENCHES.values():
+            names = [name for name, _ in slpinv_swing.measures(bench)]
+            jobs.append(Job(WORK / f"slpinv_1_{bench.name}_{key}", slpinv_swing.deck(slpinv, corner, bench), names))
+            keys.append(("slpinv_1", key, bench.name))
         names = [name for name, _ in srinv_sizing.measures(corner)]
         jobs.append(Job(WORK / f"srinv_1_{key}", srinv_sizing.deck(srinv, corner), names))
-        keys.append(("srinv_1", key))
+        keys.append(("srinv_1", key, ""))
     results, failures = run_jobs(jobs, worker_count(arguments.workers))
     if failures:
         for failure in failures:
@@ -88,23 +98,27 @@ def main() -> int:
         return 1
 
     rows = []
-    missed = []
-    for (cell, key), readings in zip(keys, results):
+    missed, short = [], []
+    for (cell, key, bench), readings in zip(keys, results):
         vdd = CORNERS[key].vdd
         if cell == "slpinv_1":
             levels = slpinv_swing.swing_levels(readings, vdd)
-            missed += misses(cell, key, {"low": levels[("low", 10)], "high": levels[("high", 10)]})
-            rows.append([cell, key, f"{levels[('low', 10)]:.3f}", f"{levels[('high', 10)]:.3f}", "", "", "", ""])
+            low, high = levels[("low", 10)], levels[("high", 10)]
+            missed += misses(cell, key, {"low": low, "high": high})
+            short += short_of_margin(bench, key, low, high)
+            rows.append([cell, key, bench, f"{low:.3f}", f"{high:.3f}", "", "", "", ""])
         else:
             values = srinv_sizing.figures(readings, vdd)
             missed += misses(cell, key, values)
-            rows.append([cell, key, "", "", f"{values['tplh_ps']:.1f}", f"{values['tphl_ps']:.1f}",
+            rows.append([cell, key, "", "", "", f"{values['tplh_ps']:.1f}", f"{values['tphl_ps']:.1f}",
                          f"{values['ratio']:.3f}", f"{values['retain1']:.3f} / {values['retain0']:.3f}"])
-    print(format_table(["cell", "corner", "low 10 ns", "high 10 ns", "tpLH ps", "tpHL ps", "tpLH/tpHL",
+    print(format_table(["cell", "corner", "bench", "low 10 ns", "high 10 ns", "tpLH ps", "tpHL ps", "tpLH/tpHL",
                         "retain 1 / 0"], rows))
     for line in missed:
         print(f"miss: {line}")
-    return 1 if missed else 0
+    for line in short:
+        print(f"short: {line}")
+    return 1 if missed or short else 0
 
 
 if __name__ == "__main__":
