@@ -144,7 +144,8 @@ def instance_lines(deck, prefix):
 def test_both_benches_build_with_their_choice_in_the_title():
     shared, split = bench_deck("shared"), bench_deck("split")
     assert "shared bench: loads on the DUT's VPWR source, VPB of each cell on its own VPWR" in shared.splitlines()[0]
-    assert "split bench: loads on a VPWR source of their own, VPB of every cell on the DUT's VPWR" in split.splitlines()[0]
+    assert ("split bench: loads on a VPWR source of their own, VPB of every cell on the DUT's VPWR"
+            in split.splitlines()[0])
 
 
 def test_shared_bench_wiring():
@@ -246,8 +247,13 @@ def test_creep_readings_hand_calculation(tmp_path):
 
 def test_creep_fails_on_a_missing_reading():
     readings = {name: 0.5 for name in slpinv_swing.creep_names() if name != "high_dc"}
-    with pytest.raises(KeyError):
+    with pytest.raises(StudyError, match="high_dc"):
         slpinv_swing.creep_shares(readings, 1.6)
+
+
+def test_creep_fails_on_zero_supply():
+    with pytest.raises(StudyError):
+        slpinv_swing.creep_shares({name: 0.5 for name in slpinv_swing.creep_names()}, 0.0)
 
 
 # hand calculation: dividers of 1k and 3k on 1.6 V give exactly a quarter and three quarters

@@ -6,7 +6,7 @@ from __future__ import annotations
 import argparse
 import itertools
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -68,7 +68,10 @@ class Bench:
             "dut": "VPB of every cell on the DUT's VPWR",
             "source": "VPB and VNB on sources of their own",
         },
-        "load_sleep": {"shared": "loads' SLP and SLPB on the DUT's sources", "own": "loads' SLP and SLPB on sources of their own"},
+        "load_sleep": {
+            "shared": "loads' SLP and SLPB on the DUT's sources",
+            "own": "loads' SLP and SLPB on sources of their own",
+        },
         "load_outputs": {"open": "load outputs open", "loaded": "each load output drives one more slpinv_1"},
     }
 
@@ -174,7 +177,7 @@ class Netlist:
         ]
 
 
-# six nfet fingers with the kit's inverter sizes, as drawn before the margin became 0.03 at both corners
+# the size drawn before the margin became 0.03 at both corners
 PREVIOUS = Sizing(Device(NFET, 1, 0.64), Device(PFET, 1, 1.00), Device(NFET_LVT, 6, 0.68),
                   Device(PFET_LVT, 3, 1.00, 0.35))
 DRAWN = Sizing(Device(NFET, 1, 0.42), Device(PFET, 1, 0.50), Device(NFET_LVT, 8, 0.68),
@@ -193,17 +196,15 @@ def flavour(device: Device) -> str:
 
 def sweep() -> list[Sizing]:
     sizings = []
-    for (n_width, p_width), n_fingers, (p_fingers, p_finger) in itertools.product(INVERTERS, HEADER_FINGERS, FOOTERS):
+    for (n_width, p_width), n_fingers, (p_fingers, p_width_sleep) in itertools.product(
+        INVERTERS, HEADER_FINGERS, FOOTERS
+    ):
         sizings.append(Sizing(Device(NFET, 1, n_width), Device(PFET, 1, p_width), Device(NFET_LVT, n_fingers, 0.68),
-                              Device(PFET_LVT, p_fingers, p_finger, 0.35)))
+                              Device(PFET_LVT, p_fingers, p_width_sleep, 0.35)))
     for sizing in (PREVIOUS, DRAWN):
         if sizing not in sizings:
             sizings.append(sizing)
     return sizings
-
-
-def cell_lines(cell: Sizing | Netlist) -> list[str]:
-    return cell.lines
 
 
 def reading_name(edge: int, step: int) -> str:
@@ -266,7 +267,7 @@ def deck(cell: Sizing | Netlist, corner: Corner, bench: Bench = BENCHES["shared"
         f"slpinv_1 swing, {cell.label}, {corner.name}, {bench.name} bench: {bench.summary} (written by {COMMAND})",
         *deck_header(corner),
         "",
-        *cell_lines(cell),
+        *cell.lines,
         "",
         *sources,
         ramp_source("a", "a", steps, bench.ramp_ps),
@@ -337,7 +338,7 @@ def edge_ratio(readings: dict[str, float]) -> float:
 
 
 def study_cells() -> list[Sizing | Netlist]:
-    return [DRAWN, Netlist("schematic", SCHEMATIC, "the hand-written schematic"),
+    return [DRAWN, Netlist("handwritten", SCHEMATIC, "the hand-written schematic"),
             Netlist("extracted", EXTRACTED, "run `make extract` first")]
 
 
@@ -390,7 +391,7 @@ def creep_deck(cell: Sizing | Netlist, corner: Corner, bench: Bench = BENCHES["s
         f"{bench.ramp_ps:g} ps ramp, one edge each way held for 1 us (written by {COMMAND})",
         *deck_header(corner),
         "",
-        *cell_lines(cell),
+        *cell.lines,
         "",
         *sources,
         ramp_source("a", "a", steps, bench.ramp_ps),
@@ -424,6 +425,9 @@ def creep_shares(readings: dict[str, float], vdd: float) -> list[float]:
     """Every creep reading as a share of the supply, in the order of creep_names."""
     if vdd <= 0:
         raise StudyError(f"supply must be positive, not {vdd}")
+    missing = [name for name in creep_names() if name not in readings]
+    if missing:
+        raise StudyError(f"no creep reading {', '.join(missing)}")
     return [readings[name] / vdd for name in creep_names()]
 
 
