@@ -3,164 +3,230 @@ Swing study of slpinv_1
 
 hushqa_hs__slpinv_1 is the novel sleepy inverter of Rajani and Kulkarni ("Novel Sleep Transistor
 Techniques for Low Leakage Power Peripheral Circuits", section 3.2). The inverter sits between the
-virtual rails VVPWR and VVGND. VVPWR is fed from VPWR by an nfet whose gate is SLPB, and VVGND is tied to
-VGND by a pfet whose gate is SLP. In the active mode (SLP low, SLPB high) both sleep devices pass only
+virtual rails VVPWR and VVGND. VVPWR is fed from VPWR by nfets whose gate is SLPB, and VVGND is tied to
+VGND by pfets whose gate is SLP. In the active mode (SLP low, SLPB high) both sleep devices pass only
 their weak level, so VVPWR sits about one body-biased nfet threshold below VPWR and VVGND about one pfet
-threshold above VGND. Y never reaches either rail and keeps creeping towards them for tens of
-nanoseconds after each edge, through the sleep devices in weak inversion.
+threshold above VGND. After each edge the sleep devices charge Y, the inverter's drains and the gates of
+the load in weak inversion, so Y never reaches either rail and keeps creeping towards them for
+microseconds.
 
-The specification holds the low output of slpinv_1 at no more than 0.25 of the supply and the high
-output at no less than 0.65, read 10 ns after the input edge with four of its own inputs as load, at
-tt_025C_1v80 and ss_100C_1v60. The question is how large the two sleep devices must be to hold both
-limits at ss with a margin of 0.02 of the supply, and whether low-threshold inverter devices help.
+The specification holds the low output at no more than 0.25 of the supply and the high output at no less
+than 0.65, read 10 ns after the input edge with four of the cell's own inputs as load, at tt_025C_1v80
+and ss_100C_1v60. We size the cell so that both levels keep 0.03 of margin at both corners on the
+RC-extracted netlist, in both of the benches below: the low at most 0.22 and the high at least 0.68. The
+stated swing (0.25 and 0.65 in the library manifest) is a reading 10 ns after the edge, not a settled
+level (section Creep).
 
 Testbench
 ---------
 
 The schematic is simulated in ngspice with the combined sky130A models. Every finger is a separate
-instance with 0.29 um of diffusion on each side (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)). We keep
-the junctions because the creep rate depends on the charge that the sleep devices must move.
+instance with 0.29 um of diffusion on each side (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), because the
+creep rate depends on the charge that the sleep devices must move. The extracted netlist is the one
+that ``signoff extract signoff/hushqa.toml`` writes with ``parasitics = "rc"``, used for the cell under
+test and for its four loads.
 
-========================  ==========================================================================
-item                      setting
-========================  ==========================================================================
-inverter                  nfet_01v8 1 x 0.64 um and pfet_01v8 1 x 1.00 um, L = 0.15 um
-sleep nfet (VPWR, VVPWR)  nfet_01v8_lvt, 1 to 8 fingers of 0.64 um and 6 fingers of 0.68 um as drawn,
-                          L = 0.15 um
-sleep pfet (VVGND, VGND)  pfet_01v8_lvt, 1 to 4 fingers of 1.00 um, L = 0.35 um
-mode                      active (SLP = 0, SLPB = VPWR)
-input A                   linear ramp of 50 ps from 10 % to 90 % (62.5 ps in all), starting low from the
-                          operating point and toggling every 20 ns for three cycles
-load                      four slpinv_1 with A on Y, active, outputs open
-readings                  Y 6 ns and 10 ns after the 50 % point of every input edge
-========================  ==========================================================================
+============  ==============================================================================================
+item          setting
+============  ==============================================================================================
+mode          active (SLP = 0, SLPB = VPWR)
+input A       linear ramp of 50 ps from 10 % to 90 % (62.5 ps in all), starting low from the operating point
+              and toggling every 20 ns for three cycles
+load          four slpinv_1 with A on Y, active, outputs open
+readings      Y 6 ns and 10 ns after the 50 % point of every input edge, and the delays from A to Y at half
+              the supply on the second cycle
+============  ==============================================================================================
 
 The low level is the greatest reading over the three rising input edges and the high level the least
-over the three falling ones. The worst low follows the first edge, which starts from the operating
-point, and the worst high follows a later one. Every level is a share of the supply.
+over the three falling ones. Every level is a share of the supply.
 
-Results
--------
+The wiring of the supplies is a named option of ``benches/study/slpinv_swing.py`` (``--bench shared`` or
+``--bench split``) and of the ``BENCHES`` table that ``benches/study/extracted_check.py`` runs. Every deck
+names its bench and the choices in its title line, for example ``slpinv_1 swing, extracted,
+ss_100C_1v60, split bench: loads on a VPWR source of their own, VPB of every cell on the DUT's VPWR,
+...``.
 
-The table lists the sizes with the kit's standard inverter, in the order that
-``python3 benches/study/slpinv_swing.py`` prints them, without its tt readings at 6 ns. A size is given
-as fingers x finger width in um and the threshold type, and the svt row uses L = 0.15 um for both sleep
-devices. Width is an estimate of the cell width that the four devices take, at 0.45 um a finger for
-L = 0.15 um and 0.65 um for L = 0.35 um, so it does not change with the finger width. A size holds when
-both limits are met at tt and both are met with the 0.02 margin at ss (low at most 0.23, high at least
-0.67).
+======  ==================================================================================================
+bench   wiring
+======  ==================================================================================================
+shared  the DUT and its loads on one VPWR source, VPB of each cell on VPWR, VNB on ground, one pair of
+        sleep sources (the default, and the bench of the size sweep)
+split   the loads on a VPWR source of their own, VPB of every cell on the DUT's VPWR, the rest as shared
+======  ==================================================================================================
 
-==========  ==========  ========  ============  =============  ===========  ============  ============  =============  =====
-sleep n     sleep p     width um  tt low 10 ns  tt high 10 ns  ss low 6 ns  ss low 10 ns  ss high 6 ns  ss high 10 ns  holds
-==========  ==========  ========  ============  =============  ===========  ============  ============  =============  =====
-1x0.64 lvt  1x1.00 lvt  2.00      0.253         0.666          0.272        0.262         0.620         0.631          no
-1x0.64 lvt  2x1.00 lvt  2.65      0.234         0.669          0.251        0.242         0.617         0.627          no
-1x0.64 lvt  3x1.00 lvt  3.30      0.222         0.670          0.240        0.233         0.615         0.624          no
-1x0.64 lvt  4x1.00 lvt  3.95      0.215         0.671          0.233        0.225         0.613         0.623          no
-2x0.64 lvt  1x1.00 lvt  2.45      0.252         0.682          0.274        0.264         0.638         0.647          no
-2x0.64 lvt  2x1.00 lvt  3.10      0.230         0.684          0.253        0.244         0.634         0.643          no
-2x0.64 lvt  3x1.00 lvt  3.75      0.219         0.685          0.242        0.231         0.632         0.641          no
-2x0.64 lvt  4x1.00 lvt  4.40      0.212         0.686          0.235        0.221         0.630         0.641          no
-3x0.64 lvt  1x1.00 lvt  2.90      0.249         0.690          0.275        0.265         0.647         0.656          no
-3x0.64 lvt  2x1.00 lvt  3.55      0.228         0.693          0.254        0.241         0.644         0.652          no
-3x0.64 lvt  3x1.00 lvt  4.20      0.217         0.694          0.243        0.227         0.641         0.653          no
-3x0.64 lvt  4x1.00 lvt  4.85      0.210         0.694          0.236        0.218         0.640         0.654          no
-4x0.64 lvt  1x1.00 lvt  3.35      0.247         0.696          0.275        0.263         0.654         0.662          no
-4x0.64 lvt  2x1.00 lvt  4.00      0.226         0.698          0.254        0.238         0.650         0.660          no
-4x0.64 lvt  3x1.00 lvt  4.65      0.216         0.699          0.244        0.225         0.648         0.661          no
-4x0.64 lvt  4x1.00 lvt  5.30      0.209         0.700          0.235        0.216         0.647         0.662          no
-4x0.64 svt  4x1.00 svt  4.50      0.338         0.647          0.336        0.317         0.609         0.622          no
-5x0.64 lvt  3x1.00 lvt  5.10      0.215         0.703          0.242        0.223         0.653         0.667          no
-5x0.64 lvt  4x1.00 lvt  5.75      0.208         0.704          0.233        0.214         0.652         0.669          no
-6x0.64 lvt  3x1.00 lvt  5.55      0.214         0.706          0.240        0.221         0.657         0.672          yes
-6x0.64 lvt  4x1.00 lvt  6.20      0.207         0.707          0.231        0.213         0.655         0.674          yes
-7x0.64 lvt  3x1.00 lvt  6.00      0.213         0.709          0.238        0.219         0.660         0.676          yes
-7x0.64 lvt  4x1.00 lvt  6.65      0.207         0.710          0.229        0.212         0.659         0.678          yes
-8x0.64 lvt  3x1.00 lvt  6.45      0.212         0.711          0.236        0.218         0.663         0.680          yes
-8x0.64 lvt  4x1.00 lvt  7.10      0.206         0.712          0.227        0.211         0.662         0.681          yes
-6x0.68 lvt  3x1.00 lvt  5.55      0.214         0.708          0.239        0.220         0.659         0.675          yes
-==========  ==========  ========  ============  =============  ===========  ============  ============  =============  =====
+Bench choices
+-------------
 
-The low level is set mostly by the sleep pfet and the high level by the sleep nfet, and each improves by
-about 0.015 to 0.02 of the supply for every doubling of its width. The ss high is the hard limit. Four
-nfet fingers reach only 0.662, so no size of up to four fingers holds the margin, and the sweep was
-extended to eight nfet fingers with three and four pfet fingers. Between 6 ns and 10 ns the ss levels
-still move by about 0.01 to 0.02, which is the creep that the fixed 10 ns reading point is there to pin
-down.
+A split bench of this kind once read a high of 0.647 at ss for the previous size (six nfet fingers),
+against 0.665 in the shared bench. We tried each bench choice alone, starting from the shared bench.
+The table gives the levels of the drawn size on the study schematic and on the extracted netlist, as
+``python3 benches/study/slpinv_swing.py --choices`` prints them (60 ngspice runs, 109 s on 3 workers,
+with the hand-written schematic as a third netlist).
 
-Low-threshold inverter devices (nfet_01v8_lvt 0.64 um and pfet_01v8_lvt 1.00 um at L = 0.35 um) do
-not help. At every sleep size of up to four fingers each they lower the ss high by 0.001 to 0.009, they
-move the ss low by at most 0.009 (upwards in most rows), and the longer pfet costs 0.2 um of width.
-Standard-threshold sleep devices (nfet_01v8 and pfet_01v8, four fingers each) miss the low limit at
-both corners (0.338 at tt and 0.317 at ss).
+====================  ======  =======  ======  =======  ======  =======  ======  =======
+choice                schematic                         extracted
+--------------------  --------------------------------  --------------------------------
+bench                 tt low  tt high  ss low  ss high  tt low  tt high  ss low  ss high
+====================  ======  =======  ======  =======  ======  =======  ======  =======
+shared                0.205   0.721    0.208   0.693    0.213   0.714    0.219   0.682
+loads on own VPWR     0.205   0.721    0.208   0.693    0.213   0.714    0.219   0.682
+split                 0.205   0.721    0.208   0.693    0.213   0.714    0.219   0.682
+VPB and VNB sources   0.205   0.721    0.208   0.693    0.213   0.714    0.219   0.682
+loads' own SLP, SLPB  0.205   0.721    0.208   0.693    0.213   0.714    0.219   0.682
+loaded load outputs   0.209   0.718    0.212   0.694    0.219   0.710    0.225   0.688
+ramp of 10 ps         0.205   0.721    0.208   0.693    0.213   0.714    0.219   0.682
+ramp of 500 ps        0.205   0.721    0.208   0.692    0.214   0.714    0.220   0.681
+A every 12 ns         0.205   0.721    0.208   0.692    0.214   0.714    0.220   0.682
+A every 100 ns        0.204   0.721    0.206   0.694    0.212   0.715    0.217   0.682
+read at 6 ns          0.218   0.708    0.224   0.678    0.229   0.700    0.239   0.671
+====================  ======  =======  ======  =======  ======  =======  ======  =======
+
+Every source in these benches is ideal, so which source feeds the loads, the wells or the loads' sleep
+pins cannot change any node of the cell under test. The first five rows agree to the last printed digit,
+and they did for the previous size too (0.228 low and 0.665 high at ss after extraction in both
+benches). What does move the levels is the read time, by far (reading at 6 ns raises the extracted ss
+low by 0.020 and lowers the ss high by 0.011), and a second rank of loads on the load outputs (the
+extracted ss low and ss high both rise by 0.006). The ramp and the toggle rate move a level by 0.002 at
+most. None of these choices reproduces the 0.647 reading. The same command on the previous layout gave
+0.655 as the lowest extracted ss high of any choice, at the 6 ns read time.
+
+Note that the drawn size keeps 0.03 of margin in the shared and split benches only. With a second rank
+of loads its extracted ss low is 0.225, which keeps 0.025.
+
+Sizing
+------
+
+Three things set the levels at 10 ns. The header nfets (nfet_01v8_lvt, L = 0.15 um) lift the high, the
+footer pfets (pfet_01v8_lvt at its least L of 0.35 um) pull down the low, and the inverter size moves
+both, because the gates of the four loads and the inverter's own drains are the charge that the sleep
+devices must move in weak inversion. The two-row layout holds an lvt nfet finger of 0.68 um and an lvt
+pfet finger of 1.09 um at most, because their lvtn must stay 0.19 um clear of the rail centre lines.
+
+``python3 benches/study/slpinv_swing.py`` sweeps the inverter (0.64/1.00 um, 0.42/0.50 um and 0.42/0.42
+um for the nfet and the pfet), 6 to 10 header fingers of 0.68 um and 2 or 3 footer fingers of 1.00 or
+1.09 um on the schematic, in the shared bench (120 ngspice runs, 214 s on 3 workers). With ``--bench
+split`` it prints the same table to the last digit (120 runs, 188 s). A size holds when both levels keep
+0.03 at both corners. Some of its rows are given below, with the tt edge ratio tpLH/tpHL. Width is the
+script's estimate of the width that the four devices take (0.45 um a finger at L = 0.15 um and 0.65 um
+at L = 0.35 um).
+
+============  =======  ======  ========  ======  =======  ======  =======  ========  =====
+inverter n/p  header   footer  width um  tt low  tt high  ss low  ss high  tt ratio  holds
+============  =======  ======  ========  ======  =======  ======  =======  ========  =====
+0.64/1.00     6x0.68   3x1.00  5.55      0.214   0.708    0.220   0.675    2.46      no
+0.64/1.00     8x0.68   3x1.00  6.45      0.212   0.713    0.218   0.682    2.23      yes
+0.64/1.00     10x0.68  3x1.00  7.35      0.211   0.716    0.216   0.688    2.04      yes
+0.64/1.00     10x0.68  2x1.00  6.70      0.220   0.716    0.227   0.686    1.58      no
+0.42/0.50     6x0.68   3x1.00  5.55      0.200   0.717    0.203   0.688    2.93      yes
+0.42/0.50     8x0.68   2x1.00  5.80      0.207   0.721    0.211   0.692    2.08      yes
+0.42/0.50     8x0.68   2x1.09  5.80      0.205   0.721    0.208   0.693    2.19      yes
+0.42/0.50     8x0.68   3x1.09  6.45      0.197   0.722    0.198   0.695    2.79      yes
+0.42/0.42     8x0.68   2x1.09  5.80      0.203   0.722    0.206   0.694    2.56      yes
+============  =======  ======  ========  ======  =======  ======  =======  ========  =====
+
+Going from the previous inverter of 0.64/1.00 um to 0.42/0.50 um is worth about as much at ss as four
+more header fingers. Extraction takes 0.005 to 0.013 from each margin, a little more for the small
+inverter, whose wiring is then a larger part of the load, so the schematic only narrows the search and
+trial layouts decide. Each trial sets the sizes in ``cells/slpinv/recipe.py``, the schematic and
+``sites``, and runs ``make extract && python3 benches/study/extracted_check.py`` (6 ngspice runs, about
+20 s with the extraction). The shared and split benches read the same levels in every trial.
+
+============  ======  ======  =====  ======  =======  ======  =======  =====
+inverter n/p  header  footer  sites  tt low  tt high  ss low  ss high  holds
+============  ======  ======  =====  ======  =======  ======  =======  =====
+0.64/1.00     6x0.68  3x1.00  14     0.219   0.702    0.228   0.665    no
+0.42/0.50     6x0.68  3x1.00  14     0.207   0.710    0.213   0.675    no
+0.42/0.50     8x0.68  2x1.00  14     0.216   0.714    0.223   0.682    no
+0.42/0.50     8x0.68  2x1.09  14     0.213   0.714    0.219   0.682    yes
+0.42/0.42     8x0.68  2x1.09  14     0.212   0.715    0.218   0.682    yes
+0.42/0.50     8x0.68  3x1.09  16     0.204   0.715    0.208   0.682    yes
+0.42/0.50     9x0.68  3x1.00  17     0.206   0.717    0.211   0.685    yes
+============  ======  ======  =====  ======  =======  ======  =======  =====
 
 Chosen sizes
 ------------
 
-The smallest size that holds is six sleep nfet fingers with three sleep pfet fingers. The layout draws
-the nfet fingers 0.68 um wide, which is the most that an lvt nfet can take in the n row. The n diffusion
-hangs from y = 1.05 um, and its lvtn must stay 0.19 um (half the 0.38 um lvtn spacing) clear of the
-VGND rail's centre line, where the lvtn of a flipped neighbour may lie. Among sizes of equal width the
-script picks the one whose smaller ss margin is the larger, which is the drawn size.
+We draw eight header fingers, two footer fingers of 1.09 um and a 0.42/0.50 um inverter, which keeps the
+cell at 14 sites (6.72 um), as ``hushqa draw`` prints it. The 0.42/0.42 um inverter holds the low by
+0.001 more, but its tt edge ratio is 2.56 against 2.19 on the schematic. The inverter devices now lie in
+the models' narrowest bins (0.42 to 0.55 um).
 
-===========  ==================  =======  ============  ======
-device       model               fingers  finger W um   L um
-===========  ==================  =======  ============  ======
-inverter n   nfet_01v8           1        0.64          0.15
-inverter p   pfet_01v8           1        1.00          0.15
-sleep n      nfet_01v8_lvt       6        0.68          0.15
-sleep p      pfet_01v8_lvt       3        1.00          0.35
-===========  ==================  =======  ============  ======
+===========  ===============  ====================  ====================
+device       model            previous              drawn
+===========  ===============  ====================  ====================
+inverter n   nfet_01v8        1 x 0.64 / 0.15       1 x 0.42 / 0.15
+inverter p   pfet_01v8        1 x 1.00 / 0.15       1 x 0.50 / 0.15
+header       nfet_01v8_lvt    6 x 0.68 / 0.15       8 x 0.68 / 0.15
+footer       pfet_01v8_lvt    3 x 1.00 / 0.35       2 x 1.09 / 0.35
+===========  ===============  ====================  ====================
 
-At ss it gives a low of 0.220 and a high of 0.675 of the supply 10 ns after the edge, and 0.214 and
-0.708 at tt, as the last row that ``python3 benches/study/slpinv_swing.py`` prints. The high margin at
-ss is 0.025, against 0.022 with 0.64 um fingers. We asked for 0.02 at ss because the wiring on Y and
-VVPWR was expected to slow the creep further. The drawn cell is 14 sites (6.72 um) wide, as
-``hushqa draw`` prints it, against 3 sites for sky130_fd_sc_hs__inv_1 in the kit's LEF. Note that the
-combined models have no bin for a finger narrower than 0.42 um at L = 0.15 um, so the layout minimum of
-0.36 um for an nfet cannot be simulated.
+Sizes are fingers x W / L in um. The levels and margins of both sizes after extraction, in both
+benches, as ``make extract && python3 benches/study/extracted_check.py`` prints them (6 ngspice runs,
+11 s on 3 workers), are given below.
 
-After extraction
-----------------
+======  ==========  ==================  ==================  ==================
+corner  bench       previous low/high   drawn low/high      drawn margins
+======  ==========  ==================  ==================  ==================
+tt      shared      0.219 / 0.702       0.213 / 0.714       0.037 / 0.064
+tt      split       0.219 / 0.702       0.213 / 0.714       0.037 / 0.064
+ss      shared      0.228 / 0.665       0.219 / 0.682       0.031 / 0.032
+ss      split       0.228 / 0.665       0.219 / 0.682       0.031 / 0.032
+======  ==========  ==================  ==================  ==================
 
-The same bench was run on the netlist that ``signoff extract signoff/hushqa.toml`` writes from the
-layout, for the cell under test and for its four loads. The sign-off configuration sets
-``parasitics = "rc"``, so the netlist has the drawn junction areas, the capacitance between nets and
-the resistance of the wiring. The levels below come from this RC extraction, and the last two columns
-keep the earlier run on the extraction with capacitance only for comparison. Each margin is the distance
-from the RC level to its limit.
+On the study schematic the drawn size reads 0.205 / 0.721 at tt and 0.208 / 0.693 at ss, and on the
+hand-written schematic, which has no junction areas, 0.203 / 0.726 and 0.206 / 0.702 (the
+``handwritten`` rows of ``--choices``). The ss margins after extraction are thin, 0.001 and 0.002 beyond
+the 0.03 that we ask for. More margin costs width. A third footer finger (16 sites) keeps 0.042 and
+0.032 at ss, and nine header fingers with three footer fingers of 1.00 um (17 sites) keep 0.039 and
+0.035. The 16-site size also keeps 0.03 with a second rank of loads (ss low 0.213 and high 0.687 after
+extraction, from ``--choices`` on that layout, 60 runs, 129 s).
+
+The specification also holds tpLH/tpHL of slpinv_1 between 0.8 and 1.25 at tt after extraction. That
+row is still open, because the slpinv_1 bench of sign-off is not written. On the schematic the ratio is
+2.19 for the drawn size and was 2.46 for the previous one, and no size of the sweep comes below 1.58.
+The rising edge through the weak header is the slow one.
+
+Creep
+-----
+
+After an edge the levels keep moving long past the 10 ns reading. The table holds one rising and one
+falling edge, each held for 1 us, read 10 ns, 100 ns and 1 us after the edge, and the operating point
+with A held low or high, as ``python3 benches/study/slpinv_swing.py --creep`` prints them (8 ngspice
+runs, 208 s on 3 workers).
+
+=========  ======  =====  ======  =====  =====  =====  ======  =====  =====
+drawn      corner  low                          high
+---------  ------  ---------------------------  ---------------------------
+netlist            10 ns  100 ns  1 us   DC     10 ns  100 ns  1 us   DC
+=========  ======  =====  ======  =====  =====  =====  ======  =====  =====
+schematic  tt      0.204  0.160   0.074  0.066  0.721  0.770   0.815  0.880
+schematic  ss      0.206  0.151   0.059  0.038  0.693  0.763   0.824  0.902
+extracted  tt      0.211  0.164   0.084  0.066  0.715  0.765   0.811  0.880
+extracted  ss      0.216  0.157   0.070  0.040  0.683  0.757   0.819  0.909
+=========  ======  =====  ======  =====  =====  =====  ======  =====  =====
+
+At tt the extracted low falls from 0.211 of the supply 10 ns after the edge to 0.084 by 1 us and 0.066
+at DC, and the high rises from 0.715 to 0.811 and 0.880. The 10 ns readings here follow a single edge
+from the operating point, so they are a little kinder than the worst of the toggling bench. The previous
+size moved the same way on the schematic (tt low 0.214, 0.083 at 1 us and 0.067 at DC; tt high 0.707,
+0.803 and 0.879).
+
+Reproducing
+-----------
+
+The tables were made from the repository root with the commands below, on the shared 8-core machine with
+at most three ngspice runs at once, and the trial layouts as described in section Sizing.
 
 .. code-block:: sh
 
-   make extract && python3 benches/study/extracted_check.py
+   python3 benches/study/slpinv_swing.py --workers 3             # size sweep, shared bench
+   python3 benches/study/slpinv_swing.py --workers 3 --bench split
+   python3 benches/study/slpinv_swing.py --workers 3 --choices   # needs make extract
+   python3 benches/study/slpinv_swing.py --workers 3 --creep     # needs make extract
+   make extract && python3 benches/study/extracted_check.py --workers 3
 
-======  =========  ==========  ==========  ===========  ===========  ============
-corner  low 10 ns  high 10 ns  low margin  high margin  low, C only  high, C only
-======  =========  ==========  ==========  ===========  ===========  ============
-tt      0.219      0.702       0.031       0.052        0.219        0.702
-ss      0.228      0.665       0.022       0.015        0.228        0.665
-======  =========  ==========  ==========  ===========  ===========  ============
-
-Wire resistance leaves both levels the same to three decimals at both corners. Both limits hold at both
-corners, but the high level at ss keeps only 0.015 of margin over the 0.65 row, less than the 0.02 that
-the schematic study aimed for. Against the schematic of the drawn size, extraction lowers the ss high by
-0.010 and raises the ss low by 0.008. These are the study benches on the extracted netlist, not the
-slpinv_1 bench of sign-off, which is not written yet.
-
-The check takes about 8 s after the extraction and also runs the srinv_1 bench (Sizing of srinv_1,
-section After extraction). It stops with an error when an extracted netlist is missing or a run fails.
-It exits with a non-zero code and a line for each miss when a level lies past a locked limit.
-
-Reproducing the table
----------------------
-
-The table was produced with the following command, run from the repository root.
-
-.. code-block:: sh
-
-   python3 benches/study/slpinv_swing.py
-
-It runs 84 ngspice transients (42 sizes at two corners), at most six at a time, and takes about 1.5
-minutes on the shared 8-core machine. The decks and logs are written to ``build/study/slpinv_swing/``,
-one folder a case. The script prints every row, including the low-threshold inverter rows, and exits
-with a non-zero code when an ngspice run fails, a reading is missing, or the drawn size does not hold.
+The decks and logs go to ``build/study/slpinv_swing/`` and ``build/study/extracted/``, one folder a
+case. The sweep exits with a non-zero code when a run fails, a reading is missing or the drawn size does
+not hold on the schematic. ``extracted_check.py`` exits with a non-zero code and prints a ``miss`` line
+for a level past a locked limit and a ``short`` line for one that keeps less than 0.03 of margin, in
+either bench.
