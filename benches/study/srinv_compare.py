@@ -25,6 +25,7 @@ from studylib import (  # noqa: E402
     deck_header,
     format_table,
     model_library,
+    ramp_source,
     run_jobs,
     run_main,
     worker_count,
@@ -159,15 +160,7 @@ def lef_area(text: str, cell: str, where: Path | str = "LEF") -> float:
 
 def pwl(node: str, changes: list[tuple[float, int]], vdd: float) -> str:
     """A source stepping between 0 and vdd at the given times (ns), each step a linear ramp of RAMP_NS."""
-    level = changes[0][1]
-    points = [f"0 {vdd * level:g}"]
-    for time_ns, value in changes[1:]:
-        if value == level:
-            continue
-        points.append(f"{time_ns:g}n {vdd * level:g}")
-        points.append(f"{time_ns + RAMP_NS:g}n {vdd * value:g}")
-        level = value
-    return f"V{node} {node} 0 PWL({' '.join(points)})"
+    return ramp_source(node, node, [(time_ns, vdd * value) for time_ns, value in changes], RAMP_NS * 1000)
 
 
 def ramp_middle_ns(time_ns: float) -> float:
