@@ -11,10 +11,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KITREF := $(patsubst %,build/kitref/sky130_fd_sc_hs__%.spice,inv_1 inv_2 xor2_1 xnor2_1)
+# one Liberty file a library and corner: the library's own and those that cells name, at the locked corners
+LIBRARIES := hushqa_hs $(shell sed -n 's/^liberty = "\(.*\)"$$/\1/p' cells/library.toml | sort -u)
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && /^name = / {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/hushqa.limits.toml)
+LIBS := $(foreach library,$(LIBRARIES),$(CORNERS:%=build/lib/$(library)__%.lib))
 SOURCES := $(wildcard cells/*/recipe.py hushqa/*.py hushqa/draw/*.py) cells/library.toml template/sky130hs.toml
 SCHEMATICS := $(wildcard cells/*/*.spice)
+CHAR_SOURCES := $(wildcard hushqa/char/*.py) hushqa/cli.py hushqa/manifest.py cells/library.toml signoff/hushqa.limits.toml
 
-.PHONY: all venv gds lef extract kitref views signoff test pytest pending clean FORCE
+.PHONY: all venv gds lef extract kitref lib views signoff test pytest pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff pending
@@ -33,7 +38,7 @@ venv: $(VENV)/.installed
 $(GDS) $(LEF) &: $(SOURCES) | $(VENV)/.installed
 	$(TIMED) draw $(HUSHQA) draw --out build
 
-$(shell find build/gds build/lef -type f -empty 2>/dev/null): FORCE
+$(shell find build/gds build/lef build/lib -type f -empty 2>/dev/null): FORCE
 
 gds: $(GDS)
 lef: $(LEF)
@@ -52,11 +57,18 @@ $(KITREF) &: scripts/kitref.tcl
 
 kitref: $(KITREF)
 
-# copy the built abstracts over the committed ones, after a change to a layout
-views: $(LEF)
-	cp $(LEF) views/lef/
+# Every library is written at once from the extracted netlists, or none of them.
+$(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.installed
+	$(TIMED) lib $(HUSHQA) char --out build/lib
 
-signoff: $(GDS) $(LEF)
+lib: $(LIBS)
+
+# copy the built abstracts and libraries over the committed ones, after a change to a layout or a model
+views: $(LEF) $(LIBS)
+	cp $(LEF) views/lef/
+	cp $(LIBS) views/lib/
+
+signoff: $(GDS) $(LEF) $(LIBS)
 	$(TIMED) signoff signoff run $(CONFIG)
 
 pytest: | $(VENV)/.installed

@@ -11,6 +11,7 @@ import time
 
 from hushqa import manifest as manifest_mod
 from hushqa import template as template_mod
+from hushqa.char import CharError
 from hushqa.draw import DrawError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -164,6 +165,12 @@ def cmd_draw(args):
           flush=True)
 
 
+def cmd_char(args):
+    from hushqa.char import run
+
+    run.main(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hushqa")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -173,10 +180,19 @@ def main(argv=None):
     draw.add_argument("--out", default="build")
     draw.add_argument("cell", nargs="*")
     draw.set_defaults(func=cmd_draw)
+    char = sub.add_parser("char", help="characterise every cell, or the named cells, into Liberty at each corner")
+    char.add_argument("--manifest", default="cells/library.toml")
+    char.add_argument("--limits", default="signoff/hushqa.limits.toml")
+    char.add_argument("--netlists", default="build/extracted")
+    char.add_argument("--out", default="build/lib")
+    char.add_argument("--work", default="build/char")
+    char.add_argument("--workers", type=int, default=0, help="ngspice sessions side by side (default: free cores)")
+    char.add_argument("cell", nargs="*")
+    char.set_defaults(func=cmd_char)
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (DrawError, manifest_mod.ManifestError, template_mod.TemplateError, OSError) as error:
+    except (DrawError, CharError, manifest_mod.ManifestError, template_mod.TemplateError, OSError) as error:
         print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

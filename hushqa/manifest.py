@@ -2,7 +2,7 @@
 
 import pathlib
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 class ManifestError(ValueError):
@@ -24,6 +24,11 @@ class Manifest:
     template: str
     site: str
     cells: dict
+    libraries: dict = field(default_factory=dict)
+
+    def liberty(self, cell):
+        """The Liberty library that holds a cell: its own `liberty`, else the library's name."""
+        return self.cells[cell].get("liberty", self.name)
 
 
 def _whole(value):
@@ -75,4 +80,37 @@ def load(path):
         cells[name] = entry
     if not cells:
         raise ManifestError(f"{path}: no cells")
-    return Manifest(path, library["name"], library["template"], library["site"], cells)
+
+    # Liberty libraries besides the library's own, which takes the kit's thresholds
+    libraries = {}
+    extra = data.get("liberty", [])
+    if not isinstance(extra, list) or not all(isinstance(entry, dict) for entry in extra):
+        raise ManifestError(f"{path}: liberty must be a list of [[liberty]] tables")
+    for entry in extra:
+        name = entry.get("name")
+        if not isinstance(name, str) or not name or name == library["name"] or name in libraries:
+            raise ManifestError(f"{path}: [[liberty]] name = {name!r} is not a new library name")
+        slews = entry.get("slew_pct")
+        if (not isinstance(slews, list) or len(slews) != 2 or not all(_share(value) for value in slews)
+                or not slews[0] < slews[1]):
+            raise ManifestError(f"{path}: [[liberty]] {name}: slew_pct = {slews!r} is not [lower, upper] in % "
+                                f"with lower below upper")
+        if not isinstance(entry.get("reason"), str) or not entry["reason"]:
+            raise ManifestError(f"{path}: [[liberty]] {name} has no reason")
+        libraries[name] = {"slew_pct": tuple(float(value) for value in slews), "reason": entry["reason"]}
+    for name, entry in cells.items():
+        for key in ("liberty", "three_state"):
+            if key in entry and (not isinstance(entry[key], str) or not entry[key]):
+                raise ManifestError(f"{path}: cell {name}: {key} = {entry[key]!r} is not a string")
+        if entry.get("liberty", library["name"]) not in (library["name"], *libraries):
+            raise ManifestError(f"{path}: cell {name}: liberty = {entry['liberty']!r} is neither "
+                                f"{library['name']} nor a [[liberty]] library")
+        for key in ("step_ns", "max_load_pf"):
+            if key in entry and (isinstance(entry[key], bool) or not isinstance(entry[key], (int, float))
+                                 or entry[key] <= 0):
+                raise ManifestError(f"{path}: cell {name}: {key} = {entry[key]!r} is not a positive number")
+    return Manifest(path, library["name"], library["template"], library["site"], cells, libraries)
+
+
+def _share(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < 100

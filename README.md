@@ -21,14 +21,36 @@ pairs are the retention modes of srinv_1. The sizes come from two schematic stud
 the srinv_1 sizing study (`doc/`), whose benches also run on the extracted netlists
 (`make extract && python3 benches/study/extracted_check.py`). The open items are in `signoff/pending`.
 
+## Liberty
+
+Each cell is characterised after extraction, with RC parasitics, at the two corners that the locked limits name
+(tt_025C_1v80 and ss_100C_1v60). The libraries follow the kit's hs Liberty in units and thresholds: delays from 50 %
+to 50 % of the supply and slews from 20 % to 80 %. slpinv_1 never reaches 20 % or 80 %, so it has a library of its
+own, `hushqa_hs_rs`, with slews from 30 % to 60 %; the manifest gives each cell its library.
+
+| library | cells | slews between |
+|---|---|---|
+| `hushqa_hs__CORNER.lib` | srinv_1 and every later cell | 20 % and 80 % |
+| `hushqa_hs_rs__CORNER.lib` | slpinv_1 | 30 % and 60 % |
+
+One ngspice session characterises one cell at one corner, and the sessions run side by side on the free cores
+(`hushqa char --workers N`). Inputs are straight ramps, and every measured edge comes one step after the opposite
+change (10 ns, or `step_ns` of the manifest), so slpinv_1 is read as its datasheet and the sign-off read it. Each
+arc's side states are compared at the middle of its table, and the slowest one fills the table. Tables start as
+5 by 5 over the index range of the kit's inv_1, and a middle point joins the index wherever linear interpolation
+misses it by over 3 %. Y is a three-state output, floating in deep sleep. The header of each library says how
+its energies, disable delays, capacitances and leakage are defined. `hushqa char` prints its transient count and
+wall time, and a failed measurement leaves no library behind.
+
 ## Layout
 
 | folder | what it holds |
 |---|---|
 | `template/sky130hs.toml` | the row template: height, site, grid, tracks, rails, wells, the kit's three edge profiles, tap policy, layers |
 | `hushqa/draw/` | device primitives (gdstk), the two-row cell generator and the LEF writer |
+| `hushqa/char/` | the characteriser, `hushqa char`, which writes the Liberty libraries from the extracted netlists |
 | `cells/FAMILY/` | each family's recipe and hand-written schematics; `cells/library.toml` is the manifest |
-| `views/` | committed LEF and Verilog views, compared with fresh builds by the sign-off |
+| `views/` | committed LEF, Liberty and Verilog views, compared with fresh builds by the sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/study/` | the sizing studies (ngspice, one process a case) |
 | `doc/` | studies, the design review table and the kit's rules |
@@ -37,7 +59,7 @@ the srinv_1 sizing study (`doc/`), whose benches also run on the extracted netli
 
 On a fresh machine of the project's kind, from the project's root:
 
-    make                  # builds the layouts and LEF, runs the sign-off and prints the pending list
+    make                  # builds the layouts, LEF and Liberty, runs the sign-off and prints the pending list
     bash .ci/run          # installs what CI uses and runs `make test`: pytest, the build and the sign-off
 
 Nothing else needs to be typed. The Makefile makes the project's Python environment in `.venv` from
@@ -51,7 +73,8 @@ it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts
 | `gds`, `lef` | draws every cell of `cells/library.toml` and writes its LEF, all or none | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
 | `extract` | `signoff extract signoff/hushqa.toml`, the netlists that the benches simulate | `build/extracted/CELL.spice` |
 | `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
-| `views` | copies the built LEF over the committed copies, after a layout change | `views/lef/` |
+| `lib` | `hushqa char`: characterises every cell at every corner of the locked limits from the extracted netlists, all libraries or none | `build/lib/LIBRARY__CORNER.lib` |
+| `views` | copies the built LEF and Liberty over the committed copies, after a change to a layout or a model | `views/lef/`, `views/lib/` |
 | `signoff` | `signoff run signoff/hushqa.toml` | `build/signoff/hushqa/` (report.json and each tool's log) |
 | `pytest` | the unit tests | none |
 | `pending` | prints `signoff/pending` | none |
