@@ -77,3 +77,54 @@ def test_cell_not_a_table(tmp_path):
     path.write_text('cell = ["hushqa_hs__inv_1"]\n[library]\nname = "hushqa_hs"\ntemplate = "t.toml"\nsite = "unit"\n')
     with pytest.raises(ManifestError, match=r"list of \[\[cell\]\] tables"):
         manifest.load(path)
+
+
+# Liberty libraries of the cells
+
+def real(tmp_path, old="", new=""):
+    text = (ROOT / "cells" / "library.toml").read_text()
+    assert old in text
+    path = tmp_path / "library.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_cells_name_their_liberty_library():
+    library = manifest.load(ROOT / "cells" / "library.toml")
+    assert library.libraries["hushqa_hs_rs"]["slew_pct"] == (30.0, 60.0)
+    assert library.liberty("hushqa_hs__slpinv_1") == "hushqa_hs_rs"
+    assert library.liberty("hushqa_hs__srinv_1") == "hushqa_hs"
+
+
+def test_unknown_liberty_library_fails(tmp_path):
+    path = real(tmp_path, 'liberty = "hushqa_hs_rs"', 'liberty = "hushqa_hs_lv"')
+    with pytest.raises(ManifestError, match="liberty = 'hushqa_hs_lv' is neither hushqa_hs nor a"):
+        manifest.load(path)
+
+
+@pytest.mark.parametrize("slews", ["[60, 30]", "[0, 60]", "[30]", '["30", "60"]', "[30, 100]"])
+def test_liberty_slews_out_of_order_or_range_fail(tmp_path, slews):
+    with pytest.raises(ManifestError, match="is not \\[lower, upper\\] in %"):
+        manifest.load(real(tmp_path, "slew_pct = [30, 60]", f"slew_pct = {slews}"))
+
+
+def test_liberty_library_without_a_reason_fails(tmp_path):
+    with pytest.raises(ManifestError, match="hushqa_hs_rs has no reason"):
+        manifest.load(real(tmp_path, 'reason = "the reduced swing', 'why = "the reduced swing'))
+
+
+def test_liberty_library_named_as_the_library_fails(tmp_path):
+    with pytest.raises(ManifestError, match="is not a new library name"):
+        manifest.load(real(tmp_path, 'name = "hushqa_hs_rs"', 'name = "hushqa_hs"'))
+
+
+@pytest.mark.parametrize("old, new", [("step_ns = 10\n", "step_ns = 0\n"), ("step_ns = 10\n", "step_ns = true\n"),
+                                      ("max_load_pf = 0.01854", "max_load_pf = -0.01854")])
+def test_step_and_heaviest_load_must_be_positive(tmp_path, old, new):
+    with pytest.raises(ManifestError, match="is not a positive number"):
+        manifest.load(real(tmp_path, old, new))
+
+
+def test_three_state_must_be_text(tmp_path):
+    with pytest.raises(ManifestError, match="three_state = 1 is not a string"):
+        manifest.load(real(tmp_path, 'three_state = "SLP & !SLPB"', "three_state = 1"))

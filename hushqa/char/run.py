@@ -68,6 +68,17 @@ def session(job):
 
 
 def main(args):
+    """Characterise and write every library; on any failure no library is left in the output folder."""
+    out = pathlib.Path(args.out)
+    try:
+        characterise(args, out)
+    except BaseException:
+        for path in out.glob("*.lib"):
+            path.unlink()
+        raise
+
+
+def characterise(args, out):
     started = time.monotonic()
     root = pathlib.Path.cwd()
     library = manifest_mod.load(args.manifest)
@@ -81,11 +92,9 @@ def main(args):
     unknown = [name for name in names if name not in library.cells]
     if unknown:
         raise CharError(f"{library.path} has no cell {', '.join(unknown)}")
-    out = pathlib.Path(args.out)
     libraries = sorted({library.liberty(name) for name in names})
-    outputs = [out / f"{name}__{corner.name}.lib" for name in libraries for corner in corners]
-    for path in outputs:
-        path.unlink(missing_ok=True)
+    for path in out.glob("*.lib"):
+        path.unlink()
 
     # sessions
     jobs = []

@@ -1,0 +1,8 @@
+# a corner without its supply
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+temp = 25

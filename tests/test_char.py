@@ -1,0 +1,435 @@
+import os
+import pathlib
+import re
+import stat
+
+import pytest
+
+from hushqa import cli
+from hushqa.char import CharError, arcs, cellchar, kit, libparse, libwrite, logic, netlist, ngspice, waves
+from hushqa.char.session import Thresholds
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "char"
+SRINV = "hushqa_hs__srinv_1"
+PORTS = ["A", "SLP", "SLPB", "VGND", "VNB", "VPB", "VPWR", "Y"]
+VDD = 1.8
+
+
+def ramp(final, start=0.0):
+    """Y from start to final share of the supply between 1 and 2 ns, then flat to 10 ns."""
+    time = [0.0, 1e-9, 2e-9, 10e-9]
+    volts = [start * VDD, start * VDD, final * VDD, final * VDD]
+    return waves.Wave({"time": time, "v(y)": volts}, "case")
+
+
+def shares(*values):
+    return tuple(value * VDD for value in values)
+
+
+# thresholds
+
+def test_rise_that_stops_short_of_the_upper_threshold_fails():
+    with pytest.raises(CharError, match=r"v\(y\) does not rise through 1\.44 V; it reaches 1\.4382 V"):
+        waves.edge(ramp(0.799), "v(y)", True, shares(0.2, 0.5, 0.8), 0.5e-9)
+
+
+def test_rise_just_past_the_upper_threshold_passes():
+    middle, slew = waves.edge(ramp(0.801), "v(y)", True, shares(0.2, 0.5, 0.8), 0.5e-9)
+    # the ramp makes 0.801 of the supply in 1 ns, so 20 % to 80 % takes 0.6 / 0.801 ns
+    assert middle == pytest.approx(1e-9 + 0.5 / 0.801 * 1e-9)
+    assert slew == pytest.approx(0.6 / 0.801 * 1e-9)
+
+
+def test_fall_that_stops_short_of_the_lower_threshold_fails():
+    with pytest.raises(CharError, match="does not fall through 0.36 V"):
+        waves.edge(ramp(0.201, start=1.0), "v(y)", False, shares(0.2, 0.5, 0.8), 0.5e-9)
+
+
+def test_fall_just_past_the_lower_threshold_passes():
+    _, slew = waves.edge(ramp(0.199, start=1.0), "v(y)", False, shares(0.2, 0.5, 0.8), 0.5e-9)
+    assert slew == pytest.approx(0.6 / 0.801 * 1e-9)
+
+
+def test_reduced_swing_thresholds_inside_the_swing():
+    """slpinv_1's levels of about 0.2 and 0.7 of the supply cross 30 % and 60 % but not 80 %."""
+    _, slew = waves.edge(ramp(0.7, start=0.2), "v(y)", True, shares(0.3, 0.5, 0.6), 0.5e-9)
+    assert slew == pytest.approx(0.3 / 0.5 * 1e-9)
+    with pytest.raises(CharError, match="does not rise"):
+        waves.edge(ramp(0.7, start=0.2), "v(y)", True, shares(0.2, 0.5, 0.8), 0.5e-9)
+
+
+def test_output_that_crosses_back_fails():
+    wave = waves.Wave({"time": [0, 1e-9, 2e-9, 3e-9, 10e-9], "v(y)": [0, 0, 1.7, 0.5, 0.5]}, "case")
+    with pytest.raises(CharError, match="ends at 0.5 V"):
+        waves.edge(wave, "v(y)", True, shares(0.2, 0.5, 0.8), 0.5e-9)
+
+
+def test_straight_ramp_lasts_its_slew_over_the_threshold_span():
+    assert Thresholds(0.5, 0.5, 0.2, 0.8).ramp(0.6e-9) == pytest.approx(1e-9)
+    assert Thresholds(0.5, 0.5, 0.3, 0.6).ramp(0.3e-9) == pytest.approx(1e-9)
+
+
+# slowest side state
+
+XOR = {"name": "hushqa_hs__srxor2_1", "inputs": ["A", "B"], "outputs": ["Y"], "sleep": ["SLP", "SLPB"],
+       "function": "A ^ B", "legal": "SLP ^ SLPB", "three_state": "SLP & !SLPB"}
+
+
+class Scripted:
+    """Stands in for an ngspice session: every delay is 100 ps, plus an extra for B high."""
+
+    def __init__(self, cell, extra):
+        self.cell, self.extra = cell, extra
+        self.corner = kit.Corner("tt_025C_1v80", "tt", VDD, 25.0)
+        self.vdd = VDD
+        self.results = {}
+
+    def run(self, trial):
+        final = dict(trial.final)
+        moved = [pin for (pin, old), (_, new) in zip(trial.lead, trial.final) if old != new]
+        delay = 100e-12 + (self.extra if final.get("B") or dict(trial.lead).get("B") else 0.0) + trial.load * 1e3
+        found = {"starts": dict.fromkeys(moved, 1e-9), "output": 1e-9 + delay, "slew": 2 * delay,
+                 "energy": 1e-15, **{f"charge:{pin}": 1e-15 for pin in moved}}
+        if trial.kind == "drive":
+            found["charge:Y"] = 1e-15
+        self.results[trial] = found
+        return found
+
+    def standing(self, vector):
+        return 1e-12, 1e-12
+
+
+@pytest.mark.parametrize("extra, slower", [(20e-12, 1), (-20e-12, 0)])
+def test_slowest_side_state_fills_the_table(extra, slower):
+    cell = arcs.Cell(XOR["name"], XOR)
+    figures = cellchar.characterise(Scripted(cell, extra), [1e-11, 1e-10, 1e-9], [0.0, 1e-14, 1e-13])
+    for arc, chosen, table in figures.timing:
+        if arc.kind == "combinational" and arc.related == "A":
+            assert dict(chosen.after)["B"] == slower
+            assert table.delay[1e-10, 1e-14] == pytest.approx(100e-12 + max(extra, 0) + 1e-11)
+
+
+def test_sleep_pairs_share_their_energy():
+    cell = arcs.Cell("hushqa_hs__inv_1", dict(XOR, inputs=["A"], function="!A"))
+    figures = cellchar.characterise(Scripted(cell, 0.0), [1e-11, 1e-10, 1e-9], [0.0, 1e-14, 1e-13])
+    # every scripted edge takes 1 fJ, and a pair's edge moves two pins
+    assert sorted((pin, edge, when) for pin, edge, when, _, _ in figures.entry) == [
+        ("SLP", 1, "!A"), ("SLP", 1, "A"), ("SLPB", 0, "!A"), ("SLPB", 0, "A")]
+    assert {value for *_, values in figures.entry for value in values} == {0.5e-15}
+    for arc, _, table in figures.timing:
+        share = 1 if arc.kind == "combinational" else 0.5
+        assert set(table.energy.values()) == {share * 1e-15}, arc
+
+
+@pytest.mark.parametrize("delays, slowest", [({"low": 1.0, "high": 2.0}, "high"), ({"high": 2.0, "low": 1.0}, "high"),
+                                             ({"first": 3.0, "second": 3.0}, "first")])
+def test_slowest_in_either_order(delays, slowest):
+    assert waves.slowest(delays) == slowest
+
+
+def test_slowest_of_nothing_or_of_a_missing_delay_fails():
+    with pytest.raises(CharError):
+        waves.slowest({})
+    with pytest.raises(CharError, match="has no delay"):
+        waves.slowest({"state": float("nan")})
+
+
+def test_xor_arcs_are_non_unate_with_two_side_states():
+    found = {(arc.kind, arc.related, arc.edge): arc for arc in arcs.Cell(XOR["name"], XOR).arcs()}
+    assert found["combinational", "A", 1].sense == "non_unate"
+    assert len(found["combinational", "A", 1].changes) == 2
+    assert found["three_state_enable", "SLP", 1].sense == "negative_unate"
+    assert found["three_state_disable", "SLPB", 0].sense == "negative_unate"
+
+
+def test_inverter_arcs_and_senses():
+    entry = dict(XOR, inputs=["A"], function="!A")
+    found = {(arc.kind, arc.related, arc.edge): arc.sense for arc in arcs.Cell("inv", entry).arcs()}
+    assert found == {("combinational", "A", 1): "negative_unate", ("combinational", "A", 0): "negative_unate",
+                     ("three_state_enable", "SLP", 1): "negative_unate",
+                     ("three_state_enable", "SLP", 0): "negative_unate",
+                     ("three_state_enable", "SLPB", 1): "positive_unate",
+                     ("three_state_enable", "SLPB", 0): "positive_unate",
+                     ("three_state_disable", "SLP", 1): "positive_unate",
+                     ("three_state_disable", "SLP", 0): "positive_unate",
+                     ("three_state_disable", "SLPB", 1): "negative_unate",
+                     ("three_state_disable", "SLPB", 0): "negative_unate"}
+
+
+def test_no_legal_vector_fails():
+    with pytest.raises(CharError, match="no input vector is legal"):
+        arcs.Cell("inv", dict(XOR, legal="SLP & !SLP"))
+
+
+# expressions
+
+@pytest.mark.parametrize("text, liberty", [("!A", "!A"), ("A ^ B", "A^B"), ("A B + !C", "(A&B)|!C"),
+                                           ("(A ^ B)'", "!(A^B)")])
+def test_functions_in_liberty_syntax(text, liberty):
+    assert logic.parse(text).liberty() == liberty
+
+
+@pytest.mark.parametrize("text", ["A &", "(A", "A # B", "", "&"])
+def test_garbled_function_fails(text):
+    with pytest.raises(CharError):
+        logic.parse(text)
+
+
+def test_legal_pairs():
+    legal = logic.parse("SLP ^ SLPB")
+    assert [legal(vector) for vector in logic.vectors(["SLP", "SLPB"])] == [0, 1, 1, 0]
+
+
+# netlists
+
+def test_netlist_port_order():
+    assert netlist.read(ROOT / "cells" / "srinv" / f"{SRINV}.spice", SRINV, PORTS) == PORTS
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match=r"no netlist of hushqa_hs__srinv_1; run `make extract` first"):
+        netlist.read(tmp_path / f"{SRINV}.spice", SRINV, PORTS)
+
+
+@pytest.mark.parametrize("case, problem", [
+    ("garbled_netlist.spice", "line 6: unreadable netlist line 'this is not spice'"),
+    ("other_ports.spice", "ports A SLP VGND VNB VPB VPWR Y differ"),
+    ("nested.spice", "line 5: a second .subckt"),
+])
+def test_garbled_netlist_fails(case, problem):
+    with pytest.raises(CharError, match=re.escape(problem)):
+        netlist.read(CASES / case, SRINV, PORTS)
+
+
+def test_binary_netlist_fails(tmp_path):
+    path = tmp_path / f"{SRINV}.spice"
+    path.write_bytes(b"\x89PNG\x00\xff\xfe")
+    with pytest.raises(CharError, match=str(path)):
+        netlist.read(path, SRINV, PORTS)
+
+
+# ngspice output
+
+COLUMNS = ["time", "v(a)", "i(vvpwr)"]
+
+
+def test_wrdata_reads(tmp_path):
+    path = tmp_path / "trial.txt"
+    path.write_text(" time v(a) i(vvpwr)\n 0 0 -1e-12\n 1e-9 1.8 -2e-12\n")
+    assert ngspice.read_columns(path, COLUMNS, "case")["v(a)"] == [0.0, 1.8]
+
+
+@pytest.mark.parametrize("text, problem", [
+    (" time v(a)\n 0 0\n 1e-9 1.8\n", "holds time v(a), not time v(a) i(vvpwr)"),
+    (" time v(a) i(vvpwr)\n 0 0 -1e-12\n 1e-9 1.8\n", "line 3 has 2 fields, not 3"),
+    (" time v(a) i(vvpwr)\n 0 0 -1e-12\n 1e-9 1.8 -2e-1x2\n", "garbled ngspice line 3"),
+    (" time v(a) i(vvpwr)\n 0 0 -1e-12\n 1e-9 nan -2e-12\n", "not finite"),
+    ("", "is empty"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, problem):
+    path = tmp_path / "trial.txt"
+    path.write_text(text)
+    with pytest.raises(CharError, match=re.escape(problem)):
+        ngspice.read_columns(path, COLUMNS, "case")
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(CharError, match="ngspice wrote no trial.txt"):
+        ngspice.read_columns(tmp_path / "trial.txt", COLUMNS, "case")
+
+
+def test_printed_values():
+    lines = ["ngspice 5 -> print i(vvpwr) i(vvgnd)", "Doing analysis at TEMP = 25.000000", "i(vvpwr) = -5.4e-12",
+             "i(vvgnd) = 5.3e-12"]
+    assert ngspice.printed_values(lines, ["i(vvpwr)", "i(vvgnd)"], "case") == {"i(vvpwr)": -5.4e-12,
+                                                                              "i(vvgnd)": 5.3e-12}
+
+
+def test_missing_printed_measure_fails():
+    with pytest.raises(CharError, match=r"printed i\(vvgnd\) 0 times"):
+        ngspice.printed_values(["i(vvpwr) = -5.4e-12"], ["i(vvpwr)", "i(vvgnd)"], "case")
+
+
+def test_garbled_printed_line_fails():
+    with pytest.raises(CharError, match=r"garbled ngspice line 'i\(vvpwr\) = -5.4e-1z'"):
+        ngspice.printed_values(["i(vvpwr) = -5.4e-1z"], ["i(vvpwr)"], "case")
+
+
+def fake_ngspice(tmp_path, answer):
+    """A stand-in for ngspice that prints answer for every batch, so the session's checks can be seen."""
+    program = tmp_path / "ngspice"
+    program.write_text("#!/bin/sh\nwhile read line; do\n  case \"$line\" in\n"
+                       f"    echo*) printf '%s\\n' {answer!r}; echo \"${{line#echo }}\";;\n"
+                       "    quit) exit 0;;\n  esac\ndone\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    return str(program)
+
+
+def test_ngspice_error_line_fails(tmp_path):
+    with pytest.raises(CharError, match="ngspice failed during loading the models: Error: unknown subckt"):
+        ngspice.Session(tmp_path / "run", "* deck\n", program=fake_ngspice(tmp_path, "Error: unknown subckt"))
+
+
+def test_ngspice_that_stops_fails(tmp_path):
+    program = tmp_path / "ngspice"
+    program.write_text("#!/bin/sh\nexit 3\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    with pytest.raises(CharError, match="ngspice (ended|stopped)"):
+        ngspice.Session(tmp_path / "run", "* deck\n", program=str(program))
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(CharError, match="can't start"):
+        ngspice.Session(tmp_path / "run", "* deck\n", program=str(tmp_path / "no-ngspice"))
+
+
+# kit and corners
+
+def test_corners_come_from_the_locked_limits():
+    name, corners = kit.corners(ROOT / "signoff" / "hushqa.limits.toml")
+    assert name == "sky130"
+    assert corners == [kit.Corner("tt_025C_1v80", "tt", 1.8, 25.0), kit.Corner("ss_100C_1v60", "ss", 1.6, 100.0)]
+
+
+def test_corner_without_a_supply_fails():
+    with pytest.raises(CharError, match="lacks a name, process, vdd or temp"):
+        kit.corners(CASES / "novdd.limits.toml")
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(CharError, match="no such limits file"):
+        kit.corners(tmp_path / "hushqa.limits.toml")
+
+
+def test_kit_that_is_not_on_this_machine_fails():
+    with pytest.raises(CharError, match="kit nokit is not on this machine"):
+        kit.locate("nokit")
+
+
+def test_kit_without_its_folders_fails():
+    with pytest.raises(CharError, match="PDK_ROOT and FLOW_HOME not set"):
+        kit.locate("sky130", environ={})
+
+
+def test_kit_reference_reads_the_index_range():
+    found = kit.locate("sky130")
+    reference = kit.reference(found.liberty, "sky130")
+    assert (reference.slews[0], reference.slews[-1]) == (0.01, 1.5)
+    assert reference.loads[0] == 0.0 and 0.2 < reference.loads[-1] < 0.3
+    assert kit.grid(reference.slews) == (0.01, 0.03903, 0.13172, 0.44449, 1.5)
+    assert reference.supplies == {"VGND": ("primary_ground", False), "VNB": ("primary_ground", False),
+                                  "VPB": ("primary_power", True), "VPWR": ("primary_power", True)}
+
+
+@pytest.mark.parametrize("case, problem", [("garbled_kit.lib", "garbled_kit.lib"),
+                                           ("short_kit.lib", "no cell sky130_fd_sc_hs__inv_1")])
+def test_garbled_kit_liberty_fails(case, problem):
+    with pytest.raises(CharError, match=re.escape(problem)):
+        kit.reference(CASES / case, "sky130")
+
+
+def test_missing_kit_liberty_fails(tmp_path):
+    with pytest.raises(CharError, match="No such file"):
+        kit.reference(tmp_path / "sky130_fd_sc_hs__tt_025C_1v80.lib", "sky130")
+
+
+def test_scaled_grid_keeps_the_kit_spacing():
+    assert kit.scaled((0.0, 0.01854, 0.04614, 0.09568, 0.23811), 0.01854) == (0.0, 0.00144, 0.00359, 0.00745,
+                                                                                 0.01854)
+
+
+# the command
+
+def char(capsys, tmp_path, *options):
+    out = tmp_path / "lib"
+    out.mkdir(exist_ok=True)
+    stale = out / "hushqa_hs__tt_025C_1v80.lib"
+    stale.write_text("old\n")
+    code = cli.main(["char", "--out", str(out), "--work", str(tmp_path / "char"), *options])
+    return code, capsys.readouterr().err, sorted(path.name for path in out.iterdir())
+
+
+def test_char_without_netlists_fails_and_writes_no_liberty(capsys, tmp_path):
+    code, errors, left = char(capsys, tmp_path, "--netlists", str(tmp_path / "extracted"))
+    assert code == 1
+    assert "no netlist of hushqa_hs__slpinv_1; run `make extract` first" in errors
+    assert left == []
+
+
+def test_char_with_a_garbled_netlist_fails(capsys, tmp_path):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    for name in ("hushqa_hs__slpinv_1", SRINV):
+        (netlists / f"{name}.spice").write_text((CASES / "garbled_netlist.spice").read_text().replace(SRINV, name))
+    code, errors, left = char(capsys, tmp_path, "--netlists", str(netlists))
+    assert code == 1 and "unreadable netlist line" in errors and left == []
+
+
+def test_char_with_a_kit_that_is_not_here_fails(capsys, tmp_path):
+    code, errors, left = char(capsys, tmp_path, "--limits", str(CASES / "nokit.limits.toml"))
+    assert code == 1 and "kit nokit is not on this machine" in errors and left == []
+
+
+def test_char_with_a_garbled_kit_liberty_fails(capsys, tmp_path, monkeypatch):
+    flow = tmp_path / "flow"
+    (flow / "platforms" / "sky130hs" / "lib").mkdir(parents=True)
+    (flow / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib").write_text(
+        (CASES / "garbled_kit.lib").read_text())
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    code, errors, left = char(capsys, tmp_path)
+    assert code == 1 and "sky130_fd_sc_hs__tt_025C_1v80.lib" in errors and left == []
+
+
+def test_char_of_an_unknown_cell_fails(capsys, tmp_path):
+    code, errors, _ = char(capsys, tmp_path, "hushqa_hs__gone_1")
+    assert code == 1 and "has no cell hushqa_hs__gone_1" in errors
+
+
+# the Liberty text
+
+@pytest.mark.parametrize("value, text", [(0.0, "0"), (-0.0, "0"), (1.5, "1.5"), (0.00012345678, "0.0001234568"),
+                                         (3.2e-9, "3.2e-09"), (-0.004461592, "-0.004461592")])
+def test_numbers(value, text):
+    assert libwrite.number(value) == text
+
+
+def test_written_library_reads_back():
+    cell = arcs.Cell("hushqa_hs__inv_1", dict(XOR, inputs=["A"], function="!A"))
+    figures = cellchar.characterise(Scripted(cell, 0.0), [1e-11, 1e-10, 1e-9], [0.0, 1e-14, 1e-13])
+    found = kit.locate("sky130")
+    reference = kit.reference(found.liberty, "sky130")
+    entry = {"supplies": ["VGND", "VNB", "VPB", "VPWR"]}
+    text = libwrite.library("hushqa_hs__tt_025C_1v80", figures.corner, reference, Thresholds(0.5, 0.5, 0.2, 0.8),
+                            [figures], {cell.name: entry}, "10 ns", lambda name: 1.4386, "generated by a test")
+    assert text.splitlines()[0] == "/* generated by a test */"
+    library = libparse.parse(text, "written")
+    group = library.find("cell", "hushqa_hs__inv_1")
+    assert group.get("area") == "1.4386"
+    pin = group.find("pin", "Y")
+    assert pin.get("three_state") == "(SLP&!SLPB)" and pin.get("function") == "(!A)"
+    kinds = sorted((timing.get("related_pin"), timing.get("timing_type", "combinational"))
+                   for timing in pin.all("timing"))
+    assert kinds == [("A", "combinational"), ("SLP", "three_state_disable"), ("SLP", "three_state_enable"),
+                     ("SLPB", "three_state_disable"), ("SLPB", "three_state_enable")]
+    rise = pin.all("timing")[0].find("cell_rise")
+    assert libparse.numbers(rise.complex["index_1"][0][0], "written") == [0.01, 0.1, 1.0]
+    assert [group.get("when") for group in group.all("leakage_power")] == ["!A&!SLP&SLPB", "!A&SLP&!SLPB",
+                                                                           "A&!SLP&SLPB", "A&SLP&!SLPB"]
+
+
+def stops(job):
+    """A session whose output stops short, as the pool's workers see it."""
+    raise CharError(f"{job.cell} at {job.corner.name}: v(y) does not rise through 0.96 V")
+
+
+def test_char_that_fails_in_a_session_writes_no_liberty(capsys, tmp_path, monkeypatch):
+    from hushqa.char import run
+
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    for path in (ROOT / "cells").glob("*/hushqa_hs__*.spice"):
+        (netlists / path.name).write_text(path.read_text())
+    monkeypatch.setattr(run, "session", stops)
+    code, errors, left = char(capsys, tmp_path, "--netlists", str(netlists), "--workers", "1")
+    assert code == 1 and "does not rise through 0.96 V" in errors and left == []
