@@ -95,7 +95,8 @@ class _Parser:
             if not self.take(")"):
                 raise CharError(f"{self.text!r}: a bracket is not closed")
         else:
-            raise CharError(f"{self.text!r}: an operand is missing" + (f" before {value!r}" if value else " at the end"))
+            where = f" before {value!r}" if value else " at the end"
+            raise CharError(f"{self.text!r}: an operand is missing{where}")
         while self.take("'"):
             tree = ("not", tree)
         return tree

@@ -104,7 +104,8 @@ def characterise(args, out):
         ports = netlist.read(path, name, entry["ports"])
         missing = [port for port in entry["supplies"] if port not in reference.supplies]
         if missing:
-            raise CharError(f"{name}: the kit's {kit.REFERENCE.format(kit=kit_name)} has no pg_pin {', '.join(missing)}")
+            reference_cell = kit.REFERENCE.format(kit=kit_name)
+            raise CharError(f"{name}: the kit's {reference_cell} has no pg_pin {', '.join(missing)}")
         thresholds = library_thresholds(library, reference, library.liberty(name))
         loads = kit.scaled(kit.grid(reference.loads), entry.get("max_load_pf"))
         for corner in corners:

@@ -79,7 +79,8 @@ def deck(cell, ports, netlist, models, corner, supplies):
         name = node(pin)
         lines += [f"vsense_{name} {name} {name}_load 0",
                   f"cload_{name} {name}_load 0 {{load}}",
-                  f"vpullv_{name} pullv_{name} 0 pwl(0 {{pull_v1}} {{t_edge}} {{pull_v1}} {{t_edge+r_edge}} {{pull_v2}})",
+                  f"vpullv_{name} pullv_{name} 0 pwl(0 {{pull_v1}} {{t_edge}} {{pull_v1}} {{t_edge+r_edge}} "
+                  f"{{pull_v2}})",
                   f"vpullon_{name} pullon_{name} 0 pwl(0 {{pull_first}} {{pull_on}} {{pull_first}} {{pull_on+1e-11}} 1 "
                   f"{{pull_off}} 1 {{pull_off+1e-11}} 0)",
                   f"bpull_{name} {name}_load 0 i={{pull_g}}*v(pullon_{name})*(v({name}_load)-v(pullv_{name}))"]
@@ -150,7 +151,8 @@ class CellSession:
         settle = self.settle
         for _ in range(SETTLE_DOUBLINGS + 1):
             _, edge, _, end = self.times(trial, settle)
-            commands = [f"alterparam {name}={value:.12g}" for name, value in sorted(self.parameters(trial, settle).items())]
+            values = sorted(self.parameters(trial, settle).items())
+            commands = [f"alterparam {name}={value:.12g}" for name, value in values]
             commands += ["reset", f"tran {LONGEST_STEP / 10:.6g} {end:.12g} 0 {LONGEST_STEP:.6g}",
                          f"wrdata trial.txt {' '.join(self.vectors[1:])}", "destroy all"]
             self.session.command(commands, what)
@@ -223,7 +225,8 @@ class CellSession:
                 # the last fall through the cut-off, since the sleep pins' own edges couple into the output
                 level = CUTOFF * abs(before)
                 values = wave[current]
-                above = [index for index, moment in enumerate(wave.time) if moment > edge and abs(values[index]) > level]
+                above = [index for index, moment in enumerate(wave.time)
+                         if moment > edge and abs(values[index]) > level]
                 if not above or above[-1] == len(values) - 1:
                     raise CharError(f"{wave.what}: the current into {pin} does not fall to {CUTOFF:.0%} of "
                                     f"{abs(before):.3g} A")
