@@ -24,9 +24,9 @@ the srinv_1 sizing study (`doc/`), whose benches also run on the extracted netli
 ## Liberty
 
 Each cell is characterised after extraction, with RC parasitics, at the two corners that the locked limits name
-(tt_025C_1v80 and ss_100C_1v60). The libraries follow the kit's hs Liberty in units and thresholds: delays from 50 %
-to 50 % of the supply and slews from 20 % to 80 %. slpinv_1 never reaches 20 % or 80 %, so it has a library of its
-own, `hushqa_hs_rs`, with slews from 30 % to 60 %; the manifest gives each cell its library.
+(tt_025C_1v80 and ss_100C_1v60). The libraries follow the kit's hs Liberty in units and thresholds, with delays
+from 50 % to 50 % of the supply and slews from 20 % to 80 %. slpinv_1 never reaches 20 % or 80 %, so it has a
+library of its own, `hushqa_hs_rs`, with slews from 30 % to 60 %. The manifest gives each cell its library.
 
 | library | cells | slews between |
 |---|---|---|
@@ -34,13 +34,17 @@ own, `hushqa_hs_rs`, with slews from 30 % to 60 %; the manifest gives each cell 
 | `hushqa_hs_rs__CORNER.lib` | slpinv_1 | 30 % and 60 % |
 
 One ngspice session characterises one cell at one corner, and the sessions run side by side on the free cores
-(`hushqa char --workers N`). Inputs are straight ramps, and every measured edge comes one step after the opposite
-change (10 ns, or `step_ns` of the manifest), so slpinv_1 is read as its datasheet and the sign-off read it. Each
-arc's side states are compared at the middle of its table, and the slowest one fills the table. Tables start as
-5 by 5 over the index range of the kit's inv_1, and a middle point joins the index wherever linear interpolation
-misses it by over 3 %. Y is a three-state output, floating in deep sleep. The header of each library says how
-its energies, disable delays, capacitances and leakage are defined. `hushqa char` prints its transient count and
-wall time, and a failed measurement leaves no library behind.
+(`hushqa char --workers N`). Inputs are straight ramps. Every measured edge comes at least 10 ns after the
+opposite change, and exactly `step_ns` after it where the manifest gives one, so slpinv_1 is read as its
+datasheet and the sign-off read it. The side states of each arc are compared at the middle of its table, and the
+slowest one fills the table. Tables start as 5 by 5 over the index range of the kit's inv_1, and a middle point
+joins the index wherever linear interpolation misses it by over 3 %. Where a curve steps rather than bends,
+`hushqa char` prints a note instead. slpinv_1's loads stop at `max_load_pf` of the manifest, beyond which its
+output does not cross its thresholds within its step.
+
+Y is a three-state output that floats in deep sleep. The header of each library says how its energies, disable
+delays, capacitances and leakage are defined. `hushqa char` prints its transient count and wall time, and a
+failed measurement leaves no library behind.
 
 ## Layout
 
