@@ -10,11 +10,14 @@ CELLS := $(shell sed -n 's/^name = "\(hushqa_hs__[A-Za-z0-9_]*\)".*/\1/p' cells/
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG_CORNER = tt_025C_1v80
+VERILOG_LIBS := $(patsubst %,build/lib/%__$(VERILOG_CORNER).lib,hushqa_hs hushqa_hs_rs)
 KITREF := $(patsubst %,build/kitref/sky130_fd_sc_hs__%.spice,inv_1 inv_2 xor2_1 xnor2_1)
 SOURCES := $(wildcard cells/*/recipe.py hushqa/*.py hushqa/draw/*.py) cells/library.toml template/sky130hs.toml
 SCHEMATICS := $(wildcard cells/*/*.spice)
 
-.PHONY: all venv gds lef extract kitref views signoff test pytest pending clean FORCE
+.PHONY: all venv gds lef extract kitref verilog views signoff test pytest pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff pending
@@ -51,6 +54,12 @@ $(KITREF) &: scripts/kitref.tcl
 	@for netlist in $(KITREF); do grep -q '^X' $$netlist || { echo "$$netlist holds no transistor" >&2; exit 1; }; done
 
 kitref: $(KITREF)
+
+# The models take their function from the manifest and their specify delays from the typical corner's Liberty.
+$(VERILOG) &: $(VERILOG_LIBS) cells/library.toml $(wildcard hushqa/views/*.py) | $(VENV)/.installed
+	$(TIMED) verilog $(HUSHQA) verilog --lib build/lib --corner $(VERILOG_CORNER) --out build/verilog
+
+verilog: $(VERILOG)
 
 # copy the built abstracts over the committed ones, after a change to a layout
 views: $(LEF)

@@ -15,7 +15,9 @@ srinv_1 bench: edge balance, the four modes, and retention under a charge pulse
 * that is read: a 5 fC trial, then one correction.
 * Deep sleep is judged by the same pulse. A floating Y stays where the pulse left it, so sleep_kept_frac,
 * the lesser shift that the two deep-sleep cells keep 20 ns after the pulse, is near 0.3, where a driven
-* Y would be pulled back to its rail and read near 0.
+* Y would be pulled back to its rail and read near 0. Y counts as floating when it keeps at least half of
+* the shift. Where it does not, no pulse can be sized on it, and the two disturbed rows are not printed,
+* so they fail.
 
 .param vdd=1.8
 .param pull_down=10u
@@ -141,9 +143,33 @@ if sleep_kept_low_frac < sleep_kept_frac
 end
 let pulse_down_fc = $down * 0.5n / 1f
 let pulse_up_fc = $up * 0.5n / 1f
-print tp_ratio_min tp_ratio_max active_low_frac active_high_frac
-print retain1_high_frac retain0_low_frac retain1_disturbed_high_frac retain0_disturbed_low_frac
+print tp_ratio_min tp_ratio_max active_low_frac active_high_frac retain1_high_frac retain0_low_frac
 print sleep_pulse_high_frac sleep_pulse_low_frac sleep_kept_high_frac sleep_kept_low_frac sleep_kept_frac
 print pulse_down_fc pulse_up_fc
+
+* The disturbed rows are printed only when the pulse moved both deep-sleep outputs by 0.27 to 0.33 of the
+* supply and both kept at least half of that 20 ns later. An output that is driven in deep sleep, or a
+* sizing that went wrong, leaves them unmeasured.
+let sized = 1
+if sleep_kept_frac < 0.15
+  let sized = 0
+end
+if sleep_pulse_high_frac < 0.27
+  let sized = 0
+end
+if sleep_pulse_high_frac > 0.33
+  let sized = 0
+end
+if sleep_pulse_low_frac < 0.27
+  let sized = 0
+end
+if sleep_pulse_low_frac > 0.33
+  let sized = 0
+end
+if sized > 0.5
+  print retain1_disturbed_high_frac retain0_disturbed_low_frac
+else
+  echo "disturbed rows withheld: the deep-sleep outputs did not float, or the pulse did not move them by 0.3 of the supply"
+end
 .endc
 .end

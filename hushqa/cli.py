@@ -12,6 +12,8 @@ import time
 from hushqa import manifest as manifest_mod
 from hushqa import template as template_mod
 from hushqa.draw import DrawError
+from hushqa.views.liberty import LibertyError
+from hushqa.views.verilog import ModelError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KINDS = ("gds", "lef")
@@ -164,6 +166,35 @@ def cmd_draw(args):
           flush=True)
 
 
+def cmd_verilog(args):
+    from hushqa.views import verilog
+
+    started = time.monotonic()
+    library = manifest_mod.load(args.manifest)
+    named = list(dict.fromkeys(args.cell))
+    unknown = [name for name in named if name not in library.cells]
+    if unknown:
+        raise ModelError(f"{library.path} has no cell {', '.join(unknown)}")
+    names = named or list(library.cells)
+    paths = verilog.find_libraries(args.lib, args.corner)
+    found = verilog.cell_groups(paths, names)
+    texts = {}
+    for name in names:
+        path, liberty_group, cell = found[name]
+        texts[name] = verilog.model(library.cells[name], liberty_group, cell, path, args.corner, "hushqa verilog")
+
+    # every model is written, or none
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=".verilog-", dir=out) as staging:
+        for name, text in texts.items():
+            (pathlib.Path(staging) / f"{name}.v").write_text(text)
+        for name in texts:
+            (pathlib.Path(staging) / f"{name}.v").replace(out / f"{name}.v")
+    models = f"{len(names)} model" if len(names) == 1 else f"{len(names)} models"
+    print(f"hushqa verilog: {models} into {out} in {time.monotonic() - started:.1f} s", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hushqa")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -173,10 +204,19 @@ def main(argv=None):
     draw.add_argument("--out", default="build")
     draw.add_argument("cell", nargs="*")
     draw.set_defaults(func=cmd_draw)
+    model = sub.add_parser("verilog", help="write the Verilog model of every cell, or of the named cells, from "
+                                           "the Liberty of one corner")
+    model.add_argument("--manifest", default="cells/library.toml")
+    model.add_argument("--lib", default="build/lib", help="folder of the LIBRARY__CORNER.lib files")
+    model.add_argument("--corner", default="tt_025C_1v80")
+    model.add_argument("--out", default="build/verilog")
+    model.add_argument("cell", nargs="*")
+    model.set_defaults(func=cmd_verilog)
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (DrawError, manifest_mod.ManifestError, template_mod.TemplateError, OSError) as error:
+    except (DrawError, manifest_mod.ManifestError, template_mod.TemplateError, LibertyError, ModelError,
+            OSError) as error:
         print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

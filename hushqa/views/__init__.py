@@ -1,0 +1,1 @@
+"""Views derived from the characterised library: Liberty reading and the Verilog models."""

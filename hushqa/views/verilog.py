@@ -1,0 +1,230 @@
+"""Verilog models of the library's cells: the function and modes from the manifest, the specify delays
+from the Liberty of one corner."""
+
+import pathlib
+
+from hushqa.views import function, liberty
+from hushqa.views.liberty import LibertyError
+
+# (SLP, SLPB) of each mode of the manifest
+MODES = {"active": (0, 1), "deep_sleep": (1, 0), "retain1": (0, 0), "retain0": (1, 1)}
+SLEEP = ["SLP", "SLPB"]
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+
+
+class ModelError(ValueError):
+    pass
+
+
+def find_libraries(folder, corner):
+    """Every Liberty of the corner in the folder, named LIBRARY__CORNER.lib."""
+    folder = pathlib.Path(folder)
+    found = sorted(folder.glob(f"*__{corner}.lib"))
+    if not found:
+        raise ModelError(f"{folder}: no Liberty file of corner {corner} (*__{corner}.lib)")
+    return found
+
+
+def cell_groups(paths, names):
+    """{cell: (path, library group, cell group)}; each cell must be in exactly one file."""
+    found = {}
+    for path in paths:
+        library = liberty.read(path)
+        for cell in library.all("cell"):
+            if cell.name in names:
+                if cell.name in found:
+                    raise ModelError(f"{path}: {cell.name} is also in {found[cell.name][0]}")
+                found[cell.name] = (path, library, cell)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{', '.join(map(str, paths))}: no cell {', '.join(missing)}")
+    return found
+
+
+def _tree(text, path, where):
+    try:
+        return function.parse(text.strip('"'))
+    except function.FunctionError as error:
+        raise LibertyError(f"{path}: {where}: {error}") from None
+
+
+def _check_pins(entry, cell, path):
+    name = entry["name"]
+    pins = {pin.name: pin.attributes.get("direction", "").strip('"') for pin in cell.all("pin")}
+    wanted = {pin: "input" for pin in entry["inputs"] + entry["sleep"]} | {pin: "output" for pin in entry["outputs"]}
+    if set(pins) != set(wanted):
+        raise ModelError(f"{path}: {name} has pins {' '.join(sorted(pins)) or 'none'}, and the manifest "
+                         f"{' '.join(sorted(wanted))}")
+    for pin, direction in wanted.items():
+        if pins[pin] != direction:
+            raise ModelError(f"{path}: {name} pin {pin} is {pins[pin] or 'without direction'}, and an {direction} "
+                             f"in the manifest")
+    supplies = {pin.name for pin in cell.all("pg_pin")}
+    if supplies and supplies != set(entry["supplies"]):
+        raise ModelError(f"{path}: {name} has supply pins {' '.join(sorted(supplies))}, and the manifest "
+                         f"{' '.join(sorted(entry['supplies']))}")
+
+
+def _check_function(entry, cell, path):
+    """The Liberty function and three_state of each output agree with the manifest on its legal vectors."""
+    name = entry["name"]
+    pins = entry["inputs"] + entry["sleep"]
+    legal = _tree(entry["legal"], path, f"{name} legal")
+    wanted = _tree(entry["function"], path, f"{name} function")
+    for output in entry["outputs"]:
+        pin = cell.one("pin", output)
+        if "function" not in pin.attributes:
+            raise LibertyError(f"{path}: line {pin.line}: {name} pin {output} has no function")
+        stated = _tree(pin.attributes["function"], path, f"{name} pin {output} function")
+        if not function.names(stated) <= set(pins):
+            raise LibertyError(f"{path}: line {pin.line}: {name} pin {output} function names a pin that is no input")
+        if not function.same(stated, wanted, pins, legal):
+            raise ModelError(f"{path}: {name} pin {output} function {pin.attributes['function']} differs from the "
+                             f"manifest's {entry['function']}")
+        floats = "deep_sleep" in entry["modes"]
+        if floats != ("three_state" in pin.attributes):
+            raise ModelError(f"{path}: {name} pin {output} "
+                             + ("has no three_state, though the manifest has deep sleep" if floats
+                                else "is three-state, though the manifest has no deep sleep"))
+        if floats:
+            condition = _tree(pin.attributes["three_state"], path, f"{name} pin {output} three_state")
+            sleeping = ("and", ("name", "SLP"), ("not", ("name", "SLPB")))
+            if not function.same(condition, sleeping, pins, legal):
+                raise ModelError(f"{path}: {name} pin {output} three_state {pin.attributes['three_state']} is not "
+                                 f"deep sleep (SLP & !SLPB)")
+
+
+def _related(timing):
+    return timing.attributes.get("related_pin", "").strip('"').split()
+
+
+CAPACITANCE_UNITS = {"pf": "pF", "ff": "fF"}
+
+
+def _point(table, library, path):
+    """Words for the middle entry of a table: its slew and load."""
+    value, point = table.middle()
+    scale = liberty.time_scale(library, path)
+    unit = library.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
+    if len(unit) != 2 or unit[1].lower() not in CAPACITANCE_UNITS:
+        raise LibertyError(f"{path}: line {library.line}: capacitive_load_unit {unit} is not one this reader knows")
+    words = []
+    for variable, level in point.items():
+        if variable in SLEW_VARIABLES:
+            words.append(f"{level * scale:.4g} ns slew")
+        elif variable in LOAD_VARIABLES:
+            words.append(f"{level * float(unit[0]):.4g} {CAPACITANCE_UNITS[unit[1].lower()]} load")
+        else:
+            words.append(f"{variable} {level:.4g}")
+    return value, ", ".join(words)
+
+
+def _middle(timings, kind, library, path, cell, pin, related):
+    """The greatest middle entry of the kind of table over the timing groups (the slowest side state)."""
+    found = []
+    for timing in timings:
+        groups = timing.all(kind)
+        if not groups:
+            raise LibertyError(f"{path}: line {timing.line}: {cell} arc {related} to {pin} has no {kind} table")
+        found.append(_point(liberty.table(groups[0], library, path), library, path))
+    return max(found, key=lambda pair: pair[0])
+
+
+def delays(entry, library, cell, path):
+    """[(related pin, output, [delays in ns], comment)] for every arc of the cell."""
+    name = entry["name"]
+    paths = []
+    for output in entry["outputs"]:
+        pin = cell.one("pin", output)
+        timings = pin.all("timing")
+        known = set(entry["inputs"] + entry["sleep"])
+        for timing in timings:
+            related = _related(timing)
+            if not related:
+                raise LibertyError(f"{path}: line {timing.line}: {name} pin {output} has a timing group without "
+                                   f"related_pin")
+            unknown = [item for item in related if item not in known]
+            if unknown:
+                raise ModelError(f"{path}: line {timing.line}: {name} arc from {' '.join(unknown)} to {output}, "
+                                 f"which is no input of the manifest")
+        for source in entry["inputs"]:
+            logic = [timing for timing in timings if source in _related(timing)
+                     and timing.attributes.get("timing_type", "combinational").strip('"') == "combinational"]
+            if not logic:
+                raise LibertyError(f"{path}: {name} has no arc from {source} to {output}")
+            rise, point = _middle(logic, "cell_rise", library, path, name, output, source)
+            fall, _ = _middle(logic, "cell_fall", library, path, name, output, source)
+            paths.append((source, output, [rise, fall], point))
+        if "deep_sleep" not in entry["modes"]:
+            continue
+        for source in entry["sleep"]:
+            kinds = {}
+            for kind in ("three_state_enable", "three_state_disable"):
+                chosen = [timing for timing in timings if source in _related(timing)
+                          and timing.attributes.get("timing_type", "").strip('"') == kind]
+                if not chosen:
+                    raise LibertyError(f"{path}: {name} has no {kind} arc from {source} to {output}")
+                kinds[kind] = chosen
+            enable_rise, point = _middle(kinds["three_state_enable"], "cell_rise", library, path, name, output, source)
+            enable_fall, _ = _middle(kinds["three_state_enable"], "cell_fall", library, path, name, output, source)
+            # In a disable arc, cell_rise is the delay from low to Z and cell_fall from high to Z.
+            low_to_z, _ = _middle(kinds["three_state_disable"], "cell_rise", library, path, name, output, source)
+            high_to_z, _ = _middle(kinds["three_state_disable"], "cell_fall", library, path, name, output, source)
+            # Verilog's six path delays: 0->1, 1->0, 0->z, z->1, 1->z, z->0
+            paths.append((source, output, [enable_rise, enable_fall, low_to_z, enable_rise, high_to_z, enable_fall],
+                          point))
+    return paths
+
+
+def _number(value):
+    return f"{value:.4g}"
+
+
+def model(entry, library, cell, path, corner, command):
+    """The text of one cell's Verilog model."""
+    name = entry["name"]
+    if entry["sleep"] != SLEEP:
+        raise ModelError(f"{name}: sleep pins {entry['sleep']} are not SLP and SLPB")
+    unknown = [mode for mode in entry["modes"] if mode not in MODES]
+    if unknown:
+        raise ModelError(f"{name}: unknown modes {', '.join(unknown)}")
+    if len(entry["outputs"]) != 1:
+        raise ModelError(f"{name}: one function for {len(entry['outputs'])} outputs")
+    _check_pins(entry, cell, path)
+    _check_function(entry, cell, path)
+    arcs = delays(entry, library, cell, path)
+
+    output = entry["outputs"][0]
+    logic = function.verilog(function.parse(entry["function"]))
+    inputs = entry["inputs"] + entry["sleep"]
+    retains = any(mode in entry["modes"] for mode in ("retain1", "retain0"))
+    floats = "deep_sleep" in entry["modes"]
+    lines = [
+        f"// Written by {command} from {path}, do not edit.",
+        "`timescale 1ns / 1ps",
+        f"module {name} ({', '.join(inputs + entry['outputs'])});",
+        f"  input {', '.join(inputs)};",
+        f"  output {output};",
+    ]
+    if retains:
+        lines += [
+            "  reg held;",
+            "",
+            "  // the retention modes hold the last active value",
+            f"  always @(*) if (!SLP && SLPB) held = {logic};",
+            f"  assign {output} = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? {logic} : held;",
+        ]
+    elif floats:
+        lines += ["", f"  assign {output} = (SLP && !SLPB) ? 1'bz : {logic};"]
+    else:
+        lines += ["", f"  assign {output} = {logic};"]
+    lines += [
+        "",
+        f"  // middle entry of each table at {corner}, the slowest side state where there are several",
+        "  specify",
+    ]
+    for source, target, values, point in arcs:
+        lines.append(f"    ({source} => {target}) = ({', '.join(map(_number, values))});  // {point}")
+    lines += ["  endspecify", "endmodule", ""]
+    return "\n".join(lines)

@@ -1,0 +1,416 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hushqa import cli
+from hushqa import manifest as manifest_mod
+from hushqa.views import function, liberty, verilog
+from hushqa.views.liberty import LibertyError
+from hushqa.views.verilog import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "verilog"
+LIBS = CASES / "lib"
+SRINV_LIB = LIBS / "hushqa_hs__tt_025C_1v80.lib"
+SLPINV_LIB = LIBS / "hushqa_hs_rs__tt_025C_1v80.lib"
+CELLS = manifest_mod.load(ROOT / "cells" / "library.toml").cells
+SRINV = "hushqa_hs__srinv_1"
+SLPINV = "hushqa_hs__slpinv_1"
+KIT_LIB = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
+
+
+def generate(path, name=SRINV):
+    library = liberty.read(path)
+    cell = library.one("cell", name)
+    assert cell is not None
+    return verilog.model(CELLS[name], library, cell, path, "tt_025C_1v80", "hushqa verilog")
+
+
+def damaged(tmp_path, source, old, new, count=1):
+    text = source.read_text()
+    assert text.count(old) >= count, old
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def specify(text):
+    return {(source, target): [float(value) for value in values.split(",")]
+            for source, target, values in re.findall(r"\((\w+) => (\w+)\) = \(([^)]*)\);", text)}
+
+
+# delays and text
+
+def test_delays_are_the_middle_entries():
+    paths = specify(generate(SRINV_LIB))
+    # middle row and column of the hand-made 3 x 3 tables, read off by hand
+    assert paths[("A", "Y")] == [0.101, 0.092]
+    assert paths[("SLP", "Y")] == [0.121, 0.112, 0.041, 0.121, 0.046, 0.112]
+    assert paths[("SLPB", "Y")] == [0.131, 0.113, 0.043, 0.131, 0.048, 0.113]
+
+
+def test_first_line_names_the_command_and_the_point_is_stated():
+    text = generate(SRINV_LIB)
+    assert text.splitlines()[0] == f"// Written by hushqa verilog from {SRINV_LIB}, do not edit."
+    assert "(A => Y) = (0.101, 0.092);  // 0.1 ns slew, 0.01 pF load" in text
+
+
+def test_models_keep_the_modes_of_the_manifest():
+    srinv, slpinv = generate(SRINV_LIB), generate(SLPINV_LIB, SLPINV)
+    assert "held" in srinv and "(SLP && !SLPB) ? 1'bz" in srinv
+    assert "held" not in slpinv and "assign Y = (SLP && !SLPB) ? 1'bz : !A;" in slpinv
+
+
+def side_states(tmp_path, first, second):
+    """The A arc split into two side states whose middle cell_rise entries are first and second."""
+    text = SRINV_LIB.read_text()
+    start = text.index('            timing () {\n                related_pin : "A";')
+    end = text.index('            timing () {\n                related_pin : "SLP";')
+    arc = text[start:end]
+    copies = []
+    for value, when in ((first, "SLP"), (second, "!SLP")):
+        copy = arc.replace('"0.030, 0.101, 0.450"', f'"0.030, {value}, 0.450"')
+        copies.append(copy.replace('related_pin : "A";', f'related_pin : "A";\n                when : "{when}";'))
+    path = tmp_path / SRINV_LIB.name
+    path.write_text(text[:start] + "".join(copies) + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_slowest_side_state_is_taken_in_either_order(tmp_path, first, second):
+    assert specify(generate(side_states(tmp_path, first, second)))[("A", "Y")][0] == 0.3
+
+
+def test_liberty_in_ps_is_written_in_ns(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'time_unit : "1ns";', 'time_unit : "1ps";')
+    assert specify(generate(path))[("A", "Y")] == pytest.approx([0.101e-3, 0.092e-3])
+
+
+# faults in the Liberty: each stops with one line that names the file
+
+def one_line_naming(error, path):
+    message = str(error.value)
+    assert "\n" not in message
+    assert str(path) in message
+    return message
+
+
+def test_missing_pin_fails(tmp_path):
+    text = SRINV_LIB.read_text()
+    start = text.index('        pin ("SLPB") {')
+    end = text.index('        pin ("Y") {')
+    path = tmp_path / SRINV_LIB.name
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(ModelError) as error:
+        generate(path)
+    assert "A SLP Y" in one_line_naming(error, path)
+
+
+def test_extra_pin_fails(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, '        pin ("Y") {', '        pin ("B") {\n direction : "input";\n }\n        pin ("Y") {')
+    with pytest.raises(ModelError) as error:
+        generate(path)
+    one_line_naming(error, path)
+
+
+def test_pin_of_the_wrong_direction_fails(tmp_path):
+    text = SRINV_LIB.read_text()
+    path = tmp_path / SRINV_LIB.name
+    path.write_text(text.replace('pin ("SLP") {\n            direction : "input";', 'pin ("SLP") {\n            direction : "output";'))
+    with pytest.raises(ModelError, match="SLP is output"):
+        generate(path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('values ("0.018, 0.050, 0.350", \\', 'values ("0.018, 0.350", \\', "holds 8 values for 3 x 3"),
+    ('made up. */', 'made up.', "unterminated comment"),
+    ('index_1 ("0.01, 0.1, 1.0");', 'index_1 ("0.01, 0.1, fast");', "not a number"),
+    ('area : 14.3856;', 'area : 14.3856', "ends in"),
+    ('    cell ("hushqa_hs__srinv_1") {', '    cell ("hushqa_hs__srinv_1") {{', "expected a name"),
+    ('/* Hand-made', '/ * Hand-made', "unexpected"),
+    ('related_pin : "A";', 'related_pin : "A;', "unterminated string"),
+])
+def test_garbled_liberty_fails(tmp_path, old, new, words):
+    path = damaged(tmp_path, SRINV_LIB, old, new)
+    with pytest.raises(LibertyError) as error:
+        generate(path)
+    assert re.search(words, one_line_naming(error, path))
+
+
+def test_cut_short_liberty_fails(tmp_path):
+    path = tmp_path / SRINV_LIB.name
+    text = SRINV_LIB.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(LibertyError) as error:
+        liberty.read(path)
+    one_line_naming(error, path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no such Liberty file"):
+        liberty.read(tmp_path / "absent.lib")
+
+
+def test_missing_table_fails(tmp_path):
+    text = SRINV_LIB.read_text()
+    start = text.index("                cell_fall (")
+    end = text.index("                rise_transition (")
+    path = tmp_path / SRINV_LIB.name
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(LibertyError) as error:
+        generate(path)
+    assert "no cell_fall table" in one_line_naming(error, path)
+
+
+@pytest.mark.parametrize("related, kind", [("A", None), ("SLPB", "three_state_disable")])
+def test_missing_arc_fails(tmp_path, related, kind):
+    text = SRINV_LIB.read_text()
+    blocks = text.split("            timing () {")
+    kept = [block for block in blocks[1:] if not (f'related_pin : "{related}";' in block
+                                                   and (kind is None or f'"{kind}"' in block))]
+    assert len(kept) == len(blocks) - 2
+    path = tmp_path / SRINV_LIB.name
+    tail = blocks[-1][blocks[-1].index("        }\n    }\n}"):] if kept[-1] is not blocks[-1] else ""
+    path.write_text("            timing () {".join([blocks[0], *kept]) + tail)
+    with pytest.raises(LibertyError) as error:
+        generate(path)
+    assert f"arc from {related} to Y" in one_line_naming(error, path)
+
+
+def test_arc_from_an_unknown_pin_fails(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'related_pin : "SLPB";', 'related_pin : "B";')
+    with pytest.raises(ModelError, match="no input of the manifest"):
+        generate(path)
+
+
+def test_function_other_than_the_manifest_fails(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'function : "(!A)";', 'function : "(A)";')
+    with pytest.raises(ModelError, match="differs from the manifest"):
+        generate(path)
+
+
+def test_output_without_three_state_fails(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'three_state : "(SLP & !SLPB)";', '')
+    with pytest.raises(ModelError, match="no three_state"):
+        generate(path)
+
+
+def test_three_state_other_than_deep_sleep_fails(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'three_state : "(SLP & !SLPB)";', 'three_state : "(!SLP & SLPB)";')
+    with pytest.raises(ModelError, match="is not deep sleep"):
+        generate(path)
+
+
+def test_three_state_written_as_slp_alone_is_deep_sleep_on_legal_pairs(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'three_state : "(SLP & !SLPB)";', 'three_state : "SLP";')
+    assert "1'bz" in generate(path)
+
+
+def test_supply_pins_other_than_the_manifest_fail(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, 'pg_pin ("VNB")', 'pg_pin ("VSUB")')
+    with pytest.raises(ModelError, match="supply pins"):
+        generate(path)
+
+
+# the command
+
+def run_command(tmp_path, libs, *cells):
+    out = tmp_path / "out"
+    code = cli.main(["verilog", "--lib", str(libs), "--out", str(out), *cells])
+    return code, out
+
+
+def test_command_writes_every_model(tmp_path, capsys):
+    code, out = run_command(tmp_path, LIBS)
+    assert code == 0
+    assert sorted(path.name for path in out.iterdir()) == [f"{SLPINV}.v", f"{SRINV}.v"]
+    assert "2 models" in capsys.readouterr().out
+
+
+def test_command_fails_on_one_line_and_writes_nothing(tmp_path, capsys):
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    shutil.copy(SLPINV_LIB, libs)
+    damaged(libs, SRINV_LIB, "area : 14.3856;", "area : 14.3856")
+    code, out = run_command(tmp_path, libs)
+    error = capsys.readouterr().err.strip()
+    assert code == 1 and len(error.splitlines()) == 1
+    assert str(libs / SRINV_LIB.name) in error
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_command_without_a_liberty_of_the_corner_fails(tmp_path, capsys):
+    code, _ = run_command(tmp_path, tmp_path)
+    assert code == 1 and "no Liberty file of corner tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_cell_in_no_liberty_fails(tmp_path, capsys):
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    shutil.copy(SRINV_LIB, libs)
+    code, _ = run_command(tmp_path, libs)
+    assert code == 1 and f"no cell {SLPINV}" in capsys.readouterr().err
+
+
+def test_cell_in_two_liberty_files_fails(tmp_path, capsys):
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    shutil.copy(SRINV_LIB, libs)
+    shutil.copy(SLPINV_LIB, libs)
+    shutil.copy(SRINV_LIB, libs / "other__tt_025C_1v80.lib")
+    code, _ = run_command(tmp_path, libs, SRINV)
+    assert code == 1 and "is also in" in capsys.readouterr().err
+
+
+# the model in Icarus Verilog
+
+MODES = {(0, 1): "active", (1, 0): "deep_sleep", (0, 0): "retain1", (1, 1): "retain0"}
+
+
+def simulate(tmp_path, model_text, name, lines):
+    (tmp_path / "model.v").write_text(model_text)
+    (tmp_path / "bench.v").write_text("\n".join([
+        "`timescale 1ns / 1ps",
+        "module bench;",
+        "  reg A, SLP, SLPB;",
+        "  wire Y;",
+        f"  {name} dut (A, SLP, SLPB, Y);",
+        "  initial begin",
+        *lines,
+        "    $finish;",
+        "  end",
+        "endmodule",
+        "",
+    ]))
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "model.v"], cwd=tmp_path, check=True,
+                   capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    return re.findall(r"^seen (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)
+
+
+def every_vector_from(previous):
+    """Each input vector entered from an active state with A = previous, held for 2 ns."""
+    lines = []
+    for a in (0, 1):
+        for slp in (0, 1):
+            for slpb in (0, 1):
+                lines += [
+                    f"    A = {previous}; SLP = 0; SLPB = 1; #2;",
+                    f"    SLP = {slp}; SLPB = {slpb}; #2; A = {a}; #2;",
+                    '    $display("seen %b %b %b %b", A, SLP, SLPB, Y);',
+                ]
+    return lines
+
+
+def expected(entry, a, slp, slpb, previous):
+    """Y by the manifest: the function when active, z in deep sleep, the last active value when retained."""
+    tree = function.parse(entry["function"])
+    mode = MODES[(slp, slpb)]
+    if mode == "deep_sleep":
+        return "z"
+    if mode == "active" or mode not in entry["modes"]:
+        return str(function.evaluate(tree, {"A": a, "SLP": slp, "SLPB": slpb}))
+    return str(function.evaluate(tree, {"A": previous, "SLP": 0, "SLPB": 1}))
+
+
+@pytest.mark.parametrize("name, path", [(SRINV, SRINV_LIB), (SLPINV, SLPINV_LIB)])
+@pytest.mark.parametrize("previous", [0, 1])
+def test_model_floats_in_deep_sleep_over_all_vectors(tmp_path, name, path, previous):
+    seen = simulate(tmp_path, generate(path, name), name, every_vector_from(previous))
+    assert len(seen) == 8
+    for a, slp, slpb, y in seen:
+        assert y == expected(CELLS[name], int(a), int(slp), int(slpb), previous), (a, slp, slpb)
+
+
+def test_specify_delays_act_with_rise_and_fall_in_place(tmp_path):
+    """A rises at 10 ns, so Y falls after cell_fall (0.092 ns); A falls at 20 ns and Y rises after cell_rise."""
+    lines = [
+        "    A = 0; SLP = 0; SLPB = 1; #10;",
+        "    A = 1;",
+        "    @(Y) $display(\"seen fall %0t %b 0\", $realtime, Y);",
+        "    #(20 - $realtime) A = 0;",
+        "    @(Y) $display(\"seen rise %0t %b 0\", $realtime, Y);",
+    ]
+    seen = simulate(tmp_path, generate(SRINV_LIB), SRINV, lines)
+    assert seen == [("fall", "10092", "0", "0"), ("rise", "20101", "1", "0")]
+
+
+# the committed models
+
+@pytest.mark.parametrize("name", [SRINV, SLPINV])
+@pytest.mark.parametrize("previous", [0, 1])
+def test_committed_models_keep_the_modes(tmp_path, name, previous):
+    text = (ROOT / "views" / "verilog" / f"{name}.v").read_text()
+    seen = simulate(tmp_path, text, name, every_vector_from(previous))
+    assert len(seen) == 8
+    for a, slp, slpb, y in seen:
+        assert y == expected(CELLS[name], int(a), int(slp), int(slpb), previous), (a, slp, slpb)
+
+
+# the kit's Liberty
+
+@pytest.fixture(scope="module")
+def kit():
+    if not KIT_LIB.is_file():
+        pytest.fail(f"the kit's hs Liberty is missing: {KIT_LIB}")
+    return liberty.read(KIT_LIB, ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__ebufn_1"])
+
+
+def timing(kit, cell, related, kind=None):
+    pin = [pin for pin in kit.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"][0]
+    return [group for group in pin.all("timing") if group.attributes["related_pin"] == related
+            and group.attributes.get("timing_type") == kind][0]
+
+
+def test_kit_inv_1_middle_entries(kit):
+    arc = timing(kit, "sky130_fd_sc_hs__inv_1", "A")
+    rise = liberty.table(arc.all("cell_rise")[0], kit, KIT_LIB)
+    fall = liberty.table(arc.all("cell_fall")[0], kit, KIT_LIB)
+    # row 7 of 13 (0.13172 ns) and column 11 of 20 (0.04614 pF) of the kit's tables, read off by hand
+    assert rise.middle() == (pytest.approx(0.24863), {"input_net_transition": 0.13172,
+                                                      "total_output_net_capacitance": 0.04614})
+    assert fall.middle()[0] == pytest.approx(0.17111)
+    assert fall.span() == (pytest.approx(-0.0375), pytest.approx(1.1268))
+
+
+def test_kit_ebufn_1_three_state_arcs(kit):
+    pin = kit.one("cell", "sky130_fd_sc_hs__ebufn_1").one("pin", "Z")
+    assert pin.attributes["three_state"] == "(TE_B)"
+    enable = timing(kit, "sky130_fd_sc_hs__ebufn_1", "TE_B", "three_state_enable")
+    disable = timing(kit, "sky130_fd_sc_hs__ebufn_1", "TE_B", "three_state_disable")
+    assert liberty.table(enable.all("cell_rise")[0], kit, KIT_LIB).middle()[0] == pytest.approx(0.35738)
+    assert liberty.table(disable.all("cell_fall")[0], kit, KIT_LIB).middle()[0] == pytest.approx(0.11069)
+    assert function.same(function.parse(pin.attributes["function"]), ("name", "A"), ["A", "TE_B"])
+
+
+# functions
+
+@pytest.mark.parametrize("text, verilog_text", [
+    ("!A", "!A"),
+    ("(!A)", "!A"),
+    ("A'", "!A"),
+    ("!(A ^ B)", "!(A ^ B)"),
+    ("A ^ B ^ C", "A ^ B ^ C"),
+    ("A B + C", "(A & B) | C"),
+    ("A * !B | C & 1", "(A & !B) | (C & 1'b1)"),
+])
+def test_function_text(text, verilog_text):
+    assert function.verilog(function.parse(text)) == verilog_text
+
+
+def test_xor_binds_tighter_than_and():
+    tree = function.parse("A & B ^ C")
+    assert function.evaluate(tree, {"A": 1, "B": 0, "C": 1}) == 1
+    assert function.evaluate(tree, {"A": 0, "B": 0, "C": 1}) == 0
+
+
+@pytest.mark.parametrize("text", ["", "A &", "(A", "A)", "A $ B", "!"])
+def test_garbled_function_fails(text):
+    with pytest.raises(function.FunctionError):
+        function.parse(text)
