@@ -30,6 +30,7 @@ the srinv_1 sizing study (`doc/`), whose benches also run on the extracted netli
 | `cells/FAMILY/` | each family's recipe and hand-written schematics; `cells/library.toml` is the manifest |
 | `views/` | committed LEF and Verilog views, compared with fresh builds by the sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | the sign-off benches, one ngspice deck a cell (`benches/slpinv_1.sp`, `benches/srinv_1.sp`) |
 | `benches/study/` | the sizing studies (ngspice, one process a case) |
 | `doc/` | studies, the design review table and the kit's rules |
 
@@ -51,6 +52,7 @@ it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts
 | `gds`, `lef` | draws every cell of `cells/library.toml` and writes its LEF, all or none | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
 | `extract` | `signoff extract signoff/hushqa.toml`, the netlists that the benches simulate | `build/extracted/CELL.spice` |
 | `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
+| `verilog` | writes each cell's Verilog model, with its function and modes from the manifest and its `specify` delays from the middle entry of each table of the tt_025C_1v80 Liberty in `build/lib/` | `build/verilog/CELL.v` |
 | `views` | copies the built LEF over the committed copies, after a layout change | `views/lef/` |
 | `signoff` | `signoff run signoff/hushqa.toml` | `build/signoff/hushqa/` (report.json and each tool's log) |
 | `pytest` | the unit tests | none |
