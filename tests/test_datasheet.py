@@ -1,0 +1,46 @@
+from pathlib import Path
+
+import pytest
+
+from hushqa.views import datasheet, liberty
+from hushqa.views.liberty import LibertyError
+
+LIB = Path(__file__).resolve().parent / "cases" / "verilog" / "lib" / "hushqa_hs__tt_025C_1v80.lib"
+CELL = "hushqa_hs__srinv_1"
+
+
+@pytest.fixture(scope="module")
+def library():
+    return liberty.read(LIB)
+
+
+def test_grid_point_is_the_entry(library):
+    found = datasheet.figures(LIB, library, CELL, 0.1, 0.01)
+    assert found["cell_rise_ps"] == pytest.approx(101.0)
+    assert found["cell_fall_ps"] == pytest.approx(92.0)
+    assert found["A_cap_fF"] == pytest.approx(2.5)
+    assert found["area_um2"] == pytest.approx(14.3856)
+
+
+def test_between_grid_points_by_hand(library):
+    # slew 0.055 ns is halfway from 0.01 to 0.1, load 0.055 pF halfway from 0.01 to 0.1:
+    # cell_rise is the mean of 0.060, 0.400, 0.101 and 0.450 ns
+    found = datasheet.figures(LIB, library, CELL, 0.055, 0.055)
+    assert found["cell_rise_ps"] == pytest.approx((60 + 400 + 101 + 450) / 4)
+
+
+@pytest.mark.parametrize("slew, load", [(0.009, 0.01), (1.01, 0.01), (0.1, -0.001), (0.1, 0.11)])
+def test_point_outside_the_tables_fails(library, slew, load):
+    with pytest.raises(LibertyError, match="outside the table"):
+        datasheet.figures(LIB, library, CELL, slew, load)
+
+
+def test_missing_cell_fails(library):
+    with pytest.raises(LibertyError, match="no cell"):
+        datasheet.figures(LIB, library, "hushqa_hs__absent_1", 0.1, 0.01)
+
+
+def test_command_fails_on_one_line_for_a_missing_file(tmp_path, capsys):
+    assert datasheet.main(["--lib", str(tmp_path / "absent.lib"), "--slew", "0.1", "--load", "0.01", CELL]) == 1
+    error = capsys.readouterr().err.strip()
+    assert len(error.splitlines()) == 1 and "absent.lib" in error
