@@ -2,8 +2,10 @@ slpinv_1 bench: swing and edge balance, shared bench of the swing study
 * Input A: linear ramps of 62.5 ps (50 ps from 10 % to 90 % of the supply), starting low from the operating
 * point, rising at 1 ns and toggling every 20 ns, six edges in all.
 * Load: four slpinv_1 with A on Y, active, outputs open.
-* Wiring is the shared bench of the swing study: the cell under test and its loads on one VPWR source,
-* VPB of every cell on VPWR, VNB on ground, and one pair of sleep sources, held in the active mode.
+* Wiring is the shared bench of the swing study (Swing study of slpinv_1, section Testbench), its default
+* and the bench of its size sweep: the cell under test and its loads on one VPWR source, VPB of every cell
+* on VPWR, VNB on ground, and one pair of sleep sources, held in the active mode. The study's split bench
+* reads the same levels, because every source is ideal.
 * Y is read 10 ns after the middle of every input edge. The low is the greatest of the three readings
 * after a rising edge and the high the least of the three after a falling edge, as shares of the supply.
 * The delays are taken from A to Y at half the supply on the second cycle, away from the operating point.
