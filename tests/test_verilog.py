@@ -210,6 +210,18 @@ def test_three_state_written_as_slp_alone_is_deep_sleep_on_legal_pairs(tmp_path)
     assert "1'bz" in generate(path)
 
 
+@pytest.mark.parametrize("stated, good", [("SLP & !SLPB", True), ("SLP", True), ("SLPB", False)])
+def test_manifest_three_state_must_be_deep_sleep(stated, good):
+    library = liberty.read(SRINV_LIB)
+    entry = dict(CELLS[SRINV], three_state=stated)
+    make = lambda: verilog.model(entry, library, library.one("cell", SRINV), SRINV_LIB, "tt_025C_1v80", "hushqa verilog")
+    if good:
+        assert "1'bz" in make()
+    else:
+        with pytest.raises(ModelError, match="of the manifest is not deep sleep"):
+            make()
+
+
 def test_supply_pins_other_than_the_manifest_fail(tmp_path):
     path = damaged(tmp_path, SRINV_LIB, 'pg_pin ("VNB")', 'pg_pin ("VSUB")')
     with pytest.raises(ModelError, match="supply pins"):

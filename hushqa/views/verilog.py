@@ -93,6 +93,10 @@ def _check_function(entry, cell, path):
             if not function.same(condition, sleeping, pins, legal):
                 raise ModelError(f"{path}: {name} pin {output} three_state {pin.attributes['three_state']} is not "
                                  f"deep sleep (SLP & !SLPB)")
+            if "three_state" in entry and not function.same(_tree(entry["three_state"], path, f"{name} three_state"),
+                                                            sleeping, pins, legal):
+                raise ModelError(f"{name}: three_state {entry['three_state']} of the manifest is not deep sleep "
+                                 f"(SLP & !SLPB)")
 
 
 def _related(timing):
