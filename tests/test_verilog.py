@@ -85,6 +85,13 @@ def test_slowest_side_state_is_taken_in_either_order(tmp_path, first, second):
     assert specify(generate(side_states(tmp_path, first, second)))[("A", "Y")][0] == 0.3
 
 
+def test_negative_entry_is_written_as_zero(tmp_path):
+    path = damaged(tmp_path, SRINV_LIB, '"0.040, 0.041, 0.042"', '"0.040, -0.041, 0.042"')
+    text = generate(path)
+    assert specify(text)[("SLP", "Y")] == [0.121, 0.112, 0.0, 0.121, 0.046, 0.112]
+    assert "negative entries as 0" in text
+
+
 def test_liberty_in_ps_is_written_in_ns(tmp_path):
     path = damaged(tmp_path, SRINV_LIB, 'time_unit : "1ns";', 'time_unit : "1ps";')
     assert specify(generate(path))[("A", "Y")] == pytest.approx([0.101e-3, 0.092e-3])

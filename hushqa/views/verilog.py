@@ -182,7 +182,7 @@ def delays(entry, library, cell, path):
 
 
 def _number(value):
-    return f"{value:.4g}"
+    return f"{max(value, 0.0):.4g}"
 
 
 def model(entry, library, cell, path, corner, command):
@@ -229,6 +229,10 @@ def model(entry, library, cell, path, corner, command):
         "  specify",
     ]
     for source, target, values, point in arcs:
+        # Verilog takes no negative path delay, so a negative entry (a disable that is over before the input's
+        # 50 % point) is written as 0.
+        if min(values) < 0:
+            point += ", negative entries as 0"
         lines.append(f"    ({source} => {target}) = ({', '.join(map(_number, values))});  // {point}")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
