@@ -61,11 +61,12 @@ $(VERILOG) &: $(VERILOG_LIBS) cells/library.toml $(wildcard hushqa/views/*.py) |
 
 verilog: $(VERILOG)
 
-# copy the built abstracts over the committed ones, after a change to a layout
-views: $(LEF)
+# copy the built abstracts and models over the committed ones, after a change to a layout or a model
+views: $(LEF) $(VERILOG)
 	cp $(LEF) views/lef/
+	cp $(VERILOG) views/verilog/
 
-signoff: $(GDS) $(LEF)
+signoff: $(GDS) $(LEF) $(VERILOG)
 	$(TIMED) signoff signoff run $(CONFIG)
 
 pytest: | $(VENV)/.installed

@@ -40,7 +40,35 @@ def test_missing_cell_fails(library):
         datasheet.figures(LIB, library, "hushqa_hs__absent_1", 0.1, 0.01)
 
 
+def test_point_of_the_benches(library):
+    # 62.5 ps from 0 to 100 %, 20 % to 80 % is 37.5 ps; four A inputs of 2.5 fF
+    slew, load = datasheet.point(library, library.one("cell", CELL), 0.0625, 4, LIB)
+    assert slew == pytest.approx(0.0375)
+    assert load == pytest.approx(0.010)
+
+
+def test_library_without_slew_thresholds_fails(tmp_path):
+    path = tmp_path / LIB.name
+    path.write_text(LIB.read_text().replace("    slew_lower_threshold_pct_rise : 20;\n", ""))
+    library = liberty.read(path)
+    with pytest.raises(LibertyError, match="no slew thresholds"):
+        datasheet.point(library, library.one("cell", CELL), 0.0625, 4, path)
+
+
+def test_leakage_by_mode_is_the_mean_over_a(tmp_path):
+    text = LIB.read_text().replace("        area : 14.3856;", """        area : 14.3856;
+        leakage_power () { value : 0.002; when : "!A&!SLP&SLPB"; }
+        leakage_power () { value : 0.004; when : "A&!SLP&SLPB"; }
+        leakage_power () { value : 0.0001; when : "A&SLP&!SLPB"; }""")
+    path = tmp_path / LIB.name
+    path.write_text(text)
+    found = datasheet.figures(path, liberty.read(path), CELL, 0.1, 0.01)
+    assert found["leakage_pW[active]"] == pytest.approx(3.0)
+    assert found["leakage_pW[deep_sleep]"] == pytest.approx(0.1)
+    assert found["leakage_pW[A&SLP&!SLPB]"] == pytest.approx(0.1)
+
+
 def test_command_fails_on_one_line_for_a_missing_file(tmp_path, capsys):
-    assert datasheet.main(["--lib", str(tmp_path / "absent.lib"), "--slew", "0.1", "--load", "0.01", CELL]) == 1
+    assert datasheet.main(["--lib", str(tmp_path / "absent.lib"), "--", CELL]) == 1
     error = capsys.readouterr().err.strip()
     assert len(error.splitlines()) == 1 and "absent.lib" in error

@@ -49,8 +49,36 @@ def _arc(cell, related, path):
     raise LibertyError(f"{path}: {cell.name} has no arc from {related}")
 
 
+MODES = {(0, 1): "active", (1, 0): "deep_sleep", (0, 0): "retain1", (1, 1): "retain0"}
+
+
+def point(library, cell, ramp_ns, fanout, path):
+    """(slew in ns as the library measures it, load in pF) of a linear ramp of ramp_ns from 0 to 100 % driving
+    fanout copies of the cell's input A."""
+    attributes = library.attributes
+    try:
+        lower = float(attributes["slew_lower_threshold_pct_rise"])
+        upper = float(attributes["slew_upper_threshold_pct_rise"])
+        derate = float(attributes.get("slew_derate_from_library", 1))
+        capacitance = float(cell.one("pin", "A").attributes["capacitance"])
+    except (KeyError, AttributeError, ValueError) as error:
+        raise LibertyError(f"{path}: no slew thresholds or no capacitance of {cell.name} pin A ({error})") from None
+    unit = library.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
+    to_pf = float(unit[0]) * {"pf": 1.0, "ff": 1e-3}[unit[1].lower()]
+    return ramp_ns * (upper - lower) / 100 / derate, fanout * capacitance * to_pf
+
+
+def _mode(when, path):
+    """The mode that a leakage state's `when` fixes by its SLP and SLPB literals, or None."""
+    literals = dict((word.lstrip("!"), 0 if word.startswith("!") else 1) for word in when.replace(" ", "").split("&"))
+    if "SLP" not in literals or "SLPB" not in literals:
+        return None
+    return MODES[(literals["SLP"], literals["SLPB"])]
+
+
 def figures(path, library, name, slew_ns, load_pf, related="A"):
-    """{figure: value} of one cell: area, pin capacitances in fF, delays and slews in ps, leakage by state."""
+    """{figure: value} of one cell: area, pin capacitances in fF, delays and slews in ps, leakage in pW by
+    state and the mean of each mode."""
     cell = library.one("cell", name)
     if cell is None:
         raise LibertyError(f"{path}: no cell {name}")
@@ -68,13 +96,23 @@ def figures(path, library, name, slew_ns, load_pf, related="A"):
             raise LibertyError(f"{path}: {name} arc from {related} has no {kind}")
         table = liberty.table(groups[0], library, path)
         found[f"{kind}_ps"] = at(table, slew_ns / scale, load_pf / to_pf, path) * 1000
-    power_unit = library.attributes.get("leakage_power_unit", "1nW").replace(" ", "")
-    to_nw = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3, "1mW": 1e6}.get(power_unit)
-    if to_nw is None:
+    power_unit = library.attributes.get("leakage_power_unit", "1nW").replace(" ", "").strip('"')
+    to_pw = {"1pW": 1.0, "1nW": 1e3, "1uW": 1e6, "1mW": 1e9}.get(power_unit)
+    if to_pw is None:
         raise LibertyError(f"{path}: leakage_power_unit {power_unit} is not one this reader knows")
+    modes, states = {}, []
     for leakage in cell.all("leakage_power"):
-        when = leakage.attributes.get("when", "all")
-        found[f"leakage_nW[{when}]"] = float(leakage.attributes["value"]) * to_nw
+        when = leakage.attributes.get("when", "").strip('"')
+        value = float(leakage.attributes["value"]) * to_pw
+        found[f"leakage_pW[{when or 'all'}]"] = value
+        states.append(value)
+        mode = _mode(when, path) if when else None
+        if mode:
+            modes.setdefault(mode, []).append(value)
+    for mode, values in modes.items():
+        found[f"leakage_pW[{mode}]"] = sum(values) / len(values)
+    if states and not modes:
+        found["leakage_pW[mean]"] = sum(states) / len(states)
     return found
 
 
@@ -82,28 +120,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lib", nargs="+", required=True, help="Liberty files that hold the cells")
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--slew", type=float, required=True, help="input slew in ns, as the tables index it")
-    parser.add_argument("--load", type=float, required=True, help="load in pF")
+    parser.add_argument("--ramp", type=float, default=0.0625, help="input ramp from 0 to 100 %% in ns")
+    parser.add_argument("--fanout", type=int, default=4, help="load: this many copies of the cell's own input A")
     parser.add_argument("cell", nargs="+")
     arguments = parser.parse_args(argv)
     try:
-        rows = []
         kit = pathlib.Path(os.path.expandvars(KIT_LIBERTY.format(corner=arguments.corner)))
-        kit_library = liberty.read(kit, ["sky130_fd_sc_hs__inv_1"])
-        rows.append(("sky130_fd_sc_hs__inv_1", figures(kit, kit_library, "sky130_fd_sc_hs__inv_1", arguments.slew,
-                                                      arguments.load)))
+        sources = [(kit, liberty.read(kit, ["sky130_fd_sc_hs__inv_1"]), "sky130_fd_sc_hs__inv_1")]
         libraries = [(pathlib.Path(path), liberty.read(path)) for path in arguments.lib]
         for name in arguments.cell:
             held = [(path, library) for path, library in libraries if library.one("cell", name)]
             if len(held) != 1:
                 raise LibertyError(f"{name} is in {len(held)} of the files {', '.join(arguments.lib)}")
-            rows.append((name, figures(*held[0], name, arguments.slew, arguments.load)))
+            sources.append((*held[0], name))
+        rows = []
+        for path, library, name in sources:
+            slew, load = point(library, library.one("cell", name), arguments.ramp, arguments.fanout, path)
+            rows.append((name, path, slew, load, figures(path, library, name, slew, load)))
     except (LibertyError, KeyError, ValueError) as error:
-        print(f"datasheet: {error}", file=sys.stderr)
+        print(f"datasheet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-    print(f"{arguments.corner}, input slew {arguments.slew:g} ns, load {arguments.load:g} pF")
-    for name, found in rows:
-        print(name)
+    print(f"{arguments.corner}, input ramp {arguments.ramp * 1000:g} ps from 0 to 100 %, load {arguments.fanout} "
+          f"of the cell's own input A")
+    for name, path, slew, load, found in rows:
+        print(f"{name} ({path}): slew {slew * 1000:.4g} ps, load {load * 1000:.4g} fF")
         for key, value in found.items():
             print(f"  {key} = {value:.4g}")
     return 0

@@ -6,6 +6,11 @@ library ("hushqa_hs__tt_025C_1v80") {
     capacitive_load_unit (1.0000000000, "pf");
     nom_voltage : 1.8;
     nom_temperature : 25;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
     lu_table_template ("delay_3x3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";

@@ -53,7 +53,7 @@ it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts
 | `extract` | `signoff extract signoff/hushqa.toml`, the netlists that the benches simulate | `build/extracted/CELL.spice` |
 | `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
 | `verilog` | writes each cell's Verilog model, with its function and modes from the manifest and its `specify` delays from the middle entry of each table of the tt_025C_1v80 Liberty in `build/lib/` | `build/verilog/CELL.v` |
-| `views` | copies the built LEF over the committed copies, after a layout change | `views/lef/` |
+| `views` | copies the built LEF and Verilog models over the committed copies, after a layout or model change | `views/lef/`, `views/verilog/` |
 | `signoff` | `signoff run signoff/hushqa.toml` | `build/signoff/hushqa/` (report.json and each tool's log) |
 | `pytest` | the unit tests | none |
 | `pending` | prints `signoff/pending` | none |
