@@ -72,3 +72,20 @@ def test_command_fails_on_one_line_for_a_missing_file(tmp_path, capsys):
     assert datasheet.main(["--lib", str(tmp_path / "absent.lib"), "--", CELL]) == 1
     error = capsys.readouterr().err.strip()
     assert len(error.splitlines()) == 1 and "absent.lib" in error
+
+
+def test_command_prints_the_kit_cell_first(capsys):
+    assert datasheet.main(["--lib", str(LIB), "--", CELL]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].startswith("sky130_fd_sc_hs__inv_1 ")
+    assert f"{CELL} ({LIB}): slew 37.5 ps, load 10 fF" in lines
+
+
+def test_command_without_the_kit_cell(capsys):
+    assert datasheet.main(["--no-kit", "--corner", "ss_100C_1v60", "--lib", str(LIB), "--", CELL]) == 0
+    assert "sky130_fd_sc_hs__inv_1" not in capsys.readouterr().out
+
+
+def test_corner_without_a_kit_liberty_fails(capsys):
+    assert datasheet.main(["--corner", "ss_100C_1v60", "--lib", str(LIB), "--", CELL]) == 1
+    assert "no such Liberty file" in capsys.readouterr().err
