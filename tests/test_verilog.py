@@ -57,6 +57,7 @@ def test_first_line_names_the_command_and_the_point_is_stated():
     text = generate(SRINV_LIB)
     assert text.splitlines()[0] == f"// Written by hushqa verilog from {SRINV_LIB}, do not edit."
     assert "(A => Y) = (0.101, 0.092);  // 0.1 ns slew, 0.01 pF load" in text
+    assert "// enable at 0.1 ns slew, 0.01 pF load, disable at 0.1 ns slew, 0.01 pF load" in text
 
 
 def test_models_keep_the_modes_of_the_manifest():

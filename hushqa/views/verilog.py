@@ -170,11 +170,14 @@ def delays(entry, library, cell, path):
                 if not chosen:
                     raise LibertyError(f"{path}: {name} has no {kind} arc from {source} to {output}")
                 kinds[kind] = chosen
-            enable_rise, point = _middle(kinds["three_state_enable"], "cell_rise", library, path, name, output, source)
+            enable_rise, enabling = _middle(kinds["three_state_enable"], "cell_rise", library, path, name, output,
+                                            source)
             enable_fall, _ = _middle(kinds["three_state_enable"], "cell_fall", library, path, name, output, source)
             # In a disable arc, cell_rise is the delay from low to Z and cell_fall from high to Z.
-            low_to_z, _ = _middle(kinds["three_state_disable"], "cell_rise", library, path, name, output, source)
+            low_to_z, disabling = _middle(kinds["three_state_disable"], "cell_rise", library, path, name, output,
+                                          source)
             high_to_z, _ = _middle(kinds["three_state_disable"], "cell_fall", library, path, name, output, source)
+            point = f"enable at {enabling}, disable at {disabling}"
             # Verilog's six path delays: 0->1, 1->0, 0->z, z->1, 1->z, z->0
             paths.append((source, output, [enable_rise, enable_fall, low_to_z, enable_rise, high_to_z, enable_fall],
                           point))
