@@ -10,6 +10,9 @@ CELLS := $(shell sed -n 's/^name = "\(hushqa_hs__[A-Za-z0-9_]*\)".*/\1/p' cells/
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG_CORNER = tt_025C_1v80
+VERILOG_LIBS := $(patsubst %,build/lib/%__$(VERILOG_CORNER).lib,hushqa_hs hushqa_hs_rs)
 KITREF := $(patsubst %,build/kitref/sky130_fd_sc_hs__%.spice,inv_1 inv_2 xor2_1 xnor2_1)
 # one Liberty file a library and corner: the library's own and those that cells name, at the locked corners
 LIBRARIES := hushqa_hs $(shell sed -n 's/^liberty = "\(.*\)"$$/\1/p' cells/library.toml | sort -u)
@@ -19,7 +22,7 @@ SOURCES := $(wildcard cells/*/recipe.py hushqa/*.py hushqa/draw/*.py) cells/libr
 SCHEMATICS := $(wildcard cells/*/*.spice)
 CHAR_SOURCES := $(wildcard hushqa/char/*.py) hushqa/cli.py hushqa/manifest.py cells/library.toml signoff/hushqa.limits.toml
 
-.PHONY: all venv gds lef extract kitref lib views signoff test pytest pending clean FORCE
+.PHONY: all venv gds lef extract kitref lib verilog views signoff test pytest pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff pending
@@ -63,12 +66,19 @@ $(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.installed
 
 lib: $(LIBS)
 
-# copy the built abstracts and libraries over the committed ones, after a change to a layout or a model
-views: $(LEF) $(LIBS)
+# The models take their function from the manifest and their specify delays from the typical corner's Liberty.
+$(VERILOG) &: $(VERILOG_LIBS) cells/library.toml $(wildcard hushqa/views/*.py) | $(VENV)/.installed
+	$(TIMED) verilog $(HUSHQA) verilog --lib build/lib --corner $(VERILOG_CORNER) --out build/verilog
+
+verilog: $(VERILOG)
+
+# copy the built abstracts, libraries and models over the committed ones, after a change to a layout or a model
+views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LEF) views/lef/
 	cp $(LIBS) views/lib/
+	cp $(VERILOG) views/verilog/
 
-signoff: $(GDS) $(LEF) $(LIBS)
+signoff: $(GDS) $(LEF) $(LIBS) $(VERILOG)
 	$(TIMED) signoff signoff run $(CONFIG)
 
 pytest: | $(VENV)/.installed
