@@ -11,19 +11,32 @@ sys.path.insert(0, str(SCRIPT.parent))
 import extracted_check  # noqa: E402
 
 GOOD_SRINV = {"ratio": 1.0, "retain1": 1.0, "retain0": 0.0}
+GOOD_SLPINV = {"low": 0.2, "high": 0.7, "ratio": 1.0}
 
 
 def test_levels_at_the_limits_pass():
     assert extracted_check.misses("slpinv_1", "ss", {"low": 0.25, "high": 0.65}) == []
+    assert extracted_check.misses("slpinv_1", "tt", {"low": 0.25, "high": 0.65, "ratio": 1.0}) == []
 
 
 @pytest.mark.parametrize("figures, word", [
-    ({"low": 0.251, "high": 0.70}, "low"),
-    ({"low": 0.20, "high": 0.649}, "high"),
+    ({"low": 0.251, "high": 0.70, "ratio": 1.0}, "low"),
+    ({"low": 0.20, "high": 0.649, "ratio": 1.0}, "high"),
 ])
 def test_levels_just_past_fail(figures, word):
     found = extracted_check.misses("slpinv_1", "tt", figures)
     assert len(found) == 1 and word in found[0]
+
+
+@pytest.mark.parametrize("ratio, missed", [(0.8, False), (0.799, True), (1.25, False), (1.251, True)])
+def test_slpinv_edge_balance_window_at_tt(ratio, missed):
+    found = extracted_check.misses("slpinv_1", "tt", dict(GOOD_SLPINV, ratio=ratio))
+    assert bool(found) == missed
+    assert all("ratio" in line for line in found)
+
+
+def test_slpinv_edge_balance_not_judged_at_ss():
+    assert extracted_check.misses("slpinv_1", "ss", dict(GOOD_SLPINV, ratio=2.2)) == []
 
 
 @pytest.mark.parametrize("low, high", [(0.219, 0.681), (0.22, 0.68)])
@@ -60,7 +73,7 @@ def test_retention_just_past_fails(name, value):
 
 def test_missing_figure_is_a_miss():
     found = extracted_check.misses("slpinv_1", "tt", {"low": 0.2})
-    assert found == ["slpinv_1 tt: no high"]
+    assert found == ["slpinv_1 tt: no high", "slpinv_1 tt: no ratio"]
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):

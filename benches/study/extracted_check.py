@@ -1,5 +1,5 @@
-"""The swing of slpinv_1 in both of its benches and the edge balance and retention of srinv_1, read on the
-netlists that `signoff extract signoff/hushqa.toml` writes, with the study benches. Run `make extract` first."""
+"""The swing and edge balance of slpinv_1 in both of its benches and the edge balance and retention of srinv_1,
+read on the netlists that `signoff extract signoff/hushqa.toml` writes, with the study benches. Run `make extract` first."""
 
 from __future__ import annotations
 
@@ -41,6 +41,8 @@ class Extracted:
 LIMITS = {
     ("slpinv_1", "low"): ("max", 0.25, None),
     ("slpinv_1", "high"): ("min", 0.65, None),
+    ("slpinv_1", "ratio_low"): ("min", 0.8, "tt"),
+    ("slpinv_1", "ratio_high"): ("max", 1.25, "tt"),
     ("srinv_1", "ratio_low"): ("min", 0.8, "tt"),
     ("srinv_1", "ratio_high"): ("max", 1.25, "tt"),
     ("srinv_1", "retain1"): ("min", 0.9, None),
@@ -66,7 +68,8 @@ def misses(cell: str, corner: str, figures: dict[str, float]) -> list[str]:
             continue
         key = figure.replace("_low", "").replace("_high", "") if figure.startswith("ratio") else figure
         if key not in figures:
-            found.append(f"{cell} {corner}: no {key}")
+            if f"{cell} {corner}: no {key}" not in found:
+                found.append(f"{cell} {corner}: no {key}")
             continue
         value = figures[key]
         if (sense == "max" and value > bound) or (sense == "min" and value < bound):
@@ -85,7 +88,7 @@ def main() -> int:
     jobs, keys = [], []
     for key, corner in CORNERS.items():
         for bench in slpinv_swing.BENCHES.values():
-            names = [name for name, _ in slpinv_swing.measures(bench)]
+            names = [name for name, _ in slpinv_swing.measures(bench) + slpinv_swing.delay_measures(corner.vdd)]
             jobs.append(Job(WORK / f"slpinv_1_{bench.name}_{key}", slpinv_swing.deck(slpinv, corner, bench), names))
             keys.append(("slpinv_1", key, bench.name))
         names = [name for name, _ in srinv_sizing.measures(corner)]
@@ -102,11 +105,14 @@ def main() -> int:
     for (cell, key, bench), readings in zip(keys, results):
         vdd = CORNERS[key].vdd
         if cell == "slpinv_1":
-            levels = slpinv_swing.swing_levels(readings, vdd)
+            swing = {name: value for name, value in readings.items() if name.startswith(("low_", "high_"))}
+            levels = slpinv_swing.swing_levels(swing, vdd)
             low, high = levels[("low", 10)], levels[("high", 10)]
-            missed += misses(cell, key, {"low": low, "high": high})
+            ratio = slpinv_swing.edge_ratio(readings)
+            missed += misses(cell, key, {"low": low, "high": high, "ratio": ratio})
             short += short_of_margin(bench, key, low, high)
-            rows.append([cell, key, bench, f"{low:.3f}", f"{high:.3f}", "", "", "", ""])
+            rows.append([cell, key, bench, f"{low:.3f}", f"{high:.3f}", f"{readings['tplh'] * 1e12:.1f}",
+                         f"{readings['tphl'] * 1e12:.1f}", f"{ratio:.3f}", ""])
         else:
             values = srinv_sizing.figures(readings, vdd)
             missed += misses(cell, key, values)
