@@ -227,6 +227,62 @@ def test_zero_edge_delay_fails():
         slpinv_swing.edge_ratio({"tphl": 0.0, "tplh": 80e-12})
 
 
+@pytest.mark.parametrize("tplh, tphl, ratio", [(200e-12, 100e-12, 2.0), (100e-12, 200e-12, 0.5)])
+def test_edge_ratio_is_rise_over_fall(tplh, tphl, ratio):
+    assert slpinv_swing.edge_ratio({"tplh": tplh, "tphl": tphl}) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("readings", [{"tphl": 80e-12}, {"tplh": 80e-12}, {}])
+def test_edge_ratio_fails_without_a_delay(readings):
+    with pytest.raises(StudyError, match="no tp"):
+        slpinv_swing.edge_ratio(readings)
+
+
+# balance sweep: logic pfet against header fingers, tt edge ratio in 0.9 to 1.15 on the schematic
+
+@pytest.mark.parametrize("ratio, inside", [(0.899, False), (0.901, True), (1.149, True), (1.151, False)])
+def test_balance_window(ratio, inside):
+    assert slpinv_swing.balanced(ratio) is inside
+
+
+def test_balance_sweep_covers_the_pfet_and_the_header():
+    sizings = slpinv_swing.balance_sweep()
+    pfets = {(sizing.logic_p.fingers, sizing.logic_p.width) for sizing in sizings}
+    assert {(1, 0.50), (1, 1.00), (2, 0.42), (2, 0.55)} <= pfets
+    assert all(0.50 <= width <= 1.00 if fingers == 1 else 0.42 <= width <= 0.55 for fingers, width in pfets)
+    assert {sizing.sleep_n.fingers for sizing in sizings} == set(range(8, 19))
+    assert {(sizing.sleep_p.fingers, sizing.sleep_p.width) for sizing in sizings} == {(2, 1.09), (3, 1.09)}
+    assert len({sizing.label for sizing in sizings}) == len(sizings)
+
+
+def balance_size(pfet_fingers, pfet_width, header):
+    return slpinv_swing.Sizing(
+        Device(slpinv_swing.NFET, 1, 0.42), Device(slpinv_swing.PFET, pfet_fingers, pfet_width),
+        Device(slpinv_swing.NFET_LVT, header, 0.68), Device(slpinv_swing.PFET_LVT, 2, 1.09, 0.35))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_narrowest_takes_the_fewest_header_fingers(order):
+    wide, narrow = balance_size(1, 1.00, 16), balance_size(1, 1.00, 14)
+    sizings = [wide, narrow][::order]
+    assert slpinv_swing.narrowest(sizings, {wide: True, narrow: True}) == narrow
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_narrowest_prefers_two_narrow_fingers_at_one_width(order):
+    # two pfet fingers and one header finger less take the same estimated width as one finger
+    one, two = balance_size(1, 1.00, 15), balance_size(2, 0.50, 14)
+    assert one.cost == pytest.approx(two.cost)
+    sizings = [one, two][::order]
+    assert slpinv_swing.narrowest(sizings, {one: True, two: True}) == two
+
+
+def test_narrowest_skips_what_does_not_fit():
+    wide, narrow = balance_size(1, 1.00, 16), balance_size(1, 1.00, 14)
+    assert slpinv_swing.narrowest([wide, narrow], {wide: True, narrow: False}) == wide
+    assert slpinv_swing.narrowest([wide, narrow], {wide: False, narrow: False}) is None
+
+
 # creep readings: a 1k and 3k divider on 1.6 V, read at the operating point and in the transient
 
 def test_creep_readings_hand_calculation(tmp_path):

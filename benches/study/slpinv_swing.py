@@ -142,8 +142,13 @@ class Sizing:
         return "_".join([
             f"n{self.sleep_n.fingers}x{round(self.sleep_n.width * 100)}{flavour(self.sleep_n)}",
             f"p{self.sleep_p.fingers}x{round(self.sleep_p.width * 100)}{flavour(self.sleep_p)}",
-            f"inv{round(self.logic_n.width * 100)}x{round(self.logic_p.width * 100)}{flavour(self.logic_n)}",
+            f"inv{round(self.logic_n.width * 100)}x{pfet_label(self.logic_p)}{flavour(self.logic_n)}",
         ])
+
+    @property
+    def inverter(self) -> str:
+        fingers = "" if self.logic_p.fingers == 1 else f"{self.logic_p.fingers}x"
+        return f"{self.logic_n.width:.2f}/{fingers}{self.logic_p.width:.2f}"
 
     @property
     def lines(self) -> list[str]:
@@ -180,8 +185,10 @@ class Netlist:
 # the size drawn before the margin became 0.03 at both corners
 PREVIOUS = Sizing(Device(NFET, 1, 0.64), Device(PFET, 1, 1.00), Device(NFET_LVT, 6, 0.68),
                   Device(PFET_LVT, 3, 1.00, 0.35))
-DRAWN = Sizing(Device(NFET, 1, 0.42), Device(PFET, 1, 0.50), Device(NFET_LVT, 8, 0.68),
-               Device(PFET_LVT, 2, 1.09, 0.35))
+# the 14-site size, drawn for the swing alone
+SWING_ONLY = Sizing(Device(NFET, 1, 0.42), Device(PFET, 1, 0.50), Device(NFET_LVT, 8, 0.68),
+                    Device(PFET_LVT, 2, 1.09, 0.35))
+DRAWN = SWING_ONLY
 
 # What the two-row layout can draw: lvt nfet fingers of 0.68 um and lvt pfet fingers of 1.09 um at most,
 # because their lvtn must stay 0.19 um clear of the rail centre lines.
@@ -190,8 +197,25 @@ HEADER_FINGERS = range(6, 11)
 FOOTERS = ((2, 1.00), (3, 1.00), (2, 1.09), (3, 1.09))
 
 
+# The balance sweep keeps the 0.42 um logic nfet and trades the logic pfet against the header: one finger
+# of 0.50 to 1.00 um, or two fingers in the narrowest bin of the models (0.42 to 0.55 um), which leak far
+# less for their drive. A wider pfet loads Y and lifts the low, so a third footer finger is tried as well.
+BALANCE_PFETS = (*((1, width) for width in (0.50, 0.60, 0.70, 0.80, 0.90, 1.00)),
+                 *((2, width) for width in (0.42, 0.50, 0.55)))
+BALANCE_HEADERS = range(8, 19)
+BALANCE_FOOTERS = ((2, 1.09), (3, 1.09))
+
+# tpLH/tpHL at tt on the schematic, inside the locked 0.8 to 1.25 with room for extraction
+BALANCE_WINDOW = (0.9, 1.15)
+
+
 def flavour(device: Device) -> str:
     return "lvt" if device.model.endswith("_lvt") else "std"
+
+
+def pfet_label(device: Device) -> str:
+    width = round(device.width * 100)
+    return str(width) if device.fingers == 1 else f"{device.fingers}x{width}"
 
 
 def sweep() -> list[Sizing]:
@@ -205,6 +229,26 @@ def sweep() -> list[Sizing]:
         if sizing not in sizings:
             sizings.append(sizing)
     return sizings
+
+
+def balance_sweep() -> list[Sizing]:
+    return [Sizing(Device(NFET, 1, 0.42), Device(PFET, fingers, width), Device(NFET_LVT, header, 0.68),
+                   Device(PFET_LVT, footer, footer_width, 0.35))
+            for (footer, footer_width), (fingers, width), header
+            in itertools.product(BALANCE_FOOTERS, BALANCE_PFETS, BALANCE_HEADERS)]
+
+
+def balanced(ratio: float) -> bool:
+    low, high = BALANCE_WINDOW
+    return low - 1e-9 <= ratio <= high + 1e-9
+
+
+def narrowest(sizings: list[Sizing], fits: dict[Sizing, bool]) -> Sizing | None:
+    """The narrowest size that fits, two narrow pfet fingers first between sizes of one width."""
+    found = [sizing for sizing in sizings if fits[sizing]]
+    if not found:
+        return None
+    return min(found, key=lambda sizing: (round(sizing.cost, 6), -sizing.logic_p.fingers, sizing.logic_p.width))
 
 
 def reading_name(edge: int, step: int) -> str:
@@ -332,6 +376,9 @@ def run_levels(cases: list[tuple[Sizing | Netlist, str, Bench]], workers: int, f
 
 
 def edge_ratio(readings: dict[str, float]) -> float:
+    missing = [name for name in ("tphl", "tplh") if name not in readings]
+    if missing:
+        raise StudyError(f"no {' or '.join(missing)} reading")
     if readings["tphl"] <= 0 or readings["tplh"] <= 0:
         raise StudyError(f"delays must be positive: tpHL {readings['tphl']}, tpLH {readings['tplh']}")
     return readings["tplh"] / readings["tphl"]
@@ -465,6 +512,8 @@ def main() -> int:
     mode.add_argument("--choices", action="store_true",
                       help="levels of the drawn size under one bench choice at a time, schematic and extracted")
     mode.add_argument("--creep", action="store_true", help="levels 10 ns to 1 us after an edge, and at DC")
+    mode.add_argument("--balance", action="store_true",
+                      help="the logic pfet against the header fingers, with the tt edge ratio")
     arguments = parser.parse_args()
     workers = worker_count(arguments.workers)
     if arguments.choices:
@@ -473,33 +522,49 @@ def main() -> int:
         return creep(workers)
 
     bench = BENCHES[arguments.bench]
-    sizings = sweep()
+    if arguments.balance:
+        return balance(bench, workers)
+    return size_sweep(bench, workers)
+
+
+def sweep_figures(sizings: list[Sizing], bench: Bench, workers: int, folder: Path):
+    """Levels at every corner and the edge ratio at every corner of each size."""
     cases = [(sizing, key, bench) for sizing in sizings for key in CORNERS]
-    levels, readings = run_levels(cases, workers, WORK / "sweep")
+    levels, readings = run_levels(cases, workers, folder)
     by_sizing: dict[Sizing, dict[str, dict]] = {}
-    ratios: dict[Sizing, float] = {}
+    ratios: dict[Sizing, dict[str, float]] = {}
     for (sizing, key, _), values, values_read in zip(cases, levels, readings):
         by_sizing.setdefault(sizing, {})[key] = values
-        if key == "tt":
-            ratios[sizing] = edge_ratio(values_read)
+        ratios.setdefault(sizing, {})[key] = edge_ratio(values_read)
+    return by_sizing, ratios
 
-    headers = ["inverter n/p", "sleep nfet", "sleep pfet", "width um"]
+
+def level_cells(values: dict[str, dict]) -> list[str]:
+    cells = []
     for key in CORNERS:
-        headers += [f"{key} low", f"{key} high"]
-    headers += ["tt tpLH/tpHL", "holds"]
+        cells += [f"{values[key][('low', 10)]:.3f}", f"{values[key][('high', 10)]:.3f}"]
+    return cells
+
+
+def level_headers() -> list[str]:
+    return [f"{key} {kind}" for key in CORNERS for kind in ("low", "high")]
+
+
+def size_sweep(bench: Bench, workers: int) -> int:
+    sizings = sweep()
+    by_sizing, ratios = sweep_figures(sizings, bench, workers, WORK / "sweep")
+    headers = ["inverter n/p", "sleep nfet", "sleep pfet", "width um", *level_headers(), "tt tpLH/tpHL", "holds"]
     rows = []
     for sizing in sizings:
-        row = [
-            f"{sizing.logic_n.width:.2f}/{sizing.logic_p.width:.2f}",
+        rows.append([
+            sizing.inverter,
             f"{sizing.sleep_n.fingers}x{sizing.sleep_n.width:.2f}",
             f"{sizing.sleep_p.fingers}x{sizing.sleep_p.width:.2f}",
             f"{sizing.cost:.2f}",
-        ]
-        for key in CORNERS:
-            values = by_sizing[sizing][key]
-            row += [f"{values[('low', 10)]:.3f}", f"{values[('high', 10)]:.3f}"]
-        row += [f"{ratios[sizing]:.2f}", "yes" if holds(by_sizing[sizing]) else "no"]
-        rows.append(row)
+            *level_cells(by_sizing[sizing]),
+            f"{ratios[sizing]['tt']:.2f}",
+            "yes" if holds(by_sizing[sizing]) else "no",
+        ])
 
     print(f"slpinv_1 levels 10 ns after the input edge as shares of the supply, {LOADS} slpinv_1 loads, "
           f"{bench.name} bench: {bench.summary}")
@@ -507,6 +572,52 @@ def main() -> int:
     print(f"holds: low <= {LOW_MAX - MARGIN:.2f} and high >= {HIGH_MIN + MARGIN:.2f} at every corner")
     if not holds(by_sizing[DRAWN]):
         print(f"the drawn size {DRAWN.label} does not hold the limits with margin")
+        return 3
+    return 0
+
+
+def balance(bench: Bench, workers: int) -> int:
+    sizings = balance_sweep()
+    for sizing in (SWING_ONLY, DRAWN):
+        if sizing not in sizings:
+            sizings.append(sizing)
+    by_sizing, ratios = sweep_figures(sizings, bench, workers, WORK / "balance")
+    fits = {sizing: holds(by_sizing[sizing]) and balanced(ratios[sizing]["tt"]) for sizing in sizings}
+    headers = ["inverter n/p", "header", "footer", "width um", *level_headers(), "tt tpLH/tpHL", "ss tpLH/tpHL",
+               "holds", "balanced"]
+    rows = []
+    for sizing in sizings:
+        rows.append([
+            sizing.inverter,
+            f"{sizing.sleep_n.fingers}x{sizing.sleep_n.width:.2f}",
+            f"{sizing.sleep_p.fingers}x{sizing.sleep_p.width:.2f}",
+            f"{sizing.cost:.2f}",
+            *level_cells(by_sizing[sizing]),
+            f"{ratios[sizing]['tt']:.3f}",
+            f"{ratios[sizing]['ss']:.3f}",
+            "yes" if holds(by_sizing[sizing]) else "no",
+            "yes" if balanced(ratios[sizing]["tt"]) else "no",
+        ])
+
+    low, high = BALANCE_WINDOW
+    print(f"slpinv_1 levels 10 ns after the input edge as shares of the supply and tpLH/tpHL at half the supply, "
+          f"{LOADS} slpinv_1 loads, {bench.name} bench: {bench.summary}")
+    print(format_table(headers, rows))
+    print(f"holds: low <= {LOW_MAX - MARGIN:.2f} and high >= {HIGH_MIN + MARGIN:.2f} at every corner; "
+          f"balanced: {low} <= tpLH/tpHL <= {high} at tt")
+
+    # Extraction lifts the low by up to 0.012, so the narrowest size of each footer goes to a trial layout.
+    for footer, footer_width in BALANCE_FOOTERS:
+        group = [sizing for sizing in sizings
+                 if (sizing.sleep_p.fingers, sizing.sleep_p.width) == (footer, footer_width)]
+        choice = narrowest(group, fits)
+        if choice is None:
+            print(f"footer {footer}x{footer_width:.2f}: no size holds the levels and the balance")
+            continue
+        print(f"footer {footer}x{footer_width:.2f}: narrowest that holds and is balanced is inverter "
+              f"{choice.inverter}, header {choice.sleep_n.fingers}x{choice.sleep_n.width:.2f}, {choice.cost:.2f} um")
+    if not fits[DRAWN]:
+        print(f"the drawn size {DRAWN.label} does not hold the levels and the balance")
         return 3
     return 0
 
