@@ -38,9 +38,9 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - Levels are read 10 ns after the input edge in the bench, the characteriser and sign-off (``step_ns = 10``),
        and the read time is stated with the limits. The sleep devices are sized with margin at ss.
      - ``python3 benches/study/slpinv_swing.py`` reads the levels 10 ns after the edge and sizes the cell for
-       0.03 of margin at both corners. On the RC-extracted netlist the drawn size reads 0.219 low and 0.682 high
+       0.03 of margin at both corners. On the RC-extracted netlist the drawn size reads 0.214 low and 0.691 high
        at ss in both the shared and the split bench (``make extract && python3 benches/study/extracted_check.py``),
-       so both levels keep at least 0.03 of margin (Swing study of slpinv_1, section After extraction). Sign-off's
+       so both levels keep at least 0.03 of margin (Swing study of slpinv_1, section Chosen sizes). Sign-off's
        logic check on slpinv_1 runs with ``step_ns = 10`` and the stated levels (0.25 and 0.65 of the supply).
        The swing rows stay pending until the slpinv_1 bench of sign-off is written.
    * - 3

@@ -154,7 +154,7 @@ class would let the plain cell stand in for it. A stacked pair will therefore be
 (across VPWR) or bottom edge (across VGND) of each cell, to a depth of 1.27 um, which is the nwell spacing and the
 largest spacing rule of the layers involved. Stacked cells can also meet at any site offset, so each class pair
 will be checked at all offsets at which the two cells overlap. srinv_1 and slpinv_1, which ``hushqa draw`` reports
-at 9 and 14 sites, overlap at 22 offsets.
+at 9 and 24 sites, overlap at 32 offsets.
 
 The virtual-rail part will be listed as not run for a pair of kit cells, which have no virtual rails. A cell whose
 width is not a whole number of sites has no defined offsets, so its stacked pairs will be listed as not run with

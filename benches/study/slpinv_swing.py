@@ -188,7 +188,8 @@ PREVIOUS = Sizing(Device(NFET, 1, 0.64), Device(PFET, 1, 1.00), Device(NFET_LVT,
 # the 14-site size, drawn for the swing alone
 SWING_ONLY = Sizing(Device(NFET, 1, 0.42), Device(PFET, 1, 0.50), Device(NFET_LVT, 8, 0.68),
                     Device(PFET_LVT, 2, 1.09, 0.35))
-DRAWN = SWING_ONLY
+DRAWN = Sizing(Device(NFET, 1, 0.42), Device(PFET, 2, 0.55), Device(NFET_LVT, 16, 0.68),
+               Device(PFET_LVT, 3, 1.09, 0.35))
 
 # What the two-row layout can draw: lvt nfet fingers of 0.68 um and lvt pfet fingers of 1.09 um at most,
 # because their lvtn must stay 0.19 um clear of the rail centre lines.

@@ -10,7 +10,7 @@ Circuits" (Rajani and Kulkarni), sections 3.2 and 4.
 
 | cell | function | sites | sleep network |
 |---|---|---|---|
-| hushqa_hs__slpinv_1 | Y = !A, reduced swing | 14 | eight lvt nfet fingers VPWR to VVPWR on SLPB, two lvt pfet fingers VVGND to VGND on SLP |
+| hushqa_hs__slpinv_1 | Y = !A, reduced swing | 24 | sixteen lvt nfet fingers VPWR to VVPWR on SLPB, three lvt pfet fingers VVGND to VGND on SLP, and an inverter of one 0.42 um nfet and two 0.55 um pfet fingers |
 | hushqa_hs__srinv_1 | Y = !A | 9 | an nfet and a pfet on each side, two pfet header fingers, a long hvt pfet footer (four modes) |
 
 VPB and VNB are the nwell and substrate ports. They are labelled on the wells and have no metal, so the LEF has no
