@@ -1,5 +1,6 @@
 """The swing and edge balance of slpinv_1 in both of its benches and the edge balance and retention of srinv_1,
-read on the netlists that `signoff extract signoff/hushqa.toml` writes, with the study benches. Run `make extract` first."""
+read on the netlists that `signoff extract signoff/hushqa.toml` writes, with the study benches. Run `make extract`
+first."""
 
 from __future__ import annotations
 
@@ -109,7 +110,8 @@ def main() -> int:
             levels = slpinv_swing.swing_levels(swing, vdd)
             low, high = levels[("low", 10)], levels[("high", 10)]
             ratio = slpinv_swing.edge_ratio(readings)
-            missed += misses(cell, key, {"low": low, "high": high, "ratio": ratio})
+            found = misses(cell, key, {"low": low, "high": high, "ratio": ratio})
+            missed += [f"{line}, {bench} bench" for line in found]
             short += short_of_margin(bench, key, low, high)
             rows.append([cell, key, bench, f"{low:.3f}", f"{high:.3f}", f"{readings['tplh'] * 1e12:.1f}",
                          f"{readings['tphl'] * 1e12:.1f}", f"{ratio:.3f}", ""])
