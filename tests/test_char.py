@@ -433,3 +433,24 @@ def test_char_that_fails_in_a_session_writes_no_liberty(capsys, tmp_path, monkey
     monkeypatch.setattr(run, "session", stops)
     code, errors, left = char(capsys, tmp_path, "--netlists", str(netlists), "--workers", "1")
     assert code == 1 and "does not rise through 0.96 V" in errors and left == []
+
+
+# operating points that ngspice reaches by a fallback
+
+def test_stepping_recovered_by_true_gmin():
+    answers = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+               "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    assert ngspice.recovered(answers, 1)
+
+
+def test_stepping_recovered_by_source_stepping():
+    answers = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+               "Note: Starting source stepping", "Note: Source stepping completed"]
+    assert ngspice.recovered(answers, 0)
+    assert ngspice.recovered(answers, 1)
+
+
+def test_stepping_that_every_method_fails():
+    answers = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+               "Warning: source stepping failed", "Note: Transient op started"]
+    assert not any(ngspice.recovered(answers, index) for index in range(len(answers)))

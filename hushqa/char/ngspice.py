@@ -11,6 +11,17 @@ MARK = "@@hushqa-done"
 FAILURE = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                      r"could not find|no such vector|unknown (?:parameter|subckt|model)|cannot compute|"
                      r"gmin stepping failed|source stepping failed|iteration limit reached", re.I)
+STEPPING = re.compile(r"stepping (failed|completed)", re.I)
+
+
+def recovered(answers, index):
+    """A failed stepping method that a later one in the same answer completes, as ngspice falls back from dynamic
+    gmin stepping to true gmin stepping and then to source stepping."""
+    found = STEPPING.search(answers[index])
+    if not found or found.group(1).lower() != "failed":
+        return False
+    return any((later := STEPPING.search(line)) and later.group(1).lower() == "completed"
+               for line in answers[index + 1:])
 
 
 class Session:
@@ -48,9 +59,10 @@ class Session:
         else:
             self.log.flush()
             raise CharError(f"ngspice ended during {what}; see {self.folder / 'session.log'}")
-        for line in printed:
+        answers = [line for line in printed if not (line.startswith("ngspice ") and "->" in line)]
+        for index, line in enumerate(answers):
             # ngspice echoes each command after its prompt, so only its answers are judged
-            if line.startswith("ngspice ") and "->" in line:
+            if recovered(answers, index):
                 continue
             if FAILURE.search(line):
                 self.log.flush()
