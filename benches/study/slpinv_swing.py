@@ -514,7 +514,7 @@ def main() -> int:
                       help="levels of the drawn size under one bench choice at a time, schematic and extracted")
     mode.add_argument("--creep", action="store_true", help="levels 10 ns to 1 us after an edge, and at DC")
     mode.add_argument("--balance", action="store_true",
-                      help="the logic pfet against the header fingers, with the tt edge ratio")
+                      help="the logic pfet against the header and footer fingers, with the edge ratio")
     arguments = parser.parse_args()
     workers = worker_count(arguments.workers)
     if arguments.choices:
