@@ -47,33 +47,37 @@ command below that made each figure.
 ==========================  ========  =======  =====  ===
 figure                      slpinv_1  srinv_1  inv_1  run
 ==========================  ========  =======  =====  ===
-area (um2)                  22.38     14.39    4.795  L
+area (um2)                  38.36     14.39    4.795  L
 input slew (ps)             18.75     37.5     37.5   L
-load (fF)                   5.34      7.71     11.8   L
-A capacitance (fF)          1.335     1.927    2.95   L
-SLP capacitance (fF)        1.844     3.883           L
-SLPB capacitance (fF)       4.242     1.338           L
-rise delay (ps)             327.3     108.6    73.56  L
-fall delay (ps)             172.7     103.5    51.34  L
-rise slew (ps)              519.8     132.0    80.56  L
-fall slew (ps)              678.8     113.7    44.98  L
-leakage, active (pW)        1.318     185.9    156.3  L
-leakage, deep sleep (pW)    0.008357  0.08198         L
-tpHL in the bench (ps)      177.5     92.0            B
-tpLH in the bench (ps)      393.6     101.2           B
-tpLH / tpHL in the bench    2.217     1.099           B
+load (fF)                   7.96      7.71     11.8   L
+A capacitance (fF)          1.989     1.927    2.95   L
+SLP capacitance (fF)        2.753     3.883           L
+SLPB capacitance (fF)       8.499     1.338           L
+rise delay (ps)             147.8     108.6    73.56  L
+fall delay (ps)             218.7     103.5    51.34  L
+rise slew (ps)              266.0     132.0    80.56  L
+fall slew (ps)              701.0     113.7    44.98  L
+leakage, active (pW)        2.902     185.9    156.3  L
+leakage, deep sleep (pW)    0.0348    0.08198         L
+tpHL in the bench (ps)      208.6     92.0            B
+tpLH in the bench (ps)      238.8     101.2           B
+tpLH / tpHL in the bench    1.145     1.099           B
 ==========================  ========  =======  =====  ===
 
 The bench and the Liberty do not load Y alike. The bench drives four real inputs, and the Liberty's load is a
-capacitor of four times their charge over swing. For srinv_1 the bench delays are lower (92.0 ps against
-103.5 ps falling). slpinv_1's rising edge reads slower in the bench (393.6 ps against 327.3 ps). Its Y starts
-each edge from wherever it has crept to since the last one, and the bench and the characteriser space and
-load their edges differently. ``.venv/bin/python -m pytest tests/test_bench_liberty.py`` holds each bench
-delay within 25 % of the Liberty's and the ratio nearer the Liberty's than its inverse.
+capacitor of four times their charge over swing. They also start each edge differently. The bench reads the
+second cycle of an input that toggles every 20 ns, and the characteriser starts each edge one 10 ns step after
+the opposite one. For srinv_1 the bench delays are lower (92.0 ps against 103.5 ps falling). For slpinv_1 the two
+differ more (238.8 ps against 147.8 ps rising, 208.6 ps against 218.7 ps falling). Its delays depend on how
+earlier edges left the virtual rails, and the characteriser starts each edge from a settled state, one 10 ns step
+after the opposite change, where the rails are fuller than in a cell that keeps toggling. The slpinv_1 Liberty is
+therefore optimistic for a cell in use. ``.venv/bin/python -m pytest tests/test_bench_liberty.py`` holds srinv_1's
+bench delays to the Liberty's within 25 % and keeps slpinv_1's disagreement as a listed miss, which is also open
+in the pending list.
 
-slpinv_1 misses the edge balance of the specification (tpLH/tpHL at most 1.25 at tt). Its rising edge goes
-through the weak header nfets, and the item is open in the pending list with its value. srinv_1 holds it with
-1.099.
+Both cells hold the edge balance of the specification (tpLH/tpHL from 0.8 to 1.25 at tt), slpinv_1 with 1.145
+and srinv_1 with 1.099. slpinv_1 needs sixteen header nfets and a logic pfet of two 0.55 um fingers for it, which
+makes it 24 sites wide, eight times the area of inv_1 (Swing study of slpinv_1, section Sizing).
 
 Levels
 ------
@@ -84,8 +88,8 @@ inputs as load.
 ==============================================  ============  ============  ===================  ===
 figure                                          tt_025C_1v80  ss_100C_1v60  limit                run
 ==============================================  ============  ============  ===================  ===
-slpinv_1 low, 10 ns after the edge              0.213         0.219         at most 0.25         B
-slpinv_1 high, 10 ns after the edge             0.714         0.682         at least 0.65        B
+slpinv_1 low, 10 ns after the edge              0.210         0.214         at most 0.25         B
+slpinv_1 high, 10 ns after the edge             0.720         0.691         at least 0.65        B
 srinv_1 retain 1, 10 ns after entry             1.000         1.000         at least 0.9         S
 srinv_1 retain 0, 10 ns after entry             0.000         0.000         at most 0.1          S
 srinv_1 retain 1, 20 ns after a 30 % pulse      1.000         1.000         at least 0.9         S

@@ -28,9 +28,12 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - high
      - slpinv_1 gets a separate Liberty file at each corner, with slew thresholds at 30 % and 60 %. The
        characteriser fails when an output does not cross a threshold.
-     - Not built yet, because the characteriser and the two corner libraries are not built.
-       ``signoff run --only logic,arcs,spec`` must pass slpinv_1 at both corners, and a unit case whose output
-       stops just short of the upper threshold must fail.
+     - ``make lib`` writes slpinv_1 into its own library, hushqa_hs_rs, with slew thresholds at 30 % and 60 %.
+       ``signoff run signoff/hushqa.toml`` passes the logic and liberty items of slpinv_1 at both corners, and
+       every arcs item but one leakage state, where sign-off's gmin carries more current than the cell (an open
+       item with its reason in the pending list). The spec rows of slpinv_1 pass at both corners.
+       ``tests/test_char.py`` holds the characteriser to a failure when an output reaches 79.9 % of an 80 %
+       threshold and to a pass at 80.1 %.
    * - 2
      - At ss the low of slpinv_1 is 0.431 V (0.27 of the supply) 6 ns after the edge, failing the 0.25 row, and
        0.379 V at 10 ns. At DC the high climbs to 1.50 V, so the verdict depends on when Y is read.
@@ -41,8 +44,9 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        0.03 of margin at both corners. On the RC-extracted netlist the drawn size reads 0.214 low and 0.691 high
        at ss in both the shared and the split bench (``make extract && python3 benches/study/extracted_check.py``),
        so both levels keep at least 0.03 of margin (Swing study of slpinv_1, section Chosen sizes). Sign-off's
-       logic check on slpinv_1 runs with ``step_ns = 10`` and the stated levels (0.25 and 0.65 of the supply).
-       The swing rows stay pending until the slpinv_1 bench of sign-off is written.
+       logic check on slpinv_1 runs with ``step_ns = 10`` and the stated levels (0.25 and 0.65 of the supply),
+       and the sign-off bench ``benches/slpinv_1.sp`` reads 0.214 low and 0.691 high at ss
+       (``signoff sim signoff/hushqa.toml slpinv_1 --corner ss_100C_1v60``).
    * - 3
      - With all hs cells set dont_use, ``buffer_ports``, ``repair_design`` and ``repair_timing`` stop with
        RSZ-0022 (no buffers) and clock tree synthesis stops with RSZ-0110. With the hs cells allowed,
@@ -116,8 +120,10 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - One ngspice session per cell and corner that loops with ``alterparam`` under ``set num_threads=1``. Side
        states are surveyed at the middle point and the full 5 by 5 table is run only for the slowest, which
        makes about 2,300 transients or 3 min on 8 cores.
-     - Not built yet, because the characteriser is not built. ``hushqa char`` will print its run count and wall
-       time, and ``make lib`` on two cores (``taskset -c 0,1``) must stay within its share of the budget.
+     - ``hushqa char`` (``make lib``) prints its run count and wall time. For the two cells at both corners it
+       ran 1,628 transients and 16 operating points in 4 sessions, in 110 s on 8 cores and 157 s on two
+       (``taskset -c 0,1 make lib``), both with the 14-site slpinv_1. With the 24-site slpinv_1 it ran 1,589
+       transients in 190 s on 8 cores.
    * - 10
      - The 152,100 ordered hs pairs in four arrangements make 608,400 junctions (about 681 CPU-s at 1.12 ms
        each) and about 120 MB of rows, and each fault command repeats the run.
@@ -147,9 +153,10 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        from Y high reads 1.056 of the supply 10 ns after entry and 0.758 twenty ns after the pulse, so the
        pulse turns the false pass into a miss. Retain 1 reads 1.000 and recovers to 1.000 after the pulse. The
        same run puts the floating Y at 9.69 fF with Y high and 8.67 fF with Y low, and gives both directions
-       (Sizing of srinv_1, section Retention disturbance). The two disturbed rows are in the sign-off
-       configuration, and they stay pending with the other retention rows until the srinv_1 bench of sign-off
-       is written.
+       (Sizing of srinv_1, section Retention disturbance). The sign-off bench ``benches/srinv_1.sp`` applies the
+       pulse after extraction. Deep sleep keeps 0.299 of the supply of the shift at tt, so it floats, and both
+       retention modes read 1.000 and 0.000 after the pulse at both corners
+       (``signoff sim signoff/hushqa.toml srinv_1 --corner CORNER``).
    * - S2
      - Stacked pairs are judged by their left and right edge classes, which say nothing about the shared rail.
        A cell with an nwell notch at its top (x from 2.0 um to 3.3 um, y from 3.0 um to 3.52 um) is legal alone,
