@@ -18,9 +18,13 @@ KITREF := $(patsubst %,build/kitref/sky130_fd_sc_hs__%.spice,inv_1 inv_2 xor2_1 
 LIBRARIES := hushqa_hs $(shell sed -n 's/^liberty = "\(.*\)"$$/\1/p' cells/library.toml | sort -u)
 CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && /^name = / {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/hushqa.limits.toml)
 LIBS := $(foreach library,$(LIBRARIES),$(CORNERS:%=build/lib/$(library)__%.lib))
-SOURCES := $(wildcard cells/*/recipe.py hushqa/*.py hushqa/draw/*.py) cells/library.toml template/sky130hs.toml
+# the Liberty reader and the function parser, which no layout depends on
+SHARED := hushqa/liberty.py hushqa/function.py
+SOURCES := $(filter-out $(SHARED),$(wildcard cells/*/recipe.py hushqa/*.py hushqa/draw/*.py)) cells/library.toml \
+  template/sky130hs.toml
 SCHEMATICS := $(wildcard cells/*/*.spice)
-CHAR_SOURCES := $(wildcard hushqa/char/*.py) hushqa/cli.py hushqa/manifest.py cells/library.toml signoff/hushqa.limits.toml
+CHAR_SOURCES := $(wildcard hushqa/char/*.py) $(SHARED) hushqa/cli.py hushqa/manifest.py cells/library.toml \
+  signoff/hushqa.limits.toml
 
 .PHONY: all venv gds lef extract kitref lib verilog views signoff test pytest pending clean FORCE
 .DELETE_ON_ERROR:
@@ -67,7 +71,7 @@ $(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.installed
 lib: $(LIBS)
 
 # The models take their function from the manifest and their specify delays from the typical corner's Liberty.
-$(VERILOG) &: $(VERILOG_LIBS) cells/library.toml $(wildcard hushqa/views/*.py) | $(VENV)/.installed
+$(VERILOG) &: $(VERILOG_LIBS) cells/library.toml $(wildcard hushqa/views/*.py) $(SHARED) | $(VENV)/.installed
 	$(TIMED) verilog $(HUSHQA) verilog --lib build/lib --corner $(VERILOG_CORNER) --out build/verilog
 
 verilog: $(VERILOG)

@@ -13,7 +13,8 @@ from hushqa import manifest as manifest_mod
 from hushqa import template as template_mod
 from hushqa.char import CharError
 from hushqa.draw import DrawError
-from hushqa.views.liberty import LibertyError
+from hushqa.function import FunctionError
+from hushqa.liberty import LibertyError
 from hushqa.views.verilog import ModelError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -231,8 +232,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (DrawError, CharError, manifest_mod.ManifestError, template_mod.TemplateError, LibertyError, ModelError,
-            OSError) as error:
+    except (DrawError, CharError, manifest_mod.ManifestError, template_mod.TemplateError, LibertyError, FunctionError,
+            ModelError, OSError) as error:
         print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from hushqa.views import datasheet, liberty
+from hushqa import liberty
+from hushqa.views import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from hushqa.views import datasheet, liberty
-from hushqa.views.liberty import LibertyError
+from hushqa import liberty
+from hushqa.liberty import LibertyError
+from hushqa.views import datasheet
 
 LIB = Path(__file__).resolve().parent / "cases" / "verilog" / "lib" / "hushqa_hs__tt_025C_1v80.lib"
 CELL = "hushqa_hs__srinv_1"

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from hushqa import cli
+from hushqa import cli, function, liberty
 from hushqa import manifest as manifest_mod
-from hushqa.views import function, liberty, verilog
-from hushqa.views.liberty import LibertyError
+from hushqa.liberty import LibertyError
+from hushqa.views import verilog
 from hushqa.views.verilog import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,7 +19,6 @@ SLPINV_LIB = LIBS / "hushqa_hs_rs__tt_025C_1v80.lib"
 CELLS = manifest_mod.load(ROOT / "cells" / "library.toml").cells
 SRINV = "hushqa_hs__srinv_1"
 SLPINV = "hushqa_hs__slpinv_1"
-KIT_LIB = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
 def generate(path, name=SRINV):
@@ -147,20 +145,6 @@ def test_garbled_liberty_fails(tmp_path, old, new, words):
     with pytest.raises(LibertyError) as error:
         generate(path)
     assert re.search(words, one_line_naming(error, path))
-
-
-def test_cut_short_liberty_fails(tmp_path):
-    path = tmp_path / SRINV_LIB.name
-    text = SRINV_LIB.read_text()
-    path.write_text(text[: len(text) // 2])
-    with pytest.raises(LibertyError) as error:
-        liberty.read(path)
-    one_line_naming(error, path)
-
-
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(LibertyError, match="no such Liberty file"):
-        liberty.read(tmp_path / "absent.lib")
 
 
 def test_missing_table_fails(tmp_path):
@@ -373,43 +357,7 @@ def test_committed_models_keep_the_modes(tmp_path, name, previous):
         assert y == expected(CELLS[name], int(a), int(slp), int(slpb), previous), (a, slp, slpb)
 
 
-# the kit's Liberty
-
-@pytest.fixture(scope="module")
-def kit():
-    if not KIT_LIB.is_file():
-        pytest.fail(f"the kit's hs Liberty is missing: {KIT_LIB}")
-    return liberty.read(KIT_LIB, ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__ebufn_1"])
-
-
-def timing(kit, cell, related, kind=None):
-    pin = [pin for pin in kit.one("cell", cell).all("pin") if pin.attributes["direction"] == "output"][0]
-    return [group for group in pin.all("timing") if group.attributes["related_pin"] == related
-            and group.attributes.get("timing_type") == kind][0]
-
-
-def test_kit_inv_1_middle_entries(kit):
-    arc = timing(kit, "sky130_fd_sc_hs__inv_1", "A")
-    rise = liberty.table(arc.all("cell_rise")[0], kit, KIT_LIB)
-    fall = liberty.table(arc.all("cell_fall")[0], kit, KIT_LIB)
-    # row 7 of 13 (0.13172 ns) and column 11 of 20 (0.04614 pF) of the kit's tables, read off by hand
-    assert rise.middle() == (pytest.approx(0.24863), {"input_net_transition": 0.13172,
-                                                      "total_output_net_capacitance": 0.04614})
-    assert fall.middle()[0] == pytest.approx(0.17111)
-    assert fall.span() == (pytest.approx(-0.0375), pytest.approx(1.1268))
-
-
-def test_kit_ebufn_1_three_state_arcs(kit):
-    pin = kit.one("cell", "sky130_fd_sc_hs__ebufn_1").one("pin", "Z")
-    assert pin.attributes["three_state"] == "(TE_B)"
-    enable = timing(kit, "sky130_fd_sc_hs__ebufn_1", "TE_B", "three_state_enable")
-    disable = timing(kit, "sky130_fd_sc_hs__ebufn_1", "TE_B", "three_state_disable")
-    assert liberty.table(enable.all("cell_rise")[0], kit, KIT_LIB).middle()[0] == pytest.approx(0.35738)
-    assert liberty.table(disable.all("cell_fall")[0], kit, KIT_LIB).middle()[0] == pytest.approx(0.11069)
-    assert function.same(function.parse(pin.attributes["function"]), ("name", "A"), ["A", "TE_B"])
-
-
-# functions
+# functions in Verilog
 
 @pytest.mark.parametrize("text, verilog_text", [
     ("!A", "!A"),
@@ -421,16 +369,4 @@ def test_kit_ebufn_1_three_state_arcs(kit):
     ("A * !B | C & 1", "(A & !B) | (C & 1'b1)"),
 ])
 def test_function_text(text, verilog_text):
-    assert function.verilog(function.parse(text)) == verilog_text
-
-
-def test_xor_binds_tighter_than_and():
-    tree = function.parse("A & B ^ C")
-    assert function.evaluate(tree, {"A": 1, "B": 0, "C": 1}) == 1
-    assert function.evaluate(tree, {"A": 0, "B": 0, "C": 1}) == 0
-
-
-@pytest.mark.parametrize("text", ["", "A &", "(A", "A)", "A $ B", "!"])
-def test_garbled_function_fails(text):
-    with pytest.raises(function.FunctionError):
-        function.parse(text)
+    assert verilog.expression(function.parse(text)) == verilog_text

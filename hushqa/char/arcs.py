@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from hushqa.char import CharError, logic
+from hushqa import function
+from hushqa.char import CharError
 
 
 @dataclass(frozen=True)
@@ -37,22 +38,19 @@ class Cell:
         if len(self.outputs) != 1:
             raise CharError(f"{name}: the characteriser takes cells of one output, not {len(self.outputs)}")
         self.output = self.outputs[0]
-        self.function = logic.parse(entry["function"])
-        self.legal = logic.parse(entry.get("legal", "1"))
-        self.three_state = logic.parse(entry["three_state"]) if entry.get("three_state") else None
-        for expression in filter(None, (self.function, self.legal, self.three_state)):
-            unknown = [pin for pin in expression.names if pin not in self.inputs]
-            if unknown:
-                raise CharError(f"{name}: {expression.text!r} names {', '.join(unknown)}, which are no inputs")
-        self.vectors = [vector for vector in logic.vectors(self.inputs) if self.legal(vector)]
+        legal, three_state = entry.get("legal", "1"), entry.get("three_state")
+        self.function = _tree(name, "function", entry["function"], self.inputs)
+        self.legal = _tree(name, "legal", legal, self.inputs)
+        self.three_state = _tree(name, "three_state", three_state, self.inputs) if three_state else None
+        self.vectors = [vector for vector in function.vectors(self.inputs) if function.evaluate(self.legal, vector)]
         if not self.vectors:
-            raise CharError(f"{name}: no input vector is legal by {self.legal.text!r}")
+            raise CharError(f"{name}: no input vector is legal by {legal!r}")
 
     def disabled(self, vector):
-        return bool(self.three_state and self.three_state(vector))
+        return bool(self.three_state and function.evaluate(self.three_state, vector))
 
     def value(self, vector):
-        return None if self.disabled(vector) else self.function(vector)
+        return None if self.disabled(vector) else function.evaluate(self.function, vector)
 
     def arcs(self):
         """Every arc of the output, each with all the side states that make it."""
@@ -97,3 +95,19 @@ class Cell:
             sense = next(iter(group)) if len(group) == 1 else "non_unate"
             arcs.append(Arc(kind, self.output, pin, edge, sense, tuple(change for change, _ in made)))
         return sorted(arcs, key=lambda arc: (order[arc.kind], self.inputs.index(arc.related), -arc.edge))
+
+
+def _tree(cell, key, text, inputs):
+    try:
+        tree = function.parse(text)
+    except function.FunctionError as error:
+        raise CharError(f"{cell}: {key} {error}") from None
+    unknown = sorted(function.names(tree) - set(inputs))
+    if unknown:
+        raise CharError(f"{cell}: {text!r} names {', '.join(unknown)}, which are no inputs")
+    return tree
+
+
+def conjunction(levels):
+    """The `when` of one vector: every pin at its level, as in "!A&SLP&!SLPB"."""
+    return "&".join(name if level else f"!{name}" for name, level in levels.items())

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from hushqa.char import CharError, logic, waves
+from hushqa.char import CharError, arcs, waves
 from hushqa.char.session import Trial
 
 # Linear interpolation between neighbouring index points must come within 3 % (or 2 ps) of a simulated middle point,
@@ -161,7 +161,7 @@ def characterise(cells, slews, loads, unit=(1e-9, 1e-12)):
                  for slew in slews]
         for pin in change.moved:
             edge = change.level(pin)
-            figures.entry.append((pin, edge, logic.conjunction(logic_levels), list(slews),
+            figures.entry.append((pin, edge, arcs.conjunction(logic_levels), list(slews),
                                   [joules / len(change.moved) for joules in spent]))
 
     # input capacitance as charge over swing, at the fastest slew and lightest load
@@ -188,5 +188,5 @@ def characterise(cells, slews, loads, unit=(1e-9, 1e-12)):
 
     # leakage of every legal state, settled
     for vector in cell.vectors:
-        figures.leakage.append((logic.conjunction(vector), cells.standing(vector)[0]))
+        figures.leakage.append((arcs.conjunction(vector), cells.standing(vector)[0]))
     return figures

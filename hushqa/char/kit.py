@@ -6,7 +6,8 @@ import re
 import tomllib
 from dataclasses import dataclass
 
-from hushqa.char import CharError, libparse
+from hushqa import liberty
+from hushqa.char import CharError
 
 # the cell whose tables give our index range
 REFERENCE = "{kit}_fd_sc_hs__inv_1"
@@ -77,11 +78,11 @@ def locate(kit, environ=os.environ):
     if missing:
         raise CharError(f"{' and '.join(missing)} not set, so kit {kit} can't be found")
     models = pathlib.Path(environ["PDK_ROOT"]) / MODELS.format(kit=kit)
-    liberty = pathlib.Path(environ["FLOW_HOME"]) / KIT_LIBERTY.format(kit=kit)
-    for path, what in ((models, "device models"), (liberty, "hs Liberty")):
+    library = pathlib.Path(environ["FLOW_HOME"]) / KIT_LIBERTY.format(kit=kit)
+    for path, what in ((models, "device models"), (library, "hs Liberty")):
         if not path.is_file():
             raise CharError(f"kit {kit} is not on this machine: its {what} {path} are missing")
-    return Kit(kit, models, liberty)
+    return Kit(kit, models, library)
 
 
 def _unit(text, origin, what):
@@ -99,19 +100,16 @@ def reference(path, kit):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CharError(f"{path}: {error}") from None
-    first = text.find("\n    cell (")
-    if first < 0:
-        first = text.find("cell (")
-    if first < 0:
-        raise CharError(f"{path}: no cell")
     name = REFERENCE.format(kit=kit)
-    library = libparse.parse(text[:first] + "\n" + libparse.cell_text(text, name, path) + "\n}", path)
-    if library.kind != "library":
-        raise CharError(f"{path}: no library group")
+    library = liberty.parse(text, path, [name])
+    cell = library.one("cell", name)
+    if cell is None:
+        raise CharError(f"{path}: no cell {name}")
+    attributes = library.attributes
 
     # units
-    units = {key: library.get(key) for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
-                                                 "pulling_resistance_unit")}
+    units = {key: attributes.get(key) for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                                                  "pulling_resistance_unit")}
     load = library.complex.get("capacitive_load_unit")
     if any(value is None for value in units.values()) or not load or len(load[0]) != 2:
         raise CharError(f"{path}: the units are incomplete")
@@ -132,13 +130,12 @@ def reference(path, kit):
                 "slew_upper_threshold_pct"):
         for edge in ("rise", "fall"):
             try:
-                thresholds[f"{key}_{edge}"] = float(library.get(f"{key}_{edge}"))
+                thresholds[f"{key}_{edge}"] = float(attributes.get(f"{key}_{edge}"))
             except (TypeError, ValueError):
                 raise CharError(f"{path}: {key}_{edge} is missing or not a number") from None
-    thresholds["slew_derate_from_library"] = float(library.get("slew_derate_from_library", 1))
+    thresholds["slew_derate_from_library"] = float(attributes.get("slew_derate_from_library", 1))
 
     # supplies: levels from voltage_map, kinds from the reference cell
-    cell = library.find("cell", name)
     levels = {}
     for entry in library.complex.get("voltage_map", []):
         try:
@@ -147,14 +144,14 @@ def reference(path, kit):
             raise CharError(f"{path}: voltage_map {entry!r} is garbled") from None
     supplies = {}
     for group in cell.all("pg_pin"):
-        kind = group.get("pg_type")
+        kind = group.attributes.get("pg_type")
         if kind not in ("primary_power", "primary_ground") or group.name not in levels:
             raise CharError(f"{path}: {name} pg_pin {group.name} has no supply level")
         supplies[group.name] = (kind, levels[group.name] > 0)
-    inputs = [pin for pin in cell.all("pin") if pin.get("direction") == "input"]
+    inputs = [pin.attributes for pin in cell.all("pin") if pin.attributes.get("direction") == "input"]
     if not inputs or not inputs[0].get("related_power_pin") or not inputs[0].get("related_ground_pin"):
         raise CharError(f"{path}: {name} has no input pin with related supply pins")
-    related = (inputs[0].get("related_power_pin"), inputs[0].get("related_ground_pin"))
+    related = (inputs[0]["related_power_pin"], inputs[0]["related_ground_pin"])
 
     # index range, from the delay tables of the reference
     slews, loads = set(), set()
@@ -162,10 +159,11 @@ def reference(path, kit):
         for table in timing.groups:
             if table.kind in ("cell_rise", "cell_fall"):
                 try:
-                    slews.update(libparse.numbers(table.complex["index_1"][0][0], path))
-                    loads.update(libparse.numbers(table.complex["index_2"][0][0], path))
+                    slew_text, load_text = table.complex["index_1"][0][0], table.complex["index_2"][0][0]
                 except (KeyError, IndexError):
                     raise CharError(f"{path}: {name} {table.kind} has no index_1 and index_2") from None
+                slews.update(liberty.numbers(slew_text, path, table.line, f"{name} {table.kind} index_1"))
+                loads.update(liberty.numbers(load_text, path, table.line, f"{name} {table.kind} index_2"))
     if len(slews) < 2 or len(loads) < 2:
         raise CharError(f"{path}: {name} has no delay tables to take an index range from")
     return Reference(units, scale, thresholds, supplies, related, tuple(sorted(slews)), tuple(sorted(loads)))

@@ -1,7 +1,5 @@
 """The Liberty text of one library at one corner."""
 
-from hushqa.char import logic
-
 INDENT = "    "
 
 
@@ -15,6 +13,20 @@ def number(value):
         if -7 <= int(exponent) < 0:
             text = f"{value:.{7 - int(exponent) - 1}f}".rstrip("0")
     return text
+
+
+def expression(tree, outer=None):
+    """A function tree in Liberty's syntax, bracketed only where the operator changes."""
+    kind = tree[0]
+    if kind == "name":
+        return tree[1]
+    if kind == "const":
+        return str(tree[1])
+    if kind == "not":
+        return f"!{expression(tree[1], kind)}"
+    symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
+    text = f"{expression(tree[1], kind)}{symbol}{expression(tree[2], kind)}"
+    return text if outer in (None, kind) else f"({text})"
 
 
 def joined(values):
@@ -182,9 +194,9 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
     output = model.output
     out.open("pin", output)
     out.attribute("direction", "output", quoted=True)
-    out.attribute("function", f"({model.function.liberty()})", quoted=True)
+    out.attribute("function", f"({expression(model.function)})", quoted=True)
     if model.three_state:
-        out.attribute("three_state", f"({model.three_state.liberty()})", quoted=True)
+        out.attribute("three_state", f"({expression(model.three_state)})", quoted=True)
         out.attribute("capacitance", number(figures.capacitance[output] / load))
     loads = [each for arc, _, table in figures.timing if arc.kind != "three_state_disable" for each in table.loads]
     out.attribute("max_capacitance", number(max(loads) / load))

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from hushqa.char import CharError, logic, ngspice, waves
+from hushqa.char import CharError, arcs, ngspice, waves
 
 # Edges that only lead up to a measured one are sharp, 50 ps between the slew thresholds.
 LEAD_SLEW = 50e-12
@@ -250,10 +250,10 @@ class CellSession:
         try:
             return self.standing_power[tuple(vector.items())]
         except KeyError:
-            raise CharError(f"{self.cell.name}: {logic.conjunction(vector)} is not a legal state") from None
+            raise CharError(f"{self.cell.name}: {arcs.conjunction(vector)} is not a legal state") from None
 
     def operating_point(self, vector):
-        what = f"{self.cell.name} at {self.corner.name}, leakage when {logic.conjunction(vector)}"
+        what = f"{self.cell.name} at {self.corner.name}, leakage when {arcs.conjunction(vector)}"
         commands = [f"alterparam {node(pin)}_{stage}={level * self.vdd:.12g}"
                     for pin, level in vector.items() for stage in ("v0", "v1", "v2")]
         commands += ["alterparam pull_g=0", "reset", f"option gmin={LEAKAGE_GMIN:g}", "op"]

@@ -1,1 +1,1 @@
-"""Views derived from the characterised library: Liberty reading and the Verilog models."""
+"""Views derived from the characterised library: the Verilog models and the datasheet figures."""

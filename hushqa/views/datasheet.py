@@ -6,8 +6,8 @@ import os
 import pathlib
 import sys
 
-from hushqa.views import liberty
-from hushqa.views.liberty import LibertyError
+from hushqa import liberty
+from hushqa.liberty import LibertyError
 
 KIT_LIBERTY = "$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__{corner}.lib"
 SLEW = ("input_net_transition", "input_transition_time")

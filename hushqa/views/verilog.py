@@ -3,8 +3,8 @@ from the Liberty of one corner."""
 
 import pathlib
 
-from hushqa.views import function, liberty
-from hushqa.views.liberty import LibertyError
+from hushqa import function, liberty
+from hushqa.liberty import LibertyError
 
 # (SLP, SLPB) of each mode of the manifest
 MODES = {"active": (0, 1), "deep_sleep": (1, 0), "retain1": (0, 0), "retain0": (1, 1)}
@@ -184,6 +184,24 @@ def delays(entry, library, cell, path):
     return paths
 
 
+def expression(tree):
+    """A function tree as a Verilog expression, bracketed wherever the operator changes."""
+    kind = tree[0]
+    if kind == "name":
+        return tree[1]
+    if kind == "const":
+        return f"1'b{tree[1]}"
+    if kind == "not":
+        inner = expression(tree[1])
+        return f"!{inner}" if tree[1][0] in ("name", "const", "not") else f"!({inner})"
+    symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
+    parts = []
+    for part in tree[1:]:
+        text = expression(part)
+        parts.append(text if part[0] in ("name", "const", "not", kind) else f"({text})")
+    return f"{parts[0]} {symbol} {parts[1]}"
+
+
 def _number(value):
     return f"{max(value, 0.0):.4g}"
 
@@ -203,7 +221,7 @@ def model(entry, library, cell, path, corner, command):
     arcs = delays(entry, library, cell, path)
 
     output = entry["outputs"][0]
-    logic = function.verilog(function.parse(entry["function"]))
+    logic = expression(function.parse(entry["function"]))
     inputs = entry["inputs"] + entry["sleep"]
     retains = any(mode in entry["modes"] for mode in ("retain1", "retain0"))
     floats = "deep_sleep" in entry["modes"]

@@ -103,12 +103,6 @@ class _Parser:
             self.peeked = self.next()
         return self.peeked
 
-    def expect(self, punct):
-        kind, value, start = self.next()
-        if kind != "punct" or value != punct:
-            shown = value or "the end of the file"
-            self.fail(f"expected {punct!r}, found {shown!r}", start)
-
     def arguments(self):
         args, current = [], []
         while True:
@@ -138,9 +132,6 @@ class _Parser:
             while True:
                 kind, value, where = self.next()
                 if kind == "punct" and value == ";":
-                    break
-                if kind == "punct" and value == "}":
-                    self.peeked = (kind, value, where)
                     break
                 if kind in ("end", "punct"):
                     self.fail(f"attribute {name} ends in {value or 'the end of the file'!r}", where)
@@ -183,8 +174,7 @@ def _parse_group(text, path, start=0):
 
 
 def read(path, cells=None):
-    """The library group of a Liberty file. With cells, only the library's own attributes and templates and
-    those cells are read, which keeps a large kit library quick."""
+    """The library group of a Liberty file, read as parse() reads a text."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -192,31 +182,39 @@ def read(path, cells=None):
         raise LibertyError(f"{path}: no such Liberty file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: {error}") from None
+    return parse(text, path, cells)
+
+
+def parse(text, origin, cells=None):
+    """The library group of a Liberty text. With cells, only the library's own attributes and templates and
+    those cells are read, which keeps a large kit library quick."""
     if cells is None:
-        library, parser = _parse_group(text, path)
+        library, parser = _parse_group(text, origin)
         kind, value, start = parser.next()
         if kind != "end":
             parser.fail(f"text after the library group: {value!r}", start)
     else:
         first = re.search(r"(?m)^\s*cell\s*\(", text)
         header = text[: first.start()] if first else text
-        library, _ = _parse_group(header + "\n}\n", path)
+        library, _ = _parse_group(header + "\n}\n", origin)
         for name in cells:
             found = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', text)
             if found:
-                cell, _ = _parse_group(text, path, found.start())
+                cell, _ = _parse_group(text, origin, found.start())
                 library.groups.append(cell)
     if library.kind != "library":
-        raise LibertyError(f"{path}: line {library.line}: the file holds a {library.kind} group, not a library")
+        raise LibertyError(f"{origin}: line {library.line}: the file holds a {library.kind} group, not a library")
     return library
 
 
-def _numbers(text, path, line, what):
+def numbers(text, origin, line=None, what="a list"):
+    """The numbers of an index or values string such as "0.01, 0.02"."""
     words = [word for word in re.split(r"[\s,]+", text.strip()) if word]
     try:
         return [float(word) for word in words]
     except ValueError:
-        raise LibertyError(f"{path}: line {line}: {what} holds a word that is not a number: {text.strip()[:60]!r}") from None
+        where = f"{origin}: line {line}" if line else origin
+        raise LibertyError(f"{where}: {what} holds a word that is not a number: {text.strip()[:60]!r}") from None
 
 
 TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0, "100ns": 100.0, "1us": 1e3}
@@ -249,7 +247,7 @@ def table(group, library, path):
             break
         if len(source) != 1 or len(source[0]) != 1:
             raise LibertyError(f"{path}: line {group.line}: {group.kind} index_{index} is not one list")
-        axis = _numbers(source[0][0], path, group.line, f"{group.kind} index_{index}")
+        axis = numbers(source[0][0], path, group.line, f"{group.kind} index_{index}")
         if not axis:
             raise LibertyError(f"{path}: line {group.line}: {group.kind} index_{index} is empty")
         axes.append(axis)
@@ -259,7 +257,7 @@ def table(group, library, path):
         raise LibertyError(f"{path}: line {group.line}: {group.kind} has no values")
     values = []
     for row in rows[0]:
-        values += _numbers(row, path, group.line, f"{group.kind} values")
+        values += numbers(row, path, group.line, f"{group.kind} values")
     expected = 1
     for axis in axes:
         expected *= len(axis)
