@@ -123,7 +123,9 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - ``hushqa char`` (``make lib``) prints its run count and wall time. For the two cells at both corners it
        ran 1,628 transients and 16 operating points in 4 sessions, in 110 s on 8 cores and 157 s on two
        (``taskset -c 0,1 make lib``), both with the 14-site slpinv_1. With the 24-site slpinv_1 it ran 1,589
-       transients in 190 s on 8 cores.
+       transients in 179 s on 8 cores (4 sessions side by side, in ``bash .ci/run`` on a fresh clone) and in
+       197 s on two. The longest session, one cell at one corner, sets the time while there are fewer sessions
+       than cores.
    * - 10
      - The 152,100 ordered hs pairs in four arrangements make 608,400 junctions (about 681 CPU-s at 1.12 ms
        each) and about 120 MB of rows, and each fault command repeats the run.
