@@ -14,6 +14,7 @@ from . import layers
 from . import rules as r
 from .canvas import Canvas, DrawError, on_grid
 from .devices import DEVICES, device, diff_contacts, gate_pitch, poly_contact, vt_box
+from .router import Shape, route
 
 
 def use(row):
@@ -96,8 +97,19 @@ class Recipe:
     outputs: tuple = ("Y",)
     channel_straps: tuple = ()       # gate nets whose gates in one row are joined in the channel
     joins: dict = field(default_factory=dict)  # net -> met1 track that joins its columns
+    channel: tuple = ()              # nets that the li1 router joins between the rows
     pins: dict = field(default_factory=dict)   # signal pin -> (x, y) of its label, filled in by draw
     sites: int | None = None
+
+
+def _check_channel(recipe):
+    if not isinstance(recipe.channel, (tuple, list)):
+        raise DrawError(f"{recipe.name}: channel must be a tuple of net names, not {recipe.channel!r}")
+    for net in recipe.channel:
+        if not isinstance(net, str) or not net:
+            raise DrawError(f"{recipe.name}: the channel names {net!r}, which is not a net")
+        if net in ("VPWR", "VGND"):
+            raise DrawError(f"{recipe.name}: the channel can't take {net}, which reaches its rail in its own columns")
 
 
 def _check_rows(recipe):
@@ -186,6 +198,7 @@ def draw(recipe):
 def _draw(recipe):
     check_template()
     _check_rows(recipe)
+    _check_channel(recipe)
     xs = columns(recipe)
     sites = width_sites(recipe)
     width = on_grid(sites * SITE)
@@ -230,7 +243,7 @@ def _draw(recipe):
         if net in recipe.outputs and net not in recipe.pins and y0 < OUTPUT_TRACK < y1:
             canvas.label("li1.label", net, xs[index], OUTPUT_TRACK)
             recipe.pins[net] = (xs[index], OUTPUT_TRACK)
-    missing = [net for net in recipe.outputs if net not in recipe.pins]
+    missing = [net for net in recipe.outputs if net not in recipe.pins and net not in recipe.channel]
     if missing:
         raise DrawError(f"{recipe.name}: output {', '.join(missing)} has no strip across the {OUTPUT_TRACK} track")
 
@@ -249,6 +262,7 @@ def _draw(recipe):
         if len(gates) > 1 and net not in recipe.channel_straps:
             strap[(pol, net)] = _strap(recipe, pol, net, gates, diffusion[pol], rows[pol])
     pads = {}
+    pad_li = []
     poly = []
     for net, (slot, height, pol) in recipe.pads.items():
         if not any(g[0] == slot for g in row_gates.get((pol, net), [])):
@@ -259,6 +273,8 @@ def _draw(recipe):
         li_y0 = min(licon_y - r.LI_ENC_LICON_END, track - r.MCON / 2)
         li_y1 = max(licon_y + r.LICON + r.LI_ENC_LICON_END, track + r.MCON / 2)
         canvas.rect("li1", gate_x[slot] - r.LI_WIDTH / 2, li_y0, gate_x[slot] + r.LI_WIDTH / 2, li_y1)
+        pad_li.append(Shape(net, (on_grid(gate_x[slot] - r.LI_WIDTH / 2), on_grid(li_y0),
+                                  on_grid(gate_x[slot] + r.LI_WIDTH / 2), on_grid(li_y1)), "poly contact"))
         canvas.label("li1.label", net, gate_x[slot], track)
         recipe.pins[net] = (gate_x[slot], track)
         pads[net] = (slot, licon_y - r.POLY_ENC_LICON, licon_y + r.LICON + r.POLY_ENC_LICON)
@@ -320,7 +336,23 @@ def _draw(recipe):
             else:
                 _poly(canvas, poly, net, x - half, bar_y0, x + half, y0)
     _check_poly(recipe, poly)
+    if recipe.channel:
+        _route(recipe, canvas, xs, strips, pad_li, width)
     return canvas, width
+
+
+def _route(recipe, canvas, xs, strips, pad_li, width):
+    """Hand the channel nets to the li1 router and draw what it returns, or nothing when it fails."""
+    shapes = [Shape(net, (on_grid(xs[index] - r.LI_WIDTH / 2), on_grid(y0), on_grid(xs[index] + r.LI_WIDTH / 2),
+                          on_grid(y1)))
+              for (index, _), (net, y0, y1) in sorted(strips.items())]
+    outputs = [net for net in recipe.outputs if net not in recipe.pins]
+    routing = route(recipe.name, tuple(recipe.channel), shapes + pad_li, width, HEIGHT, N_TOP, P_BOTTOM, outputs)
+    for _, box in routing.boxes:
+        canvas.rect("li1", *box)
+    for net, (x, y) in sorted(routing.labels.items()):
+        canvas.label("li1.label", net, x, y)
+        recipe.pins[net] = (x, y)
 
 
 def _poly(canvas, poly, net, x0, y0, x1, y1):
@@ -346,9 +378,13 @@ def _check_poly(recipe, poly):
 
 def _join(recipe, canvas, xs, strips):
     """Join the li1 strips of a net that stands in several columns with a met1 bar on the recipe's track."""
+    both = set(recipe.joins) & set(recipe.channel)
+    if both:
+        raise DrawError(f"{recipe.name}: {', '.join(sorted(both))} can't be both joined in met1 and routed in "
+                        f"the channel")
     columns_of = {}
     for key, (net, _, _) in strips.items():
-        if net not in ("VPWR", "VGND"):
+        if net not in ("VPWR", "VGND") and net not in recipe.channel:
             columns_of.setdefault(net, []).append(key)
     absent = set(recipe.joins) - set(columns_of)
     if absent:
