@@ -6,7 +6,8 @@ import pytest
 
 from hushqa.draw import rowcell
 from hushqa.draw import rules as r
-from hushqa.draw.canvas import DrawError
+from hushqa.draw.canvas import Canvas, DrawError
+from hushqa.draw.devices import diff_contacts
 from hushqa.draw.layers import LAYERS
 from hushqa.draw.router import Shape, channel_tracks, route
 from hushqa.draw.rowcell import Gate, Recipe
@@ -64,6 +65,26 @@ def test_tracks_by_hand():
     # 1.05 + 0.085 lies between the met1 tracks at 0.925 and 1.295; the next li1 pitch up is 1.635, and 1.975
     # would put the trunk's top at 2.06, above the p row
     assert channel_tracks(rowcell.N_TOP, rowcell.P_BOTTOM) == TRACKS
+
+
+def terminal_li1(row, w):
+    """Where the li1 of a terminal beside a gate of width w meets the channel."""
+    y0, y1 = (rowcell.N_TOP - w, rowcell.N_TOP) if row == "n" else (rowcell.P_BOTTOM, rowcell.P_BOTTOM + w)
+    bottom, top = diff_contacts(Canvas("widths"), 1.0, round(y0, 3), round(y1, 3), li=False)
+    return round(top + r.LI_ENC_LICON_END, 3) if row == "n" else round(bottom - r.LI_ENC_LICON_END, 3)
+
+
+@pytest.mark.parametrize("row, w, edge, passes", [
+    ("n", 0.42, 1.005, True), ("n", 0.68, 1.045, False), ("n", 0.63, 1.07, False),
+    ("p", 0.55, 1.98, True), ("p", 0.83, 1.95, True), ("p", 1.09, 1.91, True), ("p", 1.13, 1.93, True),
+    ("p", 0.63, 1.85, False),
+])
+def test_terminals_that_a_trunk_passes(row, w, edge, passes):
+    assert terminal_li1(row, w) == edge
+    if row == "n":
+        assert (TRACKS[0] - 0.085 - edge >= r.LI_SPACE - 1e-9) == passes
+    else:
+        assert (edge - TRACKS[1] - 0.085 >= r.LI_SPACE - 1e-9) == passes
 
 
 def test_channel_that_fits_exactly():

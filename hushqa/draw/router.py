@@ -1,10 +1,4 @@
-"""The li1 channel router: joins terminals between the two diffusion rows of a row cell.
-
-Every net gets one horizontal trunk on a channel track and a vertical branch from each of its terminals to that
-trunk, all in li1. Because branches and trunks share one layer, a trunk may never pass a column where another
-net's branch climbs to a trunk on its far side. Tracks are filled from the top by the left-edge rule under
-these vertical constraints, and a net that finds no track stops the cell with an error.
-"""
+"""The li1 channel router, which joins terminals between the two diffusion rows of a row cell."""
 
 from dataclasses import dataclass
 import math
