@@ -51,7 +51,7 @@ failed measurement leaves no library behind.
 | folder | what it holds |
 |---|---|
 | `template/sky130hs.toml` | the row template: height, site, grid, tracks, rails, wells, the kit's three edge profiles, tap policy, layers |
-| `hushqa/draw/` | device primitives (gdstk), the two-row cell generator and the LEF writer |
+| `hushqa/draw/` | device primitives (gdstk), the two-row cell generator, the li1 channel router and the LEF writer (Drawing, in `doc/`) |
 | `hushqa/char/` | the characteriser, `hushqa char`, which writes the Liberty libraries from the extracted netlists |
 | `cells/FAMILY/` | each family's recipe and hand-written schematics; `cells/library.toml` is the manifest |
 | `views/` | committed LEF, Liberty and Verilog views, compared with fresh builds by the sign-off |
