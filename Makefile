@@ -60,6 +60,10 @@ $(KITREF) &: scripts/kitref.tcl
 
 kitref: $(KITREF)
 
+# the leakage session and its tests simulate the kit's cells from build/kitref
+signoff: $(KITREF)
+pytest: $(KITREF)
+
 # Every library is written at once from the extracted netlists, or none of them.
 $(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.installed
 	$(TIMED) lib $(HUSHQA) char --out build/lib
