@@ -57,6 +57,7 @@ failed measurement leaves no library behind.
 | `views/` | committed LEF, Liberty and Verilog views, compared with fresh builds by the sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | the sign-off benches, one ngspice deck a cell (`benches/slpinv_1.sp`, `benches/srinv_1.sp`) |
+| `benches/leakage.sp` | the leakage session: every cell in each mode beside the kit's inv_1 and xor2_1, written from the manifest by `python3 -m hushqa.leakage write` |
 | `benches/study/` | the sizing studies (ngspice, one process a case) |
 | `doc/` | studies, the design review table and the kit's rules |
 
