@@ -20,8 +20,8 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && /^name = / {gsu
 LIBS := $(foreach library,$(LIBRARIES),$(CORNERS:%=build/lib/$(library)__%.lib))
 # the Liberty reader and the function parser, which no layout depends on
 SHARED := hushqa/liberty.py hushqa/function.py
-SOURCES := $(filter-out $(SHARED),$(wildcard cells/*/recipe.py hushqa/*.py hushqa/draw/*.py)) cells/library.toml \
-  template/sky130hs.toml
+SOURCES := $(wildcard cells/*/recipe.py hushqa/draw/*.py) hushqa/cli.py hushqa/manifest.py hushqa/template.py \
+  cells/library.toml template/sky130hs.toml
 SCHEMATICS := $(wildcard cells/*/*.spice)
 CHAR_SOURCES := $(wildcard hushqa/char/*.py) $(SHARED) hushqa/cli.py hushqa/manifest.py cells/library.toml \
   signoff/hushqa.limits.toml
