@@ -63,9 +63,9 @@ CHOSEN = Sizing(
 )
 
 
-def cell_lines(sizing: Sizing) -> list[str]:
+def cell_lines(sizing: Sizing, name: str = "srinv_1") -> list[str]:
     return [
-        ".subckt srinv_1 A SLP SLPB Y VPWR VGND VPB VNB",
+        f".subckt {name} A SLP SLPB Y VPWR VGND VPB VNB",
         *sizing.logic_p.lines("inv_p", "Y", "A", "VVPWR", "VPB"),
         *sizing.logic_n.lines("inv_n", "Y", "A", "VVGND", "VNB"),
         *sizing.head_p.lines("head_p", "VVPWR", "SLP", "VPWR", "VPB"),
@@ -85,7 +85,8 @@ def middle_ns(time_ns: float) -> float:
     return time_ns + 0.5 * RAMP_PS / 1000
 
 
-def bench_lines(corner: Corner, a_changes, slp_changes, slpb_changes, extra: list[str] | None = None) -> list[str]:
+def bench_lines(corner: Corner, a_changes, slp_changes, slpb_changes, extra: list[str] | None = None,
+                name: str = "srinv_1") -> list[str]:
     vdd = corner.vdd
     return [
         f"Vpwr vpwr 0 {vdd:g}",
@@ -95,9 +96,9 @@ def bench_lines(corner: Corner, a_changes, slp_changes, slpb_changes, extra: lis
         "Vload_slp load_slp 0 0",
         f"Vload_slpb load_slpb 0 {vdd:g}",
         "",
-        "Xdut a slp slpb y vpwr 0 vpwr 0 srinv_1",
+        f"Xdut a slp slpb y vpwr 0 vpwr 0 {name}",
         *(
-            f"Xload{index} y load_slp load_slpb out{index} vpwr 0 vpwr 0 srinv_1"
+            f"Xload{index} y load_slp load_slpb out{index} vpwr 0 vpwr 0 {name}"
             for index in range(1, LOADS + 1)
         ),
         *(extra or []),

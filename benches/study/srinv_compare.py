@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""srinv_1 beside sky130_fd_sc_hs__inv_1, both in one ngspice session a corner."""
+"""srinv_1 beside sky130_fd_sc_hs__inv_1, or srinv_2 beside inv_2, both in one ngspice session a corner."""
 
 from __future__ import annotations
 
@@ -40,6 +40,9 @@ MANIFEST = ROOT / "cells" / "library.toml"
 
 SRINV = "hushqa_hs__srinv_1"
 INV = "sky130_fd_sc_hs__inv_1"
+SHORT = "srinv_1"
+INV_SHORT = "inv_1"
+DRIVES = (1, 2)
 SRINV_PORTS = ["A", "SLP", "SLPB", "Y", "VPWR", "VGND", "VPB", "VNB"]
 INV_PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
 SITE_UM = 0.48
@@ -125,15 +128,28 @@ def manifest_sites() -> int:
 
 
 def netlist_cell(path: Path, sites: int, label: str) -> Cell:
-    return Cell(label, tuple(wrapper(path, SRINV, "srinv_1", SRINV_PORTS)), sites)
+    return Cell(label, tuple(wrapper(path, SRINV, SHORT, SRINV_PORTS)), sites)
 
 
 def sizing_cell(sizing: Sizing, sites: int) -> Cell:
-    return Cell(sizing.label, tuple(cell_lines(sizing)), sites)
+    return Cell(sizing.label, tuple(cell_lines(sizing, SHORT)), sites)
 
 
-def kit_area_um2(cell: str = INV) -> float:
-    """SIZE of a kit cell from the platform's merged LEF."""
+def select_drive(drive: int) -> None:
+    """Point the bench at srinv_DRIVE and the kit's inv_DRIVE."""
+    global SRINV, INV, SHORT, INV_SHORT, SCHEMATIC, EXTRACTED, KITREF
+    if drive not in DRIVES:
+        raise StudyError(f"no srinv of drive {drive}; drives are {', '.join(map(str, DRIVES))}")
+    SHORT, INV_SHORT = f"srinv_{drive}", f"inv_{drive}"
+    SRINV, INV = f"hushqa_hs__{SHORT}", f"sky130_fd_sc_hs__{INV_SHORT}"
+    SCHEMATIC = ROOT / "cells" / "srinv" / f"{SRINV}.spice"
+    EXTRACTED = ROOT / "build" / "extracted" / f"{SRINV}.spice"
+    KITREF = ROOT / "build" / "kitref" / f"{INV}.spice"
+
+
+def kit_area_um2(cell: str | None = None) -> float:
+    """SIZE of a kit cell (the selected inverter by default) from the platform's merged LEF."""
+    cell = cell or INV
     flow = os.environ.get("FLOW_HOME")
     if not flow:
         raise StudyError("FLOW_HOME is not set")
@@ -181,13 +197,13 @@ def fanout_lines(prefix: str, vdd: float, sleep: bool) -> list[str]:
         lines += [
             pwl(f"{prefix}_slp", [(0.0, 0), (RETAIN0_ENTRY_NS, 1)], vdd),
             pwl(f"{prefix}_slpb", [(0.0, 1), (RETAIN1_ENTRY_NS, 0), (ACTIVE_AGAIN_NS, 1)], vdd),
-            f"X{prefix}_dut {prefix}_a {prefix}_slp {prefix}_slpb {prefix}_y {prefix}_pwr 0 {prefix}_pwr 0 srinv_1",
+            f"X{prefix}_dut {prefix}_a {prefix}_slp {prefix}_slpb {prefix}_y {prefix}_pwr 0 {prefix}_pwr 0 {SHORT}",
         ]
-        lines += [f"X{prefix}_load{index} {prefix}_y 0 high {prefix}_out{index} {prefix}_load 0 {prefix}_load 0 srinv_1"
+        lines += [f"X{prefix}_load{index} {prefix}_y 0 high {prefix}_out{index} {prefix}_load 0 {prefix}_load 0 {SHORT}"
                   for index in range(1, LOADS + 1)]
     else:
-        lines.append(f"X{prefix}_dut {prefix}_a {prefix}_y {prefix}_pwr 0 {prefix}_pwr 0 inv_1")
-        lines += [f"X{prefix}_load{index} {prefix}_y {prefix}_out{index} {prefix}_load 0 {prefix}_load 0 inv_1"
+        lines.append(f"X{prefix}_dut {prefix}_a {prefix}_y {prefix}_pwr 0 {prefix}_pwr 0 {INV_SHORT}")
+        lines += [f"X{prefix}_load{index} {prefix}_y {prefix}_out{index} {prefix}_load 0 {prefix}_load 0 {INV_SHORT}"
                   for index in range(1, LOADS + 1)]
     return lines
 
@@ -205,9 +221,9 @@ def leakage_lines(cells: tuple[str, ...] = ("srinv", "inv")) -> list[str]:
         if cell == "srinv":
             slp, slpb = MODES[mode]
             lines.append(f"X{node} {level_node(a)} {level_node(slp)} {level_node(slpb)} {node}_y {node} 0 {node} 0 "
-                         f"srinv_1")
+                         f"{SHORT}")
         else:
-            lines.append(f"X{node} {level_node(a)} {node}_y {node} 0 {node} 0 inv_1")
+            lines.append(f"X{node} {level_node(a)} {node}_y {node} 0 {node} 0 {INV_SHORT}")
     return lines
 
 
@@ -289,13 +305,13 @@ def model_lines(corner: Corner, models: str) -> list[str]:
 
 def deck(cell: Cell, corner: Corner, models: str = "combined") -> str:
     lines = [
-        f"srinv_1 {cell.label} beside {INV}, {corner.name}, fanout of four, {SLEW_PS:g} ps input slew, "
+        f"{SHORT} {cell.label} beside {INV}, {corner.name}, fanout of four, {SLEW_PS:g} ps input slew, "
         f"{models} models (written by {COMMAND})",
         *model_lines(corner, models),
         f".param vdd={corner.vdd:g}",
         "",
         *cell.lines,
-        *wrapper(KITREF, INV, "inv_1", INV_PORTS),
+        *wrapper(KITREF, INV, INV_SHORT, INV_PORTS),
         "",
         f"Vhigh high 0 {corner.vdd:g}",
         *fanout_lines("srinv", corner.vdd, sleep=True),
@@ -374,7 +390,7 @@ RATIO_FIGURES = ["area_um2", "tplh_ps", "tphl_ps", "tp_ps", "energy_rise_fj", "e
 
 
 def ratios(srinv: dict[str, float], inv: dict[str, float]) -> dict[str, float]:
-    """srinv_1 over inv_1 for each figure; every leakage mode over inv_1's active leakage."""
+    """srinv over the kit inverter for each figure; every leakage mode over the inverter's active leakage."""
     found = {name: srinv[name] / inv[name] for name in RATIO_FIGURES}
     reference = inv[f"leak_active_{gmin_tag(GMIN[0])}_pa"]
     if reference <= FLOOR_PA:
@@ -401,9 +417,9 @@ def goals(result: dict, key: str) -> list[str]:
     if srinv["retain0"] > RETAIN0_MAX:
         missed.append(f"retain 0 level {srinv['retain0']:.3f} above {RETAIN0_MAX}")
     if ratio["leak_active"] > ACTIVE_LEAK_MAX:
-        missed.append(f"active leakage {ratio['leak_active']:.3f} of inv_1's")
+        missed.append(f"active leakage {ratio['leak_active']:.3f} of {INV_SHORT}'s")
     if ratio["leak_deep_sleep"] > DEEP_SLEEP_LEAK_MAX:
-        missed.append(f"deep-sleep leakage {ratio['leak_deep_sleep']:.4f} of inv_1's, above {DEEP_SLEEP_LEAK_MAX}")
+        missed.append(f"deep-sleep leakage {ratio['leak_deep_sleep']:.4f} of {INV_SHORT}'s, above {DEEP_SLEEP_LEAK_MAX}")
     return missed
 
 
@@ -421,7 +437,7 @@ def run(cells: list[Cell], keys: list[str], workers: int, models: str = "combine
     for cell in cells:
         for key in keys:
             corner = CORNERS[key]
-            folder = WORK / models / f"{cell.label}_{key}"
+            folder = WORK / SHORT / models / f"{cell.label}_{key}"
             jobs.append(Job(folder, deck(cell, corner, models), reading_names(corner)))
             plan.append((cell, key))
     results, failures = run_jobs(jobs, workers)
@@ -459,20 +475,23 @@ def table(result_by_key: dict[str, dict]) -> str:
                      leak_text(inv[f"leak_active_{other}_pa"]), ""])
         rows.append([key, f"leak deep_sleep pA, gmin {GMIN[1]:g}", leak_text(srinv[f"leak_deep_sleep_{other}_pa"]),
                      "", ""])
-    return format_table(["corner", "figure", "srinv_1", "inv_1", "ratio"], rows)
+    return format_table(["corner", "figure", SHORT, INV_SHORT, "ratio"], rows)
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     source = parser.add_mutually_exclusive_group()
-    source.add_argument("--netlist", type=Path, help=f"srinv_1 netlist (default {SCHEMATIC.relative_to(ROOT)})")
+    source.add_argument("--netlist", type=Path, help="srinv netlist (default: the hand-written schematic of the drive)")
     source.add_argument("--extracted", action="store_true", help="the netlist that `make extract` wrote")
     parser.add_argument("--sites", type=int, help="cell width in sites (default: the manifest's)")
     parser.add_argument("--models", choices=sorted(MODEL_SETS), default="combined",
                         help="model library (default: the combined models)")
+    parser.add_argument("--drive", type=int, choices=DRIVES, default=1,
+                        help="srinv_1 beside inv_1 (default), or srinv_2 beside inv_2")
     parser.add_argument("--workers", type=int, help="ngspice processes at once (at most 6)")
     arguments = parser.parse_args()
 
+    select_drive(arguments.drive)
     start = time.monotonic()
     path = EXTRACTED if arguments.extracted else arguments.netlist or SCHEMATIC
     sites = arguments.sites or manifest_sites()
