@@ -222,3 +222,27 @@ def test_srinv_pulse_window_just_either_side(tmp_path, test, bound, past):
     name = test.split()[0]
     assert abs(values[name] - 0.3) < 0.0004
     assert ("retain1_disturbed_high_frac" in values) != past
+
+
+# srinv_2: the srinv_1 deck with the cell's name changed
+
+SRINV_2_DECK = ROOT / "benches" / "srinv_2.sp"
+
+
+def test_srinv_2_deck_is_the_srinv_1_deck():
+    assert SRINV_2_DECK.read_text() == SRINV_DECK.read_text().replace("srinv_1", "srinv_2")
+
+
+@pytest.mark.parametrize("fall_ps, rise_ps", [(90, 110), (110, 90)])
+def test_srinv_2_delays_and_ratio_in_both_orders(tmp_path, fall_ps, rise_ps):
+    cells = srinv_stand_in(fall_ps=fall_ps, rise_ps=rise_ps).replace("hushqa_hs__srinv_1", "hushqa_hs__srinv_2")
+    values, log = run(tmp_path, SRINV_2_DECK, cells)
+    assert not failed(log), log[-2000:]
+    assert values["tp_ratio_min"] == values["tp_ratio_max"] == pytest.approx(rise_ps / fall_ps, rel=0.05)
+    assert values["retain1_disturbed_high_frac"] == pytest.approx(0.93, abs=1e-3)
+
+
+def test_srinv_2_deck_refuses_srinv_1(tmp_path):
+    values, log = run(tmp_path, SRINV_2_DECK, srinv_stand_in())
+    assert failed(log) or "unknown subckt" in log.lower()
+    assert "retain1_high_frac" not in values

@@ -74,9 +74,11 @@ def test_real_library(capsys, tmp_path):
                      "--out", str(tmp_path)])
     assert code == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[:2] == ["hushqa_hs__slpinv_1: 24 sites", "hushqa_hs__srinv_1: 9 sites"]
+    assert printed[:3] == ["hushqa_hs__slpinv_1: 24 sites", "hushqa_hs__srinv_1: 9 sites",
+                           "hushqa_hs__srinv_2: 10 sites"]
     assert sorted(contents(tmp_path)) == ["gds/hushqa_hs__slpinv_1.gds", "gds/hushqa_hs__srinv_1.gds",
-                                          "lef/hushqa_hs__slpinv_1.lef", "lef/hushqa_hs__srinv_1.lef"]
+                                          "gds/hushqa_hs__srinv_2.gds", "lef/hushqa_hs__slpinv_1.lef",
+                                          "lef/hushqa_hs__srinv_1.lef", "lef/hushqa_hs__srinv_2.lef"]
 
 
 # named cells
