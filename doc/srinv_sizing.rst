@@ -1,5 +1,5 @@
-Sizing of srinv_1
-=================
+Sizing of srinv_1 and srinv_2
+=============================
 
 hushqa_hs__srinv_1 is the state retention inverter of Rajani and Kulkarni ("Novel Sleep Transistor
 Techniques for Low Leakage Power Peripheral Circuits", sections 3.2 and 4). The inverter sits between
@@ -320,11 +320,134 @@ entered. With the pulse, the floating Y stays where it was pushed, while the two
 0.046 and 0.042 of the supply and are driven back to the rail. A bench that judges the retention rows
 needs such a disturbance to tell the two apart.
 
+srinv_2
+-------
+
+hushqa_hs__srinv_2 is srinv_1 at twice the drive. Its logic pair has two fingers of each of srinv_1's logic
+devices, and its header pfet and foot nfet have twice the fingers of srinv_1's, so that both edges keep the
+balance of srinv_1. The head nfet and the foot pfet only pass the weak level in the retention modes, so they
+stay as in srinv_1.
+
+===========  =============  =======  ===========
+device       model          fingers  W x L um
+===========  =============  =======  ===========
+logic_n      nfet_01v8      2        0.42 x 0.15
+logic_p      pfet_01v8      2        0.83 x 0.15
+head_p       pfet_01v8      4        1.13 x 0.15
+head_n       nfet_01v8      1        0.42 x 0.15
+foot_n       nfet_01v8      2        0.42 x 0.15
+foot_p       pfet_01v8_hvt  1        1.09 x 0.25
+===========  =============  =======  ===========
+
+The cell is 10 sites (4.80 um) wide, one site more than srinv_1, against 3 sites for inv_2 in the kit's
+LEF. The recipe (``recipe_2`` in ``cells/srinv/recipe.py``) puts the logic pair on the right, with Y between
+its two fingers. Its A gates are strapped beside both rails, so the SLP strap of the four header fingers and
+the foot pfet and the SLPB strap of the foot and head nfets stay to the left of it. The SLP contact is a high
+pad over the foot pfet, so the SLPB contact can sit in the next slot and the columns need 4.80 um. With the
+SLP contact among the header gates they need 4.89 um (11 sites).
+
+Sizing
+~~~~~~
+
+The nfets keep the 0.42 um fingers of the first bin, where they leak least at ss (Leakage by device width,
+section Which widths to use). A logic pfet of the first bin (0.54 um or less) gives only 1.3 times srinv_1's
+pull-up in two fingers, so two fingers of twice srinv_1's strength must come from the second bin (0.55 to
+1.00 um). The logic pfet keeps srinv_1's 0.83 um, and the search also tries narrower fingers down to the
+first bin to show what they cost.
+
+``python3 benches/study/srinv2_sizing.py --workers 3`` draws every candidate with the srinv_2 recipe and runs
+it beside inv_2 on the comparison bench at both corners, and on the 50 ps edge bench at tt. On top of the
+goals of srinv_1, each edge at tt must come within 1.05 of srinv_1's delay on the same bench, since a cell
+of twice the drive with four of its own inputs as load should be as fast as srinv_1 with four of srinv_1's.
+srinv_1 reads 93.9 ps rising and 86.8 ps falling there. Every candidate has a 1x0.42 um head nfet and a
+1x1.09/0.25 um hvt foot pfet. The study made 51 ngspice runs in 134 s and picks the sizing above.
+
+===========  ======  ======  =====  =======  =======  =========  ==========  =======  ==========  ===========  ===========  ==================
+logic p      head p  foot n  sites  tt tpLH  tt tpHL  tpLH/tpHL  50 ps       tp /     active /    tpLH /       tpHL /       goals
+                                    ps       ps                  tpLH/tpHL   inv_2    inv_2       srinv_1      srinv_1
+===========  ======  ======  =====  =======  =======  =========  ==========  =======  ==========  ===========  ===========  ==================
+2x0.54       4x1.13  1x0.42  10     100.9    94.2     1.071      1.038       1.365    0.188       1.075        1.086        drive
+2x0.54       4x1.13  2x0.42  10     101.1    73.6     1.373      1.441       1.222    0.188       1.077        0.848        balance, drive
+2x0.64       3x1.13  1x0.42  10     101.8    101.7    1.001      0.973       1.423    0.369       1.084        1.172        drive
+2x0.64       4x1.13  1x0.42  10     96.7     101.7    0.950      0.923       1.388    0.369       1.029        1.172        drive
+2x0.64       4x1.13  2x0.42  10     96.7     78.3     1.235      1.272       1.225    0.369       1.030        0.903        balance
+2x0.74       4x1.13  2x0.42  10     94.6     83.0     1.140      1.161       1.243    0.553       1.008        0.957        balance
+2x0.83       3x1.13  2x0.42  10     100.1    87.0     1.151      1.165       1.309    0.705       1.066        1.002        balance, drive
+2x0.83       4x1.13  1x0.42  10     93.9     114.6    0.819      0.771       1.459    0.705       1.000        1.321        balance, drive
+2x0.83       4x1.13  2x0.42  10     93.9     87.0     1.079      1.090       1.266    0.705       1.000        1.003        met
+===========  ======  ======  =====  =======  =======  =========  ==========  =======  ==========  ===========  ===========  ==================
+
+The table holds 9 of the 16 candidates; the study prints all of them. With a single foot nfet the falling
+edge is too slow for twice the drive, and with three header fingers the rising edge is. The first-bin
+logic pfets leak a fifth of inv_2's active leakage, but with one foot nfet both edges are 7 % to 9 % slower
+than srinv_1's, and with two foot nfets the edges fall outside the balance window.
+
+Results
+~~~~~~~
+
+The rows below come from ``python3 benches/study/srinv_compare.py --drive 2``, which puts srinv_2 and inv_2
+in one ngspice session for each corner, on the hand-written schematic (2 ngspice runs in 7.4 s) and with
+``--extracted`` on the netlist of ``make extract`` (2 ngspice runs in 16 s). inv_2 is the netlist that ``make
+kitref`` extracts from the platform's GDS (two 1.12 um pfet and two 0.74 um lvt nfet fingers). The bench is
+the one of srinv_1, with four srinv_2 or four inv_2 as load. Every ratio is srinv_2 over inv_2, and every
+leakage ratio is over inv_2's active leakage.
+
+======  ==================  =========  ========  =========  ========  =======
+corner  figure              schematic  ratio     extracted  ratio     inv_2
+======  ==================  =========  ========  =========  ========  =======
+tt      area um2            15.98      3.333     15.98      3.333     4.80
+tt      tpLH ps             91.3       0.995     114.2      1.245     91.7
+tt      tpHL ps             84.1       1.642     107.1      2.091     51.2
+tt      mean tp ps          87.7       1.227     110.6      1.548     71.5
+tt      tpLH/tpHL           1.085                1.066                1.791
+tt      energy rise fJ      49.62      0.593     60.30      0.721     83.61
+tt      energy fall fJ      -3.26      0.967     -2.49      0.736     -3.38
+tt      energy cycle fJ     46.35      0.578     57.82      0.721     80.23
+tt      active pA           207        0.7054    207        0.7052    293
+tt      deep sleep pA       0.139      0.0005    < 0.1      0.0002
+tt      retain 1 pA         37.8       0.1290    37.7       0.1288
+tt      retain 0 pA         6.17       0.0211    6.09       0.0208
+ss      area um2            15.98      3.333     15.98      3.333     4.80
+ss      tpLH ps             109.1      1.027     137.2      1.293     106.2
+ss      tpHL ps             132.6      1.918     168.8      2.442     69.1
+ss      mean tp ps          120.8      1.379     153.0      1.746     87.6
+ss      tpLH/tpHL           0.823                0.813                1.536
+ss      energy rise fJ      38.72      0.592     47.18      0.722     65.38
+ss      energy fall fJ      -2.39      0.958     -1.68      0.675     -2.49
+ss      energy cycle fJ     36.33      0.578     45.49      0.723     62.88
+ss      active pA           1370       0.7682    1377       0.7720    1783
+ss      deep sleep pA       0.174      0.0001    7.83       0.0044
+ss      retain 1 pA         507        0.2844    514        0.2882
+ss      retain 0 pA         243        0.1364    251        0.1408
+======  ==================  =========  ========  =========  ========  =======
+
+Both retention levels are full (1.000 and 0.000 of the supply) at both corners, on the schematic and after
+extraction. The active leakage is twice srinv_1's (207 pA against 103 pA at tt) and 0.71 of inv_2's, whose
+A-high figure of 582 pA is that of its two 1.12 um pfets (291 pA each in Leakage by device width). As for
+srinv_1, the extracted srinv_2 carries wire resistance and inv_2's netlist does not.
+
+The sign-off bench ``benches/srinv_2.sp`` is the srinv_1 bench with srinv_2 as cell and load. On the
+extracted netlist, ``signoff run signoff/hushqa.toml`` reads:
+
+==============  =======  =======  =========  ==============  ==============  ==================  ==================
+corner          tpHL ps  tpLH ps  tpLH/tpHL  retain 1 level  retain 0 level  retain 1 disturbed  retain 0 disturbed
+==============  =======  =======  =========  ==============  ==============  ==================  ==================
+tt_025C_1v80    94.2     100.2    1.064      1.000           0.000           1.000               0.000
+ss_100C_1v60    154.3    122.7    0.796      1.000           0.000           1.000               0.000
+==============  =======  =======  =========  ==============  ==============  ==================  ==================
+
+The edge balance of 1.064 at tt lies inside the 0.8 to 1.25 of the specification, as do both retention
+rows at both corners, with the charge pulse too (11.2 fC down and 10.6 fC up at tt). Two entries of the
+Liberty miss sign-off's arcs check. At ss, with no load and a 288.1 ps input slew, the table gives a rising
+slew of 48.96 ps for the enabling edge on SLP and on SLPB, where sign-off reads 52.47 ps (6.7 % against the
+5 % allowed). The characteriser takes the enabling edge 10 ns after the disabling one, while sign-off wakes
+the cell from a settled deep sleep. Both entries stand in ``signoff/pending``.
+
 Reproducing the tables
 ----------------------
 
-Every study runs from the repository root, after ``make kitref`` for inv_1 and ``make extract`` for the
-extracted rows. Decks and logs go to ``build/study/``.
+Every study runs from the repository root, after ``make kitref`` for inv_1 and inv_2 and ``make extract``
+for the extracted rows. Decks and logs go to ``build/study/``.
 
 .. code-block:: sh
 
@@ -332,7 +455,11 @@ extracted rows. Decks and logs go to ``build/study/``.
    python3 benches/study/srinv_compare.py
    python3 benches/study/srinv_compare.py --extracted
    python3 benches/study/retention_disturb.py
+   python3 benches/study/srinv2_sizing.py --workers 3
+   python3 benches/study/srinv_compare.py --drive 2
+   python3 benches/study/srinv_compare.py --drive 2 --extracted
 
 The sizing study exits with a non-zero code if no candidate meets every goal, if its pick differs from
 ``CHOSEN`` in ``benches/study/srinv_cell.py`` (which the disturbance study uses), if a run fails or a
-reading is missing, or if the pick misses a retention row.
+reading is missing, or if the pick misses a retention row. The srinv_2 study does the same against
+``CHOSEN`` in ``benches/study/srinv2_sizing.py``, which the srinv_2 recipe draws.

@@ -27,6 +27,7 @@ SLPINV_MISS = ("slpinv_1's Liberty starts each edge 10 ns after a single opposit
                "open in the pending list as plan:char:slpinv_1_history")
 CASES = [
     ("srinv_1", "hushqa_hs__srinv_1", f"hushqa_hs__{CORNER}.lib"),
+    ("srinv_2", "hushqa_hs__srinv_2", f"hushqa_hs__{CORNER}.lib"),
     pytest.param("slpinv_1", "hushqa_hs__slpinv_1", f"hushqa_hs_rs__{CORNER}.lib",
                  marks=pytest.mark.xfail(strict=True, reason=SLPINV_MISS)),
 ]

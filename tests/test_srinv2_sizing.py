@@ -163,3 +163,54 @@ def test_drive_two_without_kit_netlist(monkeypatch, tmp_path):
     monkeypatch.setattr(srinv_compare, "kit_area_um2", lambda: 4.7952)
     with pytest.raises(StudyError, match="make kitref"):
         srinv_compare.run([srinv_compare.sizing_cell(CHOSEN, 10)], ["tt"], 1)
+
+
+# area by hand: 10 sites of 0.48 um on the 3.33 um row, over inv_2's 1.44 um by 3.33 um
+
+def test_area_ratio_by_hand():
+    srinv_compare.select_drive(2)
+    values = {f"{cell}_{name}": value for cell in ("srinv", "inv")
+              for name, value in (("tphl", 80e-12), ("tplh", 88e-12), ("q_rise", -10e-15), ("q_fall", -1e-15))}
+    values.update({"srinv_retain1": 1.8, "srinv_retain0": 0.0})
+    for name in srinv_compare.leakage_names():
+        values[name] = 100e-12
+    result = srinv_compare.figures(values, CORNERS["tt"], 10, 1.44 * 3.33)
+    assert result["srinv"]["area_um2"] == pytest.approx(15.984)
+    assert result["ratio"]["area_um2"] == pytest.approx(10 / 3)
+
+
+# second simulation: srinv_2 active with A high leaks through its two off logic pfets
+
+def test_active_leakage_is_the_two_off_logic_pfets(tmp_path):
+    from studylib import Job, deck_header, run_job
+
+    srinv_compare.select_drive(2)
+    pfets = re.findall(r"^XP\d Y A VVPWR VPB sky130_fd_pr__pfet_01v8 w=(\S+) l=(\S+)$", SCHEMATIC.read_text(), re.M)
+    assert len(pfets) == 2
+    cell = srinv_compare.netlist_cell(SCHEMATIC, 10, "schematic")
+    singles = [f"Xsingle{index} 0 single single single sky130_fd_pr__pfet_01v8 w={width} l={length}"
+               for index, (width, length) in enumerate(pfets)]
+    deck = "\n".join([
+        "srinv_2 leakage beside its two off logic pfets",
+        *deck_header(CORNERS["tt"]),
+        ".param vdd=1.8",
+        *cell.lines,
+        "Vhigh high 0 1.8",
+        *srinv_compare.leakage_lines(("srinv",)),
+        "Vsingle single 0 1.8",
+        *singles,
+        ".control",
+        "set num_threads=1",
+        *srinv_compare.leakage_control(("srinv",)),
+        "let single = -i(vsingle)",
+        "echo reading single $&single",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    names = [f"leak_{source}_g18" for _, _, source, _ in srinv_compare.leakage_sources(("srinv",))] + ["single"]
+    found = run_job(Job(tmp_path / "pair", deck, names))
+    pair_pa = found["single"] * 1e12
+    active = srinv_compare.leakage(found, "srinv", "active", 1e-18)
+    assert pair_pa > 20
+    assert active["worst"] == pytest.approx(pair_pa, rel=0.01)
+    assert active["mean"] == pytest.approx(pair_pa / 2, rel=0.01)

@@ -12,6 +12,7 @@ Circuits" (Rajani and Kulkarni), sections 3.2 and 4.
 |---|---|---|---|
 | hushqa_hs__slpinv_1 | Y = !A, reduced swing | 24 | sixteen lvt nfet fingers VPWR to VVPWR on SLPB, three lvt pfet fingers VVGND to VGND on SLP, and an inverter of one 0.42 um nfet and two 0.55 um pfet fingers |
 | hushqa_hs__srinv_1 | Y = !A | 9 | an nfet and a pfet on each side, two pfet header fingers, a long hvt pfet footer (four modes) |
+| hushqa_hs__srinv_2 | Y = !A | 10 | srinv_1 at twice the drive: two fingers of each logic device, four pfet header fingers and two nfet footer fingers (four modes) |
 
 VPB and VNB are the nwell and substrate ports. They are labelled on the wells and have no metal, so the LEF has no
 PIN for them (a PIN on the rail's met1, as the kit draws it, would lie on another net's metal).
