@@ -64,6 +64,11 @@ def test_recipe_refuses_other_finger_counts(head, foot):
         srinv2_sizing.recipe_module().recipe_2(head_fingers=head, foot_fingers=foot)
 
 
+def test_two_header_fingers_give_the_reason():
+    sites, reason = srinv2_sizing.drawn_sites(replace(CHOSEN, head_p=Device(PFET, 2, 1.13)))
+    assert sites is None and "3 or 4 head pfets" in reason
+
+
 def test_undrawn_logic_pair_gives_the_reason():
     three = replace(CHOSEN, logic_p=Device(PFET, 3, 0.83))
     sites, reason = srinv2_sizing.drawn_sites(three)

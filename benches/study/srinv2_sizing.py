@@ -112,7 +112,7 @@ def drawn_sites(sizing: Sizing) -> tuple[int | None, str]:
         if sizing.head_n.fingers != 1 or sizing.foot_p.fingers != 1:
             raise DrawError("the srinv_2 recipe draws one head nfet and one foot pfet")
         _, width = rowcell.draw(recipe)
-    except DrawError as error:
+    except (DrawError, ValueError) as error:
         return None, str(error)
     return round(width / rowcell.SITE), ""
 
