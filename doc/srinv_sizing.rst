@@ -437,11 +437,27 @@ ss_100C_1v60    154.3    122.7    0.796      1.000           0.000           1.0
 ==============  =======  =======  =========  ==============  ==============  ==================  ==================
 
 The edge balance of 1.064 at tt lies inside the 0.8 to 1.25 of the specification, as do both retention
-rows at both corners, with the charge pulse too (11.2 fC down and 10.6 fC up at tt). Two entries of the
-Liberty miss sign-off's arcs check. At ss, with no load and a 288.1 ps input slew, the table gives a rising
-slew of 48.96 ps for the enabling edge on SLP and on SLPB, where sign-off reads 52.47 ps (6.7 % against the
-5 % allowed). The characteriser takes the enabling edge 10 ns after the disabling one, while sign-off wakes
-the cell from a settled deep sleep. Both entries stand in ``signoff/pending``.
+rows at both corners, with the charge pulse too (11.2 fC down and 10.6 fC up at tt).
+
+Two entries of the Liberty miss sign-off's arcs check. At ss, with no load and a 288.1 ps input slew, the
+table gives a rising slew of 48.96 ps for the enabling edge on SLP and on SLPB, where sign-off reads 52.47 ps
+(6.7 % against the 5 % allowed). With A low in deep sleep the logic pfet is on, so whatever holds Y at 0 V
+before the wake also drains the cut VVPWR. ``python3 benches/study/srinv2_wake.py`` wakes the extracted
+srinv_2 after each way of holding Y (1 ngspice run in 7 s):
+
+=======  ======================================================================  =======  =====  =======
+hold     before the wake                                                         VVPWR V  Y V    slew ps
+=======  ======================================================================  =======  =====  =======
+entered  deep sleep from 0.1 ns, Y held through 1 mS until 0.2 ns before         0.493    0.004  48.3
+settled  deep sleep at the operating point, held as above                        0.493    0.004  48.0
+signoff  deep sleep at the operating point, Y held through 0.154 mS for 1.5 ns,  0.598    0.037  52.3
+         until 0.28 ns before
+=======  ======================================================================  =======  =====  =======
+
+The first row is the characteriser's hold and the last one sign-off's, and each gives its own figure
+within 1.5 %. How long the cell has slept makes no difference, but how far the hold has drained VVPWR does.
+Both entries stand in ``signoff/pending``, and ``tests/test_srinv2_wake.py`` holds the first row to the
+Liberty and the last one to more than 5 % above it.
 
 Reproducing the tables
 ----------------------
@@ -458,6 +474,7 @@ for the extracted rows. Decks and logs go to ``build/study/``.
    python3 benches/study/srinv2_sizing.py --workers 3
    python3 benches/study/srinv_compare.py --drive 2
    python3 benches/study/srinv_compare.py --drive 2 --extracted
+   python3 benches/study/srinv2_wake.py
 
 The sizing study exits with a non-zero code if no candidate meets every goal, if its pick differs from
 ``CHOSEN`` in ``benches/study/srinv_cell.py`` (which the disturbance study uses), if a run fails or a
