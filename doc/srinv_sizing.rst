@@ -377,7 +377,7 @@ logic p      head p  foot n  sites  tt tpLH  tt tpHL  tpLH/tpHL  50 ps       tp 
 2x0.83       4x1.13  2x0.42  10     93.9     87.0     1.079      1.090       1.266    0.705       1.000        1.003        met
 ===========  ======  ======  =====  =======  =======  =========  ==========  =======  ==========  ===========  ===========  ==================
 
-The table holds 9 of the 16 candidates; the study prints all of them. With a single foot nfet the falling
+The table holds 9 of the 16 candidates, and the study prints all of them. With a single foot nfet the falling
 edge is too slow for twice the drive, and with three header fingers the rising edge is. The first-bin
 logic pfets leak a fifth of inv_2's active leakage, but with one foot nfet both edges are 7 % to 9 % slower
 than srinv_1's, and with two foot nfets the edges fall outside the balance window.
