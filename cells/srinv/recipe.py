@@ -32,7 +32,8 @@ def recipe_2(logic_p=LOGIC_P_2, logic_n=LOGIC_N_2, head_p=HEAD_P, head_n=HEAD_N,
              head_fingers=4, foot_fingers=2):
     """Two fingers of each logic device, three or four of head_p and one or two of foot_n."""
     # The logic pair sits on the right with its A gates strapped beside both rails, so the SLP and SLPB straps
-    # stay to its left. Two logic fingers share the Y column.
+    # stay to its left. Two logic fingers share the Y column. SLP takes a high pad over the foot pfet so that
+    # the SLPB contact fits in the next slot. With SLP among the headers the cell needs 11 sites.
     p_head = {
         4: ["VVPWR", head_p, "VPWR", head_p, "VVPWR", head_p, "VPWR", head_p],
         3: [None, None, "VPWR", head_p, "VVPWR", head_p, "VPWR", head_p],
