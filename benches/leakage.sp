@@ -47,6 +47,26 @@ vsrinv_1_retain0_a1 srinv_1_retain0_a1 0 {vdd}
 xsrinv_1_retain0_a1 high high high 0 0 srinv_1_retain0_a1 srinv_1_retain0_a1 y_srinv_1_retain0_a1 hushqa_hs__srinv_1
 .nodeset v(y_srinv_1_retain0_a1)=0
 
+* hushqa_hs__srinv_2 (A SLP SLPB VGND VNB VPB VPWR Y)
+vsrinv_2_active_a0 srinv_2_active_a0 0 {vdd}
+xsrinv_2_active_a0 low low high 0 0 srinv_2_active_a0 srinv_2_active_a0 y_srinv_2_active_a0 hushqa_hs__srinv_2
+.nodeset v(y_srinv_2_active_a0)={vdd}
+vsrinv_2_active_a1 srinv_2_active_a1 0 {vdd}
+xsrinv_2_active_a1 high low high 0 0 srinv_2_active_a1 srinv_2_active_a1 y_srinv_2_active_a1 hushqa_hs__srinv_2
+.nodeset v(y_srinv_2_active_a1)=0
+vsrinv_2_sleep_a0 srinv_2_sleep_a0 0 {vdd}
+xsrinv_2_sleep_a0 low high low 0 0 srinv_2_sleep_a0 srinv_2_sleep_a0 y_srinv_2_sleep_a0 hushqa_hs__srinv_2
+.nodeset v(y_srinv_2_sleep_a0)={vdd}
+vsrinv_2_sleep_a1 srinv_2_sleep_a1 0 {vdd}
+xsrinv_2_sleep_a1 high high low 0 0 srinv_2_sleep_a1 srinv_2_sleep_a1 y_srinv_2_sleep_a1 hushqa_hs__srinv_2
+.nodeset v(y_srinv_2_sleep_a1)=0
+vsrinv_2_retain1_a0 srinv_2_retain1_a0 0 {vdd}
+xsrinv_2_retain1_a0 low low low 0 0 srinv_2_retain1_a0 srinv_2_retain1_a0 y_srinv_2_retain1_a0 hushqa_hs__srinv_2
+.nodeset v(y_srinv_2_retain1_a0)={vdd}
+vsrinv_2_retain0_a1 srinv_2_retain0_a1 0 {vdd}
+xsrinv_2_retain0_a1 high high high 0 0 srinv_2_retain0_a1 srinv_2_retain0_a1 y_srinv_2_retain0_a1 hushqa_hs__srinv_2
+.nodeset v(y_srinv_2_retain0_a1)=0
+
 * sky130_fd_sc_hs__inv_1 (VNB VPB VPWR VGND Y A)
 vhs_inv_1_a0 hs_inv_1_a0 0 {vdd}
 xhs_inv_1_a0 0 hs_inv_1_a0 hs_inv_1_a0 0 y_hs_inv_1_a0 low sky130_fd_sc_hs__inv_1
@@ -93,6 +113,18 @@ let g18_srinv_1_retain1_a0 = -i(vsrinv_1_retain1_a0)
 echo reading g18_srinv_1_retain1_a0 $&g18_srinv_1_retain1_a0
 let g18_srinv_1_retain0_a1 = -i(vsrinv_1_retain0_a1)
 echo reading g18_srinv_1_retain0_a1 $&g18_srinv_1_retain0_a1
+let g18_srinv_2_active_a0 = -i(vsrinv_2_active_a0)
+echo reading g18_srinv_2_active_a0 $&g18_srinv_2_active_a0
+let g18_srinv_2_active_a1 = -i(vsrinv_2_active_a1)
+echo reading g18_srinv_2_active_a1 $&g18_srinv_2_active_a1
+let g18_srinv_2_sleep_a0 = -i(vsrinv_2_sleep_a0)
+echo reading g18_srinv_2_sleep_a0 $&g18_srinv_2_sleep_a0
+let g18_srinv_2_sleep_a1 = -i(vsrinv_2_sleep_a1)
+echo reading g18_srinv_2_sleep_a1 $&g18_srinv_2_sleep_a1
+let g18_srinv_2_retain1_a0 = -i(vsrinv_2_retain1_a0)
+echo reading g18_srinv_2_retain1_a0 $&g18_srinv_2_retain1_a0
+let g18_srinv_2_retain0_a1 = -i(vsrinv_2_retain0_a1)
+echo reading g18_srinv_2_retain0_a1 $&g18_srinv_2_retain0_a1
 let g18_hs_inv_1_a0 = -i(vhs_inv_1_a0)
 echo reading g18_hs_inv_1_a0 $&g18_hs_inv_1_a0
 let g18_hs_inv_1_a1 = -i(vhs_inv_1_a1)
@@ -129,6 +161,18 @@ let g15_srinv_1_retain1_a0 = -i(vsrinv_1_retain1_a0)
 echo reading g15_srinv_1_retain1_a0 $&g15_srinv_1_retain1_a0
 let g15_srinv_1_retain0_a1 = -i(vsrinv_1_retain0_a1)
 echo reading g15_srinv_1_retain0_a1 $&g15_srinv_1_retain0_a1
+let g15_srinv_2_active_a0 = -i(vsrinv_2_active_a0)
+echo reading g15_srinv_2_active_a0 $&g15_srinv_2_active_a0
+let g15_srinv_2_active_a1 = -i(vsrinv_2_active_a1)
+echo reading g15_srinv_2_active_a1 $&g15_srinv_2_active_a1
+let g15_srinv_2_sleep_a0 = -i(vsrinv_2_sleep_a0)
+echo reading g15_srinv_2_sleep_a0 $&g15_srinv_2_sleep_a0
+let g15_srinv_2_sleep_a1 = -i(vsrinv_2_sleep_a1)
+echo reading g15_srinv_2_sleep_a1 $&g15_srinv_2_sleep_a1
+let g15_srinv_2_retain1_a0 = -i(vsrinv_2_retain1_a0)
+echo reading g15_srinv_2_retain1_a0 $&g15_srinv_2_retain1_a0
+let g15_srinv_2_retain0_a1 = -i(vsrinv_2_retain0_a1)
+echo reading g15_srinv_2_retain0_a1 $&g15_srinv_2_retain0_a1
 let g15_hs_inv_1_a0 = -i(vhs_inv_1_a0)
 echo reading g15_hs_inv_1_a0 $&g15_hs_inv_1_a0
 let g15_hs_inv_1_a1 = -i(vhs_inv_1_a1)

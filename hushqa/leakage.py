@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 
 from hushqa import manifest as manifest_mod
-from hushqa.views import function
+from hushqa import function
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MANIFEST = "cells/library.toml"
