@@ -92,7 +92,7 @@ class Recipe:
     name: str
     n: list
     p: list
-    pads: dict                       # gate net -> (slot index, "low" or "high", "n" or "p")
+    pads: dict                       # gate net -> (slot index, "low" or "high", "n" or "p"), or a list of them
     outputs: tuple = ("Y",)
     channel_straps: tuple = ()       # gate nets whose gates in one row are joined in the channel
     joins: dict = field(default_factory=dict)  # net -> met1 track that joins its columns
@@ -123,9 +123,32 @@ def _slot_pitch(recipe, slot):
                     pitch = max(pitch, gate.l + 2 * step)
         elif left is not None and right is not None:
             pitch = max(pitch, PITCH_BREAK)
-    if any(spec[0] == slot for spec in recipe.pads.values()):
+    if any(spec[0] == slot for specs in _pad_specs(recipe).values() for spec in specs):
         pitch = max(pitch, PITCH_PAD)
     return on_grid(max(pitch, PITCH_GATE))
+
+
+def _pad_specs(recipe):
+    """Every gate net's contacts as a list. A net with several contacts must be joined in met1."""
+    return {net: list(spec) if isinstance(spec, list) else [spec] for net, spec in recipe.pads.items()}
+
+
+def _pad_points(recipe, xs):
+    """The x and met1 track of each contact of a joined gate net, whose li1 runs to the join's track."""
+    gate_x = [on_grid((a + b) / 2) for a, b in zip(xs, xs[1:])]
+    points = {}
+    for net, specs in _pad_specs(recipe).items():
+        if len(specs) > 1 and net not in recipe.joins:
+            raise DrawError(f"{recipe.name}: gate net {net} has {len(specs)} contacts and no join")
+        if net in recipe.joins:
+            for slot, _, _ in specs:
+                # the li1 leaves the channel here, so it must clear the terminals' strips on either side
+                room = min(gate_x[slot] - xs[slot], xs[slot + 1] - gate_x[slot]) - r.LI_WIDTH
+                if room < r.LI_SPACE - 1e-9:
+                    raise DrawError(f"{recipe.name}: the {net} contact in slot {slot} has no room to reach the "
+                                    f"{recipe.joins[net]} track")
+                points.setdefault(net, []).append(gate_x[slot])
+    return points
 
 
 def columns(recipe):
@@ -224,7 +247,7 @@ def _draw(recipe):
         y0 = 0.0 if net == "VGND" else min(item[1] for item in pieces)
         y1 = HEIGHT if net == "VPWR" else max(item[2] for item in pieces)
         strips[(index, "np")] = [net, y0, y1]
-    _join(recipe, canvas, xs, strips)
+    _join(recipe, canvas, xs, strips, _pad_points(recipe, xs))
     for (index, _), (net, y0, y1) in sorted(strips.items()):
         _li_column(canvas, xs[index], y0, y1)
         if net in recipe.outputs and net not in recipe.pins and y0 < OUTPUT_TRACK < y1:
@@ -244,36 +267,51 @@ def _draw(recipe):
     absent = set(recipe.channel_straps) - {net for _, net in row_gates}
     if absent:
         raise DrawError(f"{recipe.name}: channel_straps name {', '.join(sorted(absent))}, which no gate has")
+    pad_slots = {net: {spec[0] for spec in specs} for net, specs in _pad_specs(recipe).items()}
+    strapped_rows = {key for key, gates in row_gates.items()
+                     if len(gates) > 1 and key[1] not in recipe.channel_straps
+                     and any(g[0] not in pad_slots.get(key[1], ()) for g in gates)}
     strap = {}
     for (pol, net), gates in row_gates.items():
-        if len(gates) > 1 and net not in recipe.channel_straps:
+        if (pol, net) in strapped_rows:
             strap[(pol, net)] = _strap(recipe, pol, net, gates, diffusion[pol], rows[pol])
     pads = {}
     poly = []
-    for net, (slot, height, pol) in recipe.pads.items():
-        if not any(g[0] == slot for g in row_gates.get((pol, net), [])):
-            raise DrawError(f"{recipe.name}: the {net} contact in slot {slot} has no {net} gate of the {pol} row")
-        licon_y = PAD_LOW if height == "low" else PAD_HIGH
-        track = PAD_TRACK[height]
-        poly_contact(canvas, gate_x[slot], licon_y)
-        li_y0 = min(licon_y - r.LI_ENC_LICON_END, track - r.MCON / 2)
-        li_y1 = max(licon_y + r.LICON + r.LI_ENC_LICON_END, track + r.MCON / 2)
-        canvas.rect("li1", gate_x[slot] - r.LI_WIDTH / 2, li_y0, gate_x[slot] + r.LI_WIDTH / 2, li_y1)
-        canvas.label("li1.label", net, gate_x[slot], track)
-        recipe.pins[net] = (gate_x[slot], track)
-        pads[net] = (slot, licon_y - r.POLY_ENC_LICON, licon_y + r.LICON + r.POLY_ENC_LICON)
-        reach = r.LICON / 2 + r.POLY_ENC_LICON_END
-        poly.append((gate_x[slot] - reach, licon_y - r.POLY_ENC_LICON, gate_x[slot] + reach,
-                     licon_y + r.LICON + r.POLY_ENC_LICON, net))
+    pad_specs = _pad_specs(recipe)
+    for net, specs in pad_specs.items():
+        for slot, height, pol in specs:
+            if not any(g[0] == slot for g in row_gates.get((pol, net), [])):
+                raise DrawError(f"{recipe.name}: the {net} contact in slot {slot} has no {net} gate of the {pol} row")
+            licon_y = PAD_LOW if height == "low" else PAD_HIGH
+            track = recipe.joins.get(net, PAD_TRACK[height])
+            poly_contact(canvas, gate_x[slot], licon_y)
+            li_y0 = min(licon_y - r.LI_ENC_LICON_END, track - r.MCON / 2)
+            li_y1 = max(licon_y + r.LICON + r.LI_ENC_LICON_END, track + r.MCON / 2)
+            canvas.rect("li1", gate_x[slot] - r.LI_WIDTH / 2, li_y0, gate_x[slot] + r.LI_WIDTH / 2, li_y1)
+            # a gate net that a terminal drives is inner and gets no pin
+            driven = any(item == net for row in rows.values() for item in row[::2])
+            if net not in pads and not driven:
+                canvas.label("li1.label", net, gate_x[slot], track)
+                recipe.pins[net] = (gate_x[slot], track)
+            pads.setdefault(net, []).append((slot, licon_y - r.POLY_ENC_LICON, licon_y + r.LICON + r.POLY_ENC_LICON,
+                                             pol))
+            reach = r.LICON / 2 + r.POLY_ENC_LICON_END
+            poly.append((gate_x[slot] - reach, licon_y - r.POLY_ENC_LICON, gate_x[slot] + reach,
+                         licon_y + r.LICON + r.POLY_ENC_LICON, net))
 
     vt_boxes = {}
     for (pol, net), gates in row_gates.items():
         if net not in pads:
             raise DrawError(f"{recipe.name}: gate net {net} has no contact")
-        pad_slot, pad_y0, pad_y1 = pads[net]
-        strapped = len(gates) > 1 and net not in recipe.channel_straps
+        pad_slot, pad_y0, pad_y1, pad_pol = pads[net][0]
+        strapped = (pol, net) in strapped_rows
         in_channel = len(gates) > 1 and net in recipe.channel_straps
-        if in_channel and recipe.pads[net][2] != pol:
+        if in_channel and len(pads[net]) > 1:
+            raise DrawError(f"{recipe.name}: the channel strap of {net} takes one contact")
+        served = [g for g in gates if g[0] in pad_slots[net]]
+        if len(pads[net]) > 1 and not served:
+            raise DrawError(f"{recipe.name}: no contact of {net} stands in a slot of its {pol} row gates")
+        if in_channel and pad_pol != pol:
             raise DrawError(f"{recipe.name}: the channel strap of {net} needs its contact in the {pol} row")
         for slot, gate, y0, y1 in gates:
             half = gate.l / 2
@@ -283,11 +321,12 @@ def _draw(recipe):
                 low = strap[(pol, net)][0]
             if strapped and pol == "p":
                 high = strap[(pol, net)][1]
-            if slot == pad_slot and pol == recipe.pads[net][2]:
-                if pol == "n":
-                    high = max(high, pad_y1)
-                else:
-                    low = min(low, pad_y0)
+            for own_slot, own_y0, own_y1, own_pol in pads[net]:
+                if slot == own_slot and pol == own_pol:
+                    if pol == "n":
+                        high = max(high, own_y1)
+                    else:
+                        low = min(low, own_y0)
             if in_channel and pol == "n":
                 high = max(high, pad_y0 + r.POLY_WIDTH)
             if in_channel and pol == "p":
@@ -307,18 +346,22 @@ def _draw(recipe):
     _draw_vt(recipe, canvas, vt_boxes, row_gates, gate_x)
 
     # a gate net in both rows: jog from the pad to the other row's gates in the channel
-    for net, (pad_slot, pad_y0, pad_y1) in pads.items():
-        pad_pol = recipe.pads[net][2]
-        other = "p" if pad_pol == "n" else "n"
-        for slot, gate, y0, y1 in row_gates.get((other, net), []):
-            x = gate_x[slot]
-            half = gate.l / 2
-            bar_y0, bar_y1 = pad_y0, pad_y0 + r.POLY_WIDTH
-            _poly(canvas, poly, net, min(x, gate_x[pad_slot]) - half, bar_y0, max(x, gate_x[pad_slot]) + half, bar_y1)
-            if other == "n":
-                _poly(canvas, poly, net, x - half, y1, x + half, bar_y1)
-            else:
-                _poly(canvas, poly, net, x - half, bar_y0, x + half, y0)
+    for net, net_pads in pads.items():
+        for pad_slot, pad_y0, pad_y1, pad_pol in net_pads:
+            other = "p" if pad_pol == "n" else "n"
+            for slot, gate, y0, y1 in row_gates.get((other, net), []):
+                # with several contacts each one serves the other row's gate of its own slot only
+                if len(net_pads) > 1 and slot != pad_slot:
+                    continue
+                x = gate_x[slot]
+                half = gate.l / 2
+                bar_y0, bar_y1 = pad_y0, pad_y0 + r.POLY_WIDTH
+                _poly(canvas, poly, net, min(x, gate_x[pad_slot]) - half, bar_y0, max(x, gate_x[pad_slot]) + half,
+                      bar_y1)
+                if other == "n":
+                    _poly(canvas, poly, net, x - half, y1, x + half, bar_y1)
+                else:
+                    _poly(canvas, poly, net, x - half, bar_y0, x + half, y0)
     _check_poly(recipe, poly)
     return canvas, width
 
@@ -344,13 +387,14 @@ def _check_poly(recipe, poly):
                                 f"of each other near ({a[0]:.3f}, {a[1]:.3f})")
 
 
-def _join(recipe, canvas, xs, strips):
-    """Join the li1 strips of a net that stands in several columns with a met1 bar on the recipe's track."""
+def _join(recipe, canvas, xs, strips, pad_points):
+    """Join the li1 strips and gate contacts of a net that stands in several places with a met1 bar on the
+    recipe's track."""
     columns_of = {}
     for key, (net, _, _) in strips.items():
         if net not in ("VPWR", "VGND"):
             columns_of.setdefault(net, []).append(key)
-    absent = set(recipe.joins) - set(columns_of)
+    absent = set(recipe.joins) - set(columns_of) - set(pad_points)
     if absent:
         raise DrawError(f"{recipe.name}: joins name {', '.join(sorted(absent))}, which no column holds")
     for net, track in recipe.joins.items():
@@ -358,8 +402,10 @@ def _join(recipe, canvas, xs, strips):
         if not low - 1e-9 <= track <= HEIGHT - low + 1e-9:
             raise DrawError(f"{recipe.name}: the {net} join on {track} um would come within the met1 spacing "
                             f"of a rail (tracks from {low:.3f} to {HEIGHT - low:.3f} um)")
-    for net, keys in columns_of.items():
-        if len(keys) < 2:
+    bars = []
+    for net in list(columns_of) + [net for net in pad_points if net not in columns_of]:
+        keys = columns_of.get(net, [])
+        if len(keys) + len(pad_points.get(net, [])) < 2:
             continue
         if net not in recipe.joins:
             names = ", ".join(str(index) for index, _ in sorted(keys))
@@ -378,8 +424,16 @@ def _join(recipe, canvas, xs, strips):
                                         f"track past {other[0]}")
                 strip[1], strip[2] = low, high
             canvas.rect("mcon", xs[index] - half, track - half, xs[index] + half, track + half)
-        x0 = min(xs[index] for index, _ in keys) - half - r.MET1_ENC_MCON_END
-        x1 = max(xs[index] for index, _ in keys) + half + r.MET1_ENC_MCON_END
+        for x in pad_points.get(net, []):
+            canvas.rect("mcon", x - half, track - half, x + half, track + half)
+        places = [xs[index] for index, _ in keys] + pad_points.get(net, [])
+        x0 = min(places) - half - r.MET1_ENC_MCON_END
+        x1 = max(places) + half + r.MET1_ENC_MCON_END
+        for other_net, other_track, other_x0, other_x1 in bars:
+            if other_track == track and min(x1, other_x1) - max(x0, other_x0) > -r.MET1_SPACE + 1e-9:
+                raise DrawError(f"{recipe.name}: the {net} and {other_net} joins on the {track} track come within "
+                                f"{r.MET1_SPACE} um of each other")
+        bars.append((net, track, x0, x1))
         canvas.rect("met1", x0, track - half - r.MET1_ENC_MCON, x1, track + half + r.MET1_ENC_MCON)
 
 
