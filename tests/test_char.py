@@ -454,3 +454,38 @@ def test_stepping_that_every_method_fails():
     answers = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                "Warning: source stepping failed", "Note: Transient op started"]
     assert not any(ngspice.recovered(answers, index) for index in range(len(answers)))
+
+
+# settling of a trial
+
+def settling_wave(output_drift):
+    """Supply current flat over the window, Y moving by output_drift of the supply in its last quarter."""
+    time = [0.0, 4e-9, 6e-9, 10e-9, 12e-9, 17.5e-9, 20e-9]
+    current = [0.0, 0.0, 1e-4, 1e-6, 1e-9, 1e-9, 1e-9]
+    level = [VDD, VDD, VDD, 0.5 * VDD, 0.1 * VDD, 0.1 * VDD, (0.1 - output_drift) * VDD]
+    return waves.Wave({"time": time, "i(vvpwr)": current, "v(y)": level}, "case")
+
+
+def settled(wave):
+    from types import SimpleNamespace
+
+    from hushqa.char.session import CellSession
+
+    owner = SimpleNamespace(supplies={"VPWR": VDD, "VGND": 0.0}, vdd=VDD, cell=SimpleNamespace(outputs=["Y"]))
+    return CellSession.settled(owner, wave, 3e-9, 20e-9, 10e-9)
+
+
+def test_output_still_falling_at_the_window_end_is_not_settled():
+    # a falling output discharges into VGND, so VPWR's current is flat while Y still moves
+    assert not settled(settling_wave(0.0011))
+
+
+def test_output_flat_to_a_thousandth_of_the_supply_is_settled():
+    assert settled(settling_wave(0.0009))
+
+
+def test_settling_without_the_output_vector_fails():
+    wave = settling_wave(0.0)
+    del wave.columns["v(y)"]
+    with pytest.raises(CharError, match=r"no vector v\(y\)"):
+        settled(wave)

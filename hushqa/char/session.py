@@ -181,7 +181,17 @@ class CellSession:
                     if edge <= moment <= end), default=0.0)
         quarter = settle / 4
         drift = max(abs(total(moment) - total(moment - quarter)) for moment in (edge, end))
-        return drift <= SETTLED * peak
+        if drift > SETTLED * peak:
+            return False
+
+        # A falling output discharges its load into VGND, which no powered supply sees, so the output itself
+        # must be flat as well.
+        for pin in self.cell.outputs:
+            name = f"v({node(pin)})"
+            moved = max(abs(wave.at(name, moment) - wave.at(name, moment - quarter)) for moment in (edge, end))
+            if moved > SETTLED * self.vdd:
+                return False
+        return True
 
     def read(self, trial, wave, edge, end):
         """What the trial is run for: edge times, charges and energies."""
