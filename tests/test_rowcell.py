@@ -89,6 +89,15 @@ def gate_poly(shapes, x, y):
     return shapes["poly"].interacting(contacts)
 
 
+def joined_gate_poly(shapes, x, y):
+    """gate_poly, also through the met1 join of the contacts."""
+    pad = under(shapes["li1"], x, y)
+    bar = shapes["met1"].interacting(shapes["mcon"].interacting(pad))
+    reached = shapes["li1"].interacting(shapes["mcon"].interacting(bar)) + pad
+    contacts = shapes["licon1"].interacting(reached).interacting(shapes["poly"])
+    return shapes["poly"].interacting(contacts)
+
+
 def same(first, second):
     return not first.is_empty() and (first ^ second).is_empty()
 
@@ -112,7 +121,8 @@ def test_real_recipe_draws(tmp_path, name):
     assert outline.bbox() == db.Box(0, 0, CELLS[name]["sites"] * nm(rowcell.SITE), nm(rowcell.HEIGHT))
     labels = sorted(label.text for label in canvas.cell.labels
                     if (label.layer, label.texttype) == LAYERS["li1.label"])
-    assert labels == ["A", "SLP", "SLPB", "Y"]
+    entry = CELLS[name]
+    assert labels == sorted(entry["inputs"] + entry["sleep"] + entry["outputs"])
 
 
 # errors name the cell
@@ -337,7 +347,11 @@ def test_join_missing(name, net):
     loose = recipe(name)
     del loose.joins[net]
     names = ", ".join(str(index) for index in terminal_columns(loose, net))
-    with pytest.raises(DrawError, match=re.escape(f"net {net} stands in columns {names} with no way between them")):
+    if net in loose.pads:
+        message = f"gate net {net} has"
+    else:
+        message = f"net {net} stands in columns {names} with no way between them"
+    with pytest.raises(DrawError, match=re.escape(message)):
         rowcell.draw(loose)
 
 
@@ -540,9 +554,14 @@ def test_gate_nets_apart(tmp_path, name):
     drawn = recipe(name)
     canvas, _ = rowcell.draw(drawn)
     shapes = layers(canvas, tmp_path / f"{name}.gds")
-    nets = {net: gate_poly(shapes, *drawn.pins[net]) for net in drawn.pads}
+    centres = gate_centres(drawn)
+    nets = {}
+    for net, specs in drawn.pads.items():
+        slot, height, _ = (specs if isinstance(specs, list) else [specs])[0]
+        nets[net] = joined_gate_poly(shapes, centres[slot], drawn.joins.get(net, rowcell.PAD_TRACK[height]))
     for net, poly in nets.items():
-        assert poly.count() == 1, net
+        contacts = drawn.pads[net] if isinstance(drawn.pads[net], list) else [drawn.pads[net]]
+        assert poly.count() == len(contacts) or (len(contacts) > 1 and poly.count() < len(contacts)), net
         assert (poly & shapes["diff"]).count() == len(gates_of(drawn, net)), net
     names = sorted(nets)
     for index, net in enumerate(names):
@@ -585,3 +604,68 @@ def test_one_site_past_widest_cell_fails():
     wide.sites = rowcell.WIDEST_SITES + 1
     with pytest.raises(DrawError, match="58 sites wide"):
         rowcell.width_sites(wide)
+
+
+# gate nets with several contacts, joined in met1
+
+XOR = "hushqa_hs__srxor2_1"
+
+
+def split_pair(pads, joins, inner=None):
+    """Two A fingers in both rows around a B finger, so that A's gates can't be strapped past B."""
+    n = ["VGND", Gate("A", "nfet_01v8", 0.42), "Y", Gate("B", "nfet_01v8", 0.42), "VGND",
+         Gate("A", "nfet_01v8", 0.42), "Y"]
+    p = ["VPWR", Gate("A", "pfet_01v8", 0.84), "Y", Gate("B", "pfet_01v8", 0.84), "VPWR",
+         Gate("A", "pfet_01v8", 0.84), "Y"]
+    if inner:
+        n[-1] = p[-1] = inner
+    return Recipe("split", n=n, p=p, pads=pads, joins=joins)
+
+
+def test_contacts_of_one_net_joined_on_its_track():
+    pair = split_pair({"A": [(0, "low", "p"), (2, "low", "p")], "B": (1, "low", "p")}, {"A": 2.405, "Y": 0.555})
+    canvas, _ = rowcell.draw(pair)
+    centres = gate_centres(pair)
+    half = r.MCON / 2
+    mcons = drawn_boxes(canvas, "mcon")
+    for x in (centres[0], centres[2]):
+        assert (round(x - half, 3), round(2.405 - half, 3), round(x + half, 3), round(2.405 + half, 3)) in mcons
+    bar = (round(centres[0] - half - r.MET1_ENC_MCON_END, 3), round(2.405 - half - r.MET1_ENC_MCON, 3),
+           round(centres[2] + half + r.MET1_ENC_MCON_END, 3), round(2.405 + half + r.MET1_ENC_MCON, 3))
+    assert bar in drawn_boxes(canvas, "met1")
+    # one pin label for A, on the first contact
+    assert pair.pins["A"] == (centres[0], 2.405)
+
+
+def test_several_contacts_without_a_join_fail():
+    pair = split_pair({"A": [(0, "low", "p"), (2, "low", "p")], "B": (1, "low", "p")}, {"Y": 0.555})
+    with pytest.raises(DrawError, match="gate net A has 2 contacts and no join"):
+        rowcell.draw(pair)
+
+
+@pytest.mark.parametrize("first, second", [("A", "Y"), ("Y", "A")])
+def test_two_joins_on_one_track_fail_in_either_order(first, second):
+    tracks = {first: 0.555, second: 0.555}
+    pair = split_pair({"A": [(0, "low", "p"), (2, "low", "p")], "B": (1, "low", "p")}, tracks)
+    with pytest.raises(DrawError, match="joins on the 0.555 track come within 0.14 um"):
+        rowcell.draw(pair)
+
+
+def test_gate_net_driven_by_a_terminal_gets_no_pin():
+    # B's gate is driven from the last column here, so it is an inner net with a contact and no label
+    pair = split_pair({"A": [(0, "low", "p"), (2, "low", "p")], "B": (1, "low", "p")},
+                      {"A": 2.405, "Y": 0.555, "B": 1.295}, inner="B")
+    canvas, _ = rowcell.draw(pair)
+    texts = {label.text for label in canvas.cell.labels}
+    assert "A" in texts and "B" not in texts
+
+
+def test_xor_joins_keep_apart():
+    # every met1 bar of the two XOR cells on one track clears the next by the met1 spacing
+    for name in (XOR, "hushqa_hs__srxnor2_1"):
+        canvas, _ = rowcell.draw(recipe(name))
+        bars = [box for box in drawn_boxes(canvas, "met1") if 0.3 < box[1] < 3.0]
+        for index, a in enumerate(bars):
+            for b in bars[index + 1:]:
+                if a[1] == b[1]:
+                    assert max(a[0], b[0]) - min(a[2], b[2]) >= r.MET1_SPACE - 1e-9

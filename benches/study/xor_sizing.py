@@ -102,11 +102,11 @@ def cell_lines(sizing: Sizing, kind: str) -> list[str]:
         *sizing.inv_n.lines("ib_n", "BN", "B", "VVGND", "VNB"),
     ]
     for index, (near, far) in enumerate(pull_up):
-        lines += sizing.stack_p.lines(f"up{index}y", "Y", near, f"pm{index}", "VPB")
-        lines += sizing.stack_p.lines(f"up{index}r", f"pm{index}", far, "VVPWR", "VPB")
+        lines += sizing.stack_p.lines(f"up{index}y", "Y", near, f"UP{index + 1}", "VPB")
+        lines += sizing.stack_p.lines(f"up{index}r", f"UP{index + 1}", far, "VVPWR", "VPB")
     for index, (near, far) in enumerate(pull_down):
-        lines += sizing.stack_n.lines(f"dn{index}y", "Y", near, f"nm{index}", "VNB")
-        lines += sizing.stack_n.lines(f"dn{index}r", f"nm{index}", far, "VVGND", "VNB")
+        lines += sizing.stack_n.lines(f"dn{index}y", "Y", near, f"DN{index + 1}", "VNB")
+        lines += sizing.stack_n.lines(f"dn{index}r", f"DN{index + 1}", far, "VVGND", "VNB")
     lines += [
         *sizing.head_p.lines("head_p", "VVPWR", "SLP", "VPWR", "VPB"),
         *sizing.head_n.lines("head_n", "VPWR", "SLPB", "VVPWR", "VNB"),

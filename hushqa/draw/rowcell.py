@@ -140,6 +140,9 @@ def _pad_points(recipe, xs):
     for net, specs in _pad_specs(recipe).items():
         if len(specs) > 1 and net not in recipe.joins:
             raise DrawError(f"{recipe.name}: gate net {net} has {len(specs)} contacts and no join")
+        driven = any(item == net for row in (recipe.n, recipe.p) for item in row[::2])
+        if driven and net not in recipe.joins:
+            raise DrawError(f"{recipe.name}: gate net {net} has a contact and a column, and no join between them")
         if net in recipe.joins:
             for slot, _, _ in specs:
                 # the li1 leaves the channel here, so it must clear the terminals' strips on either side
