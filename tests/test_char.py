@@ -484,6 +484,13 @@ def test_output_flat_to_a_thousandth_of_the_supply_is_settled():
     assert settled(settling_wave(0.0009))
 
 
+def test_output_let_go_before_the_edge_is_not_watched():
+    # an enable trial releases its pull just before the edge, and the floating output may creep then
+    wave = settling_wave(0.0)
+    wave.columns["v(y)"] = [0.0, 0.01 * VDD, 0.01 * VDD, 0.5 * VDD, 0.1 * VDD, 0.1 * VDD, 0.1 * VDD]
+    assert settled(wave)
+
+
 def test_settling_without_the_output_vector_fails():
     wave = settling_wave(0.0)
     del wave.columns["v(y)"]

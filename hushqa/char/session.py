@@ -185,11 +185,10 @@ class CellSession:
             return False
 
         # A falling output discharges its load into VGND, which no powered supply sees, so the output itself
-        # must be flat as well.
+        # must be flat at the end as well. Before the edge an enabled output has just been let go by its pull.
         for pin in self.cell.outputs:
             name = f"v({node(pin)})"
-            moved = max(abs(wave.at(name, moment) - wave.at(name, moment - quarter)) for moment in (edge, end))
-            if moved > SETTLED * self.vdd:
+            if abs(wave.at(name, end) - wave.at(name, end - quarter)) > SETTLED * self.vdd:
                 return False
         return True
 
