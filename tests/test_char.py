@@ -491,6 +491,16 @@ def test_output_let_go_before_the_edge_is_not_watched():
     assert settled(wave)
 
 
+def test_floating_output_after_entry_is_not_watched():
+    from types import SimpleNamespace
+
+    from hushqa.char.session import CellSession
+
+    owner = SimpleNamespace(supplies={"VPWR": VDD, "VGND": 0.0}, vdd=VDD, cell=SimpleNamespace(outputs=["Y"]))
+    assert CellSession.settled(owner, settling_wave(0.01), 3e-9, 20e-9, 10e-9, driven=False)
+    assert not CellSession.settled(owner, settling_wave(0.01), 3e-9, 20e-9, 10e-9, driven=True)
+
+
 def test_settling_without_the_output_vector_fails():
     wave = settling_wave(0.0)
     del wave.columns["v(y)"]

@@ -158,7 +158,9 @@ class CellSession:
             self.session.command(commands, what)
             self.transients += 1
             wave = waves.Wave(ngspice.read_columns(self.session.folder / "trial.txt", self.vectors, what), what)
-            if self.fixed or trial.kind not in ("edge", "enable", "entry") or self.settled(wave, edge, end, settle):
+            driven = self.cell.value(dict(trial.final)) is not None
+            if self.fixed or trial.kind not in ("edge", "enable", "entry") or self.settled(wave, edge, end, settle,
+                                                                                         driven):
                 break
             settle *= 2
         else:
@@ -167,7 +169,7 @@ class CellSession:
         self.results[trial] = self.read(trial, wave, edge, end)
         return self.results[trial]
 
-    def settled(self, wave, edge, end, settle):
+    def settled(self, wave, edge, end, settle, driven=True):
         """Whether the supply current is flat, beside its peak in the window, before the edge and at the end.
 
         Flat and not small, because a state may leak more than a thousandth of a slow edge's peak.
@@ -184,9 +186,10 @@ class CellSession:
         if drift > SETTLED * peak:
             return False
 
-        # A falling output discharges its load into VGND, which no powered supply sees, so the output itself
-        # must be flat at the end as well. Before the edge an enabled output has just been let go by its pull.
-        for pin in self.cell.outputs:
+        # A falling output discharges its load into VGND, which no powered supply sees, so a driven output
+        # must be flat at the end as well. Before the edge an enabled output has just been let go by its pull,
+        # and after an entry into deep sleep it floats.
+        for pin in self.cell.outputs if driven else ():
             name = f"v({node(pin)})"
             if abs(wave.at(name, end) - wave.at(name, end - quarter)) > SETTLED * self.vdd:
                 return False
