@@ -1,0 +1,19 @@
+// Written by hushqa verilog from build/lib/hushqa_hs__tt_025C_1v80.lib, do not edit.
+`timescale 1ns / 1ps
+module hushqa_hs__srxor2_1 (A, B, SLP, SLPB, Y);
+  input A, B, SLP, SLPB;
+  output Y;
+  reg held;
+
+  // the retention modes hold the last active value
+  always @(*) if (!SLP && SLPB) held = A ^ B;
+  assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? A ^ B : held;
+
+  // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
+  specify
+    (A => Y) = (0.7545, 0.8329);  // 0.1317 ns slew, 0.04614 pF load
+    (B => Y) = (0.3826, 0.8162);  // 0.1317 ns slew, 0.01854 pF load
+    (SLP => Y) = (0.8389, 0.5006, 0.0274, 0.8389, 0.06474, 0.5006);  // enable at 0.4445 ns slew, 0.04614 pF load, disable at 0.1317 ns slew
+    (SLPB => Y) = (0.8389, 0.5006, 0.0274, 0.8389, 0.06474, 0.5006);  // enable at 0.4445 ns slew, 0.04614 pF load, disable at 0.1317 ns slew
+  endspecify
+endmodule

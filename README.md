@@ -12,6 +12,8 @@ Circuits" (Rajani and Kulkarni), sections 3.2 and 4.
 |---|---|---|---|
 | hushqa_hs__slpinv_1 | Y = !A, reduced swing | 24 | sixteen lvt nfet fingers VPWR to VVPWR on SLPB, three lvt pfet fingers VVGND to VGND on SLP, and an inverter of one 0.42 um nfet and two 0.55 um pfet fingers |
 | hushqa_hs__srinv_1 | Y = !A | 9 | an nfet and a pfet on each side, two pfet header fingers, a long hvt pfet footer (four modes) |
+| hushqa_hs__srxor2_1 | Y = A ^ B | 17 | the network of srinv_1, feeding two input inverters and a four-plus-four XOR stage |
+| hushqa_hs__srxnor2_1 | Y = !(A ^ B) | 17 | the network of srinv_1, feeding two input inverters and a four-plus-four XNOR stage |
 
 VPB and VNB are the nwell and substrate ports. They are labelled on the wells and have no metal, so the LEF has no
 PIN for them (a PIN on the rail's met1, as the kit draws it, would lie on another net's metal).
