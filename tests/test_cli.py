@@ -74,9 +74,11 @@ def test_real_library(capsys, tmp_path):
                      "--out", str(tmp_path)])
     assert code == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[:2] == ["hushqa_hs__slpinv_1: 24 sites", "hushqa_hs__srinv_1: 9 sites"]
-    assert sorted(contents(tmp_path)) == ["gds/hushqa_hs__slpinv_1.gds", "gds/hushqa_hs__srinv_1.gds",
-                                          "lef/hushqa_hs__slpinv_1.lef", "lef/hushqa_hs__srinv_1.lef"]
+    assert printed[:4] == ["hushqa_hs__slpinv_1: 24 sites", "hushqa_hs__srinv_1: 9 sites",
+                           "hushqa_hs__srxor2_1: 17 sites", "hushqa_hs__srxnor2_1: 17 sites"]
+    cells = ["slpinv_1", "srinv_1", "srxnor2_1", "srxor2_1"]
+    assert sorted(contents(tmp_path)) == [f"{kind}/hushqa_hs__{cell}.{kind}" for kind in ("gds", "lef")
+                                          for cell in cells]
 
 
 # named cells

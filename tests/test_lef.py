@@ -84,7 +84,7 @@ def test_real_cell_lef(tmp_path, name):
     size = re.findall(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
     assert size == [(f"{CELLS[name]['sites'] * rowcell.SITE:.3f}", f"{rowcell.HEIGHT:.3f}")]
     assert "  SITE unit ;" in text.splitlines()
-    assert pin_names(text) == ["A", "SLP", "SLPB", "VGND", "VPWR", "Y"]
+    assert pin_names(text) == sorted(set(CELLS[name]["ports"]) - {"VPB", "VNB"})
     assert pin_rects(text, "A") == [label_pad(gds, name, "A")]
 
 
@@ -98,11 +98,15 @@ def test_join_bar_obstruction(tmp_path, name, net):
     xs = rowcell.columns(drawn)
     columns = [index // 2 for row in (drawn.n, drawn.p) for index, item in enumerate(row)
                if index % 2 == 0 and item == net]
+    # contacts of a gate net on the track join the bar too
+    pads = drawn.pads.get(net, [])
+    places = [xs[index] for index in columns] + [(xs[slot] + xs[slot + 1]) / 2
+                                                 for slot, _, _ in (pads if isinstance(pads, list) else [pads])]
     track = drawn.joins[net]
     reach = rules.MCON / 2 + rules.MET1_ENC_MCON_END
     rise = rules.MCON / 2 + rules.MET1_ENC_MCON
     bar = tuple(round(value * 1000) for value in
-                (xs[min(columns)] - reach, track - rise, xs[max(columns)] + reach, track + rise))
+                (min(places) - reach, track - rise, max(places) + reach, track + rise))
     assert bar in obstructions(lef_path.read_text(), "met1")
 
 

@@ -15,7 +15,8 @@ def test_real_manifest():
     library = manifest.load(ROOT / "cells" / "library.toml")
     assert (library.name, library.template, library.site) == ("hushqa_hs", "template/sky130hs.toml", "unit")
     assert {name: entry["sites"] for name, entry in library.cells.items()} == {
-        "hushqa_hs__slpinv_1": 24, "hushqa_hs__srinv_1": 9}
+        "hushqa_hs__slpinv_1": 24, "hushqa_hs__srinv_1": 9,
+        "hushqa_hs__srxor2_1": 17, "hushqa_hs__srxnor2_1": 17}
 
 
 @pytest.mark.parametrize("case, problem", [

@@ -240,7 +240,8 @@ def test_supply_pins_other_than_the_manifest_fail(tmp_path):
 
 def run_command(tmp_path, libs, *cells):
     out = tmp_path / "out"
-    code = cli.main(["verilog", "--lib", str(libs), "--out", str(out), *cells])
+    code = cli.main(["verilog", "--lib", str(libs), "--manifest", str(CASES / "library.toml"), "--out", str(out),
+                     *cells])
     return code, out
 
 
