@@ -20,10 +20,12 @@ def stand_in(kind, delays_ps, retain1=0.93, retain0=0.04):
         for edge in "rf":
             node = f"{pin.lower()}_{edge}"
             lines += [f"T{node} {pin.lower()}buf 0 {node} 0 z0=50 td={delays_ps[pin][edge]}p", f"R{node} {node} 0 50"]
+    # a + b - 2ab is the XOR of two shares and follows a ramp of either input linearly, so Y crosses half the
+    # supply exactly when the delayed input does
     invert = "1 - " if kind == "xnor" else ""
     for edge in "rf":
-        a, b = f"(v(a_{edge}) > {half})", f"(v(b_{edge}) > {half})"
-        lines.append(f"Bz_{edge} z_{edge} 0 V = {invert}(({a} && !{b}) || (!{a} && {b}) ? 1 : 0)")
+        a, b = f"(v(a_{edge}) / v(VPWR))", f"(v(b_{edge}) / v(VPWR))"
+        lines.append(f"Bz_{edge} z_{edge} 0 V = {invert}({a} + {b} - 2 * {a} * {b})")
     slower_rise = {pin: delays_ps[pin]["r"] > delays_ps[pin]["f"] for pin in "AB"}
     if len(set(slower_rise.values())) != 1:
         raise ValueError("the stand-in takes rises slower than falls on both pins or on neither")
