@@ -104,6 +104,25 @@ points. A third header finger lowers the ratios by 0.02 to 0.09 but costs a colu
 inverter pfet keeps the spread of the ratios smallest (0.985 to 1.040). Every row held both retention
 levels (1.000 and 0.000 of the supply).
 
+The chosen sizing on both schematics (``python3 benches/study/xor_sizing.py --chosen --kind xor`` and
+``--kind xnor``, 2 ngspice runs each):
+
+=========  ============  =========  =========  ======  =========  =========
+cell       corner        ratio min  ratio max  skew %  tp min ps  tp max ps
+=========  ============  =========  =========  ======  =========  =========
+srxor2_1   tt_025C_1v80  0.985      1.040      6.2     225.8      240.8
+srxor2_1   ss_100C_1v60  0.692      0.785      5.5     304.0      446.6
+srxnor2_1  tt_025C_1v80  0.941      0.995      15.4    212.0      260.4
+srxnor2_1  ss_100C_1v60  0.640      0.791      19.4    265.4      487.3
+=========  ============  =========  =========  ======  =========  =========
+
+The XNOR's schematic misses the 10 % skew goal, and its drawn cell meets it (see below). Its greatest
+spread is between the falling edges with the other input low: 225.2 ps when A rises and 260.0 ps when B
+rises. When B rises with A low, the B pfet turns off at the rail end of its pair while the A pfet stays
+on, so the pull-down must also discharge UP2 and its 1.22 um of diffusion. When A rises, the pfet next
+to Y turns off and UP2 stays behind it. The XOR has the same kind of pair only in the pull-down, where
+the shared node has the diffusion of a 0.42 um nfet.
+
 Results
 -------
 
