@@ -669,3 +669,22 @@ def test_xor_joins_keep_apart():
             for b in bars[index + 1:]:
                 if a[1] == b[1]:
                     assert max(a[0], b[0]) - min(a[2], b[2]) >= r.MET1_SPACE - 1e-9
+
+
+def test_contacts_that_miss_a_row_fail():
+    # A's contacts stand in the slots of its two nfets, and its one pfet is in a third slot
+    a_n, a_p = Gate("A", "nfet_01v8", 0.42), Gate("A", "pfet_01v8", 0.84)
+    b_n, b_p = Gate("B", "nfet_01v8", 0.42), Gate("B", "pfet_01v8", 0.84)
+    missed = Recipe("miss", n=["VGND", a_n, "Y", b_n, "VGND", a_n, "Y", None, None],
+                    p=["VPWR", b_p, "Y", None, None, None, "VPWR", a_p, "Y"],
+                    pads={"A": [(0, "low", "n"), (2, "low", "n")], "B": [(1, "low", "n"), (0, "high", "p")]},
+                    joins={"A": 2.405, "B": 2.035, "Y": 0.925})
+    with pytest.raises(DrawError, match="no contact of A stands in a slot of its p row gates"):
+        rowcell.draw(missed)
+
+
+def test_channel_strap_with_several_contacts_fails():
+    pair = split_pair({"A": [(0, "low", "p"), (2, "low", "p")], "B": (1, "low", "p")}, {"A": 2.405, "Y": 0.555})
+    pair.channel_straps = ("A",)
+    with pytest.raises(DrawError, match="the channel strap of A takes one contact"):
+        rowcell.draw(pair)
