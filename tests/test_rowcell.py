@@ -688,3 +688,8 @@ def test_channel_strap_with_several_contacts_fails():
     pair.channel_straps = ("A",)
     with pytest.raises(DrawError, match="the channel strap of A takes one contact"):
         rowcell.draw(pair)
+
+
+def test_contact_slot_leaves_room_for_its_li1_to_a_track():
+    # half a contact slot less one li1 width is the li1 spacing, so a contact's li1 may run past the terminals
+    assert rowcell.PITCH_PAD / 2 - r.LI_WIDTH >= r.LI_SPACE - 1e-9

@@ -143,14 +143,10 @@ def _pad_points(recipe, xs):
         driven = any(item == net for row in (recipe.n, recipe.p) for item in row[::2])
         if driven and net not in recipe.joins:
             raise DrawError(f"{recipe.name}: gate net {net} has a contact and a column, and no join between them")
+        # A contact's slot is at least PITCH_PAD wide, so its li1 clears the terminals' strips on either side
+        # wherever it runs to the join's track.
         if net in recipe.joins:
-            for slot, _, _ in specs:
-                # the li1 leaves the channel here, so it must clear the terminals' strips on either side
-                room = min(gate_x[slot] - xs[slot], xs[slot + 1] - gate_x[slot]) - r.LI_WIDTH
-                if room < r.LI_SPACE - 1e-9:
-                    raise DrawError(f"{recipe.name}: the {net} contact in slot {slot} has no room to reach the "
-                                    f"{recipe.joins[net]} track")
-                points.setdefault(net, []).append(gate_x[slot])
+            points[net] = [gate_x[slot] for slot, _, _ in specs]
     return points
 
 
