@@ -14,6 +14,7 @@ from . import layers
 from . import rules as r
 from .canvas import Canvas, DrawError, on_grid
 from .devices import DEVICES, device, diff_contacts, gate_pitch, poly_contact, vt_box
+from .router import Shape, route
 
 
 def use(row):
@@ -96,8 +97,19 @@ class Recipe:
     outputs: tuple = ("Y",)
     channel_straps: tuple = ()       # gate nets whose gates in one row are joined in the channel
     joins: dict = field(default_factory=dict)  # net -> met1 track that joins its columns
+    channel: tuple = ()              # nets that the li1 router joins between the rows
     pins: dict = field(default_factory=dict)   # signal pin -> (x, y) of its label, filled in by draw
     sites: int | None = None
+
+
+def _check_channel(recipe):
+    if not isinstance(recipe.channel, (tuple, list)):
+        raise DrawError(f"{recipe.name}: channel must be a tuple of net names, not {recipe.channel!r}")
+    for net in recipe.channel:
+        if not isinstance(net, str) or not net:
+            raise DrawError(f"{recipe.name}: the channel names {net!r}, which is not a net")
+        if net in ("VPWR", "VGND"):
+            raise DrawError(f"{recipe.name}: the channel can't take {net}, which reaches its rail in its own columns")
 
 
 def _check_rows(recipe):
@@ -141,7 +153,7 @@ def _pad_points(recipe, xs):
         if len(specs) > 1 and net not in recipe.joins:
             raise DrawError(f"{recipe.name}: gate net {net} has {len(specs)} contacts and no join")
         driven = any(item == net for row in (recipe.n, recipe.p) for item in row[::2])
-        if driven and net not in recipe.joins:
+        if driven and net not in recipe.joins and net not in recipe.channel:
             raise DrawError(f"{recipe.name}: gate net {net} has a contact and a column, and no join between them")
         # A contact's slot is at least PITCH_PAD wide, so its li1 clears the terminals' strips on either side
         # wherever it runs to the join's track.
@@ -208,6 +220,7 @@ def draw(recipe):
 def _draw(recipe):
     check_template()
     _check_rows(recipe)
+    _check_channel(recipe)
     xs = columns(recipe)
     sites = width_sites(recipe)
     width = on_grid(sites * SITE)
@@ -252,7 +265,7 @@ def _draw(recipe):
         if net in recipe.outputs and net not in recipe.pins and y0 < OUTPUT_TRACK < y1:
             canvas.label("li1.label", net, xs[index], OUTPUT_TRACK)
             recipe.pins[net] = (xs[index], OUTPUT_TRACK)
-    missing = [net for net in recipe.outputs if net not in recipe.pins]
+    missing = [net for net in recipe.outputs if net not in recipe.pins and net not in recipe.channel]
     if missing:
         raise DrawError(f"{recipe.name}: output {', '.join(missing)} has no strip across the {OUTPUT_TRACK} track")
 
@@ -275,6 +288,7 @@ def _draw(recipe):
         if (pol, net) in strapped_rows:
             strap[(pol, net)] = _strap(recipe, pol, net, gates, diffusion[pol], rows[pol])
     pads = {}
+    pad_li = []
     poly = []
     pad_specs = _pad_specs(recipe)
     for net, specs in pad_specs.items():
@@ -287,6 +301,8 @@ def _draw(recipe):
             li_y0 = min(licon_y - r.LI_ENC_LICON_END, track - r.MCON / 2)
             li_y1 = max(licon_y + r.LICON + r.LI_ENC_LICON_END, track + r.MCON / 2)
             canvas.rect("li1", gate_x[slot] - r.LI_WIDTH / 2, li_y0, gate_x[slot] + r.LI_WIDTH / 2, li_y1)
+            pad_li.append(Shape(net, (on_grid(gate_x[slot] - r.LI_WIDTH / 2), on_grid(li_y0),
+                                      on_grid(gate_x[slot] + r.LI_WIDTH / 2), on_grid(li_y1)), "poly contact"))
             # a gate net that a terminal drives is inner and gets no pin
             driven = any(item == net for row in rows.values() for item in row[::2])
             if net not in pads and not driven:
@@ -362,7 +378,23 @@ def _draw(recipe):
                 else:
                     _poly(canvas, poly, net, x - half, bar_y0, x + half, y0)
     _check_poly(recipe, poly)
+    if recipe.channel:
+        _route(recipe, canvas, xs, strips, pad_li, width)
     return canvas, width
+
+
+def _route(recipe, canvas, xs, strips, pad_li, width):
+    """Hand the channel nets to the li1 router and draw what it returns, or nothing when it fails."""
+    shapes = [Shape(net, (on_grid(xs[index] - r.LI_WIDTH / 2), on_grid(y0), on_grid(xs[index] + r.LI_WIDTH / 2),
+                          on_grid(y1)))
+              for (index, _), (net, y0, y1) in sorted(strips.items())]
+    outputs = [net for net in recipe.outputs if net not in recipe.pins]
+    routing = route(recipe.name, tuple(recipe.channel), shapes + pad_li, width, HEIGHT, N_TOP, P_BOTTOM, outputs)
+    for _, box in routing.boxes:
+        canvas.rect("li1", *box)
+    for net, (x, y) in sorted(routing.labels.items()):
+        canvas.label("li1.label", net, x, y)
+        recipe.pins[net] = (x, y)
 
 
 def _poly(canvas, poly, net, x0, y0, x1, y1):
@@ -389,9 +421,13 @@ def _check_poly(recipe, poly):
 def _join(recipe, canvas, xs, strips, pad_points):
     """Join the li1 strips and gate contacts of a net that stands in several places with a met1 bar on the
     recipe's track."""
+    both = set(recipe.joins) & set(recipe.channel)
+    if both:
+        raise DrawError(f"{recipe.name}: {', '.join(sorted(both))} can't be both joined in met1 and routed in "
+                        f"the channel")
     columns_of = {}
     for key, (net, _, _) in strips.items():
-        if net not in ("VPWR", "VGND"):
+        if net not in ("VPWR", "VGND") and net not in recipe.channel:
             columns_of.setdefault(net, []).append(key)
     absent = set(recipe.joins) - set(columns_of) - set(pad_points)
     if absent:
