@@ -67,6 +67,82 @@ vsrinv_2_retain0_a1 srinv_2_retain0_a1 0 {vdd}
 xsrinv_2_retain0_a1 high high high 0 0 srinv_2_retain0_a1 srinv_2_retain0_a1 y_srinv_2_retain0_a1 hushqa_hs__srinv_2
 .nodeset v(y_srinv_2_retain0_a1)=0
 
+* hushqa_hs__srxor2_1 (A B SLP SLPB VGND VNB VPB VPWR Y)
+vsrxor2_1_active_a0b0 srxor2_1_active_a0b0 0 {vdd}
+xsrxor2_1_active_a0b0 low low low high 0 0 srxor2_1_active_a0b0 srxor2_1_active_a0b0 y_srxor2_1_active_a0b0 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_active_a0b0)=0
+vsrxor2_1_active_a0b1 srxor2_1_active_a0b1 0 {vdd}
+xsrxor2_1_active_a0b1 low high low high 0 0 srxor2_1_active_a0b1 srxor2_1_active_a0b1 y_srxor2_1_active_a0b1 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_active_a0b1)={vdd}
+vsrxor2_1_active_a1b0 srxor2_1_active_a1b0 0 {vdd}
+xsrxor2_1_active_a1b0 high low low high 0 0 srxor2_1_active_a1b0 srxor2_1_active_a1b0 y_srxor2_1_active_a1b0 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_active_a1b0)={vdd}
+vsrxor2_1_active_a1b1 srxor2_1_active_a1b1 0 {vdd}
+xsrxor2_1_active_a1b1 high high low high 0 0 srxor2_1_active_a1b1 srxor2_1_active_a1b1 y_srxor2_1_active_a1b1 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_active_a1b1)=0
+vsrxor2_1_sleep_a0b0 srxor2_1_sleep_a0b0 0 {vdd}
+xsrxor2_1_sleep_a0b0 low low high low 0 0 srxor2_1_sleep_a0b0 srxor2_1_sleep_a0b0 y_srxor2_1_sleep_a0b0 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_sleep_a0b0)=0
+vsrxor2_1_sleep_a0b1 srxor2_1_sleep_a0b1 0 {vdd}
+xsrxor2_1_sleep_a0b1 low high high low 0 0 srxor2_1_sleep_a0b1 srxor2_1_sleep_a0b1 y_srxor2_1_sleep_a0b1 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_sleep_a0b1)={vdd}
+vsrxor2_1_sleep_a1b0 srxor2_1_sleep_a1b0 0 {vdd}
+xsrxor2_1_sleep_a1b0 high low high low 0 0 srxor2_1_sleep_a1b0 srxor2_1_sleep_a1b0 y_srxor2_1_sleep_a1b0 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_sleep_a1b0)={vdd}
+vsrxor2_1_sleep_a1b1 srxor2_1_sleep_a1b1 0 {vdd}
+xsrxor2_1_sleep_a1b1 high high high low 0 0 srxor2_1_sleep_a1b1 srxor2_1_sleep_a1b1 y_srxor2_1_sleep_a1b1 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_sleep_a1b1)=0
+vsrxor2_1_retain1_a0b1 srxor2_1_retain1_a0b1 0 {vdd}
+xsrxor2_1_retain1_a0b1 low high low low 0 0 srxor2_1_retain1_a0b1 srxor2_1_retain1_a0b1 y_srxor2_1_retain1_a0b1 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_retain1_a0b1)={vdd}
+vsrxor2_1_retain1_a1b0 srxor2_1_retain1_a1b0 0 {vdd}
+xsrxor2_1_retain1_a1b0 high low low low 0 0 srxor2_1_retain1_a1b0 srxor2_1_retain1_a1b0 y_srxor2_1_retain1_a1b0 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_retain1_a1b0)={vdd}
+vsrxor2_1_retain0_a0b0 srxor2_1_retain0_a0b0 0 {vdd}
+xsrxor2_1_retain0_a0b0 low low high high 0 0 srxor2_1_retain0_a0b0 srxor2_1_retain0_a0b0 y_srxor2_1_retain0_a0b0 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_retain0_a0b0)=0
+vsrxor2_1_retain0_a1b1 srxor2_1_retain0_a1b1 0 {vdd}
+xsrxor2_1_retain0_a1b1 high high high high 0 0 srxor2_1_retain0_a1b1 srxor2_1_retain0_a1b1 y_srxor2_1_retain0_a1b1 hushqa_hs__srxor2_1
+.nodeset v(y_srxor2_1_retain0_a1b1)=0
+
+* hushqa_hs__srxnor2_1 (A B SLP SLPB VGND VNB VPB VPWR Y)
+vsrxnor2_1_active_a0b0 srxnor2_1_active_a0b0 0 {vdd}
+xsrxnor2_1_active_a0b0 low low low high 0 0 srxnor2_1_active_a0b0 srxnor2_1_active_a0b0 y_srxnor2_1_active_a0b0 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_active_a0b0)={vdd}
+vsrxnor2_1_active_a0b1 srxnor2_1_active_a0b1 0 {vdd}
+xsrxnor2_1_active_a0b1 low high low high 0 0 srxnor2_1_active_a0b1 srxnor2_1_active_a0b1 y_srxnor2_1_active_a0b1 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_active_a0b1)=0
+vsrxnor2_1_active_a1b0 srxnor2_1_active_a1b0 0 {vdd}
+xsrxnor2_1_active_a1b0 high low low high 0 0 srxnor2_1_active_a1b0 srxnor2_1_active_a1b0 y_srxnor2_1_active_a1b0 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_active_a1b0)=0
+vsrxnor2_1_active_a1b1 srxnor2_1_active_a1b1 0 {vdd}
+xsrxnor2_1_active_a1b1 high high low high 0 0 srxnor2_1_active_a1b1 srxnor2_1_active_a1b1 y_srxnor2_1_active_a1b1 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_active_a1b1)={vdd}
+vsrxnor2_1_sleep_a0b0 srxnor2_1_sleep_a0b0 0 {vdd}
+xsrxnor2_1_sleep_a0b0 low low high low 0 0 srxnor2_1_sleep_a0b0 srxnor2_1_sleep_a0b0 y_srxnor2_1_sleep_a0b0 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_sleep_a0b0)={vdd}
+vsrxnor2_1_sleep_a0b1 srxnor2_1_sleep_a0b1 0 {vdd}
+xsrxnor2_1_sleep_a0b1 low high high low 0 0 srxnor2_1_sleep_a0b1 srxnor2_1_sleep_a0b1 y_srxnor2_1_sleep_a0b1 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_sleep_a0b1)=0
+vsrxnor2_1_sleep_a1b0 srxnor2_1_sleep_a1b0 0 {vdd}
+xsrxnor2_1_sleep_a1b0 high low high low 0 0 srxnor2_1_sleep_a1b0 srxnor2_1_sleep_a1b0 y_srxnor2_1_sleep_a1b0 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_sleep_a1b0)=0
+vsrxnor2_1_sleep_a1b1 srxnor2_1_sleep_a1b1 0 {vdd}
+xsrxnor2_1_sleep_a1b1 high high high low 0 0 srxnor2_1_sleep_a1b1 srxnor2_1_sleep_a1b1 y_srxnor2_1_sleep_a1b1 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_sleep_a1b1)={vdd}
+vsrxnor2_1_retain1_a0b0 srxnor2_1_retain1_a0b0 0 {vdd}
+xsrxnor2_1_retain1_a0b0 low low low low 0 0 srxnor2_1_retain1_a0b0 srxnor2_1_retain1_a0b0 y_srxnor2_1_retain1_a0b0 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_retain1_a0b0)={vdd}
+vsrxnor2_1_retain1_a1b1 srxnor2_1_retain1_a1b1 0 {vdd}
+xsrxnor2_1_retain1_a1b1 high high low low 0 0 srxnor2_1_retain1_a1b1 srxnor2_1_retain1_a1b1 y_srxnor2_1_retain1_a1b1 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_retain1_a1b1)={vdd}
+vsrxnor2_1_retain0_a0b1 srxnor2_1_retain0_a0b1 0 {vdd}
+xsrxnor2_1_retain0_a0b1 low high high high 0 0 srxnor2_1_retain0_a0b1 srxnor2_1_retain0_a0b1 y_srxnor2_1_retain0_a0b1 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_retain0_a0b1)=0
+vsrxnor2_1_retain0_a1b0 srxnor2_1_retain0_a1b0 0 {vdd}
+xsrxnor2_1_retain0_a1b0 high low high high 0 0 srxnor2_1_retain0_a1b0 srxnor2_1_retain0_a1b0 y_srxnor2_1_retain0_a1b0 hushqa_hs__srxnor2_1
+.nodeset v(y_srxnor2_1_retain0_a1b0)=0
+
 * sky130_fd_sc_hs__inv_1 (VNB VPB VPWR VGND Y A)
 vhs_inv_1_a0 hs_inv_1_a0 0 {vdd}
 xhs_inv_1_a0 0 hs_inv_1_a0 hs_inv_1_a0 0 y_hs_inv_1_a0 low sky130_fd_sc_hs__inv_1
@@ -125,6 +201,54 @@ let g18_srinv_2_retain1_a0 = -i(vsrinv_2_retain1_a0)
 echo reading g18_srinv_2_retain1_a0 $&g18_srinv_2_retain1_a0
 let g18_srinv_2_retain0_a1 = -i(vsrinv_2_retain0_a1)
 echo reading g18_srinv_2_retain0_a1 $&g18_srinv_2_retain0_a1
+let g18_srxor2_1_active_a0b0 = -i(vsrxor2_1_active_a0b0)
+echo reading g18_srxor2_1_active_a0b0 $&g18_srxor2_1_active_a0b0
+let g18_srxor2_1_active_a0b1 = -i(vsrxor2_1_active_a0b1)
+echo reading g18_srxor2_1_active_a0b1 $&g18_srxor2_1_active_a0b1
+let g18_srxor2_1_active_a1b0 = -i(vsrxor2_1_active_a1b0)
+echo reading g18_srxor2_1_active_a1b0 $&g18_srxor2_1_active_a1b0
+let g18_srxor2_1_active_a1b1 = -i(vsrxor2_1_active_a1b1)
+echo reading g18_srxor2_1_active_a1b1 $&g18_srxor2_1_active_a1b1
+let g18_srxor2_1_sleep_a0b0 = -i(vsrxor2_1_sleep_a0b0)
+echo reading g18_srxor2_1_sleep_a0b0 $&g18_srxor2_1_sleep_a0b0
+let g18_srxor2_1_sleep_a0b1 = -i(vsrxor2_1_sleep_a0b1)
+echo reading g18_srxor2_1_sleep_a0b1 $&g18_srxor2_1_sleep_a0b1
+let g18_srxor2_1_sleep_a1b0 = -i(vsrxor2_1_sleep_a1b0)
+echo reading g18_srxor2_1_sleep_a1b0 $&g18_srxor2_1_sleep_a1b0
+let g18_srxor2_1_sleep_a1b1 = -i(vsrxor2_1_sleep_a1b1)
+echo reading g18_srxor2_1_sleep_a1b1 $&g18_srxor2_1_sleep_a1b1
+let g18_srxor2_1_retain1_a0b1 = -i(vsrxor2_1_retain1_a0b1)
+echo reading g18_srxor2_1_retain1_a0b1 $&g18_srxor2_1_retain1_a0b1
+let g18_srxor2_1_retain1_a1b0 = -i(vsrxor2_1_retain1_a1b0)
+echo reading g18_srxor2_1_retain1_a1b0 $&g18_srxor2_1_retain1_a1b0
+let g18_srxor2_1_retain0_a0b0 = -i(vsrxor2_1_retain0_a0b0)
+echo reading g18_srxor2_1_retain0_a0b0 $&g18_srxor2_1_retain0_a0b0
+let g18_srxor2_1_retain0_a1b1 = -i(vsrxor2_1_retain0_a1b1)
+echo reading g18_srxor2_1_retain0_a1b1 $&g18_srxor2_1_retain0_a1b1
+let g18_srxnor2_1_active_a0b0 = -i(vsrxnor2_1_active_a0b0)
+echo reading g18_srxnor2_1_active_a0b0 $&g18_srxnor2_1_active_a0b0
+let g18_srxnor2_1_active_a0b1 = -i(vsrxnor2_1_active_a0b1)
+echo reading g18_srxnor2_1_active_a0b1 $&g18_srxnor2_1_active_a0b1
+let g18_srxnor2_1_active_a1b0 = -i(vsrxnor2_1_active_a1b0)
+echo reading g18_srxnor2_1_active_a1b0 $&g18_srxnor2_1_active_a1b0
+let g18_srxnor2_1_active_a1b1 = -i(vsrxnor2_1_active_a1b1)
+echo reading g18_srxnor2_1_active_a1b1 $&g18_srxnor2_1_active_a1b1
+let g18_srxnor2_1_sleep_a0b0 = -i(vsrxnor2_1_sleep_a0b0)
+echo reading g18_srxnor2_1_sleep_a0b0 $&g18_srxnor2_1_sleep_a0b0
+let g18_srxnor2_1_sleep_a0b1 = -i(vsrxnor2_1_sleep_a0b1)
+echo reading g18_srxnor2_1_sleep_a0b1 $&g18_srxnor2_1_sleep_a0b1
+let g18_srxnor2_1_sleep_a1b0 = -i(vsrxnor2_1_sleep_a1b0)
+echo reading g18_srxnor2_1_sleep_a1b0 $&g18_srxnor2_1_sleep_a1b0
+let g18_srxnor2_1_sleep_a1b1 = -i(vsrxnor2_1_sleep_a1b1)
+echo reading g18_srxnor2_1_sleep_a1b1 $&g18_srxnor2_1_sleep_a1b1
+let g18_srxnor2_1_retain1_a0b0 = -i(vsrxnor2_1_retain1_a0b0)
+echo reading g18_srxnor2_1_retain1_a0b0 $&g18_srxnor2_1_retain1_a0b0
+let g18_srxnor2_1_retain1_a1b1 = -i(vsrxnor2_1_retain1_a1b1)
+echo reading g18_srxnor2_1_retain1_a1b1 $&g18_srxnor2_1_retain1_a1b1
+let g18_srxnor2_1_retain0_a0b1 = -i(vsrxnor2_1_retain0_a0b1)
+echo reading g18_srxnor2_1_retain0_a0b1 $&g18_srxnor2_1_retain0_a0b1
+let g18_srxnor2_1_retain0_a1b0 = -i(vsrxnor2_1_retain0_a1b0)
+echo reading g18_srxnor2_1_retain0_a1b0 $&g18_srxnor2_1_retain0_a1b0
 let g18_hs_inv_1_a0 = -i(vhs_inv_1_a0)
 echo reading g18_hs_inv_1_a0 $&g18_hs_inv_1_a0
 let g18_hs_inv_1_a1 = -i(vhs_inv_1_a1)
@@ -173,6 +297,54 @@ let g15_srinv_2_retain1_a0 = -i(vsrinv_2_retain1_a0)
 echo reading g15_srinv_2_retain1_a0 $&g15_srinv_2_retain1_a0
 let g15_srinv_2_retain0_a1 = -i(vsrinv_2_retain0_a1)
 echo reading g15_srinv_2_retain0_a1 $&g15_srinv_2_retain0_a1
+let g15_srxor2_1_active_a0b0 = -i(vsrxor2_1_active_a0b0)
+echo reading g15_srxor2_1_active_a0b0 $&g15_srxor2_1_active_a0b0
+let g15_srxor2_1_active_a0b1 = -i(vsrxor2_1_active_a0b1)
+echo reading g15_srxor2_1_active_a0b1 $&g15_srxor2_1_active_a0b1
+let g15_srxor2_1_active_a1b0 = -i(vsrxor2_1_active_a1b0)
+echo reading g15_srxor2_1_active_a1b0 $&g15_srxor2_1_active_a1b0
+let g15_srxor2_1_active_a1b1 = -i(vsrxor2_1_active_a1b1)
+echo reading g15_srxor2_1_active_a1b1 $&g15_srxor2_1_active_a1b1
+let g15_srxor2_1_sleep_a0b0 = -i(vsrxor2_1_sleep_a0b0)
+echo reading g15_srxor2_1_sleep_a0b0 $&g15_srxor2_1_sleep_a0b0
+let g15_srxor2_1_sleep_a0b1 = -i(vsrxor2_1_sleep_a0b1)
+echo reading g15_srxor2_1_sleep_a0b1 $&g15_srxor2_1_sleep_a0b1
+let g15_srxor2_1_sleep_a1b0 = -i(vsrxor2_1_sleep_a1b0)
+echo reading g15_srxor2_1_sleep_a1b0 $&g15_srxor2_1_sleep_a1b0
+let g15_srxor2_1_sleep_a1b1 = -i(vsrxor2_1_sleep_a1b1)
+echo reading g15_srxor2_1_sleep_a1b1 $&g15_srxor2_1_sleep_a1b1
+let g15_srxor2_1_retain1_a0b1 = -i(vsrxor2_1_retain1_a0b1)
+echo reading g15_srxor2_1_retain1_a0b1 $&g15_srxor2_1_retain1_a0b1
+let g15_srxor2_1_retain1_a1b0 = -i(vsrxor2_1_retain1_a1b0)
+echo reading g15_srxor2_1_retain1_a1b0 $&g15_srxor2_1_retain1_a1b0
+let g15_srxor2_1_retain0_a0b0 = -i(vsrxor2_1_retain0_a0b0)
+echo reading g15_srxor2_1_retain0_a0b0 $&g15_srxor2_1_retain0_a0b0
+let g15_srxor2_1_retain0_a1b1 = -i(vsrxor2_1_retain0_a1b1)
+echo reading g15_srxor2_1_retain0_a1b1 $&g15_srxor2_1_retain0_a1b1
+let g15_srxnor2_1_active_a0b0 = -i(vsrxnor2_1_active_a0b0)
+echo reading g15_srxnor2_1_active_a0b0 $&g15_srxnor2_1_active_a0b0
+let g15_srxnor2_1_active_a0b1 = -i(vsrxnor2_1_active_a0b1)
+echo reading g15_srxnor2_1_active_a0b1 $&g15_srxnor2_1_active_a0b1
+let g15_srxnor2_1_active_a1b0 = -i(vsrxnor2_1_active_a1b0)
+echo reading g15_srxnor2_1_active_a1b0 $&g15_srxnor2_1_active_a1b0
+let g15_srxnor2_1_active_a1b1 = -i(vsrxnor2_1_active_a1b1)
+echo reading g15_srxnor2_1_active_a1b1 $&g15_srxnor2_1_active_a1b1
+let g15_srxnor2_1_sleep_a0b0 = -i(vsrxnor2_1_sleep_a0b0)
+echo reading g15_srxnor2_1_sleep_a0b0 $&g15_srxnor2_1_sleep_a0b0
+let g15_srxnor2_1_sleep_a0b1 = -i(vsrxnor2_1_sleep_a0b1)
+echo reading g15_srxnor2_1_sleep_a0b1 $&g15_srxnor2_1_sleep_a0b1
+let g15_srxnor2_1_sleep_a1b0 = -i(vsrxnor2_1_sleep_a1b0)
+echo reading g15_srxnor2_1_sleep_a1b0 $&g15_srxnor2_1_sleep_a1b0
+let g15_srxnor2_1_sleep_a1b1 = -i(vsrxnor2_1_sleep_a1b1)
+echo reading g15_srxnor2_1_sleep_a1b1 $&g15_srxnor2_1_sleep_a1b1
+let g15_srxnor2_1_retain1_a0b0 = -i(vsrxnor2_1_retain1_a0b0)
+echo reading g15_srxnor2_1_retain1_a0b0 $&g15_srxnor2_1_retain1_a0b0
+let g15_srxnor2_1_retain1_a1b1 = -i(vsrxnor2_1_retain1_a1b1)
+echo reading g15_srxnor2_1_retain1_a1b1 $&g15_srxnor2_1_retain1_a1b1
+let g15_srxnor2_1_retain0_a0b1 = -i(vsrxnor2_1_retain0_a0b1)
+echo reading g15_srxnor2_1_retain0_a0b1 $&g15_srxnor2_1_retain0_a0b1
+let g15_srxnor2_1_retain0_a1b0 = -i(vsrxnor2_1_retain0_a1b0)
+echo reading g15_srxnor2_1_retain0_a1b0 $&g15_srxnor2_1_retain0_a1b0
 let g15_hs_inv_1_a0 = -i(vhs_inv_1_a0)
 echo reading g15_hs_inv_1_a0 $&g15_hs_inv_1_a0
 let g15_hs_inv_1_a1 = -i(vhs_inv_1_a1)
