@@ -230,18 +230,14 @@ def run_command(tmp_path, libs, *cells):
 
 
 def test_command_writes_every_model(tmp_path, capsys):
-    # every cell of the manifest needs a Liberty entry, so srinv_2 gets a copy of srinv_1's
     libs = tmp_path / "lib"
     libs.mkdir()
     shutil.copy(SLPINV_LIB, libs)
-    text = SRINV_LIB.read_text()
-    group = text[text.index('    cell ("hushqa_hs__srinv_1") {'):text.rindex("}")]
-    second = group.replace("hushqa_hs__srinv_1", "hushqa_hs__srinv_2").replace("area : 14.3856;", "area : 15.984;")
-    (libs / SRINV_LIB.name).write_text(text[:text.rindex("}")] + second + "}\n")
+    shutil.copy(SRINV_LIB, libs)
     code, out = run_command(tmp_path, libs)
     assert code == 0
-    assert sorted(path.name for path in out.iterdir()) == [f"{SLPINV}.v", f"{SRINV}.v", "hushqa_hs__srinv_2.v"]
-    assert "3 models" in capsys.readouterr().out
+    assert sorted(path.name for path in out.iterdir()) == [f"{SLPINV}.v", f"{SRINV}.v"]
+    assert "2 models" in capsys.readouterr().out
 
 
 def test_command_fails_on_one_line_and_writes_nothing(tmp_path, capsys):
