@@ -1,5 +1,5 @@
-Datasheet of slpinv_1 and srinv_1
-=================================
+Datasheet of the first release
+==============================
 
 hushqa_hs__slpinv_1 and hushqa_hs__srinv_1 are the first two cells of hushqa_hs. Both are inverters (Y = !A)
 between the virtual rails VVPWR and VVGND, which sleep devices on SLP and SLPB join to VPWR and VGND as in
@@ -106,12 +106,57 @@ it back to the rail within 20 ns.
 The swing of slpinv_1 is a reading 10 ns after the edge, not a settled level. Its levels keep moving towards
 the rails for microseconds (Swing study of slpinv_1, section Creep).
 
-Not yet given
--------------
+srinv_2, srxor2_1 and srxnor2_1 beside the kit
+---------------------------------------------
 
-The leakage of srinv_1 in its two retention modes is not in the Liberty, which holds the legal states only, and
-the leakage bench that measures every mode beside inv_1 is not built yet. The kit has no Liberty of the hs
-library at ss_100C_1v60 on the platform, so inv_1 is compared at tt only.
+srinv_2 is srinv_1 at twice the drive, and srxor2_1 and srxnor2_1 (Y = A ^ B and Y = !(A ^ B)) put the retention
+network of srinv_1 in front of two input inverters and a four-plus-four stage (Sizing of srxor2_1 and
+srxnor2_1). The table sets each beside its kit equivalent at tt_025C_1v80, from the Liberty files, with the
+benches' 62.5 ps input ramp and a load of four of the cell's own A inputs (run K). The delay is the mean of
+the rise and fall delays. Our cells' deep-sleep leakage is set against the kit cell's mean leakage, since the
+kit cell has no sleep mode. Each figure is a ratio, ours over the kit's.
+
+=========================================  =============  ===============  =================  ===
+figure                                     srinv_2/inv_2  srxor2_1/xor2_1  srxnor2_1/xnor2_1  run
+=========================================  =============  ===============  =================  ===
+area                                       3.33           2.13             2.43               K
+delay at fanout of four                    1.80           1.54             1.80               K
+leakage, active, from the Liberty files    2.51           7.49             8.22               K
+leakage, deep sleep, from the Liberty      0.0007         0.0014           0.0014             K
+leakage, active, in one ngspice run        0.705          1.38                                C, S
+leakage, deep sleep, in one ngspice run    0.0002         0.00025                             C, S
+=========================================  =============  ===============  =================  ===
+
+The figures behind the ratios, in the same run:
+
+=================  =========  ===============  ==============  ================  ===================
+cell               area um2   rise delay ps    fall delay ps   active leak. pW   deep-sleep leak. pW
+=================  =========  ===============  ==============  ================  ===================
+srinv_2            15.98      107.7            106.8           371.7             0.103
+inv_2              4.795      71.99            47.23           147.9
+srxor2_1           27.17      321.3            376.9           576.0             0.105
+xor2_1             12.79      285.6            167.9           76.87
+srxnor2_1          27.17      348.2            382.2           576.0             0.097
+xnor2_1            11.19      276.9            128.9           70.04
+=================  =========  ===============  ==============  ================  ===================
+
+The kit's Liberty was not made with the model files that we simulate, and it gives the kit cells far less
+leakage than our simulation of the same cells extracted from the platform GDS (inv_1 reads 146 pA in the
+leakage session, where its Liberty gives 156 pW, about 87 pA). The leakage ratios from one ngspice run are
+therefore the ones to compare: srinv_2 against inv_2 from the sizing study (run C), srxor2_1 against xor2_1
+from the leakage session (run S, 320 pA against 233 pA active, 0.058 pA in deep sleep). The leakage session
+holds no xnor2_1 yet, so srxnor2_1 has no ratio from one run (it reads 320 pA active and 0.052 pA in deep
+sleep there). The XOR cells lose on area, delay and active leakage. Their stage pfets of 1.22 um are the only
+width that balances their edges, and those pfets and the 0.64 um pfets of the input inverters sit in leaky
+bins (Leakage by device width). Deep sleep cuts their leakage to a thousandth of the kit cell's or less.
+
+Retention leakage
+-----------------
+
+The Liberty holds the legal states only, so the leakage of the two retention modes comes from the leakage
+session (run S). At tt srinv_1 draws 0.0054 pA in retain 1 and 6.06 pA in retain 0, srinv_2 0.0082 pA and
+12.1 pA, srxor2_1 26.7 pA and 12.9 pA, and srxnor2_1 25.7 pA and 13.2 pA. The kit has no Liberty of the hs
+library at ss_100C_1v60 on the platform, so the kit cells are compared at tt only.
 
 Runs
 ----
@@ -121,6 +166,11 @@ Each run starts in the repository root after ``make extract`` and ``make lib``.
 ===  ==========================================================================================================
 run  command
 ===  ==========================================================================================================
+C    ``python3 benches/study/srinv_compare.py --drive 2 --extracted`` (srinv_2 beside inv_2, tt)
+S    ``signoff run signoff/hushqa.toml``, bench leakage, figures in build/signoff/hushqa/spec/values.csv (tt)
+K    ``.venv/bin/python -m hushqa.views.datasheet --lib views/lib/hushqa_hs__tt_025C_1v80.lib --kit
+     sky130_fd_sc_hs__inv_2 sky130_fd_sc_hs__xor2_1 sky130_fd_sc_hs__xnor2_1 -- hushqa_hs__srinv_2
+     hushqa_hs__srxor2_1 hushqa_hs__srxnor2_1``
 L    ``.venv/bin/python -m hushqa.views.datasheet --lib views/lib/*__tt_025C_1v80.lib --
      hushqa_hs__slpinv_1 hushqa_hs__srinv_1`` (inv_1 from the platform's
      sky130_fd_sc_hs__tt_025C_1v80 Liberty)

@@ -90,3 +90,14 @@ def test_command_without_the_kit_cell(capsys):
 def test_corner_without_a_kit_liberty_fails(capsys):
     assert datasheet.main(["--corner", "ss_100C_1v60", "--lib", str(LIB), "--", CELL]) == 1
     assert "no such Liberty file" in capsys.readouterr().err
+
+
+def test_command_sets_the_named_kit_cells_first(capsys):
+    assert datasheet.main(["--lib", str(LIB), "--kit", "sky130_fd_sc_hs__inv_2", "--", CELL]) == 0
+    names = [line.split()[0] for line in capsys.readouterr().out.splitlines() if not line.startswith(" ")][1:]
+    assert names == ["sky130_fd_sc_hs__inv_2", CELL]
+
+
+def test_kit_cell_that_the_kit_lacks_fails(capsys):
+    assert datasheet.main(["--lib", str(LIB), "--kit", "sky130_fd_sc_hs__nokit_1", "--", CELL]) == 1
+    assert "has no cell sky130_fd_sc_hs__nokit_1" in capsys.readouterr().err

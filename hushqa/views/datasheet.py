@@ -122,15 +122,21 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--ramp", type=float, default=0.0625, help="input ramp from 0 to 100 %% in ns")
     parser.add_argument("--fanout", type=int, default=4, help="load: this many copies of the cell's own input A")
-    parser.add_argument("--no-kit", action="store_true", help="leave out sky130_fd_sc_hs__inv_1, for a corner that "
-                                                               "the platform has no Liberty of")
+    parser.add_argument("--kit", nargs="+", default=["sky130_fd_sc_hs__inv_1"],
+                        help="kit cells to set beside ours, from the platform's Liberty of the corner")
+    parser.add_argument("--no-kit", action="store_true", help="leave out the kit cells, for a corner that the "
+                                                               "platform has no Liberty of")
     parser.add_argument("cell", nargs="+")
     arguments = parser.parse_args(argv)
     try:
         sources = []
         if not arguments.no_kit:
             kit = pathlib.Path(os.path.expandvars(KIT_LIBERTY.format(corner=arguments.corner)))
-            sources.append((kit, liberty.read(kit, ["sky130_fd_sc_hs__inv_1"]), "sky130_fd_sc_hs__inv_1"))
+            library = liberty.read(kit, arguments.kit)
+            for name in arguments.kit:
+                if library.one("cell", name) is None:
+                    raise LibertyError(f"{kit} has no cell {name}")
+                sources.append((kit, library, name))
         libraries = [(pathlib.Path(path), liberty.read(path)) for path in arguments.lib]
         for name in arguments.cell:
             held = [(path, library) for path, library in libraries if library.one("cell", name)]
