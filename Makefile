@@ -26,7 +26,7 @@ SCHEMATICS := $(wildcard cells/*/*.spice)
 CHAR_SOURCES := $(wildcard hushqa/char/*.py) $(SHARED) hushqa/cli.py hushqa/manifest.py cells/library.toml \
   signoff/hushqa.limits.toml
 
-.PHONY: all venv gds lef extract kitref lib verilog views signoff test pytest pending clean FORCE
+.PHONY: all venv gds lef extract kitref lib verilog views block signoff test pytest pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff pending
@@ -86,7 +86,43 @@ views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 
-signoff: $(GDS) $(LEF) $(LIBS) $(VERILOG)
+# The routed block: netlist and function first, then OpenROAD, the GDS, the masters and the timing at each
+# corner. OpenROAD takes at most BLOCK_THREADS threads.
+BLOCK = build/block
+BLOCK_TOP = hushqa_parity8
+BLOCK_THREADS ?= 4
+PLATFORM_DIR = $(FLOW_HOME)/platforms/sky130hs
+BLOCK_FILES := $(BLOCK)/block.odb $(BLOCK)/block.def $(BLOCK)/block.spef $(BLOCK)/placed.odb $(BLOCK)/block.gds
+BLOCK_SOURCES := $(wildcard block/*) hushqa/block.py cells/library.toml template/sky130hs.toml
+
+$(BLOCK_FILES) &: $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS) $(VERILOG) | $(VENV)/.installed
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(TIMED) block-netlist $(PYTHON) -m hushqa.block netlist block/parity8.v --top $(BLOCK_TOP) --models build/verilog
+	$(TIMED) block-bench $(PYTHON) -m hushqa.block bench --bench block/parity8_tb.v --netlist block/parity8.v \
+	  --model block/parity8_model.v --models build/verilog --work $(BLOCK)/bench
+	cd $(BLOCK) && PLATFORM_DIR=$(PLATFORM_DIR) BLOCK_OUT=. BLOCK_TOP=$(BLOCK_TOP) BLOCK_THREADS=$(BLOCK_THREADS) \
+	  BLOCK_LEFS="$(abspath $(LEF))" BLOCK_NETLIST=$(CURDIR)/block/parity8.v BLOCK_UTILIZATION=25 BLOCK_DENSITY=0.6 \
+	  $(CURDIR)/$(TIMED) block-flow openroad -no_init -no_splash -exit $(CURDIR)/block/flow.tcl > flow.log 2>&1 \
+	  || { tail -20 flow.log; exit 1; }
+	@grep -h "Number of violations" $(BLOCK)/flow.log | awk '{print "detailed route, pass " NR - 1 ": " $$NF}'
+	@grep -h "utilization\|detailed-route violations" $(BLOCK)/flow.log
+	$(TIMED) block-stream $(PYTHON) block/stream.py --def $(BLOCK)/block.def --top $(BLOCK_TOP) \
+	  --tech $(PLATFORM_DIR)/sky130hs.lyt --lef $(PLATFORM_DIR)/lef/sky130_fd_sc_hs.tlef \
+	  --lef $(PLATFORM_DIR)/lef/sky130_fd_sc_hs_merged.lef $(LEF:%=--lef %) \
+	  --gds $(PLATFORM_DIR)/gds/sky130_fd_sc_hs.gds $(GDS:%=--gds %) --out $(BLOCK)/block.gds
+	$(TIMED) block-masters $(PYTHON) -m hushqa.block masters $(BLOCK)/block.odb
+	for corner in $(CORNERS); do \
+	  BLOCK_CORNER=$$corner BLOCK_LIBS="$(LIBRARIES:%=build/lib/%__$$corner.lib)" BLOCK_TOP=$(BLOCK_TOP) \
+	    BLOCK_NETLIST=block/parity8.v BLOCK_SDC=block/parity8.sdc BLOCK_SPEF=$(BLOCK)/block.spef \
+	    $(TIMED) block-timing-$$corner sta -no_init -no_splash -exit block/timing.tcl > $(BLOCK)/timing_$$corner.rpt 2>&1 \
+	    || { tail -20 $(BLOCK)/timing_$$corner.rpt; exit 1; }; \
+	  tail -2 $(BLOCK)/timing_$$corner.rpt; \
+	done
+
+block: $(BLOCK_FILES)
+
+signoff: $(GDS) $(LEF) $(LIBS) $(VERILOG) $(BLOCK_FILES)
 	$(TIMED) signoff signoff run $(CONFIG)
 
 pytest: | $(VENV)/.installed
