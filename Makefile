@@ -113,11 +113,9 @@ $(BLOCK_FILES) &: $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS) $(VERILOG) | $(VENV)/.i
 	  --gds $(PLATFORM_DIR)/gds/sky130_fd_sc_hs.gds $(GDS:%=--gds %) --out $(BLOCK)/block.gds
 	$(TIMED) block-masters $(PYTHON) -m hushqa.block masters $(BLOCK)/block.odb
 	for corner in $(CORNERS); do \
-	  BLOCK_CORNER=$$corner BLOCK_LIBS="$(LIBRARIES:%=build/lib/%__$$corner.lib)" BLOCK_TOP=$(BLOCK_TOP) \
-	    BLOCK_NETLIST=block/parity8.v BLOCK_SDC=block/parity8.sdc BLOCK_SPEF=$(BLOCK)/block.spef \
-	    $(TIMED) block-timing-$$corner sta -no_init -no_splash -exit block/timing.tcl > $(BLOCK)/timing_$$corner.rpt 2>&1 \
-	    || { tail -20 $(BLOCK)/timing_$$corner.rpt; exit 1; }; \
-	  tail -2 $(BLOCK)/timing_$$corner.rpt; \
+	  $(TIMED) block-timing-$$corner $(PYTHON) -m hushqa.block timing --corner $$corner \
+	    $(LIBRARIES:%=--lib build/lib/%__$$corner.lib) --netlist block/parity8.v --top $(BLOCK_TOP) \
+	    --sdc block/parity8.sdc --spef $(BLOCK)/block.spef --report $(BLOCK)/timing_$$corner.rpt || exit 1; \
 	done
 
 block: $(BLOCK_FILES)

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import pathlib
 import re
 import shutil
@@ -123,9 +124,10 @@ def masters_command(args):
 
 def read_netlist(netlist, top, models):
     """The netlist's top module as Yosys reads it, with each cell's ports checked against its model."""
-    models = sorted(pathlib.Path(models).glob("*.v"))
+    folder = pathlib.Path(models)
+    models = sorted(folder.glob("*.v"))
     if not models:
-        raise BlockError(f"no cell models in {pathlib.Path(models)}")
+        raise BlockError(f"no cell models in {folder}")
     with tempfile.TemporaryDirectory() as work:
         out = pathlib.Path(work) / "netlist.json"
         script = (f"read_verilog -lib {' '.join(str(path) for path in models)}; read_verilog {netlist}; "
@@ -194,6 +196,38 @@ def netlist_command(args):
     return judge_netlist(module, library, ("slp", "slpb")), f"{len(module.get('cells', {}))} instances"
 
 
+# timing
+
+TIMING_TCL = ROOT / "block" / "timing.tcl"
+
+
+def timing(corner, libs, netlist, top, sdc, spef, report):
+    """Time the block at one corner with OpenSTA and give its worst path; the script fails on an untimed pin."""
+    for path in [*libs, netlist, sdc, *([spef] if spef else [])]:
+        if not pathlib.Path(path).is_file():
+            raise BlockError(f"timing {corner}: {path} is missing")
+    if shutil.which("sta") is None:
+        raise BlockError(f"timing {corner}: sta is not on PATH")
+    environment = dict(os.environ, BLOCK_CORNER=corner, BLOCK_LIBS=" ".join(map(str, libs)),
+                       BLOCK_NETLIST=str(netlist), BLOCK_TOP=top, BLOCK_SDC=str(sdc), BLOCK_SPEF=str(spef or ""))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING_TCL)], env=environment,
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"timing {corner}: sta ran over {TIMEOUT_S} s") from None
+    text = done.stdout + done.stderr
+    pathlib.Path(report).write_text(text)
+    found = re.findall(rf"^block timing {re.escape(corner)}: (worst path .*)$", text, re.M)
+    if done.returncode != 0 or len(found) != 1:
+        errors = [line for line in text.splitlines() if line.startswith("Error")]
+        return errors or [f"sta stopped (exit {done.returncode}) without a worst path"], f"see {report}"
+    return [], found[0]
+
+
+def timing_command(args):
+    return timing(args.corner, args.lib, args.netlist, args.top, args.sdc, args.spef, args.report)
+
+
 # the function bench
 
 def bench(sources, work):
@@ -246,6 +280,16 @@ def main(argv=None):
     function.add_argument("--models", required=True, help="folder of the cells' Verilog models")
     function.add_argument("--work", required=True)
     function.set_defaults(handler=bench_command)
+
+    timed = steps.add_parser("timing", help="time the block at one corner with OpenSTA")
+    timed.add_argument("--corner", required=True)
+    timed.add_argument("--lib", action="append", required=True)
+    timed.add_argument("--netlist", required=True)
+    timed.add_argument("--top", required=True)
+    timed.add_argument("--sdc", required=True)
+    timed.add_argument("--spef")
+    timed.add_argument("--report", required=True)
+    timed.set_defaults(handler=timing_command)
 
     args = parser.parse_args(argv)
     start = time.monotonic()
