@@ -82,8 +82,9 @@ it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts
 | `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
 | `lib` | `hushqa char`: characterises every cell at every corner of the locked limits from the extracted netlists, all libraries or none | `build/lib/LIBRARY__CORNER.lib` |
 | `verilog` | writes each cell's Verilog model, with its function and modes from the manifest and its `specify` delays from the middle entry of each table of the tt_025C_1v80 Liberty in `build/lib/` | `build/verilog/CELL.v` |
+| `block` | checks the netlist of the routed block and simulates it over all 256 words with Icarus Verilog, places and routes it with OpenROAD (at most `BLOCK_THREADS`, default 4), streams its GDS with KLayout, lists its masters and times it with OpenSTA at both corners (Routed block, in `doc/`) | `build/block/` (`placed.odb`, `block.odb`, `block.def`, `block.gds`, `block.spef`, the logs and the timing reports) |
 | `views` | copies the built LEF, Liberty and Verilog models over the committed copies, after a change to a layout or a model | `views/lef/`, `views/lib/`, `views/verilog/` |
-| `signoff` | `signoff run signoff/hushqa.toml` | `build/signoff/hushqa/` (report.json and each tool's log) |
+| `signoff` | `signoff run signoff/hushqa.toml`, after `block` | `build/signoff/hushqa/` (report.json and each tool's log) |
 | `pytest` | the unit tests | none |
 | `pending` | prints `signoff/pending` | none |
 | `test` | `pytest`, `signoff` and `pending`; this is the test command that CI calls | as above |
