@@ -97,7 +97,8 @@ signed off in its place.
 The project needs the machine's `signoff` command, which judges the drawn cells (DRC, LVS, extraction, LEF,
 abutment, originality), their models and the specification. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. The build also needs
-Magic, Netgen, KLayout and ngspice on PATH, and two folders in the environment:
+Magic, Netgen, KLayout and ngspice on PATH, for the block also OpenROAD, OpenSTA (`sta`), Yosys and Icarus Verilog
+(`iverilog`, `vvp`), and two folders in the environment:
 
 | variable | what it must hold |
 |---|---|
