@@ -73,9 +73,9 @@ layer, and LVS finds the routing open.
 Taps
 ----
 
-``tapcell.tcl`` places the kit's tap in the checkerboard of the row template. In the placed block the taps lie
-13.92 um and 27.84 um from the row origin in the first and last rows, and alternate between those two places
-from row to row in between, which is the 27.84 um inner pitch staggered by 13.92 um.
+The script places the taps with the platform's ``tapcell.tcl``, whose checkerboard (27.84 um in inner rows,
+staggered by 13.92 um, and 13.92 um in the first and last rows) is the row template's tap policy, read back by
+``tests/test_template.py``. ``placed.odb`` keeps the placed block with its taps for the taps rule.
 
 Timing
 ------

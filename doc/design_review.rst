@@ -54,9 +54,11 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - high
      - Our own OpenROAD script without resizer or clock tree steps. It uses the platform's tracks, tapcell and pdn
        scripts, and KLayout streams the GDS.
-     - Not built yet, and no work is planned for it yet. A block step will list the routed masters and fail on
-       any hs cell other than tap and fill and on any of our cells that is missing, and ``signoff run`` must pass
-       routed.
+     - ``make block`` routes the parity block with ``block/flow.tcl`` and lists its masters with
+       ``python -m hushqa.block masters``, which fails on any hs cell other than tap and fill and on any of our
+       cells that is missing (``tests/test_block.py`` has both cases on small databases).
+       ``signoff run signoff/hushqa.toml --only routed`` passes routed with all five first-release cells
+       (Routed block, section Figures).
    * - 4
      - ``tapcell -distance 14`` places taps 27.84 um apart in inner rows, staggered by 13.92 um, and 13.92 um
        apart in the end rows. No placeable cell then has diffusion more than about 14.1 um from a tap, so the tap
