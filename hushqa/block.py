@@ -156,7 +156,7 @@ def judge_netlist(module, library, sleep_ports):
     for name, port in ports.items():
         for bit in port["bits"]:
             bits.setdefault(bit, []).append((name, port["direction"]))
-    for pin, port in zip(("SLP", "SLPB"), sleep_ports):
+    for port in sleep_ports:
         if port not in ports or ports[port]["direction"] != "input":
             problems.append(f"the sleep port {port} is not an input of the block")
     loads = {}
