@@ -1,6 +1,4 @@
 # Place and route hushqa_parity8 on the sky130hs platform with OpenROAD (make block).
-# There is no resizer and no clock tree step: none of our cells is a buffer, and a kit buffer has no netlist
-# for the routed LVS.
 
 proc need {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "block flow: $name is not set" }
@@ -44,6 +42,8 @@ source [file join $platform pdn.tcl]
 pdngen
 
 # placement
+# There is no resizer and no clock tree step, because none of our cells is a buffer and a kit buffer has no
+# netlist for the routed LVS.
 set_placement_padding -global -left 0 -right 0
 global_placement -density [need BLOCK_DENSITY] -skip_io
 detailed_placement

@@ -1,5 +1,4 @@
-# Time hushqa_parity8 at one corner with OpenSTA (make block). Every data pin of every instance must lie on a
-# constrained path, so that a cell without an arc fails here instead of leaving its path untimed.
+# Time hushqa_parity8 at one corner with OpenSTA (python -m hushqa.block timing).
 
 proc need {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "block timing: $name is not set" }
@@ -22,7 +21,8 @@ foreach instance [get_cells *] {
 }
 if {[llength $boxes] > 0} { error "block timing $corner: no Liberty cell for [join $boxes {, }]" }
 
-# every data pin on a timed path
+# Every data pin must lie on a timed path, so that a cell without an arc fails here instead of leaving its
+# fan-out unconstrained.
 set untimed {}
 foreach pin [get_pins -hierarchical *] {
   set net [get_nets -quiet -of_objects $pin]
