@@ -30,7 +30,10 @@ def stream(definition, top, technology, lefs, layouts, out):
     config.produce_cell_outlines = False
 
     layout = db.Layout()
-    layout.read(definition, options)
+    try:
+        layout.read(str(definition), options)
+    except RuntimeError as error:
+        return [f"{definition} can't be read: {error}"]
     if not layout.has_cell(top):
         return [f"{definition} holds no design {top}"]
     top_index = layout.cell(top).cell_index()
@@ -40,7 +43,10 @@ def stream(definition, top, technology, lefs, layouts, out):
         if cell.cell_index() != top_index and not cell.name.startswith("VIA"):
             cell.clear()
     for path in layouts:
-        layout.read(path)
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            return [f"{path} can't be read: {error}"]
 
     result = db.Layout()
     result.dbu = layout.dbu
