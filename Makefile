@@ -105,7 +105,7 @@ $(BLOCK_FILES) &: $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS) $(VERILOG) | $(VENV)/.i
 	  BLOCK_LEFS="$(abspath $(LEF))" BLOCK_NETLIST=$(CURDIR)/block/parity8.v BLOCK_UTILIZATION=25 BLOCK_DENSITY=0.6 \
 	  $(CURDIR)/$(TIMED) block-flow openroad -no_init -no_splash -exit $(CURDIR)/block/flow.tcl > flow.log 2>&1 \
 	  || { tail -20 flow.log; exit 1; }
-	@grep -h "Number of violations" $(BLOCK)/flow.log | awk '{print "detailed route, pass " NR - 1 ": " $$NF}'
+	@grep -h "Number of violations" $(BLOCK)/flow.log | awk '{sub(/\.$$/, "", $$NF); print "detailed route, pass " NR - 1 ": " $$NF " violations"}'
 	@grep -h "utilization\|detailed-route violations" $(BLOCK)/flow.log
 	$(TIMED) block-stream $(PYTHON) block/stream.py --def $(BLOCK)/block.def --top $(BLOCK_TOP) \
 	  --tech $(PLATFORM_DIR)/sky130hs.lyt --lef $(PLATFORM_DIR)/lef/sky130_fd_sc_hs.tlef \

@@ -232,7 +232,7 @@ def timing_command(args):
 
 def bench(sources, work):
     """Compile and run the Icarus Verilog bench; the bench's last word must be a pass with its word count."""
-    work = pathlib.Path(work)
+    work = pathlib.Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     compiled = work / "bench.vvp"
     run(["iverilog", "-g2005", "-o", str(compiled), *map(str, sources)], "bench compile")
