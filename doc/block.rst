@@ -105,6 +105,8 @@ utilisation                        27.3 % of the core for our cells, 29 % with t
 detailed-route violations          14, 5, 2 and 0 after passes 0 to 3
 worst path at tt_025C_1v80         d[6] to odd_rs, 2.197 ns, slack 7.803 ns against 10 ns
 worst path at ss_100C_1v60         d[6] to odd_rs, 3.874 ns, slack 6.126 ns against 10 ns
+wall time, 8 cores                 3.9 s (``/usr/bin/time make block``, with the library built)
+wall time, two cores               5.2 s (``/usr/bin/time taskset -c 0,1 make block``), 3.7 s of it in OpenROAD
 =================================  ====================================================================
 
 The worst path at both corners runs through srxnor2_1 twice (``u_pair3`` and ``u_quad1``), then srxor2_1,
