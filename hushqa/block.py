@@ -1,4 +1,4 @@
-"""Checks of the routed block: its netlist, its function and the masters of its database."""
+"""Checks of the routed block: its netlist, its function, the masters of its database and its timing."""
 
 import argparse
 import json
@@ -43,7 +43,7 @@ def run(command, what, cwd=None):
 # kit cells that the block may hold
 
 def kit_cells(template_path, platform_dir):
-    """The template's tap and the platform's fill cells, the only kit cells without which LVS can do."""
+    """The template's tap and the platform's fill cells, the only kit cells that the routed LVS needs no netlist for."""
     template = template_mod.load(template_path)
     config = pathlib.Path(platform_dir) / "config.mk"
     try:
