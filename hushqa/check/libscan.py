@@ -1,0 +1,86 @@
+"""The cells of a Liberty file with their area, pins and power pins, read by a scan of its group structure.
+
+The kit's hs Liberty is 72 MB, and a full parse takes over a second a cell, so only group headers, braces and
+the cell-level area are read. Strings and comments are skipped whole, and every brace must be matched.
+"""
+
+import pathlib
+import re
+
+from . import CheckError, LibertyCell
+
+SCAN = re.compile(
+    r"""(?P<string>"(?:[^"\\]|\\.)*")
+      |(?P<comment>/\*.*?\*/)
+      |(?P<open>(?P<kind>[A-Za-z_][\w.]*)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"]*")*)\s*\)\s*\{)
+      |(?P<area>\barea\s*:\s*(?P<value>[^;\s]+)\s*;)
+      |(?P<close>\})
+      |(?P<stray>[{"]|/\*)""",
+    re.S | re.X,
+)
+
+
+def _name(args):
+    return args.strip().strip('"').strip()
+
+
+def read(path):
+    """Every cell of a Liberty file by name. A file that can't be read, whose braces don't match, or whose
+    cell lacks a number for its area raises CheckError."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no such Liberty file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: can't be read ({error})") from None
+
+    def fail(message, position):
+        raise CheckError(f"{path}: line {text.count(chr(10), 0, position) + 1}: {message}")
+
+    cells = {}
+    stack = []
+    current = None
+    for match in SCAN.finditer(text):
+        kind = match.lastgroup
+        if kind in ("string", "comment"):
+            continue
+        if kind == "stray":
+            fail(f"unmatched {match.group()!r}", match.start())
+        if match.group("open"):
+            group = match.group("kind")
+            name = _name(match.group("args"))
+            if not stack and group != "library":
+                fail(f"the file begins with a {group} group, not a library", match.start())
+            if len(stack) == 1 and group == "cell":
+                if name in cells:
+                    fail(f"cell {name} appears twice", match.start())
+                current = {"name": name, "line": match.start(), "area": None, "pins": [], "pg_pins": []}
+            elif len(stack) == 2 and current is not None:
+                if group in ("pin", "bus", "bundle"):
+                    current["pins"].append(name)
+                elif group == "pg_pin":
+                    current["pg_pins"].append(name)
+            stack.append(group)
+            continue
+        if match.group("area"):
+            if len(stack) == 2 and current is not None:
+                try:
+                    current["area"] = float(match.group("value"))
+                except ValueError:
+                    fail(f"area {match.group('value')!r} is not a number", match.start())
+            continue
+        if not stack:
+            fail("a closing brace outside any group", match.start())
+        group = stack.pop()
+        if len(stack) == 1 and group == "cell" and current is not None:
+            if current["area"] is None:
+                fail(f"cell {current['name']} has no area", current["line"])
+            cells[current["name"]] = LibertyCell(current["name"], str(path), current["area"], current["pins"],
+                                                 current["pg_pins"])
+            current = None
+    if stack:
+        fail(f"the file ends inside a {stack[-1]} group", len(text))
+    if not cells:
+        raise CheckError(f"{path}: holds no cell")
+    return cells
