@@ -26,10 +26,10 @@ SCHEMATICS := $(wildcard cells/*/*.spice)
 CHAR_SOURCES := $(wildcard hushqa/char/*.py) $(SHARED) hushqa/cli.py hushqa/manifest.py cells/library.toml \
   signoff/hushqa.limits.toml
 
-.PHONY: all venv gds lef extract kitref lib verilog views block signoff test pytest pending clean FORCE
+.PHONY: all venv gds lef extract kitref lib verilog views block qa qa-hs signoff test pytest pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: signoff pending
+all: qa qa-hs signoff pending
 
 # The project's own environment, made from pyproject.toml on first use.
 $(VENV)/.installed: pyproject.toml
@@ -66,7 +66,7 @@ kitref: $(KITREF)
 
 # the leakage session and its tests simulate the kit's cells from build/kitref
 signoff: $(KITREF)
-pytest: $(KITREF)
+pytest: $(KITREF) $(GDS)
 
 # Every library is written at once from the extracted netlists, or none of them.
 $(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.installed
@@ -120,6 +120,14 @@ $(BLOCK_FILES) &: $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS) $(VERILOG) | $(VENV)/.i
 
 block: $(BLOCK_FILES)
 
+# The kit's rules on our library, from the built layouts and the committed views, where every finding fails,
+# and on the platform's hs library, where findings are counted. Reports go to build/hushqa/LIBRARY/.
+qa: $(GDS) | $(VENV)/.installed
+	$(TIMED) qa $(HUSHQA) check --library hushqa_hs
+
+qa-hs: | $(VENV)/.installed
+	$(TIMED) qa-hs $(HUSHQA) check --library sky130_fd_sc_hs
+
 signoff: $(GDS) $(LEF) $(LIBS) $(VERILOG) $(BLOCK_FILES)
 	$(TIMED) signoff signoff run $(CONFIG)
 
@@ -130,7 +138,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest qa qa-hs signoff pending
 
 clean:
 	rm -rf build

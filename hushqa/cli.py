@@ -12,6 +12,7 @@ import time
 from hushqa import manifest as manifest_mod
 from hushqa import template as template_mod
 from hushqa.char import CharError
+from hushqa.check import CheckError
 from hushqa.draw import DrawError
 from hushqa.function import FunctionError
 from hushqa.liberty import LibertyError
@@ -203,6 +204,38 @@ def cmd_verilog(args):
     print(f"hushqa verilog: {models} into {out} in {time.monotonic() - started:.1f} s", flush=True)
 
 
+def cmd_check(args):
+    """Run the kit's cell rules over one library and write its reports. Findings fail our own library only."""
+    from hushqa.check import inputs, report, run
+
+    started = time.monotonic()
+    if args.library == "hushqa_hs":
+        source = inputs.own_source(args.manifest, gds_dir=args.gds, lef_dir=args.lef, lib_dir=args.lib,
+                                   cells_dir=args.cells)
+    else:
+        source = inputs.platform_source(args.template, args.library)
+    read_seconds = time.monotonic() - started
+    results, seconds = run.run(source, args.jobs or None)
+    jobs = max(1, min(args.jobs or run.free_cores(), len(source.cells)))
+    out = pathlib.Path(args.out) / source.library
+    report.write_cells(out, source.library, source, results)
+    text, total, skipped = report.summary(source.library, results, run.RULES, time.monotonic() - started, jobs,
+                                          read_seconds)
+    (out / "summary.txt").write_text(text)
+    print(text, end="")
+    print(f"reports in {out}")
+    if source.own and (total or skipped):
+        for name, verdicts in results.items():
+            failing = [verdict.rule + (" (not run)" if verdict.status == "not run" else "") for verdict in verdicts
+                       if verdict.status != "pass"]
+            if failing:
+                print(f"hushqa check: {name} fails {', '.join(failing)}", file=sys.stderr)
+        print(f"hushqa check: {source.library} has {total} findings and {skipped} rule verdicts not run",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hushqa")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -229,9 +262,24 @@ def main(argv=None):
     model.add_argument("--out", default="build/verilog")
     model.add_argument("cell", nargs="*")
     model.set_defaults(func=cmd_verilog)
+    check = sub.add_parser("check", help="run the kit's cell rules on hushqa_hs or on a library of the platform")
+    check.add_argument("--library", default="hushqa_hs",
+                       help="hushqa_hs (from the manifest and the views) or a platform library (sky130_fd_sc_hs)")
+    check.add_argument("--manifest", default="cells/library.toml")
+    check.add_argument("--cells", default="cells")
+    check.add_argument("--gds", default="build/gds")
+    check.add_argument("--lef", default="views/lef")
+    check.add_argument("--lib", default="views/lib")
+    check.add_argument("--template", default="template/sky130hs.toml", help="the row template of a platform library")
+    check.add_argument("--out", default="build/hushqa")
+    check.add_argument("--jobs", type=int, default=0, help="cells checked side by side (default: free cores)")
+    check.set_defaults(func=cmd_check)
     args = parser.parse_args(argv)
     try:
-        args.func(args)
+        return args.func(args) or 0
+    except CheckError as error:
+        print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
     except (DrawError, CharError, manifest_mod.ManifestError, template_mod.TemplateError, LibertyError, FunctionError,
             ModelError, OSError) as error:
         print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
