@@ -163,3 +163,9 @@ def test_check_stops_on_a_garbled_platform_lef(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err.strip()
     assert error.startswith(f"hushqa: {lef}: line ") and "RECT with 3 numbers" in error
     assert len(error.splitlines()) == 1
+
+
+def test_a_capped_verdict_counts_every_finding():
+    places = [Place(0, 0, 1, 1, "x")] * 2
+    assert Verdict("grid", FAIL, places, count=60).findings == 60
+    assert Verdict("grid", FAIL, places, count=1).findings == 2

@@ -32,12 +32,15 @@ class Verdict:
     places: list = field(default_factory=list)
     reason: str = ""
     lines: list = field(default_factory=list)
+    # findings counted when the places listed are capped
+    count: int = None
 
     @property
     def findings(self):
-        """How many findings the verdict counts: a fail counts its places, at least one."""
+        """How many findings the verdict counts: a fail counts its places, or its count when the places are
+        capped, and at least one."""
         if self.status == FAIL:
-            return max(1, len(self.places))
+            return max(1, len(self.places), self.count or 0)
         return 0
 
 
