@@ -84,17 +84,49 @@ Views
 -----
 
 The LEF is written from the layout, but nothing else compares the two, and netgen compares devices rather than the
-abstract. The rule will merge each layer on both sides and compare SIZE with the outline, each PIN with the
-labelled li1 of its port, and OBS with the remaining li1 and met1. A pin that is moved in the GDS and not in the
-LEF will fail here. The port sets of the four views must be equal, so a Liberty file that has lost a pin fails, and
-the Liberty area must equal the LEF width times the height. When a view is absent for a whole library (the kit
-ships no CDL for its hs cells), that comparison will be listed as not run with the reason, and the other
-comparisons will still run.
+abstract. The views rule (``hushqa/check/views.py``, tested by ``tests/test_check_views.py``) holds the LEF, CDL
+and Liberty of a cell against its GDS in five parts. Each layer is merged on both sides first, and every polygon of
+the XOR of the two regions is a place whose note names the layer or pin and the view that has the extra metal.
+
+========  ==========================================================================================
+part      what must hold
+========  ==========================================================================================
+outline   The LEF SIZE, placed by its ORIGIN, equals the single areaid.sc box of the GDS.
+pins      For each port with a LEF PIN and a GDS label on li1.label or met1.label, the PIN's shapes on
+          li1 and on met1 equal the GDS polygons of that layer that hold a label of that name.
+layers    On li1, met1 and every other template layer that the LEF draws (mcon), the LEF pins and OBS
+          together equal the GDS layer.
+ports     The GDS labels on every label layer of the template, the LEF pins, the CDL subcircuit ports,
+          and the pins and pg_pins of each Liberty file give one port set.
+area      The cell's area in each Liberty file is the LEF width times height, within 0.0001 um2.
+========  ==========================================================================================
+
+The metal layers are the ones that the row template gives tracks for (li1 and met1). A LEF layer that the template
+does not name fails, and so do a PIN with shapes on a layer that carries no pin label, a metal label that lies on no
+metal, and a LEF without SIZE. The area tolerance lies far below one site (1.5984 um2) and far above the rounding of
+a printed area, because the hs Liberty gives 44.7552 um2 for a 13.44 um by 3.33 um cell, which is exact. A LEF pin
+0.005 um narrower than its GDS pin fails, and so does a pin that is moved by one li1 track in the GDS and not in the
+LEF.
+
+A port that fewer than half of the views hold is reported as extra in each view that holds it, and any other port
+that some view lacks is reported as missing from that view. Port and area findings are placed on the cell outline.
+
+When a view is absent for a whole library (the kit ships no CDL for its hs cells, and no Liberty for its spacer and
+tap cells), the comparisons with that view are listed as not run with the reason, and the other parts still run.
+If nothing fails, the verdict is then not run, and the report lines say which parts passed. A failing part makes
+the verdict fail. When the GDS holds no single areaid.sc box, the outline part is not run in the same way.
 
 The body ports VPB and VNB need care. Our cells label them on the wells only and have no metal for them, so their
-LEF has no PIN for them, while the kit's hs LEF draws both as small met1 squares on the rails. The rule will take
-the LEF's port set as the other views' set less the body ports where the GDS has no metal under their labels, and
-it will say so in the report.
+LEF has no PIN for them, while the kit's hs LEF draws both as 0.25 um met1 squares on the rails. The rule takes the
+LEF's port set as the other views' set less the body ports where the GDS has no metal under their labels, and the
+report line of the ports part names them. A port has metal when the GDS labels it on li1.label or met1.label. A
+label on nwell.label or pwell.label gives it none, even where the label lies over a rail, because the rail is
+VPWR's or VGND's.
+
+The hs cells are held to the same rule. Their GDS labels VPB and VNB on the wells only, so the hs LEF's VPB and VNB
+PINs are extra LEF ports, and each is a finding. The squares also reach 0.005 um past the 0.245 um half-rail, so
+each leaves a met1 difference in the layers part. The tap cells that label VPB on met1 (tapvgnd_1 and tapvgnd2_1)
+give VPB metal, so there VPB is an ordinary port and its square is pin metal that the GDS lacks.
 
 Access
 ------
