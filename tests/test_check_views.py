@@ -238,6 +238,14 @@ def test_port_missing_from_one_view_of_four(tmp_path):
                                       f"labels, the CDL and the Liberty {NAME}.lib"]
 
 
+@pytest.mark.xfail(strict=True, reason="the Liberty scan gives pin names without their direction, so an internal "
+                                        "pin (the kit's clock gates have M0) counts as a port")
+def test_liberty_internal_pin_is_no_port(tmp_path):
+    internal = '        pin (M0) {\n            direction : internal;\n            internal_node : "M0";\n        }\n'
+    verdict = run(tmp_path, liberty=replaced(LIBERTY, "        pin (A) {\n", internal + "        pin (A) {\n"))
+    assert verdict.status == PASS, notes(verdict)
+
+
 def test_lef_missing_a_signal_pin_fails(tmp_path):
     start = LEF.index("  PIN Y\n")
     lef = LEF[:start] + LEF[LEF.index("  END Y\n") + len("  END Y\n"):]
