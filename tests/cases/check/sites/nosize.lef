@@ -1,0 +1,16 @@
+# A cell without SIZE.
+VERSION 5.7 ;
+MACRO sites_case
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SITE unit ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.080 1.160 1.250 1.490 ;
+    END
+  END A
+END sites_case
+END LIBRARY
