@@ -178,7 +178,7 @@ def path_layout(points, width):
 def test_path_on_grid_passes(tmp_path):
     verdict = run(tmp_path, path_layout([(0.5, 1.0), (2.0, 1.0), (2.0, 2.0)], 0.14))
     assert verdict.status == PASS
-    assert gds_line(verdict) == "GDS: 0 of 7 vertices and 1 path widths off the 0.005 um grid, in 2 shapes on 2 layers"
+    assert gds_line(verdict) == "GDS: 0 of 7 vertices and 1 path width off the 0.005 um grid, in 2 shapes on 2 layers"
 
 
 def test_path_point_off_grid_fails(tmp_path):

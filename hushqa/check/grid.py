@@ -2,7 +2,7 @@
 
 import functools
 import pathlib
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 
 import klayout.db as db
 
@@ -14,19 +14,16 @@ RULE = "grid"
 # Places listed in one verdict; every finding is still counted in the lines.
 MOST_PLACES = 50
 
-# Shapes that lefread reads coordinates from
+# LEF statements that hold coordinates
 SHAPE_WORDS = ("RECT", "POLYGON")
-SIZE_WORDS = ("SIZE", "ORIGIN")
+COORDINATE_WORDS = SHAPE_WORDS + ("SIZE", "ORIGIN")
 
 
 class _Grid:
     """Tests a coordinate in database units or as LEF text against the template's grid."""
 
     def __init__(self, row, dbu):
-        try:
-            self.pitch = Decimal(str(row["row"]["grid"]))
-        except InvalidOperation:
-            raise CheckError(f"the row template's grid {row['row']['grid']!r} is not a number") from None
+        self.pitch = Decimal(str(row["row"]["grid"]))
         if not self.pitch > 0:
             raise CheckError(f"the row template's grid {row['row']['grid']} um is not a positive length")
         # KLayout keeps the unit as a binary float (0.0009999999999999998 for 1 nm).
@@ -150,7 +147,7 @@ def _statements(macro):
         following = tokens[index + 1][1] if index + 1 < len(tokens) else None
         if word == ";":
             head = words[0][1] if words else ""
-            if head in SHAPE_WORDS + SIZE_WORDS:
+            if head in COORDINATE_WORDS:
                 found.append((head, owner, layer, words))
             elif head == "LAYER" and len(words) > 1:
                 layer = words[1][1]
@@ -232,7 +229,9 @@ def check(cell, row):
     pitch = row["row"]["grid"]
     grid = _Grid(row, cell.layout.dbu)
     gds_places, counts = _gds(cell, row, grid)
-    paths = f" and {counts['paths']} path widths" if counts["paths"] else ""
+    paths = ""
+    if counts["paths"]:
+        paths = f" and {counts['paths']} path width" + ("s" if counts["paths"] > 1 else "")
     lines = [f"GDS: {len(gds_places)} of {counts['vertices']} vertices{paths} off the {pitch} um grid, "
              f"in {counts['shapes']} shapes on {counts['layers']} layers",
              f"GDS labels: {counts['labels off']} of {counts['labels']} off the grid, read and not judged, "
