@@ -67,18 +67,57 @@ Grid
 ----
 
 The manufacturing grid of the technology LEF is 0.005 um. DRC reads only the GDS, so an off-grid LEF coordinate
-(1.2475, say) is seen by no other tool. The rule will need nothing beyond the GDS and LEF that each cell has, so
-once the inputs are read it will always run.
+(1.2475, say) is seen by no other tool. The rule in ``hushqa/check/grid.py`` reads every box, polygon (with its
+holes) and path of the cell and of its children, each through the transformation of its placement. A vertex is on
+the grid when both of its coordinates are whole multiples of the grid, and a path is also judged by its width. LEF
+coordinates are every number of ORIGIN, SIZE, RECT and POLYGON. They are judged on their decimal text with Python's
+``decimal`` module, because a float would put 1.2499999999 on the grid.
+
+A finding in the GDS is placed as a box reaching one grid step around the vertex, with the layer in the note. A finding in
+the LEF is placed on its RECT or POLYGON (or on the SIZE box), and the note gives the LEF line, the layer and the pin
+or OBS. At most 50 places are listed, and the report lines count all of them with the numbers of vertices and
+coordinates read.
+
+Labels are read and counted but not judged, because a label draws nothing on a mask. The report lines give how many
+labels lie off the grid, so a cell that places its labels on odd positions can still be seen. The rule needs only
+the GDS and the LEF, so once the inputs are read it always runs.
+
+``tests/test_check_grid.py`` builds its layouts in klayout.db, and its LEF cases are in ``tests/cases/check/grid``.
+The database unit is 1 nm, so the least offset a vertex can have is 1 nm. A vertex 1 nm or 4 nm off fails, and one
+moved by a whole step of 0.005 um is back on the grid and passes. The LEF coordinate 1.2475 fails and 1.250 passes.
+The cases also cover children placed off the grid, arrays, paths, holes and the cap on places. Our five cells are
+read from ``build/gds`` and pass, and the test is skipped with that reason when the folder is missing.
 
 Sites
 -----
 
-The width will come from the areaid.sc outline in the GDS and from SIZE in the LEF. We don't use the bounding box,
+The width comes from the areaid.sc outline in the GDS and from SIZE in the LEF. We don't use the bounding box,
 because the hs GDS has no 235/4 boundary and its bounding boxes include the nwell overhang, which would put all hs
-cells off the site grid. The limit of 57 sites is the widest cell that fits between two inner-row taps of the tap
-policy, so a 58-site cell (27.84 um) fails although it is a whole number of sites. A GDS cell that does not hold
-one areaid.sc box will be listed as not run with that reason. The rule will apply the width and height checks that
-exist today to the sizes it reads.
+cells off the site grid. The rule in ``hushqa/check/sites.py`` passes the width and height of each view to
+``check_width`` and ``check_height`` of the template module. The width must be a whole number of 0.48 um sites and
+at most 57 sites, which is the widest cell that fits between two inner-row taps of the tap policy, so a 58-site cell
+(27.84 um) fails although it is a whole number of sites. The height must be 3.33 um, and the LEF must name the
+template's site (``unit``).
+
+==================================  ================================================
+finding                             place
+==================================  ================================================
+width not a whole number of sites   the outline or the SIZE box of that view
+width over 57 sites                 the outline or the SIZE box of that view
+height other than 3.33 um           the outline or the SIZE box of that view
+LEF SITE other than ``unit``        the SIZE box
+GDS and LEF widths differ           both, with the width in sites of each
+==================================  ================================================
+
+The report lines give the width of each view in sites. For srinv_1 both read 4.32 um, which is 4.32 / 0.48 = 9
+sites. A GDS cell that does not hold exactly one areaid.sc shape, or whose one shape is not a box, can't be measured,
+and a LEF macro without SIZE can't either. That part is then listed as not run with the reason (for example "the GDS
+holds 0 areaid.sc shapes"), and the verdict is not run unless the other view fails.
+
+``tests/test_check_sites.py`` builds its outlines in klayout.db and keeps its LEF cases in
+``tests/cases/check/sites``. It checks 57 sites against 58, widths 0.005 um either side of 9 sites, heights 0.005 um
+either side of 3.33 um, a width that differs between the views in both orders, a missing or L-shaped outline, a LEF
+without SIZE or with another site, and our five cells from ``build/gds`` at the widths of the library manifest.
 
 Views
 -----
