@@ -73,10 +73,10 @@ the grid when both of its coordinates are whole multiples of the grid, and a pat
 coordinates are every number of ORIGIN, SIZE, RECT and POLYGON. They are judged on their decimal text with Python's
 ``decimal`` module, because a float would put 1.2499999999 on the grid.
 
-A finding in the GDS is placed as a box reaching one grid step around the vertex, with the layer in the note. A finding in
-the LEF is placed on its RECT or POLYGON (or on the SIZE box), and the note gives the LEF line, the layer and the pin
-or OBS. At most 50 places are listed, and the report lines count all of them with the numbers of vertices and
-coordinates read.
+A finding in the GDS is placed as a box reaching one grid step around the vertex, with the layer in the note. A
+finding in the LEF is placed on its RECT or POLYGON (or on the SIZE box), and the note gives the LEF line, the layer
+and the pin or OBS. At most 50 places are listed, and the report lines count all of them with the numbers of
+vertices and coordinates read.
 
 Labels are read and counted but not judged, because a label draws nothing on a mask. The report lines give how many
 labels lie off the grid, so a cell that places its labels on odd positions can still be seen. The rule needs only
@@ -110,9 +110,9 @@ GDS and LEF widths differ           both, with the width in sites of each
 ==================================  ================================================
 
 The report lines give the width of each view in sites. For srinv_1 both read 4.32 um, which is 4.32 / 0.48 = 9
-sites. A GDS cell that does not hold exactly one areaid.sc shape, or whose one shape is not a box, can't be measured,
-and a LEF macro without SIZE can't either. That part is then listed as not run with the reason (for example "the GDS
-holds 0 areaid.sc shapes"), and the verdict is not run unless the other view fails.
+sites. A GDS cell that does not hold exactly one areaid.sc shape, or whose one shape is not a box, can't be
+measured, and a LEF macro without SIZE can't either. That part is then listed as not run with the reason (for
+example "the GDS holds 0 areaid.sc shapes"), and the verdict is not run unless the other view fails.
 
 ``tests/test_check_sites.py`` builds its outlines in klayout.db and keeps its LEF cases in
 ``tests/cases/check/sites``. It checks 57 sites against 58, widths 0.005 um either side of 9 sites, heights 0.005 um
