@@ -278,6 +278,7 @@ def test_places_are_capped_but_all_counted(tmp_path):
     assert len(verdict.places) == grid.MOST_PLACES == 50
     assert gds_line(verdict).startswith("GDS: 60 of 124 vertices")
     assert "places: the first 50 of 60 findings are listed" in verdict.lines
+    assert verdict.findings == 60
 
 
 # inputs that can't be read

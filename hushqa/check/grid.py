@@ -251,4 +251,6 @@ def check(cell, row):
         return passed(RULE, lines)
     if len(found) > MOST_PLACES:
         lines.append(f"places: the first {MOST_PLACES} of {len(found)} findings are listed")
-    return failed(RULE, found[:MOST_PLACES], lines)
+    verdict = failed(RULE, found[:MOST_PLACES], lines)
+    verdict.count = len(found)
+    return verdict
