@@ -19,7 +19,7 @@ LAYER_MAP = "sky130hs.lyt"
 GDS = "gds/sky130_fd_sc_hs.gds"
 SOURCES = (CONFIG, TECH_LEF, CELL_LEF, TRACKS, TAPCELL, LAYER_MAP, GDS)
 
-SECTIONS = ("kit", "row", "tracks", "rails", "nwell", "edges", "outline", "taps", "widest", "layers")
+SECTIONS = ("kit", "row", "tracks", "rails", "nwell", "edges", "outline", "taps", "widest", "access", "layers")
 
 # kinds of template value
 NUMBER = "a number"
@@ -46,6 +46,8 @@ KEYS = {
     "taps": {"master": TEXT, "pattern": TEXT, "distance": NUMBER, "width": NUMBER, "inner_pitch": NUMBER,
              "stagger": NUMBER, "end_pitch": NUMBER, "latchup": NUMBER},
     "widest": {"inner_sites": INTEGER, "inner_width": NUMBER, "end_sites": INTEGER, "end_width": NUMBER},
+    "access": {"mcon_size": NUMBER, "enclosure_side": NUMBER, "enclosure_end": NUMBER, "met1_width": NUMBER,
+               "met1_spacing": NUMBER},
 }
 
 # layers that the drawing and the LEF writer put shapes on
@@ -243,6 +245,11 @@ def read_platform(platform_dir, pdk_dir, logic_cell):
     add("row.site_width", site_width, TECH_LEF)
     add("row.height", site_height, TECH_LEF)
     routing = {layer: _routing_layer(_block(tech, "LAYER", layer, TECH_LEF), layer) for layer in ("li1", "met1")}
+    _, met1_width, met1_spacing = routing["met1"]
+    add("access.met1_width", met1_width, TECH_LEF)
+    add("access.met1_spacing", met1_spacing, TECH_LEF)
+    for name, value, source in _mcon_landing(tech):
+        add(f"access.{name}", value, source)
 
     # tracks
     tracks = _text(platform / TRACKS)
@@ -284,7 +291,6 @@ def read_platform(platform_dir, pdk_dir, logic_cell):
 
     # met1 access between the fill cell rails
     vgnd_top, vpwr_bottom = met1_rails["fill"][0]
-    _, met1_width, met1_spacing = routing["met1"]
     low, high = access_range(readings["tracks.met1.offset"][0][0], readings["tracks.met1.pitch"][0][0],
                              met1_width, met1_spacing, vgnd_top, vpwr_bottom)
     add("tracks.met1.access_low", low, f"{TRACKS}, {TECH_LEF}, {GDS} ({fill_cell})")
@@ -400,6 +406,52 @@ def _routing_layer(block, layer):
     spacing = re.search(r"^\s*SPACING\s+(\S+)\s*;", block, re.M) or \
         _find(r"SPACINGTABLE\s+PARALLELRUNLENGTH\s+\S+\s+WIDTH\s+0\s+(\S+)", block, TECH_LEF, f"spacing of {layer}")
     return direction, width, _number(spacing.group(1), TECH_LEF, f"{layer} spacing")
+
+
+def _mcon_landing(tech):
+    """The mcon cut and the narrowest met1 enclosure of it, from the mcon layer, the li1-to-met1 vias and
+    their generate rules, as (name, value, source)."""
+    found = []
+    layer = _block(tech, "LAYER", "mcon", TECH_LEF)
+    width = _find(r"^\s*WIDTH\s+(\S+)\s*;", layer, TECH_LEF, "WIDTH of mcon").group(1)
+    found.append(("mcon_size", _number(width, TECH_LEF, "mcon WIDTH"), f"{TECH_LEF} (LAYER mcon)"))
+    above = _find(r"^\s*ENCLOSURE\s+ABOVE\s+(\S+)\s+(\S+)\s*;", layer, TECH_LEF, "ENCLOSURE ABOVE of mcon")
+    side, end = sorted(_number(word, TECH_LEF, "mcon ENCLOSURE ABOVE") for word in above.groups())
+    found += [("enclosure_side", side, f"{TECH_LEF} (LAYER mcon)"),
+              ("enclosure_end", end, f"{TECH_LEF} (LAYER mcon)")]
+
+    # The centred via encloses by 0.06 all round, so the narrowest of the definitions is compared.
+    for kind, pattern in (("VIA", r"^\s*VIA\s+(\S+)\s+DEFAULT\s*$(.*?)^\s*END\s+\1\s*$"),
+                          ("VIARULE", r"^\s*VIARULE\s+(\S+)\s+GENERATE\s*$(.*?)^\s*END\s+\1\s*$")):
+        enclosures = []
+        for name, body in re.findall(pattern, tech, re.M | re.S):
+            layers = dict(re.findall(r"^\s*LAYER\s+(\S+)\s*;(.*?)(?=^\s*LAYER\s|\Z)", body, re.M | re.S))
+            if "mcon" not in layers:
+                continue
+            what = f"{kind} {name}"
+            cut = _rect(layers["mcon"], what, "mcon")
+            for size in {round(cut[2] - cut[0], 6), round(cut[3] - cut[1], 6)}:
+                found.append(("mcon_size", size, f"{TECH_LEF} ({what})"))
+            if "met1" not in layers:
+                raise TemplateError(f"{TECH_LEF}: {what} has no met1")
+            if kind == "VIA":
+                pad = _rect(layers["met1"], what, "met1")
+                pair = (min(cut[0] - pad[0], pad[2] - cut[2]), min(cut[1] - pad[1], pad[3] - cut[3]))
+            else:
+                words = _find(r"ENCLOSURE\s+(\S+)\s+(\S+)\s*;", layers["met1"], TECH_LEF, f"met1 ENCLOSURE in {what}")
+                pair = tuple(_number(word, TECH_LEF, f"met1 ENCLOSURE in {what}") for word in words.groups())
+            enclosures.append(tuple(sorted(round(value, 6) for value in pair)))
+        if not enclosures:
+            raise TemplateError(f"{TECH_LEF}: no {kind} with an mcon cut")
+        side, end = min(enclosures)
+        found += [("enclosure_side", side, f"{TECH_LEF} (narrowest {kind})"),
+                  ("enclosure_end", end, f"{TECH_LEF} (narrowest {kind})")]
+    return found
+
+
+def _rect(text, what, layer):
+    words = _find(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", text, TECH_LEF, f"{layer} RECT in {what}").groups()
+    return [_number(word, TECH_LEF, f"{layer} RECT in {what}") for word in words]
 
 
 def _track_options(text, layer):

@@ -140,6 +140,22 @@ def test_implant_edge_moved_in_platform_gds(platform, tmp_path):
     assert [(m.name, m.template, m.platform) for m in mismatches] == [("edges.tap.nsdm[1][0]", 2.04, 2.045)]
 
 
+@pytest.mark.parametrize("name, pattern, replacement, value", [
+    ("access.mcon_size", r"(LAYER mcon\n\s*TYPE CUT ;\n\s*WIDTH) 0\.17", r"\1 0.175", 0.175),
+    ("access.enclosure_side", r"RECT -0\.145 -0\.115 0\.145 0\.115 ;", "RECT -0.145 -0.11 0.145 0.11 ;", 0.025),
+    ("access.enclosure_end", r"ENCLOSURE ABOVE 0\.03 0\.06 ;", "ENCLOSURE ABOVE 0.03 0.065 ;", 0.065),
+])
+def test_mcon_landing_changed_in_technology_lef(platform, tmp_path, name, pattern, replacement, value):
+    folder = platform_copy(platform, tmp_path)
+    path = folder / template.TECH_LEF
+    text, count = re.subn(pattern, replacement, path.read_text())
+    assert count
+    path.write_text(text)
+    mismatches = template.readback(REAL, folder)
+    assert [m.name for m in mismatches] == [name]
+    assert value in mismatches[0].platform
+
+
 # derived numbers
 
 def test_tap_pitches_from_distance():
@@ -208,6 +224,9 @@ def test_missing_platform_file(platform, tmp_path, name):
     (template.TRACKS, r"make_tracks li1", "make_track li1"),
     (template.TECH_LEF, r"SIZE 0\.48 BY 3\.33 ;", "SIZE 0.48 BY 3,33 ;"),
     (template.TECH_LEF, r"MANUFACTURINGGRID 0\.005 ;", "MANUFACTURINGGRID ;"),
+    (template.TECH_LEF, r"ENCLOSURE ABOVE 0\.03 0\.06 ;", "ENCLOSURE ABOVE 0.03 ;"),
+    (template.TECH_LEF, r"RECT -0\.115 -0\.145 0\.115 0\.145 ;", "RECT -0.115 -0.145 0.115 0.l45 ;"),
+    (template.TECH_LEF, r"(LAYER met1 ;\n\s*)ENCLOSURE 0\.06 0\.03 ;", r"\1ENCLOSURE 0.06 ;"),
     (template.TAPCELL, r"-distance 14", "-distance fourteen"),
     (template.CONFIG, r"(export TAP_CELL_NAME =).*", r"\1"),
     (template.CELL_LEF, r"MACRO sky130_fd_sc_hs__fill_1\n", "MACRO sky130_fd_sc_hs__fill_1x\n"),
