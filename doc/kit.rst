@@ -100,24 +100,80 @@ Access
 ------
 
 Pins are reached on the horizontal met1 tracks only, at y = 0.185 + 0.37 k um. The x positions of the met1 grid
-(0.185 + 0.37 j) never coincide with a li1 track (0.24 + 0.48 i), so access will be judged at any x on the grid.
-The two outer tracks lie under the rails, which leaves the tracks from 0.555 um to 2.775 um. A signal pin can be
-reached when its li1 holds a 0.17 um mcon centred on one of these tracks.
+(0.185 + 0.37 j) never coincide with a li1 track (0.24 + 0.48 i), so access is judged at any x on the 0.005 um
+grid. The two outer tracks lie under the rails, which leaves the tracks from 0.555 um to 2.775 um. The rule is
+``hushqa/check/access.py`` and its tests are in ``tests/test_check_access.py``.
+
+The signal pins are the LEF pins whose USE is neither POWER nor GROUND, so SLP and SLPB are signal pins, while VPB
+and VNB never are. A pin's li1 is read from the GDS, not the LEF: it is every merged li1 polygon that holds a
+li1.label of the pin's name. A landing is an mcon centred on a track, at an x on the grid, lying inside the pin's
+li1, together with the met1 pad that encloses it. The pad is the narrowest that the mcon enclosure rule allows,
+0.23 um across and 0.29 um along, and the rule tries it both along x and along y. The numbers come from the
+``[access]`` section of the row template and are read back from the technology LEF like the rest of the template.
+
+================  ======  ==================================================================================
+key               value   read back from
+================  ======  ==================================================================================
+mcon_size         0.17    WIDTH of LAYER mcon, and the mcon RECT of every li1-to-met1 VIA and VIARULE
+enclosure_side    0.03    ENCLOSURE ABOVE of LAYER mcon, and the narrowest met1 enclosure of the VIAs and of
+                          the VIARULEs (the centred via, 0.06 all round, is wider)
+enclosure_end     0.06    as enclosure_side
+met1_width        0.14    WIDTH of LAYER met1
+met1_spacing      0.14    first entry of the met1 SPACINGTABLE
+================  ======  ==================================================================================
+
+Each pad must keep the met1 spacing to every other pad and to every met1 shape of the cell, rails included. The
+spacing is measured as a Euclidean distance, so two pads whose corners face each other 0.1 um apart in x and in y
+(0.141 um) keep it. A pin's own met1 is the exception. Met1 that sits on an mcon of the pin's li1, or that holds a
+met1.label of its name, is the same net, so the pin's pad may touch it. That met1 still counts against the pads of
+every other pin.
 
 A pin that can be reached alone is not enough, because two pins may compete for the same room. Take two li1 pins,
 A and B, 0.17 um wide and 0.17 um apart, each able to hold an mcon on the 1.295 um track only. The mcon centres are
 0.34 um apart and the narrowest met1 landings are 0.23 um wide, which leaves 0.11 um between them against the
 0.14 um met1 spacing. ``python3 benches/study/review_geometry.py`` builds this case in klayout.db and finds one met1
-spacing marker between the two landings. The rule will therefore look for one choice of landings, one per signal
-pin (SLP and SLPB included), in which each landing keeps the met1 spacing to the other landings and to the rest of
-the cell's met1. The cell will fail when no such choice exists, and the report will name the pins that could not
-be placed together.
+spacing marker between the two landings. The rule therefore looks for one choice of landings, one per signal pin,
+that keeps the spacing everywhere, and the cell fails when no such choice exists. The tests build this pair, which
+fails, and the same pins 0.20 um apart, which pass with both pads along y and exactly 0.14 um between them.
 
-In both of our cells A, SLP and SLPB hold their pads on the 1.295 um track, at least 0.68 um apart, so 0.23 um
-landings leave 0.45 um between them. Y runs as a vertical strip across several tracks. The met1 bars that join the
-virtual rails lie on the 0.555 um and 2.775 um tracks, so Y lands between them. These positions can be read from
-the committed LEF views. A cell with no signal pins (the tap and fill cells) will be listed as not run, with the
-reason, because there is nothing to reach.
+On a track, the x positions where the mcon fits in the li1 and the pad clears the cell's met1 form a few closed
+spans. The rule does not try every grid point of a span. It starts from the two ends of each span and adds, for
+every landing it has, the first grid x of each other pin that clears that landing on the right. This is exact.
+Slide the pads of any working choice to the left, one grid step at a time, for as long as the choice still works,
+and every pad comes to rest either at the left end of its span or just clear of a pad to its left that is at rest
+in the same way, and the rule has made every such position.
+
+A pin with a landing that clashes with no other pin's landings takes it. The pins left over are split into groups
+that clash with each other, and each group is searched by backtracking, taking first the pin with the fewest
+landings left and breaking ties by name, so the order in which the pins are given does not matter. When a group
+has no choice, pins are dropped from it one at a time for as long as the rest still can't be placed, and the pins
+that remain are reported together. The search is limited to 20,000 steps, counting the landings made and the
+landings tried. A cell that reaches the limit fails as undecided and is never passed. No cell of the hs library
+needs more than 719 steps.
+
+A passing cell reports the landing of every pin, such as ``A: mcon at x 2.390, y 1.295 um, pad along x, 0.290 x
+0.230 um`` for srinv_1, whose A is li1 from 2.305 um to 2.475 um in x and from 1.160 um to 1.490 um in y. A
+failing cell reports one place for each of these findings.
+
+====================  ==========================================================================================
+place                 finding
+====================  ==========================================================================================
+the pin's LEF shapes  no li1 holds a li1.label of the pin (noting a pin labelled on met1 only)
+the pin's li1         its li1 holds no mcon centred on a track from 0.555 um to 2.775 um
+the pin's li1         every mcon that its li1 holds has a pad within 0.14 um of the cell's met1
+the group's li1       no choice of landings for the group keeps the met1 spacing between the pads
+every searched li1    the search stopped at its limit, and the cell is undecided
+====================  ==========================================================================================
+
+On srinv_1 the rule places A, SLP and SLPB on the 1.295 um track at x = 2.390, 1.280 and 0.600 um, at least
+0.68 um apart, so the 0.29 um pads leave 0.39 um between them. Y runs as a vertical strip across several tracks
+and lands at (2.730, 2.035), between the met1 bars that join the virtual rails on the 0.555 um and 2.775 um
+tracks. All five of our cells pass. A cell with no signal pins (the tap and fill cells) is listed as not run,
+with the reason, because there is nothing to reach.
+
+The hs library labels some pins on met1 only. Their LEF pins are met1 straps that join several li1 islands, so
+the pin is reached on its met1, but the rule finds no li1 for it and fails it. This is a limit of the rule, not a
+fault of those cells.
 
 Edges
 -----
