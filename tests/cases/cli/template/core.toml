@@ -80,6 +80,13 @@ inner_width = 27.36
 end_sites = 28
 end_width = 13.44
 
+[access]
+mcon_size = 0.17
+enclosure_side = 0.03
+enclosure_end = 0.06
+met1_width = 0.14
+met1_spacing = 0.14
+
 [layers]
 nwell = [64, 20]
 diff = [65, 20]
