@@ -141,7 +141,8 @@ spans. The rule does not try every grid point of a span. It starts from the two 
 every landing it has, the first grid x of each other pin that clears that landing on the right. This is exact.
 Slide the pads of any working choice to the left, one grid step at a time, for as long as the choice still works,
 and every pad comes to rest either at the left end of its span or just clear of a pad to its left that is at rest
-in the same way, and the rule has made every such position.
+in the same way, and the rule has made every such position. The tests also judge 100 random rows of pins with
+these candidates and with every grid point of every span, and the verdicts agree.
 
 A pin with a landing that clashes with no other pin's landings takes it. The pins left over are split into groups
 that clash with each other, and each group is searched by backtracking, taking first the pin with the fewest

@@ -1,5 +1,6 @@
 import itertools
 import os
+import random
 from pathlib import Path
 
 import klayout.db as db
@@ -22,7 +23,8 @@ def nm(value):
     return round(value * 1000)
 
 
-def build(tmp_path, pins, met1=(), mcon=(), met1_labels=(), rails=RAILS, width=2.4, name="case", order=None):
+def build(tmp_path, pins, met1=(), mcon=(), met1_labels=(), rails=RAILS, width=2.4, name="case", order=None,
+          body=("GROUND", "POWER")):
     """A one-row cell: li1 boxes of each pin with a label on the first, met1 rails and extra met1 and mcon,
     all in um, and a LEF that lists the pins in the given order."""
     tmp_path = tmp_path / f"case{next(FOLDERS)}"
@@ -60,7 +62,7 @@ def build(tmp_path, pins, met1=(), mcon=(), met1_labels=(), rails=RAILS, width=2
         lines += [f"  PIN {pin}", "    DIRECTION INPUT ;", "    USE SIGNAL ;", "    PORT",
                   f"      LAYER {layer} ;", "        RECT {} {} {} {} ;".format(*rect), "    END", f"  END {pin}"]
     for pin, use, rect in (("VGND", "GROUND", (0, -0.245, width, 0.245)), ("VPWR", "POWER", (0, 3.085, width, 3.575)),
-                           ("VNB", "GROUND", (0, 0, width, 0.1)), ("VPB", "POWER", (0, 3.2, width, 3.33))):
+                           ("VNB", body[0], (0, 0, width, 0.1)), ("VPB", body[1], (0, 3.2, width, 3.33))):
         lines += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT", "      LAYER met1 ;",
                   "        RECT {} {} {} {} ;".format(*rect), "    END", f"  END {pin}"]
     lines += [f"END {name}", "END LIBRARY", ""]
@@ -234,6 +236,40 @@ def test_chain_of_pins_needs_the_pushed_landings(tmp_path):
     assert run(tmp_path, {**pins, "B": [(0.89, 1.16, 1.145, 1.49)]}).status == FAIL
 
 
+def every_grid_point(intervals, rules, budget):
+    return {name: sorted((y, along, x) for (y, along), spans in by_track.items() for left, right in spans
+                         for x in range(left, right + 1, rules.grid))
+            for name, by_track in intervals.items()}
+
+
+def test_candidates_agree_with_every_grid_point(tmp_path, monkeypatch):
+    # 100 random rows of two to four pins, some with a met1 bar, judged with the rule's candidates and with
+    # every grid point of every span
+    chance = random.Random(11)
+    verdicts = []
+    for _ in range(100):
+        pins = {}
+        x = 0.3
+        for name in "ABCD"[:chance.randint(2, 4)]:
+            width = chance.choice([0.17, 0.18, 0.2, 0.23, 0.25, 0.3, 0.4])
+            x += chance.choice([0.03, 0.05, 0.1, 0.15, 0.17, 0.2])
+            bottom, height = chance.choice([(1.21, 0.17), (0.84, 0.17), (1.16, 0.33), (1.16, 0.6), (0.84, 0.6)])
+            pins[name] = [(round(x, 3), bottom, round(x + width, 3), round(bottom + height, 3))]
+            x += width
+        met1 = []
+        if chance.random() < 0.3:
+            left, bottom = round(chance.uniform(0.3, x), 3), chance.choice([0.9, 1.5, 1.7])
+            met1 = [(left, bottom, left + 0.2, bottom + 0.14)]
+        cell, row = build(tmp_path, pins, met1=met1, width=round(x + 0.6, 2))
+        verdict = access.check(cell, row)
+        with monkeypatch.context() as patch:
+            patch.setattr(access, "candidates", every_grid_point)
+            assert access.check(cell, row, limit=10 ** 6).status == verdict.status, (pins, met1)
+        together = any("no choice" in place.note for place in verdict.places)
+        verdicts.append("together" if together else verdict.status)
+    assert verdicts.count(PASS) >= 20 and verdicts.count("together") >= 15, verdicts
+
+
 def test_failing_group_is_as_small_as_possible(tmp_path):
     # A and B clash as in the pair case; C is far away and lands alone
     pins = {"A": [strip(1.0)], "B": [strip(1.34)], "C": [strip(2.0)]}
@@ -303,6 +339,11 @@ def test_template_without_access_track(tmp_path):
 def test_cell_without_signal_pins_is_not_run(tmp_path):
     verdict = run(tmp_path, {})
     assert verdict.status == NOT_RUN and "no signal pins" in verdict.reason
+
+
+def test_body_pins_are_never_signal_pins(tmp_path):
+    verdict = run(tmp_path, {}, body=("SIGNAL", "SIGNAL"))
+    assert verdict.status == NOT_RUN
 
 
 # libraries
