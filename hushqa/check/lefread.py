@@ -7,9 +7,15 @@ import klayout.db as db
 
 from . import CheckError, LefMacro, LefPin
 
-TOKEN = re.compile(r'"[^"]*"|#[^\n]*|[^\s;]+|;')
+TOKEN = re.compile(r'"[^"\n]*"|#[^\n]*|[^\s;]+|;')
 NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 DBU = 1000
+
+# A statement that holds one of these past its first word has lost its semicolon, and what follows would be
+# read as its arguments.
+MACRO_WORDS = {"MACRO", "END", "PIN", "OBS", "PORT", "SIZE", "ORIGIN", "SITE", "FOREIGN", "SYMMETRY", "CLASS",
+               "DIRECTION", "USE", "SHAPE"}
+SHAPE_WORDS = {"END", "LAYER", "RECT", "POLYGON", "PATH", "VIA"}
 
 
 def _tokens(text):
@@ -44,13 +50,15 @@ class _Reader:
         self.index += 1
         return item
 
-    def statement(self):
-        """The words up to the next semicolon."""
-        words = []
+    def statement(self, first, keywords):
+        """The words of a statement up to its semicolon, beginning with the one already taken."""
+        words = [first]
         while True:
             line, token = self.take()
             if token == ";":
                 return words
+            if token in keywords:
+                self.fail(f"{first[1]} has no ';' before {token}", first[0])
             words.append((line, token))
 
     def number(self, line, text, macro):
@@ -75,7 +83,7 @@ class _Reader:
             line, token = self.take()
             if token == "END" and closers:
                 return line
-            words = [(line, token)] + self.statement()
+            words = self.statement((line, token), SHAPE_WORDS)
             keyword = words[0][1]
             if keyword == "LAYER":
                 if len(words) < 2:
@@ -118,7 +126,12 @@ class _Reader:
             if token == "PORT":
                 self.shapes(macro, pin.shapes, True)
                 continue
-            words = [(at, token)] + self.statement()
+            if token in ("PIN", "OBS", "MACRO"):
+                self.fail(f"PIN {name} has no END before {token}", at)
+            if token == name:
+                # the END of a PORT without its own END was taken as the PORT's, leaving the pin's name
+                self.fail(f"a PORT of PIN {name} has no END", at)
+            words = self.statement((at, token), MACRO_WORDS)
             if token == "DIRECTION":
                 pin.direction = " ".join(word for _, word in words[1:])
             elif token == "USE":
@@ -133,7 +146,11 @@ class _Reader:
                 _, closing = self.take()
                 if closing != name:
                     self.fail(f"MACRO {name} ends with END {closing}", at)
+                if macro.size is None:
+                    self.fail(f"MACRO {name} has no SIZE", line)
                 return macro
+            if token == "MACRO":
+                self.fail(f"MACRO {name} has no END before MACRO {self.peek()[1]}", at)
             if token == "PIN":
                 pin = self.pin(macro, at)
                 if pin.name in macro.pins:
@@ -143,7 +160,7 @@ class _Reader:
             if token == "OBS":
                 self.shapes(macro, macro.obs, True)
                 continue
-            words = [(at, token)] + self.statement()
+            words = self.statement((at, token), MACRO_WORDS)
             if token == "SIZE":
                 if len(words) != 4 or words[2][1] != "BY":
                     self.fail("SIZE must read SIZE width BY height", at)
@@ -175,7 +192,7 @@ class _Reader:
                 if closing != "LIBRARY":
                     self.fail(f"END {closing} outside any macro", line)
             else:
-                self.statement()
+                self.statement((line, token), {"MACRO", "END"})
         return found
 
 

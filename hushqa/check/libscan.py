@@ -1,18 +1,20 @@
 """The cells of a Liberty file with their area, pins and power pins, read by a scan of its group structure.
 
 The kit's hs Liberty is 72 MB, and a full parse takes over a second a cell, so only group headers, braces and
-the cell-level area are read. Strings and comments are skipped whole, and every brace must be matched.
+the cell-level area are read. Strings and comments are skipped whole, and every brace must be matched. A string
+must end on its own line unless the line ends in a backslash, so that a lost quote is reported on its line.
 """
 
+import math
 import pathlib
 import re
 
 from . import CheckError, LibertyCell
 
 SCAN = re.compile(
-    r"""(?P<string>"(?:[^"\\]|\\.)*")
+    r"""(?P<string>"(?:[^"\\\n]|\\.)*")
       |(?P<comment>/\*.*?\*/)
-      |(?P<open>(?P<kind>[A-Za-z_][\w.]*)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"]*")*)\s*\)\s*\{)
+      |(?P<open>(?P<kind>[A-Za-z_][\w.]*)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"\n]*")*)\s*\)\s*\{)
       |(?P<area>\barea\s*:\s*(?P<value>[^;\s]+)\s*;)
       |(?P<close>\})
       |(?P<stray>[{"]|/\*)""",
@@ -53,6 +55,8 @@ def read(path):
             if not stack and group != "library":
                 fail(f"the file begins with a {group} group, not a library", match.start())
             if len(stack) == 1 and group == "cell":
+                if not name:
+                    fail("a cell without a name", match.start())
                 if name in cells:
                     fail(f"cell {name} appears twice", match.start())
                 current = {"name": name, "line": match.start(), "area": None, "pins": [], "pg_pins": []}
@@ -65,10 +69,17 @@ def read(path):
             continue
         if match.group("area"):
             if len(stack) == 2 and current is not None:
+                if current["area"] is not None:
+                    fail(f"cell {current['name']} has a second area", match.start())
                 try:
-                    current["area"] = float(match.group("value"))
+                    area = float(match.group("value"))
                 except ValueError:
+                    area = math.nan
+                if not math.isfinite(area):
                     fail(f"area {match.group('value')!r} is not a number", match.start())
+                if area < 0:
+                    fail(f"area {match.group('value')!r} is negative", match.start())
+                current["area"] = area
             continue
         if not stack:
             fail("a closing brace outside any group", match.start())

@@ -1,0 +1,6 @@
+* cases__inv_1: inverter, its ports split over a continuation line
+.subckt cases__inv_1 A
++ VGND VNB VPB VPWR Y
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+.ends
