@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -47,28 +46,36 @@ def read_cdl(path, cell):
         raise CheckError(f"{path}: no such netlist") from None
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: can't be read ({error})") from None
-    text = re.sub(r"\n\+", " ", text)
-    lines = text.splitlines()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports = None
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-            for later in lines[index + 1:]:
-                head = later.split()[:1]
-                if head and head[0].lower() == ".ends":
-                    return ports
-                if head and head[0].lower() == ".subckt":
-                    break
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        if ports is not None:
+            raise CheckError(f"{path}: subcircuit {cell} appears twice")
+        ports = []
+        for word in words[2:]:
+            if word.lower() == "params:" or "=" in word:
+                break
+            ports.append(word)
+        for later in lines[index + 1:]:
+            head = later.split()[:1]
+            if head and head[0].lower() == ".ends":
+                break
+            if head and head[0].lower() == ".subckt":
+                raise CheckError(f"{path}: subcircuit {cell} has no .ends")
+        else:
             raise CheckError(f"{path}: subcircuit {cell} has no .ends")
-    raise CheckError(f"{path}: no subcircuit {cell}")
-
-
-def _one(pattern, what):
-    found = sorted(pathlib.Path().glob(pattern)) if not os.path.isabs(pattern) else \
-        sorted(pathlib.Path("/").glob(pattern.lstrip("/")))
-    if len(found) != 1:
-        raise CheckError(f"{pattern}: {len(found)} files match, not one {what}")
-    return found[0]
+    if ports is None:
+        raise CheckError(f"{path}: no subcircuit {cell}")
+    return ports
 
 
 def own_source(manifest_path, gds_dir="build/gds", lef_dir="views/lef", lib_dir="views/lib", cells_dir="cells"):
