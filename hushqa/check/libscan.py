@@ -11,13 +11,16 @@ import re
 
 from . import CheckError, LibertyCell
 
+# The lookahead on the first character, the lookbehind on a group's name and the possessive repeats keep the
+# scan from retrying every alternative inside words and strings. Each cut the time on the hs Liberty by about half.
 SCAN = re.compile(
-    r"""(?P<string>"(?:[^"\\\n]|\\.)*")
+    r"""(?=["/{}A-Za-z_])
+    (?:(?P<string>"(?:[^"\\\n]++|\\.)*+")
       |(?P<comment>/\*.*?\*/)
-      |(?P<open>(?P<kind>[A-Za-z_][\w.]*)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"\n]*")*)\s*\)\s*\{)
+      |(?P<open>(?<![\w.])(?P<kind>[A-Za-z_][\w.]*+)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"\n]*")*)\s*\)\s*\{)
       |(?P<area>\barea\s*:\s*(?P<value>[^;\s]+)\s*;)
       |(?P<close>\})
-      |(?P<stray>[{"]|/\*)""",
+      |(?P<stray>[{"]|/\*))""",
     re.S | re.X,
 )
 
