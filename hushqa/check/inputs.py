@@ -128,6 +128,9 @@ def platform_source(template_path, library, flow_home=None):
     platform ships no CDL, and its spacer and tap cells have no Liberty."""
     row = load_template(template_path)
     flow_home = flow_home or os.environ.get("FLOW_HOME", "")
+    if not flow_home:
+        # a relative platforms/ folder would be looked up in whatever folder the run started in
+        raise CheckError(f"{template_path}: FLOW_HOME is unset, so platform {row['kit']['platform']} can't be found")
     platform = pathlib.Path(flow_home) / "platforms" / row["kit"]["platform"]
     gds_path = platform / "gds" / f"{library}.gds"
     lef_path = platform / "lef" / f"{library}_merged.lef"
@@ -144,6 +147,9 @@ def platform_source(template_path, library, flow_home=None):
             liberty[name] = [cells[name]]
         elif lef[name].kind not in NO_LIBERTY:
             raise CheckError(f"{lib_path}: no cell {name}")
+    for name in cells:
+        if name not in lef:
+            raise CheckError(f"{lef_path}: no MACRO {name}")
     return Source(library, False, row, str(template_path), names, {name: gds_path for name in names}, lef,
                   None, liberty, {}, {"cdl": f"the platform ships no CDL for {library}"})
 
