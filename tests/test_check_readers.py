@@ -180,6 +180,11 @@ def test_only_the_cells_own_area_counts(name, area):
     assert libscan.read(LIBERTY)[name].area == area
 
 
+def test_pin_group_of_several_pins(tmp_path):
+    path = garbled(LIBERTY, tmp_path, '        pin ("GATE") {', '        pin (GATE, "GATE_N") {')
+    assert libscan.read(path)["cases__dlxtp_1"].pins == ["D", "GATE", "GATE_N", "Q"]
+
+
 def test_cell_with_only_a_nested_area_stops(tmp_path):
     path = garbled(LIBERTY, tmp_path, "        area : 19.1808;\n", "")
     stops(lambda: libscan.read(path), path, "line 42: cell cases__dfxtp_1 has no area")
