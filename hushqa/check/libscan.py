@@ -1,27 +1,38 @@
 """The cells of a Liberty file with their area, pins and power pins, read by a scan of its group structure.
 
 The kit's hs Liberty is 72 MB, and a full parse takes over a second a cell, so only group headers, braces and
-the cell-level area are read. Strings and comments are skipped whole, and every brace must be matched.
+the cell-level area are read. Strings and comments are skipped whole, and every brace must be matched. A string
+must end on its own line unless the line ends in a backslash, so that a lost quote is reported on its line.
 """
 
+import math
 import pathlib
 import re
 
 from . import CheckError, LibertyCell
 
+# The lookahead on the first character, the lookbehind on a group's name and the possessive repeats keep the
+# scan from retrying every alternative inside words and strings. Together they take the hs Liberty from about 7 s
+# to under 2 s.
 SCAN = re.compile(
-    r"""(?P<string>"(?:[^"\\]|\\.)*")
+    r"""(?=["/{}A-Za-z_])
+    (?:(?P<string>"(?:[^"\\\n]++|\\.)*+")
       |(?P<comment>/\*.*?\*/)
-      |(?P<open>(?P<kind>[A-Za-z_][\w.]*)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"]*")*)\s*\)\s*\{)
+      |(?P<open>(?<![\w.])(?P<kind>[A-Za-z_][\w.]*+)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"\n]*")*)\s*\)\s*\{)
       |(?P<area>\barea\s*:\s*(?P<value>[^;\s]+)\s*;)
       |(?P<close>\})
-      |(?P<stray>[{"]|/\*)""",
+      |(?P<stray>[{"]|/\*))""",
     re.S | re.X,
 )
 
 
 def _name(args):
     return args.strip().strip('"').strip()
+
+
+def _names(args):
+    """The names of a pin group, which may hold several: pin (A, B)."""
+    return [_name(part) for part in args.split(",")]
 
 
 def read(path):
@@ -53,22 +64,31 @@ def read(path):
             if not stack and group != "library":
                 fail(f"the file begins with a {group} group, not a library", match.start())
             if len(stack) == 1 and group == "cell":
+                if not name:
+                    fail("a cell without a name", match.start())
                 if name in cells:
                     fail(f"cell {name} appears twice", match.start())
                 current = {"name": name, "line": match.start(), "area": None, "pins": [], "pg_pins": []}
             elif len(stack) == 2 and current is not None:
                 if group in ("pin", "bus", "bundle"):
-                    current["pins"].append(name)
+                    current["pins"].extend(_names(match.group("args")))
                 elif group == "pg_pin":
-                    current["pg_pins"].append(name)
+                    current["pg_pins"].extend(_names(match.group("args")))
             stack.append(group)
             continue
         if match.group("area"):
             if len(stack) == 2 and current is not None:
+                if current["area"] is not None:
+                    fail(f"cell {current['name']} has a second area", match.start())
                 try:
-                    current["area"] = float(match.group("value"))
+                    area = float(match.group("value"))
                 except ValueError:
+                    area = math.nan
+                if not math.isfinite(area):
                     fail(f"area {match.group('value')!r} is not a number", match.start())
+                if area < 0:
+                    fail(f"area {match.group('value')!r} is negative", match.start())
+                current["area"] = area
             continue
         if not stack:
             fail("a closing brace outside any group", match.start())
