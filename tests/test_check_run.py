@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import types
 
@@ -33,9 +34,23 @@ def platform(tmp_path, monkeypatch, library="caselib"):
         (folder / kind).mkdir(parents=True)
     shutil.copy(BUILT / f"{CELL}.gds", folder / "gds" / f"{library}.gds")
     shutil.copy(ROOT / "views" / "lef" / f"{CELL}.lef", folder / "lef" / f"{library}_merged.lef")
-    shutil.copy(ROOT / "views" / "lib" / "hushqa_hs__tt_025C_1v80.lib", folder / "lib" / f"{library}__tt_025C_1v80.lib")
+    (folder / "lib" / f"{library}__tt_025C_1v80.lib").write_text(one_cell(ROOT / "views" / "lib" /
+                                                                        "hushqa_hs__tt_025C_1v80.lib", CELL))
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
     return folder
+
+
+def one_cell(path, name):
+    """A Liberty text that keeps the library's header and one of its cells."""
+    text = path.read_text()
+    header = re.search(r"(?m)^\s*cell\s*\(", text).start()
+    start = re.search(rf'(?m)^\s*cell\s*\(\s*"?{name}"?\s*\)', text).start()
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[:header] + text[start:index + 1] + "\n}\n"
+    raise ValueError(f"{path}: cell {name} has no end")
 
 
 def own_args(tmp_path, *extra):

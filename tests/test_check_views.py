@@ -186,11 +186,10 @@ def test_origin_moves_the_lef_outline(tmp_path):
     assert boxes(verdict, "outline: the GDS") == [(0.0, 3.325, 1.44, 3.33)]
 
 
-def test_lef_without_size_fails(tmp_path):
-    verdict = run(tmp_path, lef=replaced(LEF, SIZE + "\n", ""))
-    assert verdict.status == FAIL
-    assert notes(verdict) == ["outline: the LEF has no SIZE", "area: the LEF has no SIZE to compare the Liberty "
-                                                                "area with"]
+def test_lef_without_size_stops_the_run(tmp_path):
+    # the LEF reader refuses a macro without SIZE, so the rule never sees one
+    with pytest.raises(CheckError, match=r"views__inv\.lef: line \d+: MACRO views__inv has no SIZE$"):
+        run(tmp_path, lef=replaced(LEF, SIZE + "\n", ""))
 
 
 def test_two_outline_boxes_leave_the_outline_not_run(tmp_path):
@@ -238,8 +237,6 @@ def test_port_missing_from_one_view_of_four(tmp_path):
                                       f"labels, the CDL and the Liberty {NAME}.lib"]
 
 
-@pytest.mark.xfail(strict=True, reason="the Liberty scan gives pin names without their direction, so an internal "
-                                        "pin (the kit's clock gates have M0) counts as a port")
 def test_liberty_internal_pin_is_no_port(tmp_path):
     internal = '        pin (M0) {\n            direction : internal;\n            internal_node : "M0";\n        }\n'
     verdict = run(tmp_path, liberty=replaced(LIBERTY, "        pin (A) {\n", internal + "        pin (A) {\n"))

@@ -20,6 +20,7 @@ SCAN = re.compile(
       |(?P<comment>/\*.*?\*/)
       |(?P<open>(?<![\w.])(?P<kind>[A-Za-z_][\w.]*+)\s*\(\s*(?P<args>(?:[^(){}";]|"[^"\n]*")*)\s*\)\s*\{)
       |(?P<area>\barea\s*:\s*(?P<value>[^;\s]+)\s*;)
+      |(?P<direction>(?<![\w.])direction\s*:\s*"?(?P<way>\w+)"?\s*;)
       |(?P<close>\})
       |(?P<stray>[{"]|/\*))""",
     re.S | re.X,
@@ -52,6 +53,7 @@ def read(path):
     cells = {}
     stack = []
     current = None
+    pin = None
     for match in SCAN.finditer(text):
         kind = match.lastgroup
         if kind in ("string", "comment"):
@@ -71,7 +73,8 @@ def read(path):
                 current = {"name": name, "line": match.start(), "area": None, "pins": [], "pg_pins": []}
             elif len(stack) == 2 and current is not None:
                 if group in ("pin", "bus", "bundle"):
-                    current["pins"].extend(_names(match.group("args")))
+                    pin = _names(match.group("args"))
+                    current["pins"].extend(pin)
                 elif group == "pg_pin":
                     current["pg_pins"].extend(_names(match.group("args")))
             stack.append(group)
@@ -90,9 +93,16 @@ def read(path):
                     fail(f"area {match.group('value')!r} is negative", match.start())
                 current["area"] = area
             continue
+        if match.group("direction"):
+            # an internal pin (the clock gates' M0) is a node of the model, not a port
+            if len(stack) == 3 and pin and match.group("way") == "internal":
+                current["pins"] = [name for name in current["pins"] if name not in pin]
+            continue
         if not stack:
             fail("a closing brace outside any group", match.start())
         group = stack.pop()
+        if len(stack) == 2:
+            pin = None
         if len(stack) == 1 and group == "cell" and current is not None:
             if current["area"] is None:
                 fail(f"cell {current['name']} has no area", current["line"])
