@@ -175,11 +175,10 @@ def test_missing_outline_with_failing_lef_fails(tmp_path):
     assert verdict.lines[0] == "GDS: not run, the GDS holds 0 areaid.sc shapes, not one outline"
 
 
-def test_lef_without_size_is_not_run(tmp_path):
-    verdict = run(tmp_path, [db.DBox(0, 0, 4.32, 3.33)], CASES / "nosize.lef")
-    assert verdict.status == NOT_RUN
-    assert verdict.reason == "LEF: MACRO sites_case gives no SIZE"
-    assert verdict.lines[0] == "GDS: areaid.sc outline 4.320 by 3.330 um, 9 sites"
+def test_lef_without_size_stops_the_run(tmp_path):
+    # the LEF reader refuses a macro without SIZE, so the rule never sees one
+    with pytest.raises(CheckError, match=r"nosize\.lef: line 3: MACRO sites_case has no SIZE$"):
+        run(tmp_path, [db.DBox(0, 0, 4.32, 3.33)], CASES / "nosize.lef")
 
 
 def test_garbled_lef_size_stops(tmp_path):
