@@ -1,67 +1,81 @@
 Kit rules
 =========
 
-The kit is meant to catch what the usual tools miss in a row cell. ``hushqa check`` will read the GDS, LEF, CDL
-and Liberty of each cell together with the library manifest and the row template. It will run the cell rules on
-each cell, the pairs rule on each ordered pair of cells, and the taps rule on a placed block. On hushqa_hs every
-finding will fail the build. We will also run the kit on the whole sky130_fd_sc_hs library from the platform's GDS
-and LEF, where findings are counted and reported but need not be zero.
+The kit catches what the usual tools miss in a row cell. ``hushqa check`` reads the GDS, LEF, CDL and Liberty of
+each cell together with the library manifest and the row template, and runs the cell rules on each cell. On
+hushqa_hs every finding fails the build. We also run the kit on the whole sky130_fd_sc_hs library from the
+platform's GDS, LEF and typical Liberty, where findings are counted and reported but need not be zero.
 
-Neither the command nor any of its rules exists yet, so this page describes a design. The parts that the rules
-will stand on are built and tested.
+===============  ====================================================================  ===========================
+command          what it checks                                                        findings
+===============  ====================================================================  ===========================
+``make qa``      hushqa_hs: ``build/gds``, ``views/lef``, ``views/lib`` and the        any finding or rule not run
+                 schematics in ``cells/`` as CDL                                       fails
+``make qa-hs``   sky130_fd_sc_hs: the platform's GDS, merged LEF and tt_025C_1v80      counted
+                 Liberty
+===============  ====================================================================  ===========================
 
-================================  ====================================================  ==========================
+The four cell rules (grid, sites, views and access) are built. The rules that judge a cell against its neighbours
+(edges, pairs, rails and taps) are not built yet, and this page describes their design in the future tense.
+
+================================  ====================================================  ==============================
 part                              where                                                 tests
-================================  ====================================================  ==========================
+================================  ====================================================  ==============================
 row template                      ``template/sky130hs.toml``                            ``tests/test_template.py``
 read-back from the platform       ``readback`` in ``hushqa/template.py``                ``tests/test_template.py``
-width and height checks           ``check_width`` and ``check_height`` in               ``tests/test_template.py``
-                                  ``hushqa/template.py``
 LEF writer                        ``hushqa/draw/lef.py``, called by ``hushqa draw``     ``tests/test_lef.py``
-================================  ====================================================  ==========================
+inputs of a cell                  ``hushqa/check/inputs.py``, ``lefread.py``,           ``tests/test_check_inputs.py``,
+                                  ``libscan.py``                                        ``tests/test_check_readers.py``
+runner, reports and summary       ``hushqa/check/run.py``, ``report.py``,               ``tests/test_check_run.py``
+                                  ``hushqa check`` in ``hushqa/cli.py``
+grid, sites, views, access        ``hushqa/check/RULE.py``                              ``tests/test_check_RULE.py``
+================================  ====================================================  ==============================
 
 The read-back compares every number of the template with what the platform's files give (the technology LEF,
 ``make_tracks.tcl``, ``tapcell.tcl``, the layer map, and the kit's tap, fill and logic cells), so a wrong number
 fails ``.venv/bin/python -m pytest tests/test_template.py``. Every figure of the row template on this page (rails,
-tracks, implant edges, tap pitches and the widest cell) is read back by that run. The width check refuses a width
-that is not a whole number of 0.48 um sites or that is over 57 sites, and the height check refuses any height but
-3.33 um. Both take a number, and nothing reads the width and height from a GDS or LEF yet. The generator refuses
-to draw a cell over 57 sites.
+tracks, implant edges, tap pitches, the widest cell and the access numbers) is read back by that run.
 
 Verdicts and reports
 --------------------
 
-A rule will end in one of three verdicts: pass, fail with the places in um, or not run with the reason. A rule that
-can't run on an input is not a pass. On hushqa_hs a rule that was not run will fail the build as a finding does,
-because nothing has been shown, and on the hs library it will be counted in the summary. An input that can't be
-read at all (a missing or garbled file, or a cell absent from one of the views) will stop the run with an error
-naming the file.
+A rule ends in one of three verdicts: pass, fail with the places in um, or not run with the reason. A rule that
+can't run on an input is not a pass. On hushqa_hs a rule that was not run fails the build as a finding does,
+because nothing has been shown, and on the hs library it is counted in the summary. A rule that raises an error
+fails its verdict with the error in the reason. An input that can't be read at all (a missing or garbled file, or a
+cell absent from one of the views) stops the run with one line naming the file. The kit ships no Liberty for its
+spacer and tap cells (LEF CLASS CORE SPACER and CORE WELLTAP), so for those 13 hs cells the Liberty is listed as
+absent rather than missing.
 
-Each cell and each pair will get a report that lists the rules with their verdicts. The places will also go to a
-KLayout marker database that opens on the layout. The summary will count findings by rule and by cell, and print
-the class and pair counts and the wall time.
+The reports go to ``build/hushqa/LIBRARY/``. Each cell gets ``CELL.txt``, which lists every rule with its verdict,
+its places and a few lines of what was read (the landing of each pin, say), and ``CELL.lyrdb``, a KLayout marker
+database that opens on the cell's GDS with one category a rule. ``summary.txt`` counts passes, fails, findings and
+verdicts not run by rule, groups the reasons for not running, lists the cells with findings, and gives the wall
+time on the number of jobs used. The cells are checked side by side, one process a free core. ``hushqa check``
+exits with 1 on any finding or verdict not run in hushqa_hs and prints the failing rules of each cell.
 
-========  ====================================================================================================
-rule      what it will hold
-========  ====================================================================================================
+========  ============================================================================================
+rule      what it holds
+========  ============================================================================================
 grid      Every GDS vertex and LEF coordinate lies on the 0.005 um grid.
-sites     Width is a whole number of 0.48 um sites and at most 57 sites, and height is 3.33 um, in the GDS and
-          the LEF alike.
+sites     Width is a whole number of 0.48 um sites and at most 57 sites, and height is 3.33 um, in the GDS
+          and the LEF alike.
 views     LEF SIZE, PINs and OBS equal the GDS outline, pin shapes and other metal, layer by layer after
-          merging. The ports of the GDS labels, LEF, CDL and Liberty are one set, and the Liberty area is the
-          LEF's.
-access    One set of mcon landings, one for each signal pin, with each mcon inside the pin's li1 and centred on
-          a met1 track from 0.555 um to 2.775 um, at an x on the grid. The landings keep 0.14 um met1 spacing
-          to each other and to the rest of the cell's met1.
-edges     The left and right edges, in N and FS, show the template's rails and nwell, implants that join one of
-          the three kit edges without overlap or gap, and nothing else within half a spacing of the side.
-pairs     Each ordered pair, side by side in N and FS rows and stacked across a shared rail at each overlapping
-          site offset, has continuous rails and nwell, no nsdm over psdm, all diffusion inside its own implant,
-          and no virtual rail meeting a shape of the other cell.
-rails     No extracted net carries both a virtual rail and VPWR or VGND, and each rail and virtual rail of the
-          manifest labels some net.
-taps      In a placed block, all diffusion lies within 15 um of a tap of the same well.
-========  ====================================================================================================
+          merging. The ports of the GDS labels, LEF, CDL and Liberty are one set, and the Liberty area is
+          the LEF's.
+access    One set of mcon landings, one for each signal pin, with each mcon inside the pin's li1 and centred
+          on a met1 track from 0.555 um to 2.775 um, at an x on the grid. The landings keep 0.14 um met1
+          spacing to each other and to the rest of the cell's met1.
+edges     (planned) The left and right edges, in N and FS, show the template's rails and nwell, implants that
+          join one of the three kit edges without overlap or gap, and nothing else within half a spacing of
+          the side.
+pairs     (planned) Each ordered pair, side by side in N and FS rows and stacked across a shared rail at each
+          overlapping site offset, has continuous rails and nwell, no nsdm over psdm, all diffusion inside its
+          own implant, and no virtual rail meeting a shape of the other cell.
+rails     (planned) No extracted net carries both a virtual rail and VPWR or VGND, and each rail and virtual
+          rail of the manifest labels some net.
+taps      (planned) In a placed block, all diffusion lies within 15 um of a tap of the same well.
+========  ============================================================================================
 
 Grid
 ----
@@ -247,6 +261,63 @@ The hs library labels some pins on met1 only. Their LEF pins are met1 straps tha
 the pin is reached on its met1, but the rule finds no li1 for it and fails it. This is a limit of the rule, not a
 fault of those cells.
 
+The hs library
+--------------
+
+``make qa-hs`` ran the four cell rules on all 390 cells of sky130_fd_sc_hs. Our five cells give no finding in
+``make qa``. The kit's cells give these findings (``build/hushqa/sky130_fd_sc_hs/summary.txt``, run of
+``make qa-hs`` at the commit that added this table).
+
+======  ======  ======  ========  =======
+rule    passed  failed  findings  not run
+======  ======  ======  ========  =======
+grid    390     0       0         0
+sites   390     0       0         0
+views   0       386     1970      4
+access  332     43      45        15
+======  ======  ======  ========  =======
+
+Each kind of finding was looked at on the layout of an example cell.
+
+==========================================  =====  ====================================================================
+finding                                     count  what it is
+==========================================  =====  ====================================================================
+views: VPB and VNB extra in the LEF          768   The kit's LEF draws the body ports as 0.25 um met1 squares, while
+                                                   its GDS labels them on the wells only (a2111o_1). An oddity of the
+                                                   kit's cells.
+views: met1 in the LEF and not the GDS       770   The same squares reach 0.005 um past the 0.245 um half-rail
+                                                   (a2111o_1, 0.000 to 0.250 by 0.245 to 0.250). An oddity of the
+                                                   kit's cells.
+views: li1 of the LEF and GDS differ         414   In 15 cells (the reset flops, decap_4 and decap_8) the LEF OBS or
+                                                   PIN li1 does not follow the GDS, for example dfrbp_2 at 1.645 to
+                                                   1.975 by 0.350 to 0.465. An oddity of the kit's cells.
+views: li1 pin metal the GDS lacks            15   In 9 cells, mostly the CLK pins of the reset flops (dfrbp_1 CLK at
+                                                   1.810 to 2.045 by 1.640 to 1.695). The same oddity as above.
+views: VPB pin metal the GDS lacks             2   tapvgnd_1 and tapvgnd2_1 label VPB on a met1 pad, and their LEF PIN
+                                                   VPB also holds the square on the VPWR rail. An oddity of the kit's
+                                                   cells.
+views: Liberty area differs                    1   diode_2 gives 2.5024 um2 where its LEF is 0.96 by 3.33 um
+                                                   (3.1968 um2). An oddity of the kit's Liberty.
+access: pin labelled on met1 only             44   In 42 cells (SET_B, RESET_B and some outputs of the large
+                                                   inverters) the pin is a met1 strap joining li1 islands, so the pin
+                                                   is reached on its own met1. A limit of the rule, which looks only for
+                                                   landings on li1, and an open item of the kit.
+access: every landing too close to met1        1   xor3_1 B holds an mcon on the 1.665 um track only, under a met1
+                                                   route of another net, so no pad can be placed. An oddity of the
+                                                   kit's cell.
+==========================================  =====  ====================================================================
+
+The CDL comparison of the views rule was not run on any hs cell, because the platform ships no CDL for
+sky130_fd_sc_hs, and the Liberty comparisons were not run on its 13 spacer and tap cells. Four tap cells have no
+other views finding, so their views verdict is not run. The access rule was not run on the 15 decap, fill,
+fill_diode and tap cells, which have no signal pins. Grid read 284,156 GDS vertices and 127,016 LEF coordinates of
+the hs library and found none off the grid. Labels are not judged, and 1,554 of the 5,248 hs labels lie 3 nm off
+the grid in y, at the middle of the rail pins.
+
+``make qa-hs`` took 3.3 s to 5.6 s of wall time on 8 cores and 5.6 s to 6.4 s on two (``taskset -c 0,1``), of
+which reading the platform's views took 2.2 s to 4.3 s, most of it the scan of the 72 MB Liberty. The times were
+taken on this machine while other work ran, which is why they spread.
+
 Edges
 -----
 
@@ -316,7 +387,15 @@ block yet, because there is none. Without a placed block the rule will be listed
 Tests
 -----
 
-Each rule will get a case just past each of its limits, unequal values in both orders wherever it picks a worst,
-and a missing or garbled input, which must fail. The two cases of the review geometry above will become test
-inputs. The notched cell stacked under an FS cell must fail pairs, and the two pins 0.17 um apart must fail access.
-Each kind of distance or count that the kit reports will be compared at one point with a hand calculation.
+Each of the four cell rules has a case just past each of its limits, unequal values in both orders wherever it
+picks a worst or counts, and a missing or garbled input, which must fail. The readers are tested on a missing and a
+garbled GDS, LEF, CDL and Liberty, on a cell absent from one view, and on a template naming the kit nokit, each of
+which stops the run with one line naming the file. Each kind of count or distance that these rules report is
+compared at one point with a hand calculation (the width of srinv_1 in sites, a count of off-grid vertices, the area
+of srinv_1 and the landing of its A). The rules still to come will get the same cases, and the notched cell stacked
+under an FS cell of the Pairs section will become a test input that must fail pairs.
+
+The fault of a pin moved off its li1 track in the GDS but not in the LEF is a ``[[fault]]`` entry of the sign-off
+configuration. Its build step (``tests/faults/move_pin.py``) moves the li1 and label of srinv_1's A one li1 pitch
+(0.48 um) to the left in ``build/gds``, and ``make qa`` must then fail on the views rule. The access rule reads the
+GDS alone and still finds a landing for the moved pin, so it passes.

@@ -299,7 +299,7 @@ def test_platform_source_reads_every_view(kit):
 def test_platform_physical_cells_without_liberty_are_listed(kit, name, kind):
     cell = inputs.cell_input(platform(kit), name)
     assert cell.liberty is None
-    assert cell.absent["liberty"] == f"{name} is a physical-only cell (CLASS {kind}) with no Liberty"
+    assert cell.absent["liberty"] == f"a physical-only cell (CLASS {kind}) has no Liberty"
 
 
 def test_platform_logic_cell_without_liberty_stops(kit):
@@ -371,8 +371,7 @@ def test_kit_platform_source_on_the_real_files():
     # 1.44 um x 3.33 um = 4.7952 um2
     assert [liberty.area for liberty in inverter.liberty] == [4.7952]
     tap = inputs.cell_input(source, "sky130_fd_sc_hs__tapvpwrvgnd_1")
-    assert tap.absent["liberty"] == ("sky130_fd_sc_hs__tapvpwrvgnd_1 is a physical-only cell (CLASS CORE WELLTAP) "
-                                     "with no Liberty")
+    assert tap.absent["liberty"] == "a physical-only cell (CLASS CORE WELLTAP) has no Liberty"
 
 
 @needs_platform

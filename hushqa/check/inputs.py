@@ -181,7 +181,7 @@ def cell_input(source, name):
     absent = dict(source.absent)
     liberty = source.liberty.get(name) if source.liberty is not None else None
     if source.liberty is not None and liberty is None:
-        absent["liberty"] = f"{name} is a physical-only cell (CLASS {source.lef[name].kind}) with no Liberty"
+        absent["liberty"] = f"a physical-only cell (CLASS {source.lef[name].kind}) has no Liberty"
     cdl_path, cdl_ports = source.cdl[name] if source.cdl is not None else (None, None)
     return CellInput(name, source.library, str(path), found, cell, source.lef[name], cdl_path, cdl_ports, liberty,
                      source.entries.get(name), absent)
