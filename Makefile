@@ -92,7 +92,8 @@ BLOCK = build/block
 BLOCK_TOP = hushqa_parity8
 BLOCK_THREADS ?= 4
 PLATFORM_DIR = $(FLOW_HOME)/platforms/sky130hs
-BLOCK_FILES := $(BLOCK)/block.odb $(BLOCK)/block.def $(BLOCK)/block.spef $(BLOCK)/placed.odb $(BLOCK)/block.gds
+BLOCK_FILES := $(BLOCK)/block.odb $(BLOCK)/block.def $(BLOCK)/block.spef $(BLOCK)/placed.odb $(BLOCK)/placed.def \
+  $(BLOCK)/block.gds
 BLOCK_SOURCES := $(wildcard block/*) hushqa/block.py cells/library.toml template/sky130hs.toml
 
 $(BLOCK_FILES) &: $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS) $(VERILOG) | $(VENV)/.installed
@@ -120,10 +121,14 @@ $(BLOCK_FILES) &: $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS) $(VERILOG) | $(VENV)/.i
 
 block: $(BLOCK_FILES)
 
-# The kit's rules on our library, from the built layouts and the committed views, where every finding fails,
-# and on the platform's hs library, where findings are counted. Reports go to build/hushqa/LIBRARY/.
-qa: $(GDS) | $(VENV)/.installed
-	$(TIMED) qa $(HUSHQA) check --library hushqa_hs
+# the taps tests read the placed block
+pytest: $(BLOCK_FILES)
+
+# The kit's rules on our library, from the built layouts, the committed views and the placed block, where every
+# finding fails, and on the platform's hs library, where findings are counted. Reports go to build/hushqa/LIBRARY/.
+qa: $(GDS) $(BLOCK_FILES) | $(VENV)/.installed
+	$(TIMED) qa $(HUSHQA) check --library hushqa_hs --block $(BLOCK)/placed.def --block-gds $(BLOCK)/block.gds \
+	  --block-top $(BLOCK_TOP)
 
 qa-hs: | $(VENV)/.installed
 	$(TIMED) qa-hs $(HUSHQA) check --library sky130_fd_sc_hs

@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import os
 import pathlib
 import re
 import shutil
@@ -20,6 +21,7 @@ from hushqa.views.verilog import ModelError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KINDS = ("gds", "lef")
+CELLS_SHOWN = 20
 
 
 def load_families(cells_dir):
@@ -205,7 +207,7 @@ def cmd_verilog(args):
 
 
 def cmd_check(args):
-    """Run the kit's cell rules over one library and write its reports. Findings fail our own library only."""
+    """Run the kit's rules over one library and write its reports. Findings fail our own library only."""
     from hushqa.check import inputs, report, run
 
     started = time.monotonic()
@@ -215,14 +217,32 @@ def cmd_check(args):
     else:
         source = inputs.platform_source(args.template, args.library)
     read_seconds = time.monotonic() - started
-    results, seconds = run.run(source, args.jobs or None)
+
+    # the placed block's masters: our layouts and the platform's tap and fill cells
+    kit_library = source.row["taps"]["master"].split("__")[0]
+    platform_gds = pathlib.Path(os.environ.get("FLOW_HOME", "")) / "platforms" / source.row["kit"]["platform"] / \
+        "gds" / f"{kit_library}.gds"
+    masters = sorted({str(path) for path in source.gds.values()}) + [str(platform_gds)]
+    outcome = run.check_library(source, args.jobs or None, args.block, masters)
+    results = outcome.results
     jobs = max(1, min(args.jobs or run.free_cores(), len(source.cells)))
+
     out = pathlib.Path(args.out) / source.library
     report.write_cells(out, source.library, source, results)
+    report.write_pairs(out, source.library, outcome.pairs)
+    if outcome.block is not None:
+        report.write_block(out, source.library, outcome.block, args.block, args.block_gds, args.block_top)
     text, total, skipped = report.summary(source.library, results, run.RULES, time.monotonic() - started, jobs,
-                                          read_seconds)
+                                          read_seconds, outcome.pairs, outcome.block, outcome.seconds)
     (out / "summary.txt").write_text(text)
-    print(text, end="")
+
+    # the console gets the head of the cell list; summary.txt has all of it
+    shown = text.splitlines()
+    if "findings by cell:" in shown:
+        head = shown.index("findings by cell:") + 1 + CELLS_SHOWN
+        if len(shown) > head:
+            shown = shown[:head] + [f"  ... {len(shown) - head} more cells in {out / 'summary.txt'}"]
+    print("\n".join(shown))
     print(f"reports in {out}")
     if source.own and (total or skipped):
         for name, verdicts in results.items():
@@ -230,6 +250,9 @@ def cmd_check(args):
                        if verdict.status != "pass"]
             if failing:
                 print(f"hushqa check: {name} fails {', '.join(failing)}", file=sys.stderr)
+        if outcome.block is not None and outcome.block.status != "pass":
+            print(f"hushqa check: the placed block fails taps" + (" (not run)" if outcome.block.status == "not run"
+                                                                   else ""), file=sys.stderr)
         print(f"hushqa check: {source.library} has {total} findings and {skipped} rule verdicts not run",
               file=sys.stderr)
         return 1
@@ -272,6 +295,9 @@ def main(argv=None):
     check.add_argument("--lib", default="views/lib")
     check.add_argument("--template", default="template/sky130hs.toml", help="the row template of a platform library")
     check.add_argument("--out", default="build/hushqa")
+    check.add_argument("--block", default="build/block/placed.def", help="the placed block of our library (DEF)")
+    check.add_argument("--block-gds", default="build/block/block.gds", help="the block's GDS, for its markers")
+    check.add_argument("--block-top", default="hushqa_parity8")
     check.add_argument("--jobs", type=int, default=0, help="cells checked side by side (default: free cores)")
     check.set_defaults(func=cmd_check)
     args = parser.parse_args(argv)

@@ -15,15 +15,28 @@ CELL = "hushqa_hs__srinv_1"
 needs_build = pytest.mark.skipif(not (BUILT / f"{CELL}.gds").is_file(), reason=f"{BUILT} holds no {CELL}.gds")
 
 
-def rules(monkeypatch, verdicts):
-    """Stand-in rules that give fixed verdicts, by rule and cell."""
+def rules(monkeypatch, verdicts, block=None):
+    """Stand-in rules that give fixed verdicts, by rule and cell, and the taps verdict of the block."""
     def module(name):
         def check(cell, row):
             found = verdicts(name, cell.name)
             if isinstance(found, Exception):
                 raise found
             return found
-        return types.SimpleNamespace(check=check)
+
+        def pairs(source, jobs):
+            found = {cell: verdicts("pairs", cell) for cell in source.cells}
+            for verdict in found.values():
+                if isinstance(verdict, Exception):
+                    raise verdict
+            return types.SimpleNamespace(verdicts=found, rows=["row of a failing class"],
+                                         counts={"left_classes": 2, "right_classes": 3}, seconds=0.0)
+
+        def check_block(def_path, row, masters):
+            if isinstance(block, Exception):
+                raise block
+            return block or passed("taps", ["worst 14.1 um"])
+        return types.SimpleNamespace(check=check, run=pairs, check_block=check_block, masters=lambda paths: paths)
     monkeypatch.setattr(run, "rule_module", module)
 
 
@@ -54,7 +67,9 @@ def one_cell(path, name):
 
 
 def own_args(tmp_path, *extra):
-    return ["check", "--manifest", str(ROOT / "cells" / "library.toml"), "--cells", str(ROOT / "cells"),
+    block = tmp_path / "placed.def"
+    block.touch()
+    return ["check", "--block", str(block), "--block-gds", str(tmp_path / "block.gds"), "--manifest", str(ROOT / "cells" / "library.toml"), "--cells", str(ROOT / "cells"),
             "--gds", str(BUILT), "--lef", str(ROOT / "views" / "lef"), "--lib", str(ROOT / "views" / "lib"),
             "--out", str(tmp_path / "out"), *extra]
 
@@ -184,3 +199,67 @@ def test_a_capped_verdict_counts_every_finding():
     places = [Place(0, 0, 1, 1, "x")] * 2
     assert Verdict("grid", FAIL, places, count=60).findings == 60
     assert Verdict("grid", FAIL, places, count=1).findings == 2
+
+
+@needs_build
+def test_check_fails_our_library_without_a_placed_block(tmp_path, monkeypatch, capsys):
+    rules(monkeypatch, lambda rule, name: passed(rule))
+    args = own_args(tmp_path, "--jobs", "1")
+    args[args.index("--block") + 1] = str(tmp_path / "none.def")
+    assert cli.main(args) == 1
+    captured = capsys.readouterr()
+    assert "hushqa check: the placed block fails taps (not run)" in captured.err
+    assert f"taps on the placed block: not run, {tmp_path / 'none.def'} does not exist" in captured.out
+
+
+@needs_build
+def test_check_fails_our_library_on_a_taps_finding_and_writes_its_markers(tmp_path, monkeypatch, capsys):
+    block = failed("taps", [Place(10.0, 2.0, 10.5, 2.5, "diffusion 15.2 um from an n-tap")], ["worst 15.2 um"])
+    rules(monkeypatch, lambda rule, name: passed(rule), block)
+    assert cli.main(own_args(tmp_path, "--jobs", "1")) == 1
+    captured = capsys.readouterr()
+    assert "taps on the placed block: fail, 1 finding\n  worst 15.2 um" in captured.out
+    assert "hushqa check hushqa_hs: 5 cells, 1 findings" in captured.out
+    markers = rdb.ReportDatabase("")
+    markers.load(str(tmp_path / "out" / "hushqa_hs" / "block.lyrdb"))
+    assert markers.top_cell_name == "hushqa_parity8" and markers.num_items() == 1
+
+
+@needs_build
+@pytest.mark.parametrize("broken", ["pairs", "taps"])
+def test_a_library_rule_that_crashes_fails(tmp_path, monkeypatch, capsys, broken):
+    error = RuntimeError("boom")
+    rules(monkeypatch, lambda rule, name: error if rule == broken else passed(rule),
+          error if broken == "taps" else None)
+    assert cli.main(own_args(tmp_path, "--jobs", "1")) == 1
+    text = (tmp_path / "out" / "hushqa_hs" / "summary.txt").read_text()
+    assert "crashed" in (tmp_path / "out" / "hushqa_hs" / (f"{CELL}.txt" if broken == "pairs" else "block.txt")
+                         ).read_text()
+    assert text.startswith(f"hushqa check hushqa_hs: 5 cells, {5 if broken == 'pairs' else 1} findings")
+
+
+@needs_build
+def test_a_pairs_rule_that_leaves_out_a_cell_fails_it(tmp_path, monkeypatch, capsys):
+    rules(monkeypatch, lambda rule, name: None if (rule, name) == ("pairs", CELL) else passed(rule))
+    assert cli.main(own_args(tmp_path, "--jobs", "1")) == 1
+    assert f"{CELL} fails pairs" in capsys.readouterr().err
+
+
+@needs_build
+def test_the_pair_rows_and_counts_are_reported(tmp_path, monkeypatch, capsys):
+    rules(monkeypatch, lambda rule, name: passed(rule))
+    assert cli.main(own_args(tmp_path, "--jobs", "1")) == 0
+    assert "pairs: left classes 2, right classes 3" in capsys.readouterr().out
+    assert (tmp_path / "out" / "hushqa_hs" / "pairs.txt").read_text().endswith("row of a failing class\n")
+
+
+@needs_build
+def test_the_console_shows_the_head_of_the_cell_list(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "CELLS_SHOWN", 2)
+    rules(monkeypatch, lambda rule, name: failed(rule, []) if rule == "grid" else passed(rule))
+    assert cli.main(own_args(tmp_path, "--jobs", "1")) == 1
+    out = capsys.readouterr().out
+    assert "  ... 3 more cells in " in out
+    assert len([line for line in out.splitlines() if line.startswith("  hushqa_hs__")]) == 2
+    summary = (tmp_path / "out" / "hushqa_hs" / "summary.txt").read_text()
+    assert len([line for line in summary.splitlines() if line.startswith("  hushqa_hs__")]) == 5

@@ -59,9 +59,23 @@ def write_cells(out, library, source, results):
         markers(library, name, gds_path, verdicts).save(str(out / f"{name}.lyrdb"))
 
 
-def summary(library, results, rules, seconds, jobs, inputs_seconds):
-    """The summary's text: findings by rule and by cell, the rules not run with their reasons, and the wall
-    time."""
+def write_pairs(out, library, pairs):
+    """The pair report: one row for each failing class pair."""
+    rows = list(getattr(pairs, "rows", []) or [])
+    lines = [f"hushqa check: {library} pairs", f"{len(rows)} failing class pairs", ""] + rows
+    (pathlib.Path(out) / "pairs.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_block(out, library, verdict, def_path, gds_path, top):
+    """The block's report and a marker database that opens on the block's GDS."""
+    out = pathlib.Path(out)
+    (out / "block.txt").write_text(cell_text(library, f"placed block {def_path}", gds_path, [verdict]))
+    markers(library, top, gds_path, [verdict]).save(str(out / "block.lyrdb"))
+
+
+def summary(library, results, rules, seconds, jobs, inputs_seconds, pairs=None, block=None, times=None):
+    """The summary's text: findings by rule and by cell, the rules not run with their reasons, the pair and
+    class counts, the block's taps verdict, and the wall time."""
     by_rule = {rule: {"cells": 0, "findings": 0, "not_run": collections.Counter(), "passed": 0} for rule in rules}
     by_cell = []
     for name, verdicts in results.items():
@@ -83,13 +97,25 @@ def summary(library, results, rules, seconds, jobs, inputs_seconds):
 
     total = sum(entry["findings"] for entry in by_rule.values())
     skipped = sum(sum(entry["not_run"].values()) for entry in by_rule.values())
+    if block is not None:
+        total += block.findings
+        skipped += block.status == NOT_RUN
+    parts = ", ".join(f"{name} {value:.1f} s" for name, value in (times or {}).items())
     lines = [f"hushqa check {library}: {len(results)} cells, {total} findings, {skipped} rule verdicts not run",
-             f"wall time {seconds:.1f} s on {jobs} jobs (inputs read in {inputs_seconds:.1f} s)", "",
+             f"wall time {seconds:.1f} s on {jobs} jobs (inputs read in {inputs_seconds:.1f} s"
+             + (f", {parts}" if parts else "") + ")", "",
              f"{'rule':<8} {'passed':>7} {'failed':>7} {'findings':>9} {'not run':>8}"]
     for rule in rules:
         entry = by_rule[rule]
         lines.append(f"{rule:<8} {entry['passed']:>7} {entry['cells']:>7} {entry['findings']:>9} "
                      f"{sum(entry['not_run'].values()):>8}")
+    if block is not None:
+        status = {PASS: "pass", NOT_RUN: f"not run, {block.reason}",
+                  FAIL: f"fail, {block.findings} finding{'s' if block.findings != 1 else ''}"}[block.status]
+        lines += ["", f"taps on the placed block: {status}"] + [f"  {line}" for line in block.lines]
+    counts = getattr(pairs, "counts", None)
+    if counts:
+        lines += ["", "pairs: " + ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in counts.items())]
     reasons = [(rule, reason, count) for rule in rules for reason, count in by_rule[rule]["not_run"].most_common()]
     if reasons:
         lines += ["", "not run:"]

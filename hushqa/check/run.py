@@ -3,13 +3,18 @@
 import importlib
 import multiprocessing
 import os
+import pathlib
 import time
 import traceback
+from dataclasses import dataclass, field
 
-from . import FAIL, NOT_RUN, CheckError, Verdict
+from . import FAIL, NOT_RUN, CheckError, Verdict, not_run
 from . import inputs
 
-RULES = ("grid", "sites", "views", "access")
+CELL_RULES = ("grid", "sites", "views", "access")
+LIBRARY_RULES = ("pairs",)
+RULES = CELL_RULES + LIBRARY_RULES
+BLOCK_RULE = "taps"
 
 _SOURCE = None
 
@@ -18,7 +23,7 @@ def rule_module(name):
     return importlib.import_module(f"hushqa.check.{name}")
 
 
-def check_cell(source, name, rules=RULES):
+def check_cell(source, name, rules=CELL_RULES):
     """The verdicts of one cell. A rule that raises is a failed verdict that says so, never a pass."""
     cell = inputs.cell_input(source, name)
     verdicts = []
@@ -28,9 +33,7 @@ def check_cell(source, name, rules=RULES):
         except CheckError:
             raise
         except Exception as error:
-            last = traceback.extract_tb(error.__traceback__)[-1]
-            verdict = Verdict(rule, FAIL, reason=f"the rule crashed: {type(error).__name__}: {error} "
-                                                 f"({os.path.basename(last.filename)}:{last.lineno})")
+            verdict = _crashed(rule, error)
         if not isinstance(verdict, Verdict) or verdict.rule != rule:
             verdict = Verdict(rule, FAIL, reason=f"the rule gave {verdict!r}, not a verdict of {rule}")
         verdicts.append(verdict)
@@ -51,9 +54,15 @@ def free_cores():
         return os.cpu_count() or 1
 
 
+def _crashed(rule, error):
+    last = traceback.extract_tb(error.__traceback__)[-1]
+    return Verdict(rule, FAIL, reason=f"the rule crashed: {type(error).__name__}: {error} "
+                                      f"({os.path.basename(last.filename)}:{last.lineno})")
+
+
 def run(source, jobs=None):
-    """{cell: [Verdict]} in the order of source.cells, and the wall time in s. The first unreadable input stops
-    the run with its CheckError."""
+    """{cell: [Verdict]} of the cell rules in the order of source.cells, and the wall time in s. The first
+    unreadable input stops the run with its CheckError."""
     global _SOURCE
     started = time.monotonic()
     jobs = max(1, min(jobs or free_cores(), len(source.cells)))
@@ -77,9 +86,54 @@ def run(source, jobs=None):
     return ordered, time.monotonic() - started
 
 
-def findings(verdicts):
-    return sum(verdict.findings for verdict in verdicts)
+@dataclass
+class LibraryOutcome:
+    results: dict
+    pairs: object = None
+    block: Verdict = None
+    seconds: dict = field(default_factory=dict)
 
 
-def not_run(verdicts):
-    return [verdict for verdict in verdicts if verdict.status == NOT_RUN]
+def check_library(source, jobs=None, block_def=None, block_masters=()):
+    """The cell rules on every cell, the pairs rule on the library, and on our own library the taps rule on the
+    placed block."""
+    results, cell_seconds = run(source, jobs)
+    seconds = {"cells": cell_seconds}
+
+    # pairs
+    started = time.monotonic()
+    try:
+        outcome = rule_module("pairs").run(source, jobs)
+        verdicts = outcome.verdicts
+    except CheckError:
+        raise
+    except Exception as error:
+        outcome = None
+        verdicts = {name: _crashed("pairs", error) for name in results}
+    seconds["pairs"] = time.monotonic() - started
+    for name, found in results.items():
+        verdict = verdicts.get(name)
+        if not isinstance(verdict, Verdict) or verdict.rule != "pairs":
+            verdict = Verdict("pairs", FAIL, reason=f"the pairs rule gave {verdict!r} for {name}, not a verdict")
+        found.append(verdict)
+
+    # taps on the placed block
+    block = None
+    if source.own:
+        started = time.monotonic()
+        if block_def is None:
+            block = not_run(BLOCK_RULE, "no placed block was given")
+        elif not pathlib.Path(block_def).is_file():
+            block = not_run(BLOCK_RULE, f"{block_def} does not exist, so there is no placed block")
+        else:
+            try:
+                taps = rule_module("taps")
+                block = taps.check_block(block_def, source.row, taps.masters(list(block_masters)))
+            except CheckError:
+                raise
+            except Exception as error:
+                block = _crashed(BLOCK_RULE, error)
+            if not isinstance(block, Verdict) or block.rule != BLOCK_RULE:
+                block = Verdict(BLOCK_RULE, FAIL, reason=f"the taps rule gave {block!r}, not a verdict")
+        seconds["block"] = time.monotonic() - started
+    return LibraryOutcome(results, outcome, block, seconds)
