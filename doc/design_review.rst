@@ -9,7 +9,7 @@ what is still missing.
 The figures in the failing cases are the ones that the reviews found. Where the project has since reproduced a
 figure, the last column names the command that did it. No command in this repository reproduces the others: the
 levels of cases 1 and 2, the OpenROAD results of cases 3 and 4 (the resizer messages, the 14.1 um tap distance and
-the placement of the stand-ins for srwldrv_1), the pin count of case 5, the 390 off-grid cells of case 8, the run
+the placement of the stand-ins for srwldrv_1), the pin count of case 5 (561 of 1,630 at x = 0, for a rule that is not the one built), the 390 off-grid cells of case 8, the run
 times and sizes of cases 9 and 10, and the load and leakage of case S1.
 
 .. list-table::
@@ -80,10 +80,12 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - Access is judged on the horizontal met1 tracks only (y = 0.185 + 0.37 k, from 0.555 um to 2.775 um) at
        any x on the grid, with the landing clear of other met1.
      - The template holds the access range 0.555 um to 2.775 um, which
-       ``.venv/bin/python -m pytest tests/test_template.py`` reads back. The access rule itself is not built
-       yet, and no work is planned for it yet. In both cells A, SLP and SLPB hold their li1 pads on the
-       1.295 um track, at least 0.68 um apart (as the committed LEF views show), and Y runs along its strip,
-       which the rule will judge once it is built.
+       ``.venv/bin/python -m pytest tests/test_template.py`` reads back. The access rule of ``hushqa check``
+       judges the horizontal tracks only, at any x on the grid. ``tests/test_check_access.py`` passes
+       sky130_fd_sc_hs__inv_1, fails a pin 5 nm short of holding a centred mcon on its track and passes one that
+       just fits, and compares srinv_1's A landing (2.390 um, 1.295 um) with the hand figure. ``make qa-hs``
+       fails 45 of the hs signal pins in 43 cells, 44 of them because they are labelled on met1 only, a limit
+       of the rule that stands on the pending list (Kit rules, section The hs library).
    * - 6
      - Joining diff through licon to li1 makes the VPWR and VVPWR contacts of one sleep device a single net.
        The rails rule then fails each clean cell and can't tell the strap fault apart.
@@ -142,8 +144,11 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - medium
      - The views rule holds the port sets of the GDS labels, LEF, CDL and Liberty equal, and the Liberty area
        to the LEF's. An unreadable file stops the run with its name.
-     - Not built yet, and no work is planned for it yet. A garbled CDL and a Liberty missing a pin must each
-       fail.
+     - The views rule of ``hushqa check`` holds the port sets of the GDS labels, the LEF, the CDL and every
+       Liberty file equal, and the Liberty area to the LEF's within 0.0001 um2. ``tests/test_check_views.py``
+       fails a Liberty missing a pin and a CDL missing a port, and ``tests/test_check_inputs.py`` and
+       ``tests/test_check_readers.py`` stop the run, naming the file, on a missing or garbled GDS, LEF, CDL and
+       Liberty.
    * - S1
      - The retention rows read Y 10 ns after the mode change and can't tell a driven level from stored charge.
        srinv_1 at ss with Y at 1.6 V and about 8 fF of load, put into deep sleep instead of retain 1, stays near
@@ -180,6 +185,8 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - medium
      - Access requires one choice of landings, one per signal pin, that keep met1 spacing to each other as well
        as to the rest of the cell's met1.
-     - Not built yet, and no work is planned for it yet. The rule is written into Kit rules, section Access, and
-       the case stands on the pending list. ``python3 benches/study/review_geometry.py`` finds one met1 spacing
-       marker between the two landings. Our cells keep their pins at least 0.68 um apart on the 1.295 um track.
+     - The access rule of ``hushqa check`` looks for one choice of landings, one per signal pin.
+       ``tests/test_check_access.py`` fails the two pins 0.17 um apart and passes them 0.20 um apart, where the
+       pads leave exactly 0.14 um. ``python3 benches/study/review_geometry.py`` finds one met1 spacing marker
+       between the two landings of the failing case. No hs cell fails for pins that can't be placed together
+       (``make qa-hs``).
