@@ -19,7 +19,8 @@ LAYER_MAP = "sky130hs.lyt"
 GDS = "gds/sky130_fd_sc_hs.gds"
 SOURCES = (CONFIG, TECH_LEF, CELL_LEF, TRACKS, TAPCELL, LAYER_MAP, GDS)
 
-SECTIONS = ("kit", "row", "tracks", "rails", "nwell", "edges", "outline", "taps", "widest", "access", "layers")
+SECTIONS = ("kit", "row", "tracks", "rails", "nwell", "edges", "outline", "taps", "widest", "access", "spacing",
+            "layers")
 
 # kinds of template value
 NUMBER = "a number"
@@ -48,6 +49,8 @@ KEYS = {
     "widest": {"inner_sites": INTEGER, "inner_width": NUMBER, "end_sites": INTEGER, "end_width": NUMBER},
     "access": {"mcon_size": NUMBER, "enclosure_side": NUMBER, "enclosure_end": NUMBER, "met1_width": NUMBER,
                "met1_spacing": NUMBER},
+    "spacing": {name: NUMBER for name in ("nwell", "difftap", "poly", "nsdm", "psdm", "npc", "lvtn", "hvtp", "licon1",
+                                          "li1", "mcon", "met1")},
 }
 
 # layers that the drawing and the LEF writer put shapes on
@@ -62,6 +65,12 @@ CHOSEN = {"kit.pdk", "kit.platform", "edges.logic.cell"}
 PLATFORM_LAYER = {"areaid.sc": "areaid.standardc"}
 
 TOLERANCE = 1e-6
+
+# The spacing of each [spacing] key is the rule of this name in the PDK's KLayout deck.
+DECK = "libs.tech/klayout/drc/{pdk}_mr.drc"
+DECK_RULES = {"nwell": "nwell.2a", "difftap": "difftap.3", "poly": "poly.2", "nsdm": "nsdm.1", "psdm": "psdm.1",
+              "npc": "npc.2", "lvtn": "lvtn.2", "hvtp": "hvtp.2", "licon1": "licon.2", "li1": "li.3", "mcon": "ct.2",
+              "met1": "m1.2"}
 
 
 class TemplateError(Exception):
@@ -312,6 +321,10 @@ def read_platform(platform_dir, pdk_dir, logic_cell):
     # latch-up rule of the PDK
     for value, source in _latchup(Path(pdk_dir)):
         add("taps.latchup", value, source)
+
+    # spacing rules of the PDK
+    for key, value, source in deck_spacings(Path(pdk_dir)):
+        add(f"spacing.{key}", value, source)
     return readings
 
 
@@ -481,6 +494,19 @@ def _latchup(pdk_dir):
     if not rules:
         raise TemplateError(f"{path}: no LU.2 or LU.3 latch-up rule")
     return [(_number(value, str(path), rule), f"{path} ({rule})") for value, rule in rules]
+
+
+def deck_spacings(pdk_dir):
+    """(key, spacing, source) of each rule of DECK_RULES, from every line of the deck that outputs it."""
+    path = pdk_dir / DECK.format(pdk=pdk_dir.name)
+    text = _text(path)
+    found = []
+    for key, rule in DECK_RULES.items():
+        lines = re.findall(rf"^\s*\S+?\.space\(([^,)]*),\s*euclidian\)\.output\(\"{re.escape(rule)}\"", text, re.M)
+        if not lines:
+            raise TemplateError(f"{path}: no space rule {rule}")
+        found += [(key, _number(value, str(path), rule), f"{path} ({rule})") for value in lines]
+    return found
 
 
 # platform GDS

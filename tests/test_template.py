@@ -156,6 +156,76 @@ def test_mcon_landing_changed_in_technology_lef(platform, tmp_path, name, patter
     assert value in mismatches[0].platform
 
 
+# spacing rules of the PDK's KLayout deck
+
+def pdk_copy(tmp_path):
+    """The PDK files that the read-back uses, copied to tmp_path/sky130A."""
+    real = template.kit_dir(REAL["kit"]["pdk"])
+    folder = tmp_path / real.name
+    for name in (f"libs.tech/magic/{real.name}.tech", template.DECK.format(pdk=real.name)):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(real / name, folder / name)
+    return folder
+
+
+def deck_readback(platform, folder):
+    readings = template.read_platform(platform, folder, REAL["edges"]["logic"]["cell"])
+    return template.compare(REAL, readings)
+
+
+def edit_deck(folder, pattern, replacement):
+    path = folder / template.DECK.format(pdk=folder.name)
+    text, count = re.subn(pattern, replacement, path.read_text())
+    assert count
+    path.write_text(text)
+    return path
+
+
+def test_spacings_of_the_deck():
+    spacings = {key: value for key, value, _ in template.deck_spacings(template.kit_dir(REAL["kit"]["pdk"]))}
+    assert spacings == REAL["spacing"]
+    assert spacings["nwell"] == 1.27 and spacings["met1"] == 0.14
+
+
+@pytest.mark.parametrize("key, pattern, replacement, value", [
+    ("nwell", r"nwell\.space\(1\.27,", "nwell.space(1.275,", 1.275),
+    ("poly", r"space\(0\.21, euclidian\)\.output\(\"poly\.2\"", 'space(0.205, euclidian).output("poly.2"', 0.205),
+    ("mcon", r"mcon\.space\(0\.19,", "mcon.space(0.195,", 0.195),
+])
+def test_spacing_changed_in_deck(platform, tmp_path, key, pattern, replacement, value):
+    folder = pdk_copy(tmp_path)
+    edit_deck(folder, pattern, replacement)
+    mismatches = deck_readback(platform, folder)
+    assert [(m.name, m.platform) for m in mismatches] == [(f"spacing.{key}", value)]
+
+
+def test_spacing_that_disagrees_within_the_deck(platform, tmp_path):
+    # nsdm.1 is written twice, once for each SRAM setting; change one of them
+    folder = pdk_copy(tmp_path)
+    edit_deck(folder, r"(not_sram_nsdm\.not\(areaid_ce\)\.space)\(0\.38,", r"\1(0.385,")
+    mismatches = deck_readback(platform, folder)
+    assert [(m.name, m.platform) for m in mismatches] == [("spacing.nsdm", (0.385, 0.38))]
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"\.output\(\"ct\.2\"", '.output("ct.2x"', "no space rule ct.2"),
+    (r"li_outside_or_touching_areaidce\.space\(0\.17,", "li_outside_or_touching_areaidce.space(0.l7,", "li.3 '0.l7'"),
+])
+def test_garbled_deck(platform, tmp_path, pattern, replacement, message):
+    folder = pdk_copy(tmp_path)
+    path = edit_deck(folder, pattern, replacement)
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: ") + ".*" + re.escape(message)):
+        deck_readback(platform, folder)
+
+
+def test_missing_deck(platform, tmp_path):
+    folder = pdk_copy(tmp_path)
+    path = folder / template.DECK.format(pdk=folder.name)
+    path.unlink()
+    with pytest.raises(TemplateError, match=re.escape(f"{path}: missing")):
+        deck_readback(platform, folder)
+
+
 # derived numbers
 
 def test_tap_pitches_from_distance():

@@ -87,6 +87,23 @@ enclosure_end = 0.06
 met1_width = 0.14
 met1_spacing = 0.14
 
+# Spacing rules of the kit's KLayout deck for the layers that the edges rule
+# reads. A shape within half of its layer's spacing of a cell side would meet
+# a neighbour's shape closer than the rule allows. difftap is diff and tap.
+[spacing]
+nwell = 1.27
+difftap = 0.27
+poly = 0.21
+nsdm = 0.38
+psdm = 0.38
+npc = 0.27
+lvtn = 0.38
+hvtp = 0.38
+licon1 = 0.17
+li1 = 0.17
+mcon = 0.19
+met1 = 0.14
+
 [layers]
 nwell = [64, 20]
 diff = [65, 20]
