@@ -321,12 +321,141 @@ taken on this machine while other work ran, which is why they spread.
 Edges
 -----
 
-A one-cell DRC does not see a neighbour, so each side of the cell will be held to what a neighbour can rely on. The
-side must show the template's met1 and li1 rails and its nwell, and its implants must join one of the three kit
-edges. These differ. Logic cells switch from nsdm to psdm at 1.66 um and fill cells at 1.655 um, while the tap cell
-has psdm from 0.19 um to 1.275 um, no implant up to 2.04 um and nsdm from there to 3.14 um. Any other shape within
-half of its layer's spacing rule of the side is a finding. The rule needs only the GDS and the template, so once
-the inputs are read it will always run.
+A one-cell DRC does not see a neighbour, so the edges rule holds each side of the cell to what a neighbour can
+rely on. The rule is ``hushqa/check/edges.py`` and its tests are in ``tests/test_check_edges.py``. It reads the GDS
+and the row template only. The left side is the left edge of the areaid.sc outline and the right side its right
+edge, and each is judged in N and in FS. FS is the cell mirrored about the middle of the row (y = 1.665 um) and
+judged against the template mirrored the same way, so the VPWR rail lies at y = 0 and the nwell from -0.19 um to
+1.67 um. A side must show:
+
+* the met1 rails (0.49 um) and li1 rails (0.17 um) of the template at full width from the side inwards, to a depth
+  of half the layer's spacing,
+* the nwell from y = 1.66 um to 3.52 um, over the 0.635 um next to the side and over the 0.19 um overhang beyond it,
+* nsdm and psdm whose spans along the side equal one of the three kit edges, drawn up to the side and not past it,
+* and no other shape within half of its layer's spacing of the side.
+
+Two neighbours that each keep half a spacing from the shared side keep the whole spacing between them, so a shape
+exactly half a spacing from the side passes. The spacings are the ``[spacing]`` section of the row template, read
+back from the rule lines of the PDK's KLayout deck (sky130A_mr.drc) by ``tests/test_template.py``.
+
+===========  ===========  =======  ==========  ===============================================================
+key          layers       spacing  deck rule   at the side
+===========  ===========  =======  ==========  ===============================================================
+nwell        nwell        1.27     nwell.2a    the template's well and overhang, nothing else within 0.635 um
+nsdm, psdm   nsdm, psdm   0.38     nsdm.1,     spans of a kit edge, up to the side, no island within 0.19 um
+                                   psdm.1
+npc          npc          0.27     npc.2       anything up to the side, no piece within 0.135 um
+met1         met1         0.14     m1.2        the rails, nothing else within 0.07 um
+li1          li1          0.17     li.3        the rails, nothing else within 0.085 um
+difftap      diff, tap    0.27     difftap.3   nothing within 0.135 um
+poly         poly         0.21     poly.2      nothing within 0.105 um
+licon1       licon1       0.17     licon.2     nothing within 0.085 um
+mcon         mcon         0.19     ct.2        nothing within 0.095 um
+lvtn         lvtn         0.38     lvtn.2      nothing within 0.19 um
+hvtp         hvtp         0.38     hvtp.2      nothing within 0.19 um
+===========  ===========  =======  ==========  ===============================================================
+
+These are the layers of the template with a spacing rule in the deck. The deck also has spacings for dnwell, hvi,
+hvntm, tunm, ncm, rpm, urpm, ldntm, thkox, capm, nsm, pad, the vias and the metals above met1. Neither the hs cells
+nor ours draw any of them, and the template does not name them, so the rule does not read them. The areaid, label
+and pin layers draw no mask and have no spacing.
+
+A few layers need a word. The kit draws npc up to the side in 362 of its 390 cells, at heights that differ from
+cell to cell, and the deck's npc.2 rule asks for npc closer than 0.27 um to be merged. We therefore accept npc that
+reaches the side at any height and fail only npc that stops short of it within 0.135 um or reaches past it. An mcon
+on a rail is not exempt. The template's rail contacts sit on a 0.48 um pitch from x = 0.24 um, 0.155 um from the
+side, so every mcon within 0.095 um of the side is off that pitch and can meet the neighbour's. An nwell overhang
+longer than 0.19 um passes, because between 1.66 um and 3.52 um it lies over the neighbour's own nwell.
+
+The implants of a side are read along a line 1 nm inside it. In N the spans must equal one of these edges of the
+template, and in FS the same edges mirrored.
+
+======  ===============================  ====================================================
+edge    nsdm (y, um)                     psdm (y, um)
+======  ===============================  ====================================================
+logic   -0.19 to 1.66                    1.66 to 3.52
+fill    -0.19 to 1.655                   1.655 to 3.52
+tap     -0.19 to 0.19, 2.04 to 3.14      0.19 to 1.275, 3.14 to 3.52
+======  ===============================  ====================================================
+
+An implant that stops short of the side leaves a gap to the neighbour's, and one that reaches past the side lies
+over the neighbour. A piece of implant that stops short is reported on its own and is left out of the spans, so the
+side usually fails its edge as well.
+
+The report lines name the edge that each side matched in each orientation, for example ``left N: logic kit edge``,
+or ``no kit edge``. Each finding is placed on the part of the shape (or of the missing template shape) near the
+side, in the cell's own coordinates, and the note names the side, the orientation and the layer.
+
+=================================  ================================================================================
+finding                            note (example)
+=================================  ================================================================================
+rail not full width                ``left N: met1 VPWR rail lacks 0.070 x 0.005 um of its 0.49 um width within
+                                   0.070 um of the side``
+nwell missing near the side        ``left N: nwell lacks 0.300 x 0.520 um of the template's well within 0.635 um
+                                   of the side``
+nwell overhang short               ``right N: nwell lacks 0.005 x 1.860 um of the template's 0.19 um overhang
+                                   beyond the side``
+nwell outside the template's well  ``left N: nwell outside the template's well reaches 0.190 um past the side``
+implant or npc past the side       ``left N: nsdm reaches 0.005 um past the side, over the neighbour``
+implant or npc short of the side   ``left N: psdm stops 0.005 um short of the side, within 0.190 um, and leaves a
+                                   gap to the neighbour``
+implants match no kit edge         ``left N: nsdm at y -0.190 to 1.660 and psdm at nothing along the side match
+                                   none of the kit edges (logic, fill, tap)``
+other shape near the side          ``right N: poly lies 0.095 um from the side, within half of its 0.21 um spacing
+                                   (0.105 um)``
+other shape past the side          ``left N: difftap reaches 0.005 um past the side``
+=================================  ================================================================================
+
+N and FS of one side are the same check, because the cell and the template are mirrored together and every test
+of the rule is a distance or an equality of shapes, which a mirror keeps. No cell can differ between the two, so
+every finding appears once in N and once in FS at the same place of the cell, and the tests assert this on every
+case. At most 50 places are listed, and the count covers them all. A cell without a single areaid.sc box has no
+known sides, and the rule is then listed as not run with that reason.
+
+``tests/test_check_edges.py`` builds its cells in klayout.db. A 1.44 um cell with the template's rails, mcons,
+nwell and logic implants passes. Each layer of the table has a square 0.005 um inside half its spacing of either
+side, which fails, and one 0.005 um outside, which passes. The other cases are an implant 0.005 um short of the side
+and 0.005 um past it, an implant island 0.185 um and 0.19 um from the side, an nwell overhang 0.005 um short on
+either side, an nwell starting 0.005 um low or high, each rail 0.005 um narrower for the first 0.2 um of the cell,
+the three kit edges in both orders of left and right, a finding on one side in both orders, the cap on places, a
+cell with no outline or two, and a template without a spacing. The poly case gives a hand check of a distance: poly
+from x = 1.175 um to 1.345 um in the 1.44 um cell lies 1.440 - 1.345 = 0.095 um from the right side, under
+0.21 / 2 = 0.105 um. Our five cells are read from ``build/gds``, and each passes with a logic edge on both sides in
+both orientations. The test is skipped with that reason when the folder is missing.
+
+The rule was run alone on the 390 hs cells with::
+
+    PYTHONPATH=. .venv/bin/python -c "from hushqa.check import inputs, edges; \
+    s = inputs.platform_source('template/sky130hs.toml', 'sky130_fd_sc_hs'); \
+    v = [edges.check(inputs.cell_input(s, n), s.row) for n in s.cells]; \
+    print(sum(x.status == 'fail' for x in v), sum(x.findings for x in v))"
+
+It fails 113 cells with 240 findings, all of one kind: implants that match no kit edge, on 120 sides, each in N
+and FS. The kit's tap and fill cells match the tap and fill edges and 1272 side and orientation pairs match the
+logic edge. No hs cell has a rail, nwell, overhang or clear-band finding. The rule took 1.8 s on one core for the
+390 cells, after 2.7 s to read the platform's views.
+
+================================  =====  =====  =============================================================
+implants along the side           sides  cells  example and what it is
+================================  =====  =====  =============================================================
+nsdm to 1.66 um, psdm from 1.68   109    107    a2111o_2 right, 4.610 to 4.800 by -0.190 to 3.520. psdm
+to 2.165 um                                     has a notch 0.465 um wide at the corner and starts at 1.71 um
+                                                there, so the side has no implant from 1.66 um to 1.71 um.
+                                                No diffusion lies in the gap.
+nsdm to 1.655 um, psdm from       6      3      the dlymetal6s cells, for example dlymetal6s2s_1 left, 0.000
+1.705 um                                        to 0.190 by -0.190 to 3.520. The fill edge with the same
+                                                psdm notch.
+psdm from 3.14 um only            4      2      conb_1 and diode_2, for example conb_1 left, 0.000 to 0.190
+                                                by -0.190 to 3.520. These cells have no pMOS and draw psdm
+                                                only under the VPWR rail.
+psdm broken along the side        1      1      einvp_1 left, 0.000 to 0.190 by -0.190 to 3.520. psdm has a
+                                                hole from 2.715 um to 3.105 um at the side.
+================================  =====  =====  =============================================================
+
+Each of these is an oddity of the kit's cells rather than a limit of the rule. The side leaves an implant gap over
+the nwell that none of the three kit edges has, and the gap holds no diffusion, so the cell is clean alone. We have
+not run the deck on such a cell abutted to a logic edge. Whether the gap matters at a junction is for the pairs
+rule to judge.
 
 Pairs
 -----
