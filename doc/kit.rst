@@ -360,8 +360,8 @@ hvntm, tunm, ncm, rpm, urpm, ldntm, thkox, capm, nsm, pad, the vias and the meta
 nor ours draw any of them, and the template does not name them, so the rule does not read them. The areaid, label
 and pin layers draw no mask and have no spacing.
 
-A few layers need a word. The kit draws npc up to the side in 362 of its 390 cells, at heights that differ from
-cell to cell, and the deck's npc.2 rule asks for npc closer than 0.27 um to be merged. We therefore accept npc that
+A few layers need a word. Each of the 376 hs cells that has npc draws it up to a side, at heights that differ
+from cell to cell, and the deck's npc.2 rule asks for npc closer than 0.27 um to be merged. We therefore accept npc that
 reaches the side at any height and fail only npc that stops short of it within 0.135 um or reaches past it. An mcon
 on a rail is not exempt. The template's rail contacts sit on a 0.48 um pitch from x = 0.24 um, 0.155 um from the
 side, so every mcon within 0.095 um of the side is off that pitch and can meet the neighbour's. An nwell overhang
@@ -431,8 +431,8 @@ The rule was run alone on the 390 hs cells with::
     print(sum(x.status == 'fail' for x in v), sum(x.findings for x in v))"
 
 It fails 113 cells with 240 findings, all of one kind: implants that match no kit edge, on 120 sides, each in N
-and FS. The kit's tap and fill cells match the tap and fill edges and 1272 side and orientation pairs match the
-logic edge. No hs cell has a rail, nwell, overhang or clear-band finding. The rule took 1.8 s on one core for the
+and FS. The six tap cells match the tap edge, the four fill cells with decap_4 and decap_8 match the fill edge,
+and 1272 of the 1560 sides in N and FS match the logic edge. No hs cell has a rail, nwell, overhang or clear-band finding. The rule took 1.8 s on one core for the
 390 cells, after 2.7 s to read the platform's views.
 
 ================================  =====  =====  =============================================================
@@ -443,8 +443,8 @@ to 2.165 um                                     has a notch 0.465 um wide at the
                                                 there, so the side has no implant from 1.66 um to 1.71 um.
                                                 No diffusion lies in the gap.
 nsdm to 1.655 um, psdm from       6      3      the dlymetal6s cells, for example dlymetal6s2s_1 left, 0.000
-1.705 um                                        to 0.190 by -0.190 to 3.520. The fill edge with the same
-                                                psdm notch.
+1.705 um                                        to 0.190 by -0.190 to 3.520. nsdm ends at 1.655 um as in
+                                                the fill edge, and psdm starts at 1.705 um across the cell.
 psdm from 3.14 um only            4      2      conb_1 and diode_2, for example conb_1 left, 0.000 to 0.190
                                                 by -0.190 to 3.520. These cells have no pMOS and draw psdm
                                                 only under the VPWR rail.
@@ -453,7 +453,8 @@ psdm broken along the side        1      1      einvp_1 left, 0.000 to 0.190 by 
 ================================  =====  =====  =============================================================
 
 Each of these is an oddity of the kit's cells rather than a limit of the rule. The side leaves an implant gap over
-the nwell that none of the three kit edges has, and the gap holds no diffusion, so the cell is clean alone. We have
+the nwell that none of the three kit edges has. No diffusion of the 113 cells lies outside nsdm and psdm, so
+each cell is clean alone. We have
 not run the deck on such a cell abutted to a logic edge. Whether the gap matters at a junction is for the pairs
 rule to judge.
 
