@@ -413,8 +413,9 @@ case. At most 50 places are listed, and the count covers them all. A cell withou
 known sides, and the rule is then listed as not run with that reason.
 
 ``tests/test_check_edges.py`` builds its cells in klayout.db. A 1.44 um cell with the template's rails, mcons,
-nwell and logic implants passes. Each layer of the table has a square 0.005 um inside half its spacing of either
-side, which fails, and one 0.005 um outside, which passes. The other cases are an implant 0.005 um short of the side
+nwell and logic implants passes. On each layer that must keep clear (diff, tap, poly, licon1, li1, mcon, met1,
+lvtn, hvtp, and nwell below the well), a square 0.005 um inside half the spacing of either side fails and one
+0.005 um outside passes. The other cases are an implant 0.005 um short of the side
 and 0.005 um past it, an implant island 0.185 um and 0.19 um from the side, an nwell overhang 0.005 um short on
 either side, an nwell starting 0.005 um low or high, each rail 0.005 um narrower for the first 0.2 um of the cell,
 the three kit edges in both orders of left and right, a finding on one side in both orders, the cap on places, a

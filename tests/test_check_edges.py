@@ -119,14 +119,16 @@ def test_fs_mirror_of_a_profile_is_not_the_profile(tmp_path):
 # shapes within half a spacing of the side
 
 KEEP_CLEAR = [("diff", 0.27), ("tap", 0.27), ("poly", 0.21), ("licon1", 0.17), ("li1", 0.17), ("mcon", 0.19),
-              ("met1", 0.14), ("lvtn", 0.38), ("hvtp", 0.38)]
+              ("met1", 0.14), ("lvtn", 0.38), ("hvtp", 0.38), ("nwell", 1.27)]
 
 
 def near_shape(name, side, distance):
-    """A 0.17 um square on the layer at the distance from the side, between the rails."""
+    """A square on the layer at the distance from the side, between the rails. An nwell square is 0.15 um wide,
+    so that it keeps clear of the other side of the 1.44 um cell."""
+    size = 0.15 if name == "nwell" else 0.17
     if side == "left":
-        return (name, db.DBox(distance, 1.2, distance + 0.17, 1.37))
-    return (name, db.DBox(WIDTH - distance - 0.17, 1.2, WIDTH - distance, 1.37))
+        return (name, db.DBox(distance, 1.2, distance + size, 1.2 + size))
+    return (name, db.DBox(WIDTH - distance - size, 1.2, WIDTH - distance, 1.2 + size))
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -137,7 +139,8 @@ def test_shape_just_inside_half_a_spacing_fails(tmp_path, name, spacing, side):
     verdict = run(tmp_path, plain() + [near_shape(name, side, distance)])
     assert verdict.status == FAIL
     key = "difftap" if name in ("diff", "tap") else name
-    other = " other than the rails" if name in ("li1", "met1") else ""
+    other = {"li1": " other than the rails", "met1": " other than the rails",
+             "nwell": " outside the template's well"}.get(name, "")
     assert notes(verdict) == [f"{side} N: {key}{other} lies {distance:.3f} um from the side, within half of its "
                               f"{spacing} um spacing ({half:.3f} um)"]
 
