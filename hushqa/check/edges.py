@@ -4,7 +4,7 @@ import math
 
 import klayout.db as db
 
-from . import CheckError, Verdict, failed, passed
+from . import CheckError, failed, not_run, passed
 from .geometry import nm, place, region, um
 
 RULE = "edges"
@@ -195,7 +195,7 @@ def check(cell, row):
             raise CheckError(f"the row template has no spacing.{key}")
     outline, reason = _outline(cell, row)
     if outline is None:
-        return Verdict(RULE, "not run", reason=reason)
+        return not_run(RULE, reason)
 
     merged = {}
     for key, names in LAYERS.items():
