@@ -49,6 +49,7 @@ global_placement -density [need BLOCK_DENSITY] -skip_io
 detailed_placement
 check_placement -verbose
 write_db [file join $out placed.odb]
+write_def [file join $out placed.def]
 
 # routing
 source [file join $platform fastroute.tcl]
