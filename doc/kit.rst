@@ -376,13 +376,95 @@ cell without a manifest entry (any hs cell) will be listed as not run, because i
 Taps
 ----
 
-Our cells are tapless, so the latch-up rule can only be judged once the block is placed. ``tapcell -distance 14``
-places sky130_fd_sc_hs__tapvpwrvgnd_1 in a checkerboard, 27.84 um apart in inner rows and staggered by 13.92 um
-from row to row, and 13.92 um apart in the end rows. The rule will read the placed block and measure each diffusion
-against the nearest tap of the same well, with a limit of 15 um. The design review of the plan put the worst
-distance in a clean block at about 14.1 um (Design review, case 4), and the tap fault is to remove enough taps from
-the placed block to leave some diffusion about 22 um from a tap. Neither distance has been measured on a placed
-block yet, because there is none. Without a placed block the rule will be listed as not run with that reason.
+Our cells are tapless, so latch-up can only be judged in a placed block. The block flow places
+sky130_fd_sc_hs__tapvpwrvgnd_1 with ``tapcell -distance 14`` in a checkerboard, 27.84 um apart in inner rows and
+staggered by 13.92 um from row to row, and 13.92 um apart in the end rows. It writes the placed block as
+``build/block/placed.def`` next to ``placed.odb``, with its taps and before fill. The rule is ``check_block`` in
+``hushqa/check/taps.py``, and it takes the DEF of a block, the row template and the GDS file of each master.
+``masters`` builds that mapping from every top cell of a list of GDS files, which for hushqa_parity8 are our cells
+in ``build/gds`` and the platform's ``sky130_fd_sc_hs.gds`` for the tap and fill cells.
+
+The DEF gives UNITS, DIEAREA and the COMPONENTS, each with its master, its placement and any of the eight DEF
+orientations. A placement is of the LEF box, which for our cells and the kit's is the areaid.sc outline of the GDS.
+The cell is turned by its orientation about the origin and then shifted until the lower left corner of the turned
+outline lies on the DEF point, as OpenROAD does it. An FS instance at (x, y) is therefore the cell mirrored about
+the x axis and moved up by the row height of 3.33 um. The tests check all eight orientations against the pin
+positions that OpenROAD gives for sky130_fd_sc_hs__inv_1.
+
+The nwell of all instances is merged, and each merged polygon is one well. A diffusion (diff, 65/20) inside nwell is
+p-type and needs an n-tap (tap, 65/44, inside nwell) of the same well. A diffusion outside nwell is n-type and needs
+a p-tap anywhere in the block, because the substrate is one. A diffusion that crosses the nwell edge is split there.
+The distance of a diffusion is the greatest distance from any point of it to the nearest tap of its own well, and it
+must not exceed the template's latch-up distance of 15 um.
+
+The greatest distance need not lie at a corner of the diffusion. Between two taps it lies where the two distances
+are equal. The distance to one convex tap is a convex function of the point, so over a convex piece of diffusion it
+is greatest at a corner, and the least of these corner maxima over all taps bounds the distance to the nearest tap
+from above. The rule splits each diffusion into boxes, largest bound first, until no box can beat the best corner by
+more than 0.5 nm, so every distance is known to a tenth of the 5 nm grid. A search that needs more than 200,000
+boxes for one diffusion fails the rule as undecided.
+
+=============================================================  ==================================================
+finding                                                        place and note
+=============================================================  ==================================================
+diffusion beyond 15 um from every tap of its own well          the diffusion, with the instance, the distance and
+                                                               the nearest tap
+p-type diffusion in a well without an n-tap                    the diffusion, with the instance
+n-type diffusion in a block without a p-tap                    the diffusion, with the instance
+search undecided                                               the diffusion
+=============================================================  ==================================================
+
+Places are given in um on the block, worst first, and at most 50 are listed. The report lines give the worst
+distance with its instance, master, point and tap, the number of diffusions and taps read, and for each side of the
+nwell edge the number of diffusions and taps, the number of wells, the worst distance and how many lie beyond the
+limit. A block that places no diffusion is not run. A DEF that is missing or can't be parsed (no UNITS, DIEAREA or
+COMPONENTS, a count that differs from the components listed, an unplaced component or a coordinate off the nm
+grid), a master that no GDS holds and a missing GDS stop the run with one line naming the file.
+
+``tests/test_check_taps.py`` builds a tap cell like the kit's and small logic cells with klayout.db, and writes each
+DEF in the test. A diffusion 14.995 um from its n-tap passes and one at 15.005 um fails. The cases keep the wells
+apart (an n-tap next to an n-type diffusion, a p-tap next to a p-type one, and an n-tap in an nwell that does not
+touch the diffusion's), mirror cells in FS and FN rows, find the greatest distance between two taps away from the
+corners and from the middle of the diffusion, and put the worst diffusion first and last in the DEF. The distance in
+the FS case is worked by hand: the far corner (14.88, 4.96) lies sqrt(14.555^2 + 1.95^2) = 14.685 um from the
+n-tap's corner (0.325, 3.01). Missing and garbled DEF files, a master that no GDS holds and a search cut short
+must all fail.
+
+The hushqa_parity8 block of a complete build gives these results with
+``.venv/bin/python -m pytest -q tests/test_check_taps.py``, where the two DEF files are read from
+``build/block``.
+
+=========================  ======  ================  ================================================================
+block                      wells   verdict           worst diffusion
+=========================  ======  ================  ================================================================
+placed (``placed.def``)    11      fail              4 p-type diffusions of u_pair2 lie in a well without an n-tap,
+                                                     and the worst n-type diffusion is 11.540 um from a p-tap
+routed (``block.def``)     5       pass, 11.540 um   u_odd_rs, n-type, at (4.935, 24.360) from the p-tap of
+                                                     TAP_TAPCELL_ROW_6_7
+tap fault (``block.def``)  5       fail, 22.650 um   u_pair1, p-type, at (7.815, 11.860) from the n-tap of
+                                                     TAP_TAPCELL_ROW_3_4
+=========================  ======  ================  ================================================================
+
+The worst distance of the routed block follows from the placements. u_odd_rs (slpinv_1, N at 4.8, 23.31) places its
+n-type diffusion at x = 4.935 to 12.315 and y = 23.68 to 24.36. The p-tap of TAP_TAPCELL_ROW_6_7 (N at 16.32,
+23.31) starts at x = 16.475 and spans y = 23.63 to 24.455, so the far end of the diffusion is 16.475 - 4.935 =
+11.540 um away. The design review of the plan expected about 14.1 um (Design review, case 4). That figure bounds any
+placeable cell, while our ten cells sit nearer to the taps.
+
+The placed block fails because the nwell before fill is only what the instances draw. u_pair2 (FS at 20.64,
+13.32) has its nwell from x = 20.45 to 28.99 um, and no tapped nwell reaches it. The fill cells placed after routing
+close every gap, so the routed block has one well for each pair of rows that share VPWR (rows 0 and 1, 2 and 3, 4
+and 5, 6 and 7) and one for row 8. The test that expects the placed block to pass is kept as a listed miss, and the
+rule does not assume the fill to come. Which of the two DEF files ``make qa`` gives the rule is still open.
+
+The tap fault is a build step, ``tests/faults/remove_taps.py``, which removes TAP_TAPCELL_ROW_2_3 (N at 16.32, 9.99)
+from ``build/block/placed.def``, or from the DEF files it is given. In the routed block the nearest n-tap of u_pair1's
+well is then TAP_TAPCELL_ROW_3_4 (FS at 30.24, 13.32), whose n-tap starts at (30.395, 13.64). From the diffusion's
+corner at (7.815, 11.86) that is sqrt(22.58^2 + 1.78^2) = 22.650 um, and 8 diffusions of u_pair1 and u_quad0 lie
+beyond 15 um. In the placed block the fault leaves u_pair1 and u_quad0 in a well without an n-tap, which fails as
+well, but the clean placed block fails too, so that test is also a listed miss. The whole test file, which reads
+the masters' GDS once and checks the block seven times, took 1.8 s to 2.5 s of wall time on two cores
+(``time taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_check_taps.py``).
 
 Tests
 -----

@@ -243,10 +243,6 @@ def _to_piece(point, piece):
     return 0.0 if inside else nearest
 
 
-def _to_tap(point, tap):
-    return min(_to_piece(point, piece) for piece in tap.pieces)
-
-
 def _clip(piece, left, bottom, right, top):
     """A convex piece cut to a box (Sutherland and Hodgman)."""
     points = piece
@@ -277,12 +273,14 @@ class Undecided(Exception):
 def farthest(diffusion, taps):
     """The greatest distance from a point of the diffusion to its nearest tap, with the point and the tap.
 
-    The distance to one convex tap piece is a convex function of the point, so over a convex part of the
-    diffusion it is greatest at a corner. The least of those corner maxima over the taps is an upper bound of the
-    distance to the nearest tap over that part, and the distance at any corner is a lower bound. We split the
-    diffusion's convex pieces into boxes, largest bound first, until no box can beat the best corner found by
+    The distance to one convex piece of a tap is a convex function of the point, so over a convex part of the
+    diffusion it is greatest at a corner. The least of those corner maxima over all tap pieces is an upper bound
+    of the distance to the nearest tap over that part, and the distance at any corner is a lower bound. We split
+    the diffusion's convex pieces into boxes, largest bound first, until no box can beat the best corner found by
     more than PRECISION nm.
     """
+    owners = [tap for tap in taps for _ in tap.pieces]
+    pieces = [piece for tap in taps for piece in tap.pieces]
     best = (-1.0, None, None)
     queue = []
     boxes = 0
@@ -292,12 +290,12 @@ def farthest(diffusion, taps):
         boxes += 1
         if boxes > MOST_BOXES:
             raise Undecided(f"the search of a diffusion of {diffusion.instance} took over {MOST_BOXES} boxes")
-        distances = [[_to_tap(point, tap) for tap in taps] for point in points]
-        bound = min(max(row[index] for row in distances) for index in range(len(taps)))
-        for point, row in zip(points, distances):
-            distance = min(row)
+        distances = [[_to_piece(point, piece) for piece in pieces] for point in points]
+        bound = min(max(found[index] for found in distances) for index in range(len(pieces)))
+        for point, found in zip(points, distances):
+            distance = min(found)
             if distance > best[0]:
-                best = (distance, point, taps[row.index(distance)])
+                best = (distance, point, owners[found.index(distance)])
         heapq.heappush(queue, (-bound, boxes, points, box))
 
     for piece in _convex(diffusion.polygon):
