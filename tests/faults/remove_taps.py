@@ -4,8 +4,9 @@
 import re
 import sys
 
-# The left tap of row 2. With it gone, the nearest n-tap of the nwell shared by rows 2 and 3 is
-# TAP_TAPCELL_ROW_3_4 at x = 30.24 um, about 22 um from the left end of u_pair1's p-type diffusion.
+# The left tap of row 2. In the routed block, with it gone, the nearest n-tap of the nwell shared by rows 2 and 3
+# is TAP_TAPCELL_ROW_3_4 at x = 30.24 um, about 22 um from the left end of u_pair1's p-type diffusion. Before
+# fill, the nwell of u_pair1 then holds no n-tap at all.
 TAPS = ("TAP_TAPCELL_ROW_2_3",)
 
 
