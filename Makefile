@@ -124,10 +124,10 @@ block: $(BLOCK_FILES)
 # the taps tests read the placed block
 pytest: $(BLOCK_FILES)
 
-# The kit's rules on our library, from the built layouts, the committed views and the placed block, where every
+# The kit's rules on our library, from the built layouts, the committed views and the routed block, where every
 # finding fails, and on the platform's hs library, where findings are counted. Reports go to build/hushqa/LIBRARY/.
 qa: $(GDS) $(BLOCK_FILES) | $(VENV)/.installed
-	$(TIMED) qa $(HUSHQA) check --library hushqa_hs --block $(BLOCK)/placed.def --block-gds $(BLOCK)/block.gds \
+	$(TIMED) qa $(HUSHQA) check --library hushqa_hs --block $(BLOCK)/block.def --block-gds $(BLOCK)/block.gds \
 	  --block-top $(BLOCK_TOP)
 
 qa-hs: | $(VENV)/.installed

@@ -295,7 +295,8 @@ def main(argv=None):
     check.add_argument("--lib", default="views/lib")
     check.add_argument("--template", default="template/sky130hs.toml", help="the row template of a platform library")
     check.add_argument("--out", default="build/hushqa")
-    check.add_argument("--block", default="build/block/placed.def", help="the placed block of our library (DEF)")
+    check.add_argument("--block", default="build/block/block.def",
+                       help="the block of our library as placed with its taps and fill (DEF)")
     check.add_argument("--block-gds", default="build/block/block.gds", help="the block's GDS, for its markers")
     check.add_argument("--block-top", default="hushqa_parity8")
     check.add_argument("--jobs", type=int, default=0, help="cells checked side by side (default: free cores)")
