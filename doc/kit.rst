@@ -362,16 +362,79 @@ that reason.
 Rails
 -----
 
-The virtual rails VVPWR and VVGND must not join VPWR or VGND, and no other tool knows which nets they are. The rule
-will extract each cell with klayout.db's LayoutToNetlist on the sky130 stack with its MOS device extraction, so a
-transistor's source and drain are separate nets (diff minus poly). Taps connect on their own, poly reaches li1
-through licon and li1 reaches met1 through mcon. A net that carries two labels is named after both
-(``VGND,VVGND``), which is why the rule will read all labels of all nets instead of looking a net up by name. A
-look-up by name returns nothing for such a net and would pass the short it is meant to catch.
+The virtual rails VVPWR and VVGND must not join VPWR or VGND. LVS sees such a short only as a netlist that differs
+from the schematic, so the rails rule (``hushqa/check/rails.py``) names it. It extracts the cell with klayout.db's
+LayoutToNetlist, flat, on the template's layers, and reads every label of every net.
 
-A net that carries a virtual rail of the manifest together with VPWR or VGND will fail, and so will a rail or
-virtual rail of the manifest that labels no net. In a clean srinv_1, VVPWR and VVGND each label a separate net. A
-cell without a manifest entry (any hs cell) will be listed as not run, because its virtual rails are unknown.
+=========  ==========================================================================================
+conductor  what it is and what it joins
+=========  ==========================================================================================
+sd         diff less poly, so the source and drain of a transistor are two shapes; joins licon1
+ntap       tap inside nwell; joins licon1 and nwell
+ptap       tap outside nwell; joins licon1 and the substrate
+poly       joins licon1
+licon1     joins li1
+li1        joins mcon; carries the li1.label texts
+met1       joins mcon; carries the met1.label texts
+nwell      carries the nwell.label texts (VPB)
+substrate  the cell's extent outside nwell; carries the pwell.label texts (VNB)
+=========  ==========================================================================================
+
+Transistors come from ``DeviceExtractorMOS4Transistor``. A gate is poly over diff, an nfet where nsdm covers it
+and a pfet where psdm does, with the substrate and the nwell as their bodies. A transistor never joins its source
+to its drain, so a sleep device between a VPWR li1 and a VVPWR li1 gives two nets. Take the poly away and the two
+licons sit on one diffusion, which joins the li1 strips into one net. The tests build both cases.
+
+Our cells draw no pwell and label VNB on pwell.label. We take the substrate as the part of the cell's extent that
+the nwell leaves, so VNB labels the substrate net, which is also the body of the nfets and joins any p tap. In a
+tapless cell of ours VNB is a net of its own, and in a tapped cell it joins the net of its p taps. The substrate
+above the nwell (from 3.52 um to the top of the bounding box at 3.575 um) is a separate piece that nothing reaches.
+The rule judges VPWR and VGND against the virtual rails only, so the body nets are listed and never a finding.
+
+A net that carries two labels is named after both, and a look-up by name finds neither. A met1 strap off the VGND
+rail that holds a VVGND label extracts as ``VGND,VVGND``, and ``net_by_name`` returns None for ``VGND`` and for
+``VVGND``, which the tests show. The rule therefore walks the texts attached to the shapes of each net. A text that
+lies on no shape of its layer belongs to no net, and a rail whose only label lies so is reported at the label.
+
+==================================================  ========================================================
+finding                                             place
+==================================================  ========================================================
+one net carries a virtual rail of the manifest      the shapes that join the two labels (see below), with
+and VPWR or VGND                                    each rail and virtual rail label of the net and its
+                                                    position
+a rail or virtual rail labels no net, with its      the label, one grid step around its point
+label off its layer's shapes
+a rail or virtual rail labels no net, with no       the bounding box of the cell
+label of that name
+poly over diff under neither nsdm nor psdm          the gate, because no device is extracted there
+==================================================  ========================================================
+
+The short has no single place, because every shape between the two labels carries it. The rule takes the shortest
+chain of touching shapes from a shape labelled VPWR or VGND to one labelled with a virtual rail and places the
+finding on the shapes between the two ends. When the ends touch, it places the finding where they overlap or abut.
+For the strap fault on srinv_1 (below) the chain is the VGND rail, the strap and the VVGND bar, so the place is the
+strap itself, 1.905 um to 2.045 um in x and 0 to 0.555 um in y.
+
+The virtual rails are those of the manifest's ``virtual_rails``. An entry without that list, a list with an empty
+or non-text name, or one that names VPWR or VGND fails, because the rule can't know what to look for. A kit cell has
+no manifest entry, so the rule is not run on it with the reason that its virtual rails are unknown, and all 390 hs
+cells are listed that way. The report lines give the number of nfets, pfets and nets, and each net that carries a
+rail or a virtual rail with all its labels. For srinv_1 these are 3 nfets, 4 pfets and 11 nets, which are the
+schematic's ten nets and the substrate piece above the nwell.
+
+The generator draws no VVPWR or VVGND label yet, so on ``build/gds`` the rule fails all five of our cells, each with
+"VVPWR: no label ... names it" and the same for VVGND. The tests that expect these cells to pass are listed
+misses until the cells are labelled. They also label copies of the built cells with a met1.label at the middle of each virtual
+rail's bar (0.555 um for VVGND and 2.775 um for VVPWR), and every copy passes, with VVPWR and VVGND each on a net of
+its own.
+
+The strap fault's build step (``tests/faults/strap_vvgnd.py``) draws a 0.14 um met1 strap in a built GDS from the
+VGND rail up to the met1 bar on the 0.555 um track, at the first end of the bar (left, then right) where it keeps
+0.14 um from every other met1 shape. In our cells that bar joins VVGND, so the strap shorts VVGND to VGND, and
+sign-off's LVS must fail as well. The LEF is left as it is, so the views rule also fails the damaged srinv_1, on the
+strap's met1 and on the bar that now belongs to the VGND pin. ``tests/test_check_rails.py`` runs the build step on
+copies of our cells. A damaged copy fails the rails rule, and with its virtual rails labelled it fails on the VGND
+and VVGND net alone, while the labelled clean copy passes.
 
 Taps
 ----
