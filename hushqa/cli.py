@@ -90,7 +90,7 @@ def draw_cell(recipe, entry, library, staged):
 
     # a malformed recipe can fail anywhere in the generator, so whatever it raises is reported against the cell
     try:
-        canvas, width = rowcell.draw(recipe)
+        canvas, width = rowcell.draw(recipe, entry.get("virtual_rails", ()))
     except DrawError:
         raise
     except Exception as error:
@@ -246,10 +246,10 @@ def cmd_check(args):
     print(f"reports in {out}")
     if source.own and (total or skipped):
         for name, verdicts in results.items():
-            failing = [verdict.rule + (" (not run)" if verdict.status == "not run" else "") for verdict in verdicts
-                       if verdict.status != "pass"]
-            if failing:
-                print(f"hushqa check: {name} fails {', '.join(failing)}", file=sys.stderr)
+            for verdict in verdicts:
+                if verdict.status != "pass":
+                    print(f"hushqa check: {name} fails {verdict.rule}"
+                          + (" (not run)" if verdict.status == "not run" else ""), file=sys.stderr)
         if outcome.block is not None and outcome.block.status != "pass":
             print(f"hushqa check: the placed block fails taps" + (" (not run)" if outcome.block.status == "not run"
                                                                    else ""), file=sys.stderr)

@@ -23,8 +23,6 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
 ENTRY = {"virtual_rails": ["VVPWR", "VVGND"]}
 # the recipes join each virtual rail with a met1 bar on one track
 JOINS = {"VVGND": 0.555, "VVPWR": 2.775}
-UNLABELLED = ("the generator draws no VVPWR or VVGND label, so both virtual rails label no net in the built "
-              "GDS")
 # GDS files are read once a process, so every case gets a folder of its own
 FOLDERS = itertools.count()
 
@@ -99,7 +97,8 @@ def own_cell(gds, name):
 
 
 def labelled_copy(tmp_path, name, strapped=False):
-    """A copy of a built cell with a met1.label on each virtual rail's bar, optionally with the strap fault."""
+    """A copy of a built cell, whose generator labels each virtual rail on its met1 bar, optionally with the strap
+    fault."""
     folder = tmp_path / f"own{next(FOLDERS)}"
     (folder / "build" / "gds").mkdir(parents=True)
     shutil.copytree(ROOT / "template", folder / "template")
@@ -111,13 +110,13 @@ def labelled_copy(tmp_path, name, strapped=False):
     layout.read(str(gds))
     cell = layout.cell(name)
     met1 = layout.find_layer(*LAYERS["met1"])
-    label = layout.layer(*LAYERS["met1.label"])
+    label = layout.find_layer(*LAYERS["met1.label"])
+    texts = {shape.text.string: shape.text for shape in cell.shapes(label).each() if shape.is_text()}
     for rail, track in JOINS.items():
         bars = [shape.box for shape in cell.shapes(met1).each()
                 if shape.is_box() and shape.box.bottom < nm(track) < shape.box.top and shape.box.height() < 300]
         assert len(bars) == 1, f"{name}: {len(bars)} met1 bars on the {track} um track"
-        cell.shapes(label).insert(db.Text(rail, bars[0].center().x, nm(track)))
-    layout.write(str(gds))
+        assert rail in texts and bars[0].contains(db.Point(texts[rail].x, texts[rail].y)), f"{name}: {rail}"
     return gds
 
 
@@ -319,13 +318,11 @@ def test_vnb_on_the_substrate_joining_a_virtual_rail_is_no_finding(tmp_path):
 
 # our cells
 
-@pytest.mark.xfail(strict=True, reason=UNLABELLED)
 def test_srinv_1_passes():
     cell, row = own_cell(own_gds_folder() / "hushqa_hs__srinv_1.gds", "hushqa_hs__srinv_1")
     assert rails.check(cell, row).status == PASS
 
 
-@pytest.mark.xfail(strict=True, reason=UNLABELLED)
 @pytest.mark.parametrize("name", OWN_CELLS)
 def test_own_cells_pass(name):
     cell, row = own_cell(own_gds_folder() / f"{name}.gds", name)
@@ -333,9 +330,15 @@ def test_own_cells_pass(name):
 
 
 @pytest.mark.parametrize("name", OWN_CELLS)
-def test_own_cells_fail_only_on_the_missing_virtual_rail_labels(name):
-    cell, row = own_cell(own_gds_folder() / f"{name}.gds", name)
-    verdict = rails.check(cell, row)
+def test_own_cells_fail_without_their_virtual_rail_labels(tmp_path, name):
+    gds = labelled_copy(tmp_path, name)
+    layout = db.Layout()
+    layout.read(str(gds))
+    label = layout.find_layer(*LAYERS["met1.label"])
+    for shape in [shape for shape in layout.cell(name).shapes(label).each() if shape.text.string in JOINS]:
+        layout.cell(name).shapes(label).erase(shape)
+    layout.write(str(gds))
+    verdict = rails.check(*own_cell(gds, name))
     assert verdict.status == FAIL
     assert [note.split(":")[0] for note in notes(verdict)] == ["VVPWR", "VVGND"]
 
@@ -352,7 +355,7 @@ def test_srinv_1_by_hand(tmp_path):
 
 
 @pytest.mark.parametrize("name", OWN_CELLS)
-def test_own_cells_pass_once_their_virtual_rails_are_labelled(tmp_path, name):
+def test_own_cells_pass_with_their_virtual_rails_labelled(tmp_path, name):
     cell, row = own_cell(labelled_copy(tmp_path, name), name)
     verdict = rails.check(cell, row)
     assert verdict.status == PASS, notes(verdict)
@@ -361,7 +364,6 @@ def test_own_cells_pass_once_their_virtual_rails_are_labelled(tmp_path, name):
 
 # the strap fault
 
-@pytest.mark.xfail(strict=True, reason=UNLABELLED)
 def test_strap_fault_clean_copy_passes(tmp_path):
     folder = tmp_path / "project"
     (folder / "build" / "gds").mkdir(parents=True)

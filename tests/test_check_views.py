@@ -50,7 +50,7 @@ def draw(path, shapes=SHAPES, labels=LABELS):
     layout.write(str(path))
 
 
-def run(tmp_path, lef=LEF, liberty=LIBERTY, cdl=CDL, shapes=SHAPES, labels=LABELS):
+def run(tmp_path, lef=LEF, liberty=LIBERTY, cdl=CDL, shapes=SHAPES, labels=LABELS, entry=None):
     """The views verdict of the case cell with the given texts; None leaves that view out."""
     gds = tmp_path / f"{NAME}.gds"
     draw(gds, shapes, labels)
@@ -63,7 +63,7 @@ def run(tmp_path, lef=LEF, liberty=LIBERTY, cdl=CDL, shapes=SHAPES, labels=LABEL
     if cdl is not None:
         cdl_path = tmp_path / f"{NAME}.spice"
         cdl_path.write_text(cdl)
-    cell, row = inputs.single(NAME, gds, lef_path, TEMPLATE, cdl_path, lib_path)
+    cell, row = inputs.single(NAME, gds, lef_path, TEMPLATE, cdl_path, lib_path, entry)
     return views.check(cell, row)
 
 
@@ -88,6 +88,17 @@ def with_shapes(name, old, new):
 
 
 # the case as written
+
+def test_a_virtual_rail_label_is_no_port(tmp_path):
+    # a VVGND label on the li1 strip that the LEF keeps as OBS, as our generator labels its join bars
+    labels = dict(LABELS, **{"li1.label": LABELS["li1.label"] + [("VVGND", 720, 600)]})
+    (tmp_path / "rail").mkdir()
+    (tmp_path / "kit").mkdir()
+    assert run(tmp_path / "rail", labels=labels, entry={"virtual_rails": ["VVGND"]}).status == PASS
+    verdict = run(tmp_path / "kit", labels=labels)
+    assert verdict.status == FAIL
+    assert any(note.startswith("port VVGND") for note in notes(verdict))
+
 
 def test_case_passes(tmp_path):
     verdict = run(tmp_path)

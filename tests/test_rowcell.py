@@ -125,6 +125,31 @@ def test_real_recipe_draws(tmp_path, name):
     assert labels == sorted(entry["inputs"] + entry["sleep"] + entry["outputs"])
 
 
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_virtual_rails_are_labelled_on_their_join_bars(tmp_path, name):
+    rails = CELLS[name]["virtual_rails"]
+    canvas, _ = rowcell.draw(recipe(name), rails)
+    gds = tmp_path / f"{name}.gds"
+    canvas.write(gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    met1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["met1"]))).merged()
+    texts = [shape.text for shape in cell.shapes(layout.find_layer(*LAYERS["met1.label"])).each()]
+    found = {text.string: text for text in texts if text.string in rails}
+    assert sorted(found) == sorted(rails)
+    for rail, text in found.items():
+        # each label sits on its bar, on the join track of the recipe
+        assert text.y == nm(recipe(name).joins[rail])
+        assert any(polygon.inside(db.Point(text.x, text.y)) for polygon in met1.each())
+
+
+def test_a_virtual_rail_without_a_join_bar_stops_the_draw():
+    plain = copy.deepcopy(recipe("hushqa_hs__srinv_1"))
+    with pytest.raises(DrawError, match=r"^hushqa_hs__srinv_1: VVSOME has no met1 join bar to carry its label$"):
+        rowcell.draw(plain, ("VVGND", "VVSOME"))
+
+
 # errors name the cell
 
 @pytest.mark.parametrize("row, index, width", [("n", 1, 0.4225), ("p", 3, 1.1325)])

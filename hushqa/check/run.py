@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from . import FAIL, NOT_RUN, CheckError, Verdict, not_run
 from . import inputs
 
-CELL_RULES = ("grid", "sites", "views", "access", "edges")
+CELL_RULES = ("grid", "sites", "views", "access", "edges", "rails")
 LIBRARY_RULES = ("pairs",)
 RULES = CELL_RULES + LIBRARY_RULES
 BLOCK_RULE = "taps"

@@ -157,10 +157,13 @@ def _ports_parts(cell, row, frame):
     part = Part("ports")
     metal_labels = {f"{metal}.label" for metal in routing_layers(row)}
 
+    # the manifest's virtual rails are labelled for the rails rule and are no ports
+    internal = set((cell.entry or {}).get("virtual_rails", ()))
     found = {}
     for layer in label_layers(row):
         for text, _ in labels(cell, row, layer):
-            found.setdefault(text, set()).add(layer)
+            if text not in internal:
+                found.setdefault(text, set()).add(layer)
     body = {name for name, layers in found.items() if not layers & metal_labels}
 
     lef = "the LEF"

@@ -61,9 +61,13 @@ def abstract(gds_path, cell_name, entry):
     met1 = _region(layout, cell, "met1")
     mcon = _region(layout, cell, "mcon")
 
+    # a virtual rail is labelled for the kit's rails rule, and is no pin
+    internal = set(entry.get("virtual_rails", ()))
     pins = {}
     li_pins = db.Region()
     for text, point in _labels(layout, cell, "li1.label"):
+        if text in internal:
+            continue
         hit = db.Region([p for p in li1.each() if p.inside(point)])
         if hit.is_empty():
             raise DrawError(f"{gds_path}: label {text} lies on no li1")
@@ -71,6 +75,8 @@ def abstract(gds_path, cell_name, entry):
         li_pins.insert(hit)
     met_pins = db.Region()
     for text, point in _labels(layout, cell, "met1.label"):
+        if text in internal:
+            continue
         hit = db.Region([p for p in met1.each() if p.inside(point)])
         if hit.is_empty():
             raise DrawError(f"{gds_path}: label {text} lies on no met1")

@@ -207,17 +207,18 @@ def _terminal_span(row, xs, rects, index):
     return max(s[0] for s in spans), min(s[1] for s in spans)
 
 
-def draw(recipe):
-    """Draw the recipe and return the canvas and the cell width in um. Every error names the cell."""
+def draw(recipe, labels=()):
+    """Draw the recipe and return the canvas and the cell width in um. Every error names the cell. Each net of
+    labels (the cell's virtual rails) is labelled in met1 on its join bar."""
     try:
-        return _draw(recipe)
+        return _draw(recipe, tuple(labels))
     except DrawError as error:
         if str(error).startswith(recipe.name):
             raise
         raise DrawError(f"{recipe.name}: {error}") from None
 
 
-def _draw(recipe):
+def _draw(recipe, labels=()):
     check_template()
     _check_rows(recipe)
     _check_channel(recipe)
@@ -259,7 +260,7 @@ def _draw(recipe):
         y0 = 0.0 if net == "VGND" else min(item[1] for item in pieces)
         y1 = HEIGHT if net == "VPWR" else max(item[2] for item in pieces)
         strips[(index, "np")] = [net, y0, y1]
-    _join(recipe, canvas, xs, strips, _pad_points(recipe, xs))
+    _join(recipe, canvas, xs, strips, _pad_points(recipe, xs), labels)
     for (index, _), (net, y0, y1) in sorted(strips.items()):
         _li_column(canvas, xs[index], y0, y1)
         if net in recipe.outputs and net not in recipe.pins and y0 < OUTPUT_TRACK < y1:
@@ -418,9 +419,9 @@ def _check_poly(recipe, poly):
                                 f"of each other near ({a[0]:.3f}, {a[1]:.3f})")
 
 
-def _join(recipe, canvas, xs, strips, pad_points):
+def _join(recipe, canvas, xs, strips, pad_points, labels=()):
     """Join the li1 strips and gate contacts of a net that stands in several places with a met1 bar on the
-    recipe's track."""
+    recipe's track, and label the bars of the nets in labels."""
     both = set(recipe.joins) & set(recipe.channel)
     if both:
         raise DrawError(f"{recipe.name}: {', '.join(sorted(both))} can't be both joined in met1 and routed in "
@@ -470,6 +471,13 @@ def _join(recipe, canvas, xs, strips, pad_points):
                                 f"{r.MET1_SPACE} um of each other")
         bars.append((net, track, x0, x1))
         canvas.rect("met1", x0, track - half - r.MET1_ENC_MCON, x1, track + half + r.MET1_ENC_MCON)
+        if net in labels:
+            canvas.label("met1.label", net, round((x0 + x1) / 2 / r.GRID) * r.GRID, track)
+
+    # Only a bar carries the label of a virtual rail, so one without a bar can't be found by the kit.
+    unlabelled = [net for net in labels if net not in {bar[0] for bar in bars}]
+    if unlabelled:
+        raise DrawError(f"{recipe.name}: {', '.join(unlabelled)} has no met1 join bar to carry its label")
 
 
 def _draw_vt(recipe, canvas, vt_boxes, row_gates, gate_x):
