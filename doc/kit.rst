@@ -384,6 +384,65 @@ distance in a clean block at about 14.1 um (Design review, case 4), and the tap 
 the placed block to leave some diffusion about 22 um from a tap. Neither distance has been measured on a placed
 block yet, because there is none. Without a placed block the rule will be listed as not run with that reason.
 
+Second opinion
+--------------
+
+The pairs rule will judge junctions by edge class, so we hold it against a tool that knows nothing of classes, the
+PDK's KLayout deck (sky130A_mr, release 2024.2.11_01.09). ``PYTHONPATH=. .venv/bin/python
+benches/study/pairs_deck.py`` draws 40 hs cells with ``random.Random(12).sample`` from the 390 sorted cell names
+of the platform GDS and sorts them, so the draw starts with a2111o_1, a2111oi_4 and a211oi_1. Every ordered pair
+of these cells, each cell with itself included, is placed side by side in an N row and in an FS row, which gives
+1,600 pairs in each arrangement. In an FS row both cells are mirrored about the middle of the row. The pairs go
+into one GDS in ``build/pairs_deck/`` that places the hs cells from the platform GDS as cell references.
+
+Each pair gets a slot of 33.6 um by 9.99 um, so the bounding boxes of two pairs stay at least 3.27 um apart in x
+and y. That is 2 um plus the nwell spacing (nwell.2a, 1.27 um), which the script reads from the deck's rule text
+as the largest spacing rule of the layers the cells draw. The deck runs in batch mode on one thread
+(``-rd thr=1``) with its front-end, back-end and off-grid groups switched on and its floating-metal and seal-ring
+groups off, because neither applies to a row cell.
+
+A deck marker is a junction marker when it reaches within 1.27 um of the junction line of its pair, on either
+side, and neither cell alone shows it. To find what the cells show alone, the script runs the deck a second time
+on the 40 cells, each alone in an N row and in an FS row, and a marker in a pair counts as the cell's own when the
+same rule marks the same box relative to that cell in the same arrangement. A marker away from every junction
+that the cells alone don't show is listed on its own, because it would mean the window is too narrow.
+
+============================================  ==================================
+result                                        figure
+============================================  ==================================
+deck markers on the 40 cells alone            0
+deck markers on the 3,200 pairs               0
+junction markers in N rows, FS rows           0, 0
+failing ordered pairs                         0
+deck wall time on the pairs, one thread       16.2 s (13.6 s by the deck's log)
+deck wall time on the cells alone             3.3 s
+============================================  ==================================
+
+The deck's own time is its last ``Total elapsed`` line, and the rest of the wall time is KLayout starting and
+reading the deck. The wall time also depends on the load of the machine, which other jobs share.
+``benches/study/pairs_deck.txt`` holds the report of the run in the table.
+
+A clean array could also come from a deck that never sees the junctions, so the script builds a control array
+with a 0.1 um gap between the two cells of every pair and fails when the deck finds nothing there. On the control
+the deck gives 22,088 junction markers in all 3,200 pairs (li.3 and m1.2 6,400 each, nsdm.1 and psdm.1 3,200 each
+and npc.2 2,888), and no marker lands away from a junction. Note that the deck sees these broken rails only
+because the gap is narrower than the li1 and met1 spacing. A rail cut wider than the spacing rule gives no deck
+marker at all, which is why the pairs rule will check rail continuity itself.
+
+The junction markers are written with their pair, arrangement and rule to
+``build/pairs_deck/junction_markers.json``. ``compare`` in the script takes the kit's failing ordered pairs as
+(first, second, arrangement) and returns the markers whose pair is among them and those whose pair is not, and
+every marker of the second kind is a junction the kit misses. The comparison with the kit's pair classes is to be
+run once the pairs rule exists. With no junction marker from the deck on these 40 cells, it can show no miss on
+them.
+
+``tests/test_pairs_deck.py`` doesn't run the PDK's deck. It builds the array of three made-up cells (nine pairs in
+each arrangement at their places, every two pairs at least the clearance apart, FS cells mirrored), places markers
+just inside and just outside a junction window of a pair in both orders, draws the 40 cells from the platform GDS
+and names the first three, runs ``compare`` on made-up markers and pairs, and reads a missing, a garbled, a text and
+an empty marker database, each of which must fail. A deck that stops, or a log without its ``Total elapsed`` line,
+also fails the run.
+
 Tests
 -----
 
