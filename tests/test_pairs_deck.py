@@ -245,8 +245,9 @@ def test_a_deck_log_without_its_total_fails():
 
 # marker database
 
-def write_database(path):
-    """Two rules, a box on the top cell and an edge pair on a child placed twice, once mirrored about x."""
+def write_database(path, note=None):
+    """Two rules, a box on the top cell and an edge pair on a child placed twice, once mirrored about x, and
+    the note as a marker of its own."""
     database = rdb.ReportDatabase("cases")
     database.top_cell_name = pairs_deck.TOP
     top = database.create_cell(pairs_deck.TOP)
@@ -259,6 +260,8 @@ def write_database(path):
     item.add_value(db.DBox(1.0, 2.0, 1.5, 2.25))
     item = database.create_item(child.rdb_id(), spacing.rdb_id())
     item.add_value(db.DEdgePair(db.DEdge(0.0, 1.0, 0.0, 2.0), db.DEdge(0.1, 2.0, 0.1, 1.0)))
+    if note is not None:
+        database.create_item(top.rdb_id(), spacing.rdb_id()).add_value(note)
     database.save(str(path))
 
 
@@ -270,6 +273,13 @@ def test_markers_are_read_in_top_cell_coordinates(tmp_path):
         Marker("li.3", 20000, 3000, 20100, 4000),
         Marker("nsdm_psdm_overlap", 1000, 2000, 1500, 2250),
     ]
+
+
+def test_a_marker_without_a_shape_fails(tmp_path):
+    path = tmp_path / "cases.lyrdb"
+    write_database(path, "a note only")
+    with pytest.raises(DeckError, match="li.3 marker without a shape"):
+        pairs_deck.read_markers(path)
 
 
 @pytest.mark.parametrize("name, reason", [

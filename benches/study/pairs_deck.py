@@ -344,10 +344,11 @@ def read_markers(path):
             raise DeckError(f"{path}: a marker of unknown category {item.category_id()}")
         if item.cell_id() not in transforms:
             transforms[item.cell_id()] = paths_to_top(database, item.cell_id())
-        for value in item.each_value():
-            box = value_box(value)
-            if box is None:
-                continue
+        boxes = [value_box(value) for value in item.each_value()]
+        boxes = [box for box in boxes if box is not None]
+        if not boxes:
+            raise DeckError(f"{path}: a {rules[item.category_id()]} marker without a shape")
+        for box in boxes:
             for trans in transforms[item.cell_id()]:
                 placed = trans * box
                 markers.append(Marker(rules[item.category_id()], nm(placed.left), nm(placed.bottom),
