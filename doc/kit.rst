@@ -414,8 +414,8 @@ deck markers on the 40 cells alone            0
 deck markers on the 3,200 pairs               0
 junction markers in N rows, FS rows           0, 0
 failing ordered pairs                         0
-deck wall time on the pairs, one thread       16.2 s (13.6 s by the deck's log)
-deck wall time on the cells alone             3.3 s
+deck wall time on the pairs, one thread       17.1 s (15.2 s by the deck's log)
+deck wall time on the cells alone             5.2 s
 ============================================  ==================================
 
 The deck's own time is its last ``Total elapsed`` line, and the rest of the wall time is KLayout starting and
