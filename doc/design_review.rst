@@ -69,8 +69,13 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        sized to fit. The taps rule reads the placed block, and the tap fault removes taps from that block.
      - ``.venv/bin/python -m pytest tests/test_template.py`` has the sites cases at 57 sites (fits) and 58 sites
        (fails), and reads the tap policy back from ``tapcell.tcl`` (27.84 um inner pitch, 13.92 um stagger and
-       end-row pitch, and 57 and 28 sites widest). The taps rule, the tap fault and srwldrv_1 are not built yet,
-       and no work is planned for them yet.
+       end-row pitch, and 57 and 28 sites widest). The taps rule of ``hushqa check`` reads the routed block with
+       its fill (``build/block/block.def``), because before fill a cell that does not abut a tap has an nwell of
+       its own with no n-tap. The clean block's worst diffusion lies 11.540 um from a tap of its own well
+       (slpinv_1's u_odd_rs to a p-tap, 16.475 − 4.935 um). The 14.1 um of the case is the most that the tap
+       pattern allows any cell, and our cells sit nearer. The tap fault takes out one tap and leaves 22.650 um
+       (u_pair1 to an n-tap, √(22.58² + 1.78²)). ``tests/test_check_taps.py`` holds both figures to these hand
+       calculations. srwldrv_1 is not built yet, and no work is planned for it yet.
    * - 5
      - Met1 crossings at x = 0.185 + 0.37 j never meet a li1 track at 0.24 + 0.48 i (in 5 nm units
        74 j − 96 i = 11, whose left side is always even), so no 0.17 um li1 pin holds a centred mcon on a
@@ -92,16 +97,19 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - medium
      - MOS device extraction in LayoutToNetlist, with source and drain as diff minus poly and the taps connected
        on their own.
-     - Not built yet, and no work is planned for it yet. A single sleep device must give two nets, and the strap
-       fault must fail the rule.
+     - The rails rule of ``hushqa check`` extracts with LayoutToNetlist and its MOS4 device extractor.
+       ``tests/test_check_rails.py`` gives a single sleep device two nets, which passes, and fails the strap fault
+       on every one of our cells. The fault's ``[[fault]]`` entries fail ``make qa`` and sign-off's lvs.
    * - 7
      - A strap labelled VGND and VVGND extracts as one net named ``VGND,VVGND``. ``net_by_name`` of either name
        returns None, so a look-up by name passes the very short it must catch, and passes a missing label too.
      - high
      - All labels of all nets are read. A net that carries a virtual rail and VPWR or VGND fails, and so does a
        rail of the manifest that labels no net.
-     - Not built yet, and no work is planned for it yet. A strap labelled VVGND and VGND must fail, a cell
-       without its VVGND label must fail, and the clean srinv_1 must pass.
+     - The rails rule walks the texts of every net. ``tests/test_check_rails.py`` fails a strap labelled VVGND
+       and VGND, on which ``net_by_name`` of either name gives nothing, fails a cell without its VVGND label,
+       and passes the clean srinv_1. The generator labels each virtual rail in met1 on its join bar, and the
+       LEF writer and the views rule leave those labels out of the ports.
    * - 8
      - The hs tap cell has psdm from 0.19 um to 1.275 um, no implant up to 2.04 um and nsdm from there to
        3.14 um, while fill cells switch at 1.655 um and logic cells at 1.66 um. An edge that must equal the
