@@ -553,19 +553,19 @@ cells are listed that way. The report lines give the number of nfets, pfets and 
 rail or a virtual rail with all its labels. For srinv_1 these are 3 nfets, 4 pfets and 11 nets, which are the
 schematic's ten nets and the substrate piece above the nwell.
 
-The generator draws no VVPWR or VVGND label yet, so on ``build/gds`` the rule fails all five of our cells, each with
-"VVPWR: no label ... names it" and the same for VVGND. The tests that expect these cells to pass are listed
-misses until the cells are labelled. They also label copies of the built cells with a met1.label at the middle of each virtual
-rail's bar (0.555 um for VVGND and 2.775 um for VVPWR), and every copy passes, with VVPWR and VVGND each on a net of
-its own.
+The generator labels each virtual rail of the manifest with a met1.label text in the middle of its met1 join bar
+(the 0.555 um track for VVGND and the 2.775 um track for VVPWR), and refuses to draw a cell whose virtual rail has
+no bar to carry the label. The LEF writer and the views rule leave these labels out of the ports. All five of our
+cells pass, each with VVPWR and VVGND on a net of its own, and a copy with the two labels taken out fails.
 
 The strap fault's build step (``tests/faults/strap_vvgnd.py``) draws a 0.14 um met1 strap in a built GDS from the
 VGND rail up to the met1 bar on the 0.555 um track, at the first end of the bar (left, then right) where it keeps
 0.14 um from every other met1 shape. In our cells that bar joins VVGND, so the strap shorts VVGND to VGND, and
 sign-off's LVS must fail as well. The LEF is left as it is, so the views rule also fails the damaged srinv_1, on the
 strap's met1 and on the bar that now belongs to the VGND pin. ``tests/test_check_rails.py`` runs the build step on
-copies of our cells. A damaged copy fails the rails rule, and with its virtual rails labelled it fails on the VGND
-and VVGND net alone, while the labelled clean copy passes.
+copies of our cells. A damaged copy fails the rails rule on the VGND and VVGND net alone, while the clean copy
+passes. Its two ``[[fault]]`` entries of the sign-off configuration require ``make qa`` to fail on rails and
+sign-off's lvs to fail.
 
 Taps
 ----
@@ -649,10 +649,12 @@ The placed block fails because the nwell before fill is only what the instances 
 13.32) has its nwell from x = 20.45 to 28.99 um, and no tapped nwell reaches it. The fill cells placed after routing
 close every gap, so the routed block has one well for each pair of rows that share VPWR (rows 0 and 1, 2 and 3, 4
 and 5, 6 and 7) and one for row 8. The test that expects the placed block to pass is kept as a listed miss, and the
-rule does not assume the fill to come. Which of the two DEF files ``make qa`` gives the rule is still open.
+rule does not assume the fill to come. ``make qa`` therefore gives the rule the routed block with its fill
+(``build/block/block.def``), which is the block that is streamed to GDS and signed off.
 
 The tap fault is a build step, ``tests/faults/remove_taps.py``, which removes TAP_TAPCELL_ROW_2_3 (N at 16.32, 9.99)
-from ``build/block/placed.def``, or from the DEF files it is given. In the routed block the nearest n-tap of u_pair1's
+from the DEF files it is given, and its ``[[fault]]`` entry gives it ``build/block/block.def``, on which ``make qa``
+must then fail taps. In the routed block the nearest n-tap of u_pair1's
 well is then TAP_TAPCELL_ROW_3_4 (FS at 30.24, 13.32), whose n-tap starts at (30.395, 13.64). From the diffusion's
 corner at (7.815, 11.86) that is sqrt(22.58^2 + 1.78^2) = 22.650 um, and 8 diffusions of u_pair1 and u_quad0 lie
 beyond 15 um. In the placed block the fault leaves u_pair1 and u_quad0 in a well without an n-tap, which fails as
