@@ -74,6 +74,15 @@ def notes(verdict):
     return [place.note for place in verdict.places]
 
 
+# The small cases draw their virtual rails without sleep devices, which the rule also reports. The cases that
+# judge labels and shorts look past those findings.
+NO_DEVICE = "labels a net that no transistor joins to"
+
+
+def label_notes(verdict):
+    return [note for note in notes(verdict) if NO_DEVICE not in note]
+
+
 def corners(place):
     return (place.left, place.bottom, place.right, place.top)
 
@@ -155,7 +164,7 @@ def test_sleep_device_gives_two_nets_and_passes(tmp_path):
 def test_sleep_device_without_its_gate_joins_the_rails_through_diff(tmp_path):
     verdict = run(tmp_path, {**SLEEP, "poly": []}, SLEEP_LABELS, entry=SLEEP_ENTRY)
     assert verdict.status == FAIL
-    assert notes(verdict) == ["VPWR, VVPWR are one net: VPWR joins VVPWR (VPWR on li1.label at (0.705, 2.700); "
+    assert label_notes(verdict) == ["VPWR, VVPWR are one net: VPWR joins VVPWR (VPWR on li1.label at (0.705, 2.700); "
                               "VPWR on met1.label at (1.200, 3.205); VVPWR on li1.label at (1.295, 2.700))"]
     # the chain between the labelled li1 strips is licon, diff, licon: the diff's box, 0.5..1.5 by 2.0..3.0
     assert corners(verdict.places[0]) == (0.5, 2.0, 1.5, 3.0)
@@ -164,7 +173,7 @@ def test_sleep_device_without_its_gate_joins_the_rails_through_diff(tmp_path):
 def test_untyped_gate_fails(tmp_path):
     verdict = run(tmp_path, {**SLEEP, "psdm": []}, SLEEP_LABELS, entry=SLEEP_ENTRY)
     assert verdict.status == FAIL
-    assert notes(verdict) == ["poly crosses diff with neither nsdm nor psdm, so no device is extracted there"]
+    assert label_notes(verdict) == ["poly crosses diff with neither nsdm nor psdm, so no device is extracted there"]
     # gate = diff x poly: 0.925..1.075 by 2.0..3.0
     assert corners(verdict.places[0]) == (0.925, 2.0, 1.075, 3.0)
 
@@ -179,7 +188,7 @@ def test_strap_labelled_vvgnd_and_vgnd_fails(tmp_path):
     cell, row = inputs.single("case", gds, lef_path, TEMPLATE, entry=ENTRY)
     verdict = rails.check(cell, row)
     assert verdict.status == FAIL
-    assert notes(verdict) == ["VGND, VVGND are one net: VGND joins VVGND (VGND on met1.label at (1.200, 0.125); "
+    assert label_notes(verdict) == ["VGND, VVGND are one net: VGND joins VVGND (VGND on met1.label at (1.200, 0.125); "
                               "VVGND on met1.label at (1.070, 0.900))"]
     # the rail and the strap overlap, so the place is their common box: the strap's foot, 1.0..1.14 by
     # 0.0..0.245
@@ -201,7 +210,7 @@ def test_strap_to_a_virtual_rail_li1_is_placed_on_the_strap(tmp_path):
     texts = [("li1.label", "VVGND", 1.585, 1.0), ("li1.label", "VVPWR", 0.285, 2.2)]
     verdict = run(tmp_path, shapes, texts)
     assert verdict.status == FAIL
-    assert notes(verdict)[0].startswith("VGND, VVGND are one net")
+    assert label_notes(verdict)[0].startswith("VGND, VVGND are one net")
     # the chain is rail, strap, mcon, li1, and the strap holds the mcon: 1.47..1.7 by 0.0..0.675
     assert corners(verdict.places[0]) == (1.47, 0.0, 1.7, 0.675)
 
@@ -232,7 +241,7 @@ def test_cell_without_its_vvgnd_label_fails(tmp_path):
     shapes = {"li1": [(1.0, 0.4, 1.17, 1.2), (0.2, 2.0, 0.37, 2.5)]}
     verdict = run(tmp_path, shapes, [("li1.label", "VVPWR", 0.285, 2.2)])
     assert verdict.status == FAIL
-    assert notes(verdict) == ["VVGND: no label on li1.label, met1.label, nwell.label, pwell.label names it, so it "
+    assert label_notes(verdict) == ["VVGND: no label on li1.label, met1.label, nwell.label, pwell.label names it, so it "
                               "labels no net"]
 
 
@@ -241,14 +250,14 @@ def test_vvgnd_label_off_its_li1_fails(tmp_path):
     shapes = {"li1": [(1.0, 0.4, 1.17, 1.2), (0.2, 2.0, 0.37, 2.5)]}
     verdict = run(tmp_path, shapes, [("li1.label", "VVGND", 0.995, 1.0), ("li1.label", "VVPWR", 0.285, 2.2)])
     assert verdict.status == FAIL
-    assert notes(verdict) == ["VVGND: its li1.label label at (0.995, 1.000) lies on no li1"]
+    assert label_notes(verdict) == ["VVGND: its li1.label label at (0.995, 1.000) lies on no li1"]
     assert "no net: VVGND on li1.label at (0.995, 1.000)" in verdict.lines
 
 
 def test_vvgnd_label_on_the_edge_of_its_li1_passes(tmp_path):
     shapes = {"li1": [(1.0, 0.4, 1.17, 1.2), (0.2, 2.0, 0.37, 2.5)]}
     verdict = run(tmp_path, shapes, [("li1.label", "VVGND", 1.0, 1.0), ("li1.label", "VVPWR", 0.285, 2.2)])
-    assert verdict.status == PASS, notes(verdict)
+    assert label_notes(verdict) == []
 
 
 def test_unlabelled_rails_fail(tmp_path):
@@ -256,7 +265,7 @@ def test_unlabelled_rails_fail(tmp_path):
     verdict = run(tmp_path, shapes, [("li1.label", "VVGND", 1.085, 1.0), ("li1.label", "VVPWR", 0.285, 2.2)],
                   rails_drawn=False)
     assert verdict.status == FAIL
-    assert [note.split(":")[0] for note in notes(verdict)] == ["VPWR", "VGND"]
+    assert [note.split(":")[0] for note in label_notes(verdict)] == ["VPWR", "VGND"]
 
 
 def test_gds_with_li1_only_fails_the_rails(tmp_path):
@@ -273,21 +282,21 @@ def test_gds_with_li1_only_fails_the_rails(tmp_path):
                               entry={"virtual_rails": ["VVGND"]})
     verdict = rails.check(cell, row)
     assert verdict.status == FAIL
-    assert [note.split(":")[0] for note in notes(verdict)] == ["VPWR", "VGND"]
+    assert [note.split(":")[0] for note in label_notes(verdict)] == ["VPWR", "VGND"]
     assert "net VVGND: VVGND on li1.label at (0.085, 0.100)" in verdict.lines
 
 
 def test_empty_cell_fails_every_rail(tmp_path):
     verdict = run(tmp_path, {}, [], rails_drawn=False)
     assert verdict.status == FAIL
-    assert [note.split(":")[0] for note in notes(verdict)] == ["VPWR", "VGND", "VVPWR", "VVGND"]
+    assert [note.split(":")[0] for note in label_notes(verdict)] == ["VPWR", "VGND", "VVPWR", "VVGND"]
 
 
 @pytest.mark.parametrize("order", [["VVPWR", "VVGND"], ["VVGND", "VVPWR"]])
 def test_missing_rails_follow_the_manifest_in_either_order(tmp_path, order):
     verdict = run(tmp_path, {}, [], entry={"virtual_rails": order})
     assert verdict.status == FAIL
-    assert [note.split(":")[0] for note in notes(verdict)] == order
+    assert [note.split(":")[0] for note in label_notes(verdict)] == order
 
 
 # the body labels
@@ -300,7 +309,7 @@ def test_p_tap_joins_vnb_to_vgnd_and_passes(tmp_path):
     texts = [("pwell.label", "VNB", 0.5, 0.125), ("li1.label", "VVPWR", 0.285, 2.2),
              ("li1.label", "VVGND", 2.085, 0.7)]
     verdict = run(tmp_path, shapes, texts)
-    assert verdict.status == PASS, notes(verdict)
+    assert label_notes(verdict) == []
     assert net_line(verdict, "VGND").startswith("net VGND,VNB: VGND on met1.label at (1.200, 0.125), "
                                                 "VNB on pwell.label at (0.500, 0.125)")
 
@@ -312,7 +321,7 @@ def test_vnb_on_the_substrate_joining_a_virtual_rail_is_no_finding(tmp_path):
     texts = [("pwell.label", "VNB", 0.5, 0.125), ("li1.label", "VVPWR", 0.285, 2.2),
              ("li1.label", "VVGND", 1.25, 1.1)]
     verdict = run(tmp_path, shapes, texts)
-    assert verdict.status == PASS, notes(verdict)
+    assert label_notes(verdict) == []
     assert net_line(verdict, "VVGND").startswith("net VNB,VVGND: VNB on pwell.label")
 
 
@@ -360,6 +369,56 @@ def test_own_cells_pass_with_their_virtual_rails_labelled(tmp_path, name):
     verdict = rails.check(cell, row)
     assert verdict.status == PASS, notes(verdict)
     assert len([line for line in verdict.lines if line.startswith("net ")]) == 4
+
+
+# labels on the wrong net
+
+def relabelled(tmp_path, moves, strap=False):
+    """A copy of srinv_1 with its virtual-rail labels moved to the given tracks, and with a met1 strap joining
+    the two bars when strap is set."""
+    name = "hushqa_hs__srinv_1"
+    gds = labelled_copy(tmp_path, name)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    label = layout.find_layer(*LAYERS["met1.label"])
+    met1 = layout.find_layer(*LAYERS["met1"])
+    bars = {track: [shape.box for shape in cell.shapes(met1).each() if shape.is_box()
+                    and shape.box.bottom < nm(track) < shape.box.top and shape.box.height() < 300][0]
+            for track in JOINS.values()}
+    for shape in [shape for shape in cell.shapes(label).each() if shape.text.string in moves]:
+        text = shape.text
+        cell.shapes(label).erase(shape)
+        track = moves[text.string]
+        cell.shapes(label).insert(db.Text(text.string, bars[track].center().x, nm(track)))
+    if strap:
+        low, high = bars[JOINS["VVGND"]], bars[JOINS["VVPWR"]]
+        left = max(low.left, high.left)
+        cell.shapes(met1).insert(db.Box(left, low.bottom, left + 140, high.top))
+    layout.write(str(gds))
+    return rails.check(*own_cell(gds, name))
+
+
+def test_a_virtual_rail_label_on_the_other_rail_fails(tmp_path):
+    verdict = relabelled(tmp_path, {"VVGND": JOINS["VVPWR"]})
+    assert verdict.status == FAIL
+    assert [note.split(" (")[0] for note in notes(verdict)] == [
+        "VVGND, VVPWR are one net", "VVGND labels a net that no transistor joins to VGND"]
+
+
+@pytest.mark.parametrize("order", [("VVPWR", "VVGND"), ("VVGND", "VVPWR")])
+def test_swapped_virtual_rail_labels_fail(tmp_path, order):
+    moves = {"VVPWR": JOINS["VVGND"], "VVGND": JOINS["VVPWR"]}
+    verdict = relabelled(tmp_path, {name: moves[name] for name in order})
+    assert verdict.status == FAIL
+    assert [note.split(" (")[0] for note in notes(verdict)] == [
+        "VVPWR labels a net that no transistor joins to VPWR", "VVGND labels a net that no transistor joins to VGND"]
+
+
+def test_the_virtual_rails_strapped_together_fail(tmp_path):
+    verdict = relabelled(tmp_path, {}, strap=True)
+    assert verdict.status == FAIL
+    assert "VVGND, VVPWR are one net" in [note.split(" (")[0] for note in notes(verdict)]
 
 
 # the strap fault

@@ -89,6 +89,17 @@ def with_shapes(name, old, new):
 
 # the case as written
 
+def test_a_signal_labelled_on_a_well_alone_is_no_body_port(tmp_path):
+    # A labelled on pwell.label alone, with no PIN A in the LEF, is still a port that the LEF lacks
+    labels = dict(LABELS, **{"li1.label": [("Y", 1200, 1665)], "pwell.label": LABELS["pwell.label"] + [
+        ("A", 240, 1295)]})
+    start = LEF.index("  PIN A\n")
+    lef = LEF[:start] + LEF[LEF.index("  END A\n") + len("  END A\n"):]
+    verdict = run(tmp_path, lef=lef, labels=labels)
+    assert verdict.status == FAIL
+    assert "port A: missing from the LEF" in notes(verdict)
+
+
 def test_a_virtual_rail_label_is_no_port(tmp_path):
     # a VVGND label on the li1 strip that the LEF keeps as OBS, as our generator labels its join bars
     labels = dict(LABELS, **{"li1.label": LABELS["li1.label"] + [("VVGND", 720, 600)]})
@@ -318,10 +329,18 @@ def test_cell_without_cdl_is_not_run(tmp_path):
 
 
 def test_cell_without_liberty_is_not_run(tmp_path):
-    verdict = run(tmp_path, liberty=None)
+    # the manifest names the supplies, so VPB and VNB are still known as body ports
+    verdict = run(tmp_path, liberty=None, entry={"supplies": ["VGND", "VNB", "VPB", "VPWR"]})
     assert verdict.status == NOT_RUN
     assert verdict.reason == ("Liberty ports not run because no Liberty was given; "
                               "area not run because no Liberty was given")
+
+
+def test_without_liberty_or_manifest_a_well_label_is_no_body_port(tmp_path):
+    verdict = run(tmp_path, liberty=None)
+    assert verdict.status == FAIL
+    assert sorted(note for note in notes(verdict) if note.startswith("port")) == [
+        "port VNB: missing from the LEF", "port VPB: missing from the LEF"]
 
 
 def test_failing_part_fails_a_cell_without_cdl(tmp_path):

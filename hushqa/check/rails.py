@@ -53,6 +53,31 @@ def check(cell, row):
             places.append(place(box, f"{', '.join(sorted(names))} are one net: {', '.join(rails)} joins "
                                      f"{', '.join(virtuals)} ({where})"))
 
+    # two virtual rails on one net
+    for net in extraction.nets:
+        virtuals = sorted({label.text for label in net.labels} & set(virtual))
+        if len(virtuals) > 1:
+            where = "; ".join(label.text_at() for label in net.labels if label.text in virtuals)
+            places.append(place(net_box(net), f"{', '.join(virtuals)} are one net ({where})"))
+
+    # Each virtual rail must lie across a sleep device from its own rail, the one whose name it ends with, so a
+    # label on the wrong net is found as well as a short.
+    for name in virtual:
+        labelled = [net for net in extraction.nets if any(label.text == name for label in net.labels)]
+        if not labelled:
+            continue
+        own = [rail for rail in RAILS if name.endswith(rail)]
+        if len(own) != 1:
+            places.append(place(extraction.extent, f"{name}: its name ends in neither {' nor '.join(RAILS)}, so "
+                                                   f"its own rail is unknown"))
+            continue
+        reached = extraction.across(own[0])
+        for net in labelled:
+            if net.key not in reached:
+                where = "; ".join(label.text_at() for label in net.labels if label.text == name)
+                places.append(place(net_box(net), f"{name} labels a net that no transistor joins to {own[0]} "
+                                                  f"({where})"))
+
     # a rail that labels no net
     attached = {label.text for net in extraction.nets for label in net.labels}
     for name in list(RAILS) + list(virtual):
@@ -87,8 +112,9 @@ class Label:
 
 
 class Net:
-    def __init__(self, name, labels, shapes):
+    def __init__(self, name, labels, shapes, key=None):
         self.name = name
+        self.key = key
         self.labels = labels
         # conductor -> [db.Polygon]
         self.shapes = shapes
@@ -169,7 +195,7 @@ class Extraction:
                 continue
             labels.sort(key=lambda label: (label.text, label.layer, label.point.x, label.point.y))
             seen.update((label.text, label.layer, label.point.x, label.point.y) for label in labels)
-            self.nets.append(Net(net.expanded_name(), labels, shapes))
+            self.nets.append(Net(net.expanded_name(), labels, shapes, net.cluster_id))
 
         self.loose = []
         for name in LABELS:
@@ -187,6 +213,19 @@ class Extraction:
                     else:
                         self.loose.append(Label(shape.text.string, name, point))
                 shapes.next()
+
+    def across(self, rail):
+        """The keys of the nets that a transistor joins, source to drain, to a net labelled rail."""
+        keyed = {net.key: net for net in self.nets}
+        found = set()
+        for device in self.circuit.each_device():
+            kind = device.device_class()
+            ends = [device.net_for_terminal(kind.terminal_id(name)) for name in ("S", "D")]
+            keys = [end.cluster_id if end is not None else None for end in ends]
+            for this, other in (keys, keys[::-1]):
+                if this in keyed and other in keyed and any(label.text == rail for label in keyed[this].labels):
+                    found.add(other)
+        return found
 
     def lines(self, wanted):
         found = [f"devices: {self.devices['nfet']} nfet, {self.devices['pfet']} pfet; nets: {len(self.nets)}"]

@@ -164,7 +164,13 @@ def _ports_parts(cell, row, frame):
         for text, _ in labels(cell, row, layer):
             if text not in internal:
                 found.setdefault(text, set()).add(layer)
-    body = {name for name, layers in found.items() if not layers & metal_labels}
+    # Only a supply labelled on a well alone is a body port (VPB, VNB): a supply of the manifest, a power pin of
+    # a Liberty file, or a LEF pin of USE POWER or GROUND.
+    supplies = set((cell.entry or {}).get("supplies", ()))
+    for liberty in cell.liberty or []:
+        supplies |= set(liberty.pg_pins)
+    supplies |= {name for name, pin in cell.lef.pins.items() if pin.use in ("POWER", "GROUND")}
+    body = {name for name, layers in found.items() if not layers & metal_labels and name in supplies}
 
     lef = "the LEF"
     views = [("the GDS labels", set(found)), (lef, set(cell.lef.pins))]

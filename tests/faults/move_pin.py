@@ -1,5 +1,6 @@
 # Deliberate test bug: a fault of the kit's pin rules, not a part of the product.
 # It moves one pin's li1 and label in a built GDS by a distance in x and leaves the LEF as it is.
+import os
 import sys
 
 import klayout.db as db
@@ -26,7 +27,11 @@ def move_pin(path, cell_name, pin, shift_um):
     for shape in list(cell.shapes(labels).each()):
         if shape.is_text() and shape.text.string == pin:
             shape.transform(shift)
+    # The damaged file keeps its time stamp, so make takes it as built and remakes nothing from it before the kit
+    # reads it.
+    stamp = os.stat(path)
     layout.write(path)
+    os.utime(path, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
     print(f"moved {pin} of {cell_name} by {shift_um} um in {path}: {len(moved)} li1 shapes")
 
 

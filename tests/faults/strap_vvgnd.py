@@ -1,6 +1,7 @@
 # Deliberate test bug: a fault of the kit's rails rule, not a part of the product.
 # It draws a met1 strap in a built GDS from the met1 bar on the given track down to the VGND rail. Our cells join
 # VVGND with a bar on the 0.555 um track, so there the strap shorts VVGND to VGND. The LEF is left as it is.
+import os
 import sys
 import tomllib
 
@@ -47,7 +48,11 @@ def strap(path, cell_name, track_um, template=TEMPLATE):
     else:
         sys.exit(f"{path}: no room for a strap under the met1 bar at {track_um} um in {cell_name}")
     cell.shapes(met1).insert(box)
+    # The damaged file keeps its time stamp, so make takes it as built and remakes nothing from it before the kit
+    # reads it.
+    stamp = os.stat(path)
     layout.write(path)
+    os.utime(path, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
     print(f"strapped the {track_um} um met1 bar of {cell_name} to VGND in {path}: "
           f"met1 from ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) "
           f"to ({box.right * layout.dbu:.3f}, {box.top * layout.dbu:.3f}) um")
