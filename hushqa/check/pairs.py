@@ -536,9 +536,10 @@ def run(source, jobs=None):
     fast = {}
     for first, second in pairs:
         if first not in edges or second not in edges:
-            for name in (first, second):
+            for name, other in ((first, second), (second, first)):
                 if name not in edges:
-                    unsited.setdefault(name, set()).add(first if name == second else second)
+                    unsited.setdefault(name, set()).add(other)
+                    unsited.setdefault(other, set()).add(name)
             continue
         for edge in STACKS:
             if not (edges[first][edge].simple and edges[second][edge].simple):
@@ -625,14 +626,13 @@ def run(source, jobs=None):
     counts["pairs judged one by one"] = one_by_one
     counts["junctions built"] = built
 
-    verdicts, rows, failing_pairs = _assemble(source, shapes, broken, unsited, failures, side_keys, right_names,
-                                              left_names, stack_names, edges, work)
+    verdicts, rows, failing_pairs = _assemble(source, pairs, broken, unsited, failures, right_names, left_names,
+                                              stack_names, edges, work)
     counts.update({"failing class pairs": len(rows), "failing ordered pairs": len(failing_pairs)})
     return Outcome(verdicts, rows, counts, time.monotonic() - started, failing_pairs)
 
 
-def _assemble(source, shapes, broken, unsited, failures, side_keys, right_names, left_names, stack_names, edges,
-              work):
+def _assemble(source, pairs, broken, unsited, failures, right_names, left_names, stack_names, edges, work):
     by_cell = {name: [] for name in source.cells}
     groups = {}
     failing_pairs = set()
@@ -660,6 +660,12 @@ def _assemble(source, shapes, broken, unsited, failures, side_keys, right_names,
         rows.append(f"{leader.first} + {leader.second}, {leader.arrangement}, class pair {class_pair(group)}, "
                     f"{len(members)} ordered pairs: {places}")
 
+    partners_of = {name: set() for name in source.cells}
+    for first, second in pairs:
+        for name, other in ((first, second), (second, first)):
+            if name in partners_of:
+                partners_of[name].add(other)
+
     verdicts = {}
     for name in source.cells:
         if name in broken:
@@ -677,7 +683,7 @@ def _assemble(source, shapes, broken, unsited, failures, side_keys, right_names,
             leader = leaders[failure.group]
             if failure.group[0] == "side":
                 first_frame, second_frame = side_frames(work, leader.first, failure.arrangement)
-                shift = db.Trans(db.Vector(shapes[failure.first].width - shapes[leader.first].width, 0))
+                shift = db.Trans(db.Vector(work.shapes[failure.first].width - work.shapes[leader.first].width, 0))
                 frame = first_frame * shift.inverted() if role == "left" else second_frame
                 findings = leader.findings
             else:
@@ -688,12 +694,14 @@ def _assemble(source, shapes, broken, unsited, failures, side_keys, right_names,
             for finding in findings:
                 if len(places) < MOST_CELL_PLACES:
                     places.append(_place_in(finding, frame, f"{failure.arrangement} with {other}: "))
+        lines.append(f"paired with {len(partners_of[name])} cells both ways round, side by side in N and FS and "
+                     f"stacked across VPWR and VGND at every site offset")
         for (group, role), members in seen.items():
             kinds = sorted({finding[0] for finding in leaders[group].findings})
             others = sorted({member.second if role in ("left", "lower") else member.first for member in members})
             lines.append(f"{members[0].arrangement} as the {role} cell, class pair {class_pair(group)}, with "
                          f"{len(others)} cells ({others[0]} first): {', '.join(kinds)}")
-        missing = sorted(unsited.get(name, ()))
+        missing = sorted(other for other in unsited.get(name, ()) if other not in edges)
         reason = ""
         if name in unsited:
             if name not in edges:
