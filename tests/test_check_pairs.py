@@ -325,3 +325,32 @@ def test_nwell_notch_fault(tmp_path):
     assert verdict.status == FAIL
     assert all("stacked VPWR" in pair[2] for pair in damaged.failing_pairs)
     assert ("hushqa_hs__slpinv_1", "sky130_fd_sc_hs__inv_1", "stacked VPWR offset 0 sites") in damaged.failing_pairs
+
+
+def test_class_wide_search_agrees_with_every_junction(tmp_path, monkeypatch):
+    # the stand-ins of the nwell search and the box offsets of the implant search against junctions built at
+    # every offset of every pair; the notches and the overhang are drawn with a fixed seed
+    import random
+    draw = random.Random(12)
+    cells = {"plain_2": row_cell(2), "plain_5": row_cell(5), "plain_12": row_cell(12),
+             "tap_3": row_cell(3, implants=TAP),
+             "overhang_6": row_cell(6, extra=[("psdm", 0.5, 3.3, 2.4, 3.6), ("nsdm", 0.5, -0.3, 1.5, 0.0)])}
+    for index in range(3):
+        sites = draw.randint(8, 14)
+        left = round(draw.uniform(0.2, sites * SITE - 1.5), 2)
+        cells[f"notched_{index}"] = notched(sites, bottom=round(draw.uniform(1.8, 3.3), 2), left=left)
+    fast = pairs.run(source(tmp_path, cells, name="fast"), jobs=1)
+
+    built = pairs.stack_edge
+
+    def one_by_one(*args):
+        edge = built(*args)
+        edge.simple = False
+        return edge
+
+    monkeypatch.setattr(pairs, "stack_edge", one_by_one)
+    slow = pairs.run(source(tmp_path, cells, name="slow"), jobs=1)
+    assert slow.counts["junctions built"] > fast.counts["junctions built"]
+    assert any("stacked" in pair[2] for pair in fast.failing_pairs)
+    assert any("VGND" in pair[2] for pair in fast.failing_pairs)
+    assert fast.failing_pairs == slow.failing_pairs
