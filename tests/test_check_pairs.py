@@ -94,7 +94,7 @@ def test_one_side_class_and_a_cell_that_differs_at_its_top(tmp_path):
     # every side is the same; the notch lies 2.0 and 1.5 um from the sides, beyond the 1.46 um band
     assert outcome.counts["left classes"] == 1
     assert outcome.counts["right classes"] == 1
-    assert outcome.counts["sides judged alone"] == 0
+    assert outcome.counts["left sides judged alone"] == outcome.counts["right sides judged alone"] == 0
     assert outcome.counts["top classes"] == 2
     assert outcome.counts["bottom classes"] == 1
     # 3 x 3 ordered pairs; 1 x 1 side class pair; 2 x 2 top class pairs and 1 x 1 bottom class pair
@@ -354,3 +354,13 @@ def test_class_wide_search_agrees_with_every_junction(tmp_path, monkeypatch):
     assert any("stacked" in pair[2] for pair in fast.failing_pairs)
     assert any("VGND" in pair[2] for pair in fast.failing_pairs)
     assert fast.failing_pairs == slow.failing_pairs
+
+
+@pytest.mark.parametrize("left, alone", [(1.455, 1), (1.465, 0)])
+def test_nwell_change_near_a_side_is_judged_alone(tmp_path, left, alone):
+    # behind the 0.2 um class the nwell must run straight to 0.19 + 1.27 = 1.46 um from the side
+    cells = {"plain_10": row_cell(10), "notched_10": notched(left=left)}
+    outcome = pairs.run(source(tmp_path, cells), jobs=1)
+    assert outcome.counts["left sides judged alone"] == alone
+    assert outcome.counts["left classes"] == 1
+    assert outcome.counts["class pairs N"] == 1 + alone

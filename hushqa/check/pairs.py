@@ -494,9 +494,9 @@ def run(source, jobs=None):
         clips[name] = side_clips(shapes[name], depths)
     right_names = _names([side_keys[name, "right"] for name in names], "R")
     left_names = _names([side_keys[name, "left"] for name in names], "L")
-    counts["left classes"] = len(left_names)
-    counts["right classes"] = len(right_names)
-    counts["sides judged alone"] = len(alone)
+    for side in ("left", "right"):
+        counts[f"{side} classes"] = len({side_keys[name, side] for name in names if (name, side) not in alone})
+        counts[f"{side} sides judged alone"] = sum(1 for name in names if (name, side) in alone)
 
     # stacked classes
     sited = [name for name in names if shapes[name].sites]
