@@ -15,7 +15,8 @@ OWN_GDS = ROOT / "build" / "gds"
 FAULT = ROOT / "tests" / "faults" / "nwell_notch.py"
 SITE = 0.48
 HEIGHT = 3.33
-LAYERS = {"nwell": (64, 20), "diff": (65, 20), "li1": (67, 20), "li1.label": (67, 5), "met1": (68, 20),
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "li1": (67, 20), "li1.label": (67, 5), "mcon": (67, 44),
+          "met1": (68, 20), "met1.label": (68, 5),
           "nsdm": (93, 44), "psdm": (94, 20), "areaid.sc": (81, 4)}
 # the kit's logic edge and its tap edge, in y
 LOGIC = {"nsdm": [(-0.19, 1.66)], "psdm": [(1.66, 3.52)]}
@@ -214,10 +215,16 @@ def test_diffusion_under_the_other_implant(tmp_path):
 
 # virtual rails
 
+LI1_LABEL = [("li1.label", "VVGND", 4.0, 1.2)]
+# the label on a met1 bar that reaches the li1 through an mcon, as the generator draws the join bars
+MET1_LABEL = [("met1", 3.0, 1.05, 4.3, 1.35), ("mcon", 4.0, 1.115, 4.17, 1.285), ("met1.label", "VVGND", 3.2, 1.2)]
+
+
+@pytest.mark.parametrize("label", [LI1_LABEL, MET1_LABEL], ids=["li1", "met1"])
 @pytest.mark.parametrize("gap, fails", [(0.0, True), (0.165, True), (0.17, False)])
-def test_virtual_rail_and_the_neighbours_li1(tmp_path, gap, fails):
+def test_virtual_rail_and_the_neighbours_li1(tmp_path, gap, fails, label):
     # VVGND li1 reaches the right side; the neighbour's li1 starts gap um into it, against 0.17 um spacing
-    gated = row_cell(10, extra=[("li1", 3.8, 1.0, 4.8, 1.4), ("li1.label", "VVGND", 4.0, 1.2)])
+    gated = row_cell(10, extra=[("li1", 3.8, 1.0, 4.8, 1.4), *label])
     other = row_cell(10, extra=[("li1", gap, 1.0, gap + 0.5, 1.4), ("li1.label", "A", gap + 0.2, 1.2)])
     outcome = pairs.run(source(tmp_path, {"gated_10": gated, "other_10": other}, own=True,
                                rails={"gated_10": ["VVGND"]}), jobs=1)
@@ -294,10 +301,24 @@ def _own(gds_dir):
 
 def test_our_cells_with_the_kits_partners_pass():
     outcome = pairs.run(_own(OWN_GDS), jobs=2)
-    assert {name: verdict.status for name, verdict in outcome.verdicts.items()} == {
-        name: PASS for name in outcome.verdicts}
+    assert not outcome.failing_pairs
+    for name, verdict in outcome.verdicts.items():
+        # a build whose GDS does not label the virtual rails leaves that part not run, and says so
+        labelled = {text.split("'")[1] for text in _texts(OWN_GDS / f"{name}.gds")}
+        if {"VVPWR", "VVGND"} <= labelled:
+            assert verdict.status == PASS
+        else:
+            assert verdict.status == NOT_RUN
+            assert "the GDS labels no li1 or met1 of the virtual rails" in verdict.reason
     # five of ours with each other and with three of the kit's, both ways round: 25 + 2 x 15
     assert outcome.counts["ordered pairs"] == 55
+
+
+def _texts(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return [str(shape.text) for cell in layout.each_cell() for index in layout.layer_indexes()
+            for shape in cell.shapes(index).each() if shape.is_text()]
 
 
 def test_srinv_1_beside_tap_and_fill():
@@ -308,7 +329,7 @@ def test_srinv_1_beside_tap_and_fill():
         for arrangement in ("N", "FS"):
             assert not kinds(outcome, "hushqa_hs__srinv_1", partner, arrangement)
             assert not kinds(outcome, partner, "hushqa_hs__srinv_1", arrangement)
-    assert outcome.verdicts["hushqa_hs__srinv_1"].status == PASS
+    assert not outcome.failing_pairs
 
 
 def test_nwell_notch_fault(tmp_path):
@@ -320,7 +341,7 @@ def test_nwell_notch_fault(tmp_path):
                    check=True, capture_output=True)
     clean = pairs.run(_own(tmp_path / "clean" / "build" / "gds"), jobs=2)
     damaged = pairs.run(_own(tmp_path / "damaged" / "build" / "gds"), jobs=2)
-    assert clean.verdicts["hushqa_hs__slpinv_1"].status == PASS
+    assert not clean.failing_pairs
     verdict = damaged.verdicts["hushqa_hs__slpinv_1"]
     assert verdict.status == FAIL
     assert all("stacked VPWR" in pair[2] for pair in damaged.failing_pairs)

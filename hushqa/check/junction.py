@@ -90,15 +90,25 @@ class CellShapes:
         self.virtual = virtual_rails is not None
         names = set(virtual_rails or ())
         rails = {}
+        found = set()
         for layer in RAIL_LAYERS:
-            points = [shift * point for text, point in _labels(layout, cell, row, f"{layer}.label") if text in names]
+            points = []
+            for text, point in _labels(layout, cell, row, f"{layer}.label"):
+                if text in names:
+                    points.append(shift * point)
+                    found.add(text)
             rails[layer] = _holding(self.layers[layer], points)
-        # a net's li1 and met1 meet through mcon
+        self.unlabelled = sorted(names - found)
+
+        # a net's li1 and met1 meet through mcon; each round adds a polygon or stops
         mcon = self.layers["mcon"]
-        for _ in range(3):
-            rails["met1"] = self.layers["met1"].interacting(mcon.interacting(rails["li1"])) + rails["met1"]
-            rails["li1"] = self.layers["li1"].interacting(mcon.interacting(rails["met1"])) + rails["li1"]
-            rails = {layer: shapes.merged() for layer, shapes in rails.items()}
+        while True:
+            grown = {"met1": self.layers["met1"].interacting(mcon.interacting(rails["li1"])) + rails["met1"]}
+            grown["li1"] = self.layers["li1"].interacting(mcon.interacting(grown["met1"])) + rails["li1"]
+            grown = {layer: shapes.merged() for layer, shapes in grown.items()}
+            if all(grown[layer].count() == rails[layer].count() for layer in RAIL_LAYERS):
+                break
+            rails = grown
         for layer in RAIL_LAYERS:
             self.layers[f"{layer}.vr"] = rails[layer]
 

@@ -702,6 +702,10 @@ def _assemble(source, pairs, broken, unsited, failures, right_names, left_names,
             lines.append(f"{members[0].arrangement} as the {role} cell, class pair {class_pair(group)}, with "
                          f"{len(others)} cells ({others[0]} first): {', '.join(kinds)}")
         missing = sorted(other for other in unsited.get(name, ()) if other not in edges)
+        reasons = []
+        if work.shapes[name].unlabelled:
+            reasons.append(f"the GDS labels no li1 or met1 of the virtual rails "
+                           f"{', '.join(work.shapes[name].unlabelled)}, so they can't be judged")
         reason = ""
         if name in unsited:
             if name not in edges:
@@ -709,6 +713,7 @@ def _assemble(source, pairs, broken, unsited, failures, right_names, left_names,
             else:
                 reason = (f"its stacked pairs with {', '.join(missing)} were not run, because "
                           f"{'that cell is' if len(missing) == 1 else 'those cells are'} not a whole number of sites")
+        reason = "; ".join([reason] * bool(reason) + reasons)
         if places:
             verdict = Verdict(RULE, FAIL, places, reason, lines, count=sum(len(members) for members in seen.values()))
         elif reason:
