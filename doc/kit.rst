@@ -331,33 +331,195 @@ the inputs are read it will always run.
 Pairs
 -----
 
-No deck builds the pairs, so the rule will build them. The ordered pairs are those of the library under check, and
-for hushqa_hs also each of our cells with the kit's tap, fill and logic cells. Each pair will be placed side by side
-in an N row and in an FS row, and stacked across a shared rail. At each junction the merged layout must have
-continuous rails and nwell, no nsdm over psdm, all diffusion inside its own implant, and no virtual rail of either
-cell meeting a shape of the other.
+No deck builds the pairs, so the rule in ``hushqa/check/pairs.py`` builds them, with the geometry of a junction in
+``hushqa/check/junction.py``. The ordered pairs are those of the library under check (390 x 390 for the hs
+library). For hushqa_hs they are our cells with each other and with the kit's tap, fill and logic cells of the
+template's ``[edges]`` sections (tapvpwrvgnd_1, fill_1 and inv_1, read from the platform's hs GDS), both ways round,
+which makes 25 + 2 x 15 = 55 ordered pairs. Each pair is placed in four arrangements, with the first cell at the
+origin.
 
-Side-by-side pairs will be judged by edge class. Two cells whose sides hold the same rails, nwell and implants
-within 0.2 um of the side behave alike at a junction, so one class pair stands for all of its cell pairs. The
-design review of the plan counted 33 left and 17 right classes among the 390 hs cells, about 561 class pairs in
-place of 152,100 ordered pairs in each arrangement (Design review, case 10). No command in this repository repeats
-that count yet, and the kit's summary will print it. A per-pair row will be written only for a failing class, and
-a cell with any other shape near its side will be checked pair by pair.
+==================  ================================================================================================
+arrangement         placement of A and B
+==================  ================================================================================================
+N                   A in an N row, B to its right, abutting at A's outline
+FS                  the same pair in an FS row, both cells mirrored about the middle of the row
+stacked VPWR        A in an N row, B in the FS row above, sharing VPWR, B shifted by a whole number of sites
+stacked VGND        A in an N row, B in the FS row below, sharing VGND, B shifted by a whole number of sites
+==================  ================================================================================================
+
+The stacked arrangements are built at every offset at which the two outlines overlap in x, from -(sites of B - 1)
+to sites of A - 1. srinv_1 (9 sites) over slpinv_1 (24 sites) has 9 + 24 - 1 = 32 offsets. A row reads, for
+example, ``stacked VPWR offset 3 sites``.
+
+At each junction the merged layout of the two cells must hold these rules. Each finding is a place in the frame of
+the pair, with a note that names the layer and the cell.
+
+==============================  ====================================================================================
+finding                         what fails
+==============================  ====================================================================================
+rail gap                        The met1 or li1 rail band (0.49 um and 0.17 um wide) is not covered across the
+                                junction, from 0.2 um left to 0.2 um right of it, or along the whole shared rail
+                                where stacked cells overlap.
+nwell                           The merged nwell has a space or notch under 1.27 um that neither cell has alone.
+                                The spacing markers of the pair are compared with those of each cell by itself.
+implant overlap                 nsdm of one cell overlaps psdm of the other. Abutment is not an overlap.
+diffusion in the other implant  Diffusion (diff or tap) covered by nsdm alone lies under the other cell's psdm, or
+                                the same with psdm and nsdm.
+diffusion outside its implant   Part of a diffusion lies outside its own implant in both cells, for example a
+                                diffusion that crosses the side where the neighbour draws no implant.
+virtual rail                    li1 or met1 of a net that the manifest lists in ``virtual_rails`` meets, or comes
+                                within the li1 (0.17 um) or met1 (0.14 um) spacing of, a shape of the other cell
+                                on that layer.
+==============================  ====================================================================================
+
+A diffusion's own implant is the one that covers it when the cell stands alone. A diffusion under both implants or
+under neither has no implant of its own, and it is left to the per-cell DRC. The virtual rails are the li1 and met1
+polygons that hold a label of their names on li1.label or met1.label, followed through mcon until the net stops
+growing. The hs cells have no virtual rails, so for the hs library the last row is not judged. A cell of ours
+whose GDS labels none of the shapes of a virtual rail that the manifest names can't be judged, and its verdict is
+not run with that reason.
+
+The spacing rules come from the template's ``[spacing]`` section (nwell 1.27 um, li1 0.17 um, met1 0.14 um and the
+rest of the deck's numbers). Until the template holds it, the rule uses a fallback table with the same numbers.
+
+Side-by-side classes
+~~~~~~~~~~~~~~~~~~~~
+
+One junction is built for each pair of edge classes rather than for each pair of cells. A side's class is the set
+of shapes within 0.2 um of it on the layers that a junction reads: nwell, nsdm, psdm, the rail bands of met1 and
+li1, and diffusion split by its own implant (and, for our cells, all li1 and met1 with the virtual rails). The
+shapes are taken in side coordinates, so cells of different widths share a class. Two cells of one class look the
+same to any neighbour, so one junction decides every pair of cells of that class pair, and a failing class pair
+lists every ordered pair that it stands for.
+
+The class is exact because of how far a neighbour's shapes reach. In the hs library no shape reaches more than
+0.19 um past a side (the nwell overhang), and implants and diffusion do not reach past it at all. The rule reads
+these reaches from the cells it checks, and the depths follow from them.
+
+===================================  ==================  ===========================================================
+layers                               depth of the class  why
+===================================  ==================  ===========================================================
+nsdm, psdm                           0.2 um              a neighbour's implant or diffusion reaches at most 0.2 um
+diffusion by implant                 as far as implants  it can only meet a neighbour's implant
+                                     reach (0 in hs)
+met1 and li1 rail bands              0.2 um              the rail gap is judged 0.2 um either side of the junction
+nwell                                0.2 um, then        the neighbour's nwell reaches 0.19 um, and a marker needs
+                                     straight to 1.46    another edge within 1.27 um of it
+li1, met1 (our cells)                0.2 um, then        the neighbour's metal reaches 0.245 um past the side, plus
+                                     straight to the     the 0.17 um or 0.14 um spacing
+                                     reach plus spacing
+===================================  ==================  ===========================================================
+
+Behind the 0.2 um class, nwell (and li1 and met1 for our cells) must run straight across the band, as the
+cross-section at 0.2 um drawn inward. A side where it does not is judged alone: it is a class of its own, and its
+junctions are built with its own shapes to the full depth. Narrow cells (fill, tap, diode) and cells with a step in
+the nwell near a side are judged alone in this way. The tests move an nwell notch from 1.455 um to 1.465 um from
+the side, which takes the side from alone to its plain class.
+
+The design review of the plan counted 33 left and 17 right classes among the 390 hs cells (Design review, case
+10). That count takes every met1 shape within 0.2 um of the side, pins included. Met1 away from the rails changes
+no verdict of this rule, and with the rail bands only the same count gives 26 left and 14 right classes. The rule
+then sets aside the 30 left and 14 right sides whose nwell does not run straight to 1.46 um, which leaves 22 left
+and 13 right classes.
+
+Stacked classes
+~~~~~~~~~~~~~~~
 
 Stacked pairs can't be classed by their sides, because the sides say nothing about the shared rail. Consider a cell
 with an nwell notch at its top, from x = 2.0 um to 3.3 um and y = 3.0 um to 3.52 um. It is legal alone, since the
 notch is 1.3 um wide against the 1.27 um nwell spacing. Stacked under an FS cell whose nwell starts at y = 3.14 um,
 it leaves a closed gap 0.14 um high. ``python3 benches/study/review_geometry.py`` finds no nwell spacing marker on
-the notched cell alone and two, around one closed hole, under the FS cell. Its sides are a plain cell's, so a side
-class would let the plain cell stand in for it. A stacked pair will therefore be classed by the whole top edge
-(across VPWR) or bottom edge (across VGND) of each cell, to a depth of 1.27 um, which is the nwell spacing and the
-largest spacing rule of the layers involved. Stacked cells can also meet at any site offset, so each class pair
-will be checked at all offsets at which the two cells overlap. srinv_1 and slpinv_1, which ``hushqa draw`` reports
-at 9 and 24 sites, overlap at 32 offsets.
+the notched cell alone and two, around one closed hole, under the FS cell. The rule reports the hole as one place
+from (2.0, 3.0) to (3.3, 3.14) um, widened by 1 nm.
 
-The virtual-rail part will be listed as not run for a pair of kit cells, which have no virtual rails. A cell whose
-width is not a whole number of sites has no defined offsets, so its stacked pairs will be listed as not run with
-that reason.
+A stacked pair is therefore classed by the band along the whole top edge (across VPWR) or bottom edge (across
+VGND) of each cell. The band is 1.46 um deep for nwell, which is the 1.27 um nwell spacing plus the 0.19 um that
+the other cell's nwell reaches past the rail. A depth of 1.27 um alone would miss a notch whose floor lies 1.43 um
+below the rail, which the flipped neighbour closes to a hole 1.24 um high. The other layers need less, because a
+shape deeper than the following depths can't meet the other cell at all.
+
+======================  ===========================================================================
+layers                  depth below the shared rail
+======================  ===========================================================================
+nwell                   1.27 um spacing plus the nwell reach past the rail (0.19 um), 1.46 um
+nsdm, psdm, diffusion   the largest reach of implants and diffusion past the rail (0.19 um)
+met1 and li1            the rail band only, or for our cells the reach plus the layer's spacing
+======================  ===========================================================================
+
+A notch from the top of the well with its floor 0.005 um above 1.87 um fails under a plain FS cell (a hole of 3.14 -
+1.875 = 1.265 um) and one with its floor 0.005 um below passes (1.275 um). A notch rising from the foot of the well
+changes the top class when it reaches 1.875 um and leaves it as it is at 1.865 um.
+
+With every offset of every pair, the hs library has 3,945,240 stacked junctions across each rail, too many to
+build. Most
+bands run straight across their cell (the nwell from -0.19 um to the width plus 0.19 um, and the implants from
+edge to edge), and the rule uses that in two searches, both exact.
+
+* Implants and diffusion are judged by overlap alone. Each band is cut into boxes, and box p of the lower cell and
+  box q of the upper one, shifted by t, overlap exactly when p.left - q.right < t < p.right - q.left and their spans
+  in y overlap. This gives every failing offset of a pair at once, without building a junction.
+* For nwell, a band that runs straight across its cell is drawn again from its profile at any width. Between two
+  consecutive cell ends, a stretch that lies within no cell of a band that changes along x holds only straight
+  bands, and its middle is further than 1.46 um from both of its ends, so it is cut to 8 sites (3.84 um, more than
+  twice 1.46 um) when it is longer. Pairs whose cut-down junction is the same share one junction.
+
+Pairs whose bands are not boxes, whose rails do not cover the band, whose diffusion is not inside its own implant,
+or which have virtual rails are built at every offset one by one. For the hs library the two searches leave 12,724
+distinct stacked junctions to build. ``test_class_wide_search_agrees_with_every_junction`` draws cells with a fixed
+seed and checks that the searches fail exactly the pairs and offsets that building every junction fails.
+
+A cell whose width is not a whole number of sites has no offsets. Its stacked pairs are not run, and its verdict
+and those of its partners are not run with that reason.
+
+Verdicts, rows and counts
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``pairs.run(source, jobs)`` gives a verdict for each cell of the library, a row for each failing class pair, the
+counts and the wall time. A cell fails when any pair that it takes part in fails. Its places are in its own
+coordinates with the arrangement and the other cell in the note, and its lines name each failing class pair (for
+example ``R3/L5`` side by side, or ``T1/T2`` stacked) with the number of cells that it fails with. A row names a
+representative pair, its arrangement, the class pair, the number of ordered pairs that fail in it and the places in
+um in the frame of the pair. The outcome also gives every failing ordered pair as (A, B, arrangement). The
+junctions are shared among the processes in a fixed order (process i of n takes junctions i, i + n and so on).
+
+The hs library and our cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``pairs.run`` on ``inputs.platform_source`` for sky130_fd_sc_hs and on
+``inputs.own_source`` for hushqa_hs, run at the commit that added this section.
+
+=================================  ===============  ===========
+count                              sky130_fd_sc_hs  hushqa_hs
+=================================  ===============  ===========
+left classes, sides judged alone   22, 30           4, 2
+right classes, sides judged alone  13, 14           4, 2
+top classes, bottom classes        33, 56           8, 8
+ordered pairs                      152,100          55
+class pairs N and FS (each)        1,404            27
+class pairs stacked VPWR, VGND     1,089, 3,136     55, 55
+junctions built                    15,193           2,508
+failing class pairs                0                0
+=================================  ===============  ===========
+
+No pair of the hs library and no pair of our cells with the kit's cells fails. The reference build's GDS of our
+cells labels neither VVPWR nor VVGND, so on that build the virtual-rail part of our five cells is not run and their
+verdicts say so. The whole kit on the hs library (views read, cell rules and pairs) took 9.4 s of wall time on 8
+cores, of which pairs took 6.6 s, and 15.9 s to 16.6 s in two runs on two (``taskset -c 0,1``), of which pairs
+took 9.7 s to 10.3 s. Most of the
+pairs time is the one process that reads the cells and sorts the pairs into classes.
+
+The tests are in ``tests/test_check_pairs.py``. They build their cells in klayout.db and cover the review's notch,
+the notch on either side of the 1.46 um depth, two cells of one edge class with a third that differs at its top
+edge only, 5 nm of implant overlap against exact abutment from either cell, diffusion under the other implant and
+outside its own, a virtual rail at 0, 0.165 and 0.17 um from the neighbour's li1 (labelled on li1 or on a met1 bar),
+a cell that is not a whole number of sites, missing and garbled GDS, and one process against two. srinv_1 beside
+tapvpwrvgnd_1 and fill_1 in N and FS, and our five cells with the kit's partners, are read from ``build/gds``.
+
+The nwell notch fault is a build step, ``tests/faults/nwell_notch.py``, that cuts a notch 1.3 um wide from
+y = 3.0 um to the top of the well into a built GDS, at least 1.5 um from each side and 0.18 um clear of every
+diffusion. On slpinv_1 it lands at x = 1.5 to 2.8 um. The cell alone keeps the nwell spacing, and every pair that
+fails is stacked across VPWR, where the flipped neighbour closes the notch. The test runs the step on a copy of
+``build/gds`` and checks that the copy fails pairs and the clean cells do not.
 
 Rails
 -----
