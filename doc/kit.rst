@@ -405,8 +405,8 @@ diffusion by implant                 as far as implants  it can only meet a neig
 met1 and li1 rail bands              0.2 um              the rail gap is judged 0.2 um either side of the junction
 nwell                                0.2 um, then        the neighbour's nwell reaches 0.19 um, and a marker needs
                                      straight to 1.46    another edge within 1.27 um of it
-li1, met1 (our cells)                0.2 um, then        the neighbour's metal reaches 0.245 um past the side, plus
-                                     straight to the     the 0.17 um or 0.14 um spacing
+li1, met1 (our cells)                0.2 um, then        as far as the neighbour's li1 or met1 reaches past the
+                                     straight to the     side, plus the 0.17 um or 0.14 um spacing
                                      reach plus spacing
 ===================================  ==================  ===========================================================
 
