@@ -1,6 +1,4 @@
-"""The pairs rule: every ordered pair of cells side by side in N and FS rows and stacked across a shared rail at
-every site offset. Pairs are judged by the class of the edges that meet, and a failing class pair names the ordered
-pairs that it stands for."""
+"""The pairs rule: ordered pairs of cells side by side and stacked across a shared rail, judged by edge class."""
 
 import math
 import multiprocessing
