@@ -218,7 +218,7 @@ def cmd_check(args):
         source = inputs.platform_source(args.template, args.library)
     read_seconds = time.monotonic() - started
 
-    # the placed block's masters: our layouts and the platform's tap and fill cells
+    # the block's masters: our layouts and the platform's tap and fill cells
     kit_library = source.row["taps"]["master"].split("__")[0]
     platform_gds = pathlib.Path(os.environ.get("FLOW_HOME", "")) / "platforms" / source.row["kit"]["platform"] / \
         "gds" / f"{kit_library}.gds"
@@ -251,7 +251,7 @@ def cmd_check(args):
                     print(f"hushqa check: {name} fails {verdict.rule}"
                           + (" (not run)" if verdict.status == "not run" else ""), file=sys.stderr)
         if outcome.block is not None and outcome.block.status != "pass":
-            print(f"hushqa check: the placed block fails taps" + (" (not run)" if outcome.block.status == "not run"
+            print(f"hushqa check: the block fails taps" + (" (not run)" if outcome.block.status == "not run"
                                                                    else ""), file=sys.stderr)
         print(f"hushqa check: {source.library} has {total} findings and {skipped} rule verdicts not run",
               file=sys.stderr)

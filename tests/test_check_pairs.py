@@ -278,7 +278,7 @@ def test_own_library_without_platform_stops_the_run(tmp_path, monkeypatch):
 
 def test_spacing_section_without_a_rule_stops_the_run():
     with pytest.raises(CheckError, match="nwell"):
-        pairs.spacing({"spacing": {key: 0.1 for key in pairs.SPACING_FALLBACK if key != "nwell"}})
+        pairs.spacing({"spacing": {key: 0.1 for key in pairs.SPACINGS if key != "nwell"}})
 
 
 def test_two_processes_agree_with_one(tmp_path):
@@ -302,13 +302,10 @@ def test_our_cells_with_the_kits_partners_pass():
     outcome = pairs.run(_own(OWN_GDS), jobs=2)
     assert not outcome.failing_pairs
     for name, verdict in outcome.verdicts.items():
-        # a build whose GDS does not label the virtual rails leaves that part not run, and says so
+        # the generator labels both virtual rails, so every part of the rule runs
         labelled = {text.split("'")[1] for text in _texts(OWN_GDS / f"{name}.gds")}
-        if {"VVPWR", "VVGND"} <= labelled:
-            assert verdict.status == PASS
-        else:
-            assert verdict.status == NOT_RUN
-            assert "the GDS labels no li1 or met1 of the virtual rails" in verdict.reason
+        assert {"VVPWR", "VVGND"} <= labelled
+        assert verdict.status == PASS, verdict.reason
     # five of ours with each other and with three of the kit's, both ways round: 25 + 2 x 15
     assert outcome.counts["ordered pairs"] == 55
 

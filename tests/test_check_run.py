@@ -208,8 +208,8 @@ def test_check_fails_our_library_without_a_placed_block(tmp_path, monkeypatch, c
     args[args.index("--block") + 1] = str(tmp_path / "none.def")
     assert cli.main(args) == 1
     captured = capsys.readouterr()
-    assert "hushqa check: the placed block fails taps (not run)" in captured.err
-    assert f"taps on the placed block: not run, {tmp_path / 'none.def'} does not exist" in captured.out
+    assert "hushqa check: the block fails taps (not run)" in captured.err
+    assert f"taps on the block: not run, {tmp_path / 'none.def'} does not exist" in captured.out
 
 
 @needs_build
@@ -218,7 +218,7 @@ def test_check_fails_our_library_on_a_taps_finding_and_writes_its_markers(tmp_pa
     rules(monkeypatch, lambda rule, name: passed(rule), block)
     assert cli.main(own_args(tmp_path, "--jobs", "1")) == 1
     captured = capsys.readouterr()
-    assert "taps on the placed block: fail, 1 finding\n  worst 15.2 um" in captured.out
+    assert "taps on the block: fail, 1 finding\n  worst 15.2 um" in captured.out
     assert "hushqa check hushqa_hs: 5 cells, 1 findings" in captured.out
     markers = rdb.ReportDatabase("")
     markers.load(str(tmp_path / "out" / "hushqa_hs" / "block.lyrdb"))

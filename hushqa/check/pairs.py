@@ -16,9 +16,8 @@ from .junction import BIG, DIFFUSIONS, IMPLANTS, MOST_PLACES, RAIL_LAYERS, CellS
 
 RULE = "pairs"
 
-# the deck's numbers until the template holds them
-SPACING_FALLBACK = {"nwell": 1.27, "difftap": 0.27, "poly": 0.21, "nsdm": 0.38, "psdm": 0.38, "licon1": 0.17,
-                    "li1": 0.17, "mcon": 0.19, "met1": 0.14}
+# the template's spacings that the junctions use
+SPACINGS = ("nwell", "difftap", "poly", "nsdm", "psdm", "licon1", "li1", "mcon", "met1")
 
 # shapes of a side within this distance of it make its class
 CLASS_DEPTH = 0.2
@@ -46,11 +45,11 @@ class Outcome:
 
 def spacing(row):
     data = getattr(row, "data", row)
-    found = data.get("spacing") or SPACING_FALLBACK
-    missing = [key for key in SPACING_FALLBACK if key not in found]
+    found = data.get("spacing") or {}
+    missing = [key for key in SPACINGS if key not in found]
     if missing:
         raise CheckError(f"the row template's [spacing] has no {', '.join(missing)}")
-    return {key: nm(found[key]) for key in SPACING_FALLBACK}
+    return {key: nm(found[key]) for key in SPACINGS}
 
 
 # partners and pairs

@@ -69,7 +69,7 @@ def write_pairs(out, library, pairs):
 def write_block(out, library, verdict, def_path, gds_path, top):
     """The block's report and a marker database that opens on the block's GDS."""
     out = pathlib.Path(out)
-    (out / "block.txt").write_text(cell_text(library, f"placed block {def_path}", gds_path, [verdict]))
+    (out / "block.txt").write_text(cell_text(library, f"block {def_path}", gds_path, [verdict]))
     markers(library, top, gds_path, [verdict]).save(str(out / "block.lyrdb"))
 
 
@@ -112,7 +112,7 @@ def summary(library, results, rules, seconds, jobs, inputs_seconds, pairs=None, 
     if block is not None:
         status = {PASS: "pass", NOT_RUN: f"not run, {block.reason}",
                   FAIL: f"fail, {block.findings} finding{'s' if block.findings != 1 else ''}"}[block.status]
-        lines += ["", f"taps on the placed block: {status}"] + [f"  {line}" for line in block.lines]
+        lines += ["", f"taps on the block: {status}"] + [f"  {line}" for line in block.lines]
     counts = getattr(pairs, "counts", None)
     if counts:
         lines += ["", "pairs: " + ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in counts.items())]

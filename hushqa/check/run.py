@@ -96,7 +96,7 @@ class LibraryOutcome:
 
 def check_library(source, jobs=None, block_def=None, block_masters=()):
     """The cell rules on every cell, the pairs rule on the library, and on our own library the taps rule on the
-    placed block."""
+    block, as placed with its taps and fill."""
     results, cell_seconds = run(source, jobs)
     seconds = {"cells": cell_seconds}
 
@@ -117,14 +117,14 @@ def check_library(source, jobs=None, block_def=None, block_masters=()):
             verdict = Verdict("pairs", FAIL, reason=f"the pairs rule gave {verdict!r} for {name}, not a verdict")
         found.append(verdict)
 
-    # taps on the placed block
+    # taps on the block
     block = None
     if source.own:
         started = time.monotonic()
         if block_def is None:
-            block = not_run(BLOCK_RULE, "no placed block was given")
+            block = not_run(BLOCK_RULE, "no block was given")
         elif not pathlib.Path(block_def).is_file():
-            block = not_run(BLOCK_RULE, f"{block_def} does not exist, so there is no placed block")
+            block = not_run(BLOCK_RULE, f"{block_def} does not exist, so there is no block")
         else:
             try:
                 taps = rule_module("taps")

@@ -3,6 +3,7 @@
 # Alone the cell keeps the 1.27 um nwell spacing, and the notch stays 0.18 um clear of every diffusion. Under a
 # neighbour flipped across VPWR, whose nwell starts 0.19 um below the rail, the notch becomes a closed gap
 # 0.14 um high.
+import os
 import pathlib
 import sys
 
@@ -51,7 +52,11 @@ def cut(path):
 
     cell.shapes(nwell_index).clear()
     cell.shapes(nwell_index).insert(nwell - db.Region(notch))
+    # The damaged file keeps its time stamp, so make takes it as built and remakes nothing from it before the kit
+    # reads it.
+    stamp = os.stat(path)
     layout.write(path)
+    os.utime(path, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
     print(f"cut an nwell notch into {name} at x {notch.left * layout.dbu:.3f} to {notch.right * layout.dbu:.3f}, "
           f"y {BOTTOM} to {top * layout.dbu:.3f} um in {path}")
 
