@@ -15,8 +15,9 @@ command          what it checks                                                 
                  Liberty
 ===============  ====================================================================  ===========================
 
-The four cell rules (grid, sites, views and access) are built. The rules that judge a cell against its neighbours
-(edges, pairs, rails and taps) are not built yet, and this page describes their design in the future tense.
+Six rules judge one cell at a time (grid, sites, views, access, edges and rails), the pairs rule judges every
+ordered pair of the library, and on our own library the taps rule judges the routed block. ``make qa`` runs all of
+them on hushqa_hs, and ``make qa-hs`` runs all but taps on the hs library.
 
 ================================  ====================================================  ==============================
 part                              where                                                 tests
@@ -28,13 +29,18 @@ inputs of a cell                  ``hushqa/check/inputs.py``, ``lefread.py``,   
                                   ``libscan.py``                                        ``tests/test_check_readers.py``
 runner, reports and summary       ``hushqa/check/run.py``, ``report.py``,               ``tests/test_check_run.py``
                                   ``hushqa check`` in ``hushqa/cli.py``
-grid, sites, views, access        ``hushqa/check/RULE.py``                              ``tests/test_check_RULE.py``
+grid, sites, views, access,       ``hushqa/check/RULE.py``                              ``tests/test_check_RULE.py``
+edges, rails, taps
+pairs                             ``hushqa/check/pairs.py`` and ``junction.py``         ``tests/test_check_pairs.py``
+faults                            ``tests/faults/``, entries of the sign-off            ``tests/test_check_*.py``
+                                  configuration
+second opinion of the pairs       ``benches/study/pairs_deck.py``                       ``tests/test_pairs_deck.py``
 ================================  ====================================================  ==============================
 
 The read-back compares every number of the template with what the platform's files give (the technology LEF,
 ``make_tracks.tcl``, ``tapcell.tcl``, the layer map, and the kit's tap, fill and logic cells), so a wrong number
 fails ``.venv/bin/python -m pytest tests/test_template.py``. Every figure of the row template on this page (rails,
-tracks, implant edges, tap pitches, the widest cell and the access numbers) is read back by that run.
+tracks, implant edges, tap pitches, the widest cell, the access numbers and the spacings) is read back by that run.
 
 Verdicts and reports
 --------------------
@@ -50,9 +56,14 @@ absent rather than missing.
 The reports go to ``build/hushqa/LIBRARY/``. Each cell gets ``CELL.txt``, which lists every rule with its verdict,
 its places and a few lines of what was read (the landing of each pin, say), and ``CELL.lyrdb``, a KLayout marker
 database that opens on the cell's GDS with one category a rule. ``summary.txt`` counts passes, fails, findings and
-verdicts not run by rule, groups the reasons for not running, lists the cells with findings, and gives the wall
-time on the number of jobs used. The cells are checked side by side, one process a free core. ``hushqa check``
-exits with 1 on any finding or verdict not run in hushqa_hs and prints the failing rules of each cell.
+verdicts not run by rule, groups the reasons for not running, gives the class and pair counts of the pairs rule
+and the taps verdict of the block, lists the cells with findings, and gives the wall time of each stage on the
+number of jobs used. ``pairs.txt`` has one row for each failing class pair, naming a representative pair, its
+arrangement, the number of ordered pairs it stands for and the places. On our library ``block.txt`` gives the
+taps verdict with its worst distance, and ``block.lyrdb`` holds its places on the block's GDS. The cells and the
+junctions are checked side by side, one process a free core. ``hushqa check`` exits with 1 on any finding or
+verdict not run in hushqa_hs and prints one line for each failing rule of each cell (``hushqa check:
+hushqa_hs__srinv_1 fails views``), and the console shows the first 20 cells of the list.
 
 ========  ============================================================================================
 rule      what it holds
@@ -66,15 +77,15 @@ views     LEF SIZE, PINs and OBS equal the GDS outline, pin shapes and other met
 access    One set of mcon landings, one for each signal pin, with each mcon inside the pin's li1 and centred
           on a met1 track from 0.555 um to 2.775 um, at an x on the grid. The landings keep 0.14 um met1
           spacing to each other and to the rest of the cell's met1.
-edges     (planned) The left and right edges, in N and FS, show the template's rails and nwell, implants that
+edges     The left and right edges, in N and FS, show the template's rails and nwell, implants that
           join one of the three kit edges without overlap or gap, and nothing else within half a spacing of
           the side.
-pairs     (planned) Each ordered pair, side by side in N and FS rows and stacked across a shared rail at each
+pairs     Each ordered pair, side by side in N and FS rows and stacked across a shared rail at each
           overlapping site offset, has continuous rails and nwell, no nsdm over psdm, all diffusion inside its
           own implant, and no virtual rail meeting a shape of the other cell.
-rails     (planned) No extracted net carries both a virtual rail and VPWR or VGND, and each rail and virtual
+rails     No extracted net carries both a virtual rail and VPWR or VGND, and each rail and virtual
           rail of the manifest labels some net.
-taps      (planned) In a placed block, all diffusion lies within 15 um of a tap of the same well.
+taps      In a placed block, all diffusion lies within 15 um of a tap of the same well.
 ========  ============================================================================================
 
 Grid
@@ -264,9 +275,10 @@ fault of those cells.
 The hs library
 --------------
 
-``make qa-hs`` ran the four cell rules on all 390 cells of sky130_fd_sc_hs. Our five cells give no finding in
-``make qa``. The kit's cells give these findings (``build/hushqa/sky130_fd_sc_hs/summary.txt``, run of
-``make qa-hs`` at the commit that added this table).
+``make qa-hs`` runs every rule but taps on all 390 cells of sky130_fd_sc_hs and on their 152,100 ordered pairs.
+Our five cells give no finding in ``make qa``. The kit's cells give these findings
+(``build/hushqa/sky130_fd_sc_hs/summary.txt``, from ``.venv/bin/python -m hushqa.cli check --library
+sky130_fd_sc_hs`` at the commit that added this table).
 
 ======  ======  ======  ========  =======
 rule    passed  failed  findings  not run
@@ -275,6 +287,9 @@ grid    390     0       0         0
 sites   390     0       0         0
 views   0       386     1970      4
 access  332     43      45        15
+edges   277     113     240       0
+rails   0       0       0         390
+pairs   390     0       0         0
 ======  ======  ======  ========  =======
 
 Each kind of finding was looked at on the layout of an example cell.
@@ -305,18 +320,36 @@ access: pin labelled on met1 only             44   In 42 cells (SET_B, RESET_B a
 access: every landing too close to met1        1   xor3_1 B holds an mcon on the 1.665 um track only, under a met1
                                                    route of another net, so no pad can be placed. An oddity of the
                                                    kit's cell.
+edges: psdm starts above 1.66 um at a side   218   In 107 cells a psdm notch at a corner starts psdm between 1.68 um
+                                                   and 2.165 um, leaving the side without implant just above 1.66 um
+                                                   (a2111o_2, right side, psdm from 1.71 um). An oddity of the kit's
+                                                   cells.
+edges: fill-like split with psdm at 1.705     12   dlymetal6s2s_1 and two more cells end nsdm at 1.655 um and start
+                                                   psdm at 1.705 um across the whole cell. An oddity of the kit's
+                                                   cells.
+edges: psdm only under VPWR                    8   conb_1 and diode_2 have no pfet and draw psdm only from 3.14 um. An
+                                                   oddity of the kit's cells.
+edges: psdm broken along the side              2   einvp_1 has a psdm hole from 2.715 um to 3.105 um at its left side.
+                                                   An oddity of the kit's cell.
 ==========================================  =====  ====================================================================
+
+Every edges finding is counted once in N and once in FS, because the rule mirrors the cell and the template
+together. None of these sides fails a junction, since no diffusion lies in the part of the side that has no
+implant, so the pairs rule finds no failing class pair among the hs cells (0 of 1,404 class pairs in N and in FS,
+1,089 stacked across VPWR and 3,136 across VGND, built as 15,193 junctions). The side classes come to 22 left and
+13 right, with 30 left and 14 right sides judged alone, and the stacked classes to 33 top and 56 bottom.
 
 The CDL comparison of the views rule was not run on any hs cell, because the platform ships no CDL for
 sky130_fd_sc_hs, and the Liberty comparisons were not run on its 13 spacer and tap cells. Four tap cells have no
 other views finding, so their views verdict is not run. The access rule was not run on the 15 decap, fill,
-fill_diode and tap cells, which have no signal pins. Grid read 284,156 GDS vertices and 127,016 LEF coordinates of
-the hs library and found none off the grid. Labels are not judged, and 1,554 of the 5,248 hs labels lie 3 nm off
-the grid in y, at the middle of the rail pins.
+fill_diode and tap cells, which have no signal pins. The rails rule was not run on any hs cell, because a kit cell
+has no manifest entry and so its virtual rails are unknown. Grid read 284,156 GDS vertices and 127,016 LEF
+coordinates of the hs library and found none off the grid. Labels are not judged, and 1,554 of the 5,248 hs labels
+lie 3 nm off the grid in y, at the middle of the rail pins.
 
-``make qa-hs`` took 3.3 s to 5.6 s of wall time on 8 cores and 5.6 s to 6.4 s on two (``taskset -c 0,1``), of
-which reading the platform's views took 2.2 s to 4.3 s, most of it the scan of the 72 MB Liberty. The times were
-taken on this machine while other work ran, which is why they spread.
+The whole kit on all hs cells and pairs took 9.3 s of wall time on 8 cores (2.0 s to read the views, 1.0 s for the
+cell rules and 6.0 s for the pairs) and 14.1 s on two (``taskset -c 0,1``), against the plan's 60 s on 8 cores.
+The times were taken on this machine while other work ran.
 
 Edges
 -----
@@ -827,7 +860,7 @@ the masters' GDS once and checks the block seven times, took 1.8 s to 2.5 s of w
 Second opinion
 --------------
 
-The pairs rule will judge junctions by edge class, so we hold it against a tool that knows nothing of classes, the
+The pairs rule judges junctions by edge class, so we hold it against a tool that knows nothing of classes, the
 PDK's KLayout deck (sky130A_mr, release 2024.2.11_01.09). ``PYTHONPATH=. .venv/bin/python
 benches/study/pairs_deck.py`` draws 40 hs cells with ``random.Random(12).sample`` from the 390 sorted cell names
 of the platform GDS and sorts them, so the draw starts with a2111o_1, a2111oi_4 and a211oi_1. Every ordered pair
@@ -854,27 +887,32 @@ deck markers on the 40 cells alone            0
 deck markers on the 3,200 pairs               0
 junction markers in N rows, FS rows           0, 0
 failing ordered pairs                         0
-deck wall time on the pairs, one thread       17.1 s (15.2 s by the deck's log)
+deck wall time on the pairs, one thread       20.2 s (18.1 s by the deck's log)
 deck wall time on the cells alone             5.2 s
 ============================================  ==================================
 
 The deck's own time is its last ``Total elapsed`` line, and the rest of the wall time is KLayout starting and
 reading the deck. The wall time also depends on the load of the machine, which other jobs share.
-``benches/study/pairs_deck.txt`` holds the report of the run in the table.
+``benches/study/pairs_deck.txt`` holds the report of the run in the table, whose markers were read again with
+``--reuse`` once the kit's comparison was added. An earlier run of the deck on the same array took 17.1 s.
 
 A clean array could also come from a deck that never sees the junctions, so the script builds a control array
 with a 0.1 um gap between the two cells of every pair and fails when the deck finds nothing there. On the control
 the deck gives 22,088 junction markers in all 3,200 pairs (li.3 and m1.2 6,400 each, nsdm.1 and psdm.1 3,200 each
 and npc.2 2,888), and no marker lands away from a junction. Note that the deck sees these broken rails only
 because the gap is narrower than the li1 and met1 spacing. A rail cut wider than the spacing rule gives no deck
-marker at all, which is why the pairs rule will check rail continuity itself.
+marker at all, which is why the pairs rule checks rail continuity itself.
 
 The junction markers are written with their pair, arrangement and rule to
 ``build/pairs_deck/junction_markers.json``. ``compare`` in the script takes the kit's failing ordered pairs as
 (first, second, arrangement) and returns the markers whose pair is among them and those whose pair is not, and
-every marker of the second kind is a junction the kit misses. The comparison with the kit's pair classes is to be
-run once the pairs rule exists. With no junction marker from the deck on these 40 cells, it can show no miss on
-them.
+every marker of the second kind is a junction the kit misses. The script then runs the kit's pairs rule on the same
+40 cells in one process and compares. The kit fails no side-by-side pair of these cells and the deck marks no
+junction, so nothing is covered or missed, and the comparison can show no miss on this draw.
+
+The kit's pairs rule took 1.06 s for the 1,600 ordered pairs, about 19 times less than the deck's 20.2 s on the
+side-by-side array, and it also builds the stacked arrangements that the array leaves out (3,598 junctions in all).
+The plan's goal of 100 times is not met, and the pending list holds it.
 
 ``tests/test_pairs_deck.py`` doesn't run the PDK's deck. It builds the array of three made-up cells (nine pairs in
 each arrangement at their places, every two pairs at least the clearance apart, FS cells mirrored), places markers
@@ -886,15 +924,30 @@ also fails the run.
 Tests
 -----
 
-Each of the four cell rules has a case just past each of its limits, unequal values in both orders wherever it
-picks a worst or counts, and a missing or garbled input, which must fail. The readers are tested on a missing and a
-garbled GDS, LEF, CDL and Liberty, on a cell absent from one view, and on a template naming the kit nokit, each of
-which stops the run with one line naming the file. Each kind of count or distance that these rules report is
-compared at one point with a hand calculation (the width of srinv_1 in sites, a count of off-grid vertices, the area
-of srinv_1 and the landing of its A). The rules still to come will get the same cases, and the notched cell stacked
-under an FS cell of the Pairs section will become a test input that must fail pairs.
+Each rule has a case just past each of its limits, unequal values in both orders wherever it picks a worst or
+counts, and a missing or garbled input, which must fail. The readers are tested on a missing and a garbled GDS,
+LEF, CDL and Liberty, on a cell absent from one view, and on a template naming the kit nokit, each of which stops
+the run with one line naming the file. Each kind of count or distance that the kit reports is compared at one point
+with a hand calculation: the width of srinv_1 in sites, a count of off-grid vertices, the area of srinv_1, the
+landing of its A, the class pairs and offsets of srinv_1 with slpinv_1, and the worst tap distances of the block.
+The notched cell of the Pairs section fails stacked under an FS cell, and the two pins 0.17 um apart fail access.
 
-The fault of a pin moved off its li1 track in the GDS but not in the LEF is a ``[[fault]]`` entry of the sign-off
-configuration. Its build step (``tests/faults/move_pin.py``) moves the li1 and label of srinv_1's A one li1 pitch
-(0.48 um) to the left in ``build/gds``, and ``make qa`` must then fail on the views rule. The access rule reads the
-GDS alone and still finds a landing for the moved pin, so it passes.
+Four faults of the specification are ``[[fault]]`` entries of the sign-off configuration, each planted by a build
+step in ``tests/faults/`` that damages a built file in a copy of the project and keeps its time stamp, so that
+``make`` takes the file as built and remakes nothing from it before the kit reads it.
+
+================================  ===========================================================  ===================
+fault                             damaged copy                                                 caught by
+================================  ===========================================================  ===================
+pin off its li1 track in the GDS  ``move_pin.py`` moves the li1 and label of srinv_1's A one   ``make qa`` (views)
+but not in the LEF                li1 pitch (0.48 um) to the left in ``build/gds``
+nwell notch shown only when       ``nwell_notch.py`` cuts a notch 1.3 um wide into the top of  ``make qa`` (pairs)
+flipped beside another cell       slpinv_1's nwell, from 3.0 um up
+virtual-rail strap to VGND        ``strap_vvgnd.py`` draws a met1 strap from srinv_1's VVGND   ``make qa`` (rails)
+                                  bar to the VGND rail                                         and sign-off's lvs
+tap beyond the latch-up distance  ``remove_taps.py`` takes TAP_TAPCELL_ROW_2_3 out of          ``make qa`` (taps)
+                                  ``build/block/block.def``
+================================  ===========================================================  ===================
+
+The access rule reads the GDS alone and still finds a landing for the moved pin, so only views catches that fault.
+The fifth fault, SLP and SLPB swapped in the comparator, waits for srcmpgt2_1.

@@ -4,6 +4,7 @@ deck marker at a junction attributed to its pair and rule."""
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -20,6 +21,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from hushqa import template as kit_template
+from hushqa.check import inputs
+from hushqa.check import pairs as pairs_rule
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "template" / "sky130hs.toml"
@@ -560,6 +563,20 @@ def main(argv=None):
     lines += ["", f"control, {CONTROL_GAP_UM} um gap in every pair: {len(checked.junction)} junction markers in "
               f"{len(failing)} of {count} pairs, {len(checked.new_away)} new away",
               "  " + ", ".join(f"{rule} {number}" for rule, number in sorted(rules.items()))]
+    # the kit's pairs rule on the same cells, on one process as the deck runs on one thread; it builds the stacked
+    # arrangements too, which the array leaves out
+    source = inputs.platform_source(TEMPLATE, LIBRARY)
+    started = time.monotonic()
+    outcome = pairs_rule.run(dataclasses.replace(source, cells=chosen), jobs=1)
+    kit_seconds = time.monotonic() - started
+    side = {entry for entry in outcome.failing_pairs if entry[2] in ("N", "FS")}
+    covered, missed = compare(result.junction, side)
+    lines += ["", f"kit pairs rule on the same 40 cells, one process: {kit_seconds:.2f} s for "
+              f"{outcome.counts['ordered pairs']} ordered pairs in N, FS and stacked across both rails "
+              f"({outcome.counts['junctions built']} junctions built), {times['pairs'][0] / kit_seconds:.0f} times "
+              f"faster than the deck's wall time on the pairs",
+              f"kit failing ordered pairs side by side {len(side)}, deck junction markers covered {len(covered)}, "
+              f"missed {len(missed)}"]
     listing = {
         "command": command, "seed": SEED, "cells": chosen, "window_um": um(window),
         "deck_seconds": times["pairs"][0],
