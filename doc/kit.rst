@@ -665,12 +665,11 @@ junctions built                    15,193           2,508
 failing class pairs                0                0
 =================================  ===============  ===========
 
-No pair of the hs library and no pair of our cells with the kit's cells fails. The reference build's GDS of our
-cells labels neither VVPWR nor VVGND, so on that build the virtual-rail part of our five cells is not run and their
-verdicts say so. The whole kit on the hs library (views read, cell rules and pairs) took 9.4 s of wall time on 8
-cores, of which pairs took 6.6 s, and 15.9 s to 16.6 s in two runs on two (``taskset -c 0,1``), of which pairs
-took 9.7 s to 10.3 s. Most of the
-pairs time is the one process that reads the cells and sorts the pairs into classes.
+No pair of the hs library and no pair of our cells with the kit's cells fails. Our cells label both virtual rails
+on their met1 join bars, so every part of the rule runs on them. The whole kit on the hs library (views read, cell
+rules and pairs) took 9.4 s of wall time on 8 cores, of which pairs took 6.6 s, and 15.9 s to 16.6 s in two runs on
+two (``taskset -c 0,1``), of which pairs took 9.7 s to 10.3 s. Most of the pairs time is the one process that reads
+the cells and sorts the pairs into classes.
 
 The tests are in ``tests/test_check_pairs.py``. They build their cells in klayout.db and cover the review's notch,
 the notch on either side of the 1.46 um depth, two cells of one edge class with a third that differs at its top
