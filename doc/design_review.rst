@@ -75,7 +75,8 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        (slpinv_1's u_odd_rs to a p-tap, 16.475 − 4.935 um). The 14.1 um of the case is the most that the tap
        pattern allows any cell, and our cells sit nearer. The tap fault takes out one tap and leaves 22.650 um
        (u_pair1 to an n-tap, √(22.58² + 1.78²)). ``tests/test_check_taps.py`` holds both figures to these hand
-       calculations. srwldrv_1 is not built yet, and no work is planned for it yet.
+       calculations, and in the sign-off run of ``bash .ci/run`` that closes this work the fault's entry fails
+       ``make qa`` on taps. srwldrv_1 is not built yet, and no work is planned for it yet.
    * - 5
      - Met1 crossings at x = 0.185 + 0.37 j never meet a li1 track at 0.24 + 0.48 i (in 5 nm units
        74 j − 96 i = 11, whose left side is always even), so no 0.17 um li1 pin holds a centred mcon on a
@@ -99,7 +100,8 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        on their own.
      - The rails rule of ``hushqa check`` extracts with LayoutToNetlist and its MOS4 device extractor.
        ``tests/test_check_rails.py`` gives a single sleep device two nets, which passes, and fails the strap fault
-       on every one of our cells. The fault's ``[[fault]]`` entries fail ``make qa`` and sign-off's lvs.
+       on every one of our cells. In the sign-off run of ``bash .ci/run`` that closes this work, the fault's two
+       ``[[fault]]`` entries fail ``make qa`` on rails and sign-off's lvs.
    * - 7
      - A strap labelled VGND and VVGND extracts as one net named ``VGND,VVGND``. ``net_by_name`` of either name
        returns None, so a look-up by name passes the very short it must catch, and passes a missing label too.
@@ -198,3 +200,70 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        pads leave exactly 0.14 um. ``python3 benches/study/review_geometry.py`` finds one met1 spacing marker
        between the two landings of the failing case. No hs cell fails for pins that can't be placed together
        (``make qa-hs``).
+
+Review of the kit
+-----------------
+
+Once the kit's rules stood, one reviewer who had not worked on them read the plan, the first review, the kit's
+code and documents and a complete build, and hunted failure cases in a scratch copy of the project. Its seven
+cases are numbered K1 to K7. The reviewer ran no ``signoff run``, so the fault figures of the last column come from
+the sign-off run of CI named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - ``make qa`` failed on a clean copy, because the runner called the pairs rule before its module was merged,
+       so every fault whose command is ``make qa`` would fail sign-off's clean run.
+     - high
+     - A rule joins the runner with its module.
+     - The pairs rule is merged, and ``make qa`` passes hushqa_hs with no finding and no verdict not run (the run
+       of ``bash .ci/run`` that closes this work).
+   * - K2
+     - A fault's build step rewrote a built GDS, which made ``make qa`` remake the extraction, the Liberty and the
+       block from the damaged cell before the kit ran. The moved pin leaves A on a lone li1 island, so the
+       characteriser, not the kit, would have stopped.
+     - high
+     - Each build step keeps the time stamp of the file that it damages, so ``make`` takes it as built.
+     - ``tests/faults/move_pin.py``, ``strap_vvgnd.py`` and ``nwell_notch.py`` restore the time stamp, and
+       ``remove_taps.py`` damages ``block.def``, on which nothing is built. ``signoff run signoff/hushqa.toml``
+       in CI runs the four fault entries whose command is ``make qa``.
+   * - K3
+     - The rails rule trusted the labels. srinv_1 with its two virtual-rail bars strapped together, with the VVGND
+       label on the VVPWR bar, or with the two labels swapped, passed the rule.
+     - high
+     - Each virtual rail must be the far side of a transistor from its own rail (the one whose name it ends
+       with), and two virtual rails on one net fail.
+     - ``tests/test_check_rails.py`` fails the three damaged copies of srinv_1 (the swap in both orders) and
+       passes our five cells.
+   * - K4
+     - The views rule excused from the LEF any port labelled on a well alone, so srinv_1 with A labelled on
+       pwell.label and no PIN A in the LEF passed.
+     - medium
+     - Only a supply (of the manifest, a Liberty power pin, or a LEF pin of USE POWER or GROUND) labelled on a
+       well alone is a body port.
+     - ``tests/test_check_views.py`` fails A on a well with no PIN, and fails VPB and VNB when neither the
+       manifest nor a Liberty file names them as supplies.
+   * - K5
+     - This table claimed fault catches that no sign-off run had shown.
+     - medium
+     - A catch is claimed only once a sign-off run has shown it.
+     - Rows 4 and 6 name the CI run that passes the fault entries.
+   * - K6
+     - The kit's output, its document and the pending list lagged behind the code: the block was called placed
+       while the rule read the routed block, and edges and rails were called unbuilt.
+     - low
+     - The wording follows the code.
+     - ``hushqa check`` reports "taps on the block", and Kit rules and the pending list name every rule as built.
+   * - K7
+     - The pin fault moves A by exactly one li1 pitch, so A stays reachable and the access rule passes it. Only
+       views catches it, while the plan's table names both rules.
+     - low
+     - The document names views alone.
+     - Kit rules, section Tests, says that only views catches the fault.
