@@ -125,8 +125,10 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
        split at 1.655 um, tap psdm from 0.19 um to 1.275 um, no implant up to 2.04 um, nsdm from 2.04 um to
        3.14 um). The abutment
        check of ``signoff run signoff/hushqa.toml`` passes srinv_1 and slpinv_1 beside
-       sky130_fd_sc_hs__tapvpwrvgnd_1, fill_1 and inv_1. That is sign-off's check, not the kit's pairs rule,
-       which is not built yet and has no work planned yet.
+       sky130_fd_sc_hs__tapvpwrvgnd_1, fill_1 and inv_1. The kit's pairs rule judges implants on the merged pair,
+       and ``tests/test_check_pairs.py`` passes srinv_1 beside tapvpwrvgnd_1 and fill_1 in N and FS, fails 5 nm
+       of implant overlap at a side and passes an exact abutment. The sites rule reads the width from areaid.sc
+       and finds no width or height finding among the 390 hs cells (Kit rules, section The hs library).
    * - 9
      - 13 by 20 tables over 36 side states plus the three-state arcs come to about 35,000 transients. At 0.65 s
        each and 5.4 s of model loading per process, that is 48 min on 8 cores and 3.2 h on 2.
@@ -147,8 +149,14 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - Pairs are judged by edge class on the template layers (33 left and 17 right classes, about 561 class
        pairs per arrangement). Per-pair rows are written only for failing classes, and the fault commands run on
        hushqa_hs alone.
-     - Not built yet, and no work is planned for it yet. The summary will print the class and pair counts and
-       the wall time on two cores, and a cell with a non-template shape at a side must be checked pair by pair.
+     - The pairs rule judges side-by-side pairs by edge class and stacked pairs by top and bottom edge class,
+       and the summary of ``hushqa check`` prints the class and pair counts. On the hs library it finds 22 left
+       and 13 right side classes (33 and 17 when met1 away from the rails also makes a class, as the review
+       counted), 33 top and 56 bottom classes, and builds 15,193 junctions for the 152,100 ordered pairs. The
+       whole kit on all hs cells and pairs took 9.3 s on 8 cores and 14.1 s on two
+       (``.venv/bin/python -m hushqa.cli check --library sky130_fd_sc_hs``, with ``taskset -c 0,1`` for two).
+       ``tests/test_check_pairs.py`` judges a side whose nwell changes near it pair by pair, and holds the class
+       search to building every junction one by one on a fixed-seed draw. Fault commands run on hushqa_hs alone.
    * - 11
      - No rule reads the CDL or the Liberty, so a garbled CDL or a Liberty file missing a pin passes the kit.
      - medium
@@ -185,9 +193,14 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - high
      - Stacked pairs are classed by the whole top or bottom edge to the depth of the largest spacing rule
        (the nwell spacing, 1.27 um) and checked at each site offset at which the two cells overlap.
-     - Not built yet, and no work is planned for it yet. The rule is written into Kit rules, section Pairs, and
-       the case stands on the pending list. ``python3 benches/study/review_geometry.py`` finds no nwell spacing
-       marker on the notched cell alone and two, around one closed hole, under the FS cell.
+     - The pairs rule classes stacked pairs by the whole top or bottom edge and judges every site offset. The
+       nwell band reaches 1.46 um from the rail, because the flipped neighbour's nwell reaches 0.19 um past it,
+       so a notch floor 1.43 um down would close to a 1.24 um hole. ``tests/test_check_pairs.py`` passes the
+       review's notched cell alone, fails it under an FS cell, and holds the class to a notch 0.005 um inside
+       and outside the band. The nwell notch fault cuts such a notch into slpinv_1, and in the sign-off run of
+       ``bash .ci/run`` that closes this work its entry fails ``make qa`` on pairs.
+       ``python3 benches/study/review_geometry.py`` finds no nwell spacing marker on the notched cell alone and
+       two, around one closed hole, under the FS cell.
    * - S3
      - li1 pins A and B, 0.17 um wide and 0.17 um apart, can each hold an mcon on one track only
        (y = 1.295 um), with the mcon centres 0.34 um apart. The narrowest met1 landings (0.23 um wide) leave
