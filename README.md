@@ -62,14 +62,16 @@ failed measurement leaves no library behind.
 | `benches/` | the sign-off benches, one ngspice deck a cell (`benches/slpinv_1.sp`, `benches/srinv_1.sp`) |
 | `benches/leakage.sp` | the leakage session: every cell in each mode beside the kit's inv_1 and xor2_1, written from the manifest by `python3 -m hushqa.leakage write` |
 | `benches/study/` | the sizing studies (ngspice, one process a case) |
+| `hushqa/check/` | the kit, `hushqa check`: its input readers, rules, runner and reports |
+| `tests/faults/` | the build steps that plant the specification's faults in a copy of the project for the sign-off |
 | `doc/` | studies, the design review table and the kit's rules |
 
 ## Commands
 
 On a fresh machine of the project's kind, from the project's root:
 
-    make                  # builds the layouts, LEF and Liberty, runs the sign-off and prints the pending list
-    bash .ci/run          # installs what CI uses and runs `make test`: pytest, the build and the sign-off
+    make                  # builds the layouts, LEF, Liberty and block, runs the kit and the sign-off, prints the pending list
+    bash .ci/run          # installs what CI uses and runs `make test`: pytest, the build, the kit and the sign-off
 
 Nothing else needs to be typed. The Makefile makes the project's Python environment in `.venv` from
 `pyproject.toml` on first use (with `python3.11`, or `python3` where there is no 3.11) and runs every step with
@@ -77,19 +79,21 @@ it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts
 
 | target | what it does | where the outputs land |
 |---|---|---|
-| `all` (the default) | `signoff`, then `pending` | as for those targets |
+| `all` (the default) | `qa`, `qa-hs`, `signoff`, then `pending` | as for those targets |
 | `venv` | makes the Python environment from `pyproject.toml` | `.venv/` |
 | `gds`, `lef` | draws every cell of `cells/library.toml` and writes its LEF, all or none | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
 | `extract` | `signoff extract signoff/hushqa.toml`, the netlists that the benches simulate | `build/extracted/CELL.spice` |
 | `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
 | `lib` | `hushqa char`: characterises every cell at every corner of the locked limits from the extracted netlists, all libraries or none | `build/lib/LIBRARY__CORNER.lib` |
 | `verilog` | writes each cell's Verilog model, with its function and modes from the manifest and its `specify` delays from the middle entry of each table of the tt_025C_1v80 Liberty in `build/lib/` | `build/verilog/CELL.v` |
-| `block` | checks the netlist of the routed block and simulates it over all 256 words with Icarus Verilog, places and routes it with OpenROAD (at most `BLOCK_THREADS`, default 4), streams its GDS with KLayout, lists its masters and times it with OpenSTA at both corners (Routed block, in `doc/`) | `build/block/` (`placed.odb`, `block.odb`, `block.def`, `block.gds`, `block.spef`, the logs and the timing reports) |
+| `block` | checks the netlist of the routed block and simulates it over all 256 words with Icarus Verilog, places and routes it with OpenROAD (at most `BLOCK_THREADS`, default 4), streams its GDS with KLayout, lists its masters and times it with OpenSTA at both corners (Routed block, in `doc/`) | `build/block/` (`placed.odb`, `placed.def`, `block.odb`, `block.def`, `block.gds`, `block.spef`, the logs and the timing reports) |
 | `views` | copies the built LEF, Liberty and Verilog models over the committed copies, after a change to a layout or a model | `views/lef/`, `views/lib/`, `views/verilog/` |
+| `qa` | `hushqa check` on hushqa_hs: the kit's rules (grid, sites, views, access, edges, rails, pairs) on every cell and pair with the kit's tap, fill and inv_1, and taps on the routed block; any finding fails (Kit rules, in `doc/`) | `build/hushqa/hushqa_hs/` (a report and a KLayout marker database a cell, `pairs.txt`, `block.txt`, `summary.txt`) |
+| `qa-hs` | `hushqa check` on all 390 cells and 152,100 ordered pairs of the platform's sky130_fd_sc_hs; findings are counted | `build/hushqa/sky130_fd_sc_hs/` |
 | `signoff` | `signoff run signoff/hushqa.toml`, after `block` | `build/signoff/hushqa/` (report.json and each tool's log) |
 | `pytest` | the unit tests | none |
 | `pending` | prints `signoff/pending` | none |
-| `test` | `pytest`, `signoff` and `pending`; this is the test command that CI calls | as above |
+| `test` | `pytest`, `qa`, `qa-hs`, `signoff` and `pending`; this is the test command that CI calls | as above |
 | `clean` | removes `build/` | none |
 
 Each step prints its wall time. Each built layout and LEF is a target of its own, so a missing or empty one is
