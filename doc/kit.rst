@@ -457,17 +457,11 @@ from x = 1.175 um to 1.345 um in the 1.44 um cell lies 1.440 - 1.345 = 0.095 um 
 0.21 / 2 = 0.105 um. Our five cells are read from ``build/gds``, and each passes with a logic edge on both sides in
 both orientations. The test is skipped with that reason when the folder is missing.
 
-The rule was run alone on the 390 hs cells with::
-
-    PYTHONPATH=. .venv/bin/python -c "from hushqa.check import inputs, edges; \
-    s = inputs.platform_source('template/sky130hs.toml', 'sky130_fd_sc_hs'); \
-    v = [edges.check(inputs.cell_input(s, n), s.row) for n in s.cells]; \
-    print(sum(x.status == 'fail' for x in v), sum(x.findings for x in v))"
-
-It fails 113 cells with 240 findings, all of one kind: implants that match no kit edge, on 120 sides, each in N
-and FS. The six tap cells match the tap edge, the four fill cells with decap_4 and decap_8 match the fill edge,
-and 1272 of the 1560 sides in N and FS match the logic edge. No hs cell has a rail, nwell, overhang or clear-band finding. The rule took 1.8 s on one core for the
-390 cells, after 2.7 s to read the platform's views.
+``make qa-hs`` runs the rule on the 390 hs cells. It fails 113 cells with 240 findings, all of one kind: implants
+that match no kit edge, on 120 sides, each in N and FS. The six tap cells match the tap edge, the four fill cells
+with decap_4 and decap_8 match the fill edge, and 1272 of the 1560 sides in N and FS match the logic edge. No hs
+cell has a rail, nwell, overhang or clear-band finding. Run alone, the rule took 1.8 s on one core for the 390
+cells, after 2.7 s to read the platform's views.
 
 ================================  =====  =====  =============================================================
 implants along the side           sides  cells  example and what it is
@@ -488,9 +482,9 @@ psdm broken along the side        1      1      einvp_1 left, 0.000 to 0.190 by 
 
 Each of these is an oddity of the kit's cells rather than a limit of the rule. The side leaves an implant gap over
 the nwell that none of the three kit edges has. No diffusion of the 113 cells lies outside nsdm and psdm, so
-each cell is clean alone. We have
-not run the deck on such a cell abutted to a logic edge. Whether the gap matters at a junction is for the pairs
-rule to judge.
+each cell is clean alone, and the pairs rule finds no failing junction among the hs pairs, so the gap does not
+matter beside any hs cell. The KLayout deck was not run on such a cell beside a logic edge, apart from the cells
+that the second opinion draws.
 
 Pairs
 -----
