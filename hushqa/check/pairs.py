@@ -11,6 +11,7 @@ import klayout.db as db
 
 from . import FAIL, NOT_RUN, PASS, CheckError, Place, Verdict
 from . import inputs
+from . import run as run_module
 from .geometry import nm, um
 from .junction import BIG, DIFFUSIONS, IMPLANTS, MOST_PLACES, RAIL_LAYERS, CellShapes, Side, judge
 
@@ -401,13 +402,6 @@ def canonical(first, second, offset, longest):
 
 # the run
 
-def free_cores():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def _read_cells(source, partners):
     """CellShapes of every cell, and the reason for each of ours that can't be read as a row cell."""
     shapes, broken = {}, {}
@@ -470,7 +464,7 @@ def run(source, jobs=None):
     started = time.monotonic()
     row = source.row
     rules = spacing(row)
-    jobs = max(1, jobs or free_cores())
+    jobs = max(1, jobs or run_module.free_cores())
     partners = partner_cells(row) if source.own else []
     shapes, broken = _read_cells(source, partners)
     names = [name for name in list(source.cells) + partners if name in shapes]
