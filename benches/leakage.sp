@@ -167,6 +167,7 @@ xhs_xor2_1_a1b1 0 hs_xor2_1_a1b1 hs_xor2_1_a1b1 0 high high y_hs_xor2_1_a1b1 sky
 
 .control
 set num_threads=1
+option itl1=500
 option gmin=1e-18
 op
 let g18_slpinv_1_active_a0 = -i(vslpinv_1_active_a0)

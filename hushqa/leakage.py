@@ -26,6 +26,8 @@ KIT_CELLS = {
                   "A ^ B"),
 }
 KITREF = "build/kitref/{cell}.spice"
+# Newton iterations of each operating point of the session
+OP_ITERATIONS = 500
 
 # (SLP, SLPB) of each mode, and its word in the figure names
 MODES = {"active": (0, 1), "deep_sleep": (1, 0), "retain1": (0, 0), "retain0": (1, 1)}
@@ -144,7 +146,9 @@ def deck(library):
         lines += ["", f"* {cell} ({' '.join(own[0].ports)})"]
         for case in own:
             lines += instance_lines(case)
-    lines += ["", ".control", "set num_threads=1"]
+    # More Newton iterations before stepping, because at gmin 1e-18 the nodes of the sleeping cells are held by
+    # leakage alone and the default of 100 can send the whole session to the transient fallback.
+    lines += ["", ".control", "set num_threads=1", f"option itl1={OP_ITERATIONS}"]
     for gmin in GMINS:
         tag = gmin_tag(gmin)
         lines += [f"option gmin={gmin:g}", "op"]

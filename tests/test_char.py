@@ -444,13 +444,6 @@ def test_stepping_recovered_by_source_stepping():
     assert ngspice.recovered(answers, 1)
 
 
-def test_stepping_recovered_by_the_transient_operating_point():
-    answers = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
-               "Warning: source stepping failed", "Note: Transient op started",
-               "Note: Transient op finished successfully"]
-    assert all(ngspice.recovered(answers, index) for index in range(3))
-
-
 def test_stepping_that_every_method_fails():
     answers = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                "Warning: source stepping failed", "Note: Transient op started"]

@@ -12,18 +12,16 @@ FAILURE = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|sing
                      r"could not find|no such vector|unknown (?:parameter|subckt|model)|cannot compute|"
                      r"gmin stepping failed|source stepping failed|iteration limit reached", re.I)
 STEPPING = re.compile(r"stepping (failed|completed)", re.I)
-# the last fallback of ngspice's operating point, a pseudo-transient from zero
-TRANSIENT_OP = re.compile(r"transient op finished successfully", re.I)
 
 
 def recovered(answers, index):
     """A failed stepping method that a later one in the same answer completes, as ngspice falls back from dynamic
-    gmin stepping to true gmin stepping, to source stepping and last to its transient operating point."""
+    gmin stepping to true gmin stepping and then to source stepping."""
     found = STEPPING.search(answers[index])
     if not found or found.group(1).lower() != "failed":
         return False
-    return any(((later := STEPPING.search(line)) and later.group(1).lower() == "completed")
-               or TRANSIENT_OP.search(line) for line in answers[index + 1:])
+    return any((later := STEPPING.search(line)) and later.group(1).lower() == "completed"
+               for line in answers[index + 1:])
 
 
 class Session:

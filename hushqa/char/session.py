@@ -22,6 +22,9 @@ CUTOFF = 0.5
 LONGEST_STEP = 20e-12
 OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
 LEAKAGE_GMIN = 1e-18
+# Newton iterations of an operating point before ngspice turns to stepping. At gmin 1e-18 a cell in deep sleep
+# has nodes that only leakage holds, and the default of 100 sends some of them to the transient fallback.
+OP_ITERATIONS = 500
 TRANSIENT_GMIN = 1e-12
 # A cell without a stated step settles until the supply current at each end of an edge's window moves by no
 # more than this share of its peak, so that no tail of the leading edge is counted as energy of the measured one.
@@ -268,7 +271,8 @@ class CellSession:
         what = f"{self.cell.name} at {self.corner.name}, leakage when {arcs.conjunction(vector)}"
         commands = [f"alterparam {node(pin)}_{stage}={level * self.vdd:.12g}"
                     for pin, level in vector.items() for stage in ("v0", "v1", "v2")]
-        commands += ["alterparam pull_g=0", "reset", f"option gmin={LEAKAGE_GMIN:g}", "op"]
+        commands += ["alterparam pull_g=0", "reset", f"option gmin={LEAKAGE_GMIN:g}", f"option itl1={OP_ITERATIONS}",
+                     "op"]
         sources = [*(f"v{node(port)}" for port in self.supplies), *(f"v{node(pin)}" for pin in self.cell.inputs)]
         commands += [f"print {' '.join(f'i({source})' for source in sources)}", "destroy all"]
         printed = self.session.command(commands, what)
