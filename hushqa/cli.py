@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import os
 import pathlib
 import re
 import shutil
@@ -219,10 +218,7 @@ def cmd_check(args):
     read_seconds = time.monotonic() - started
 
     # the block's masters: our layouts and the platform's tap and fill cells
-    kit_library = source.row["taps"]["master"].split("__")[0]
-    platform_gds = pathlib.Path(os.environ.get("FLOW_HOME", "")) / "platforms" / source.row["kit"]["platform"] / \
-        "gds" / f"{kit_library}.gds"
-    masters = sorted({str(path) for path in source.gds.values()}) + [str(platform_gds)]
+    masters = sorted({str(path) for path in source.gds.values()}) + [str(inputs.kit_gds(source.row, source.template_path))]
     outcome = run.check_library(source, args.jobs or None, args.block, masters)
     results = outcome.results
     jobs = max(1, min(args.jobs or run.free_cores(), len(source.cells)))
@@ -251,8 +247,8 @@ def cmd_check(args):
                     print(f"hushqa check: {name} fails {verdict.rule}"
                           + (" (not run)" if verdict.status == "not run" else ""), file=sys.stderr)
         if outcome.block is not None and outcome.block.status != "pass":
-            print(f"hushqa check: the block fails taps" + (" (not run)" if outcome.block.status == "not run"
-                                                                   else ""), file=sys.stderr)
+            suffix = " (not run)" if outcome.block.status == "not run" else ""
+            print(f"hushqa check: the block fails taps{suffix}", file=sys.stderr)
         print(f"hushqa check: {source.library} has {total} findings and {skipped} rule verdicts not run",
               file=sys.stderr)
         return 1
@@ -304,10 +300,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.func(args) or 0
-    except CheckError as error:
-        print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    except (DrawError, CharError, manifest_mod.ManifestError, template_mod.TemplateError, LibertyError, FunctionError,
+    except (CheckError, DrawError, CharError, manifest_mod.ManifestError, template_mod.TemplateError, LibertyError, FunctionError,
             ModelError, OSError) as error:
         print(f"hushqa: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

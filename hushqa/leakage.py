@@ -12,6 +12,7 @@ from dataclasses import dataclass
 
 from hushqa import manifest as manifest_mod
 from hushqa import function
+from hushqa.char.session import OP_ITERATIONS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MANIFEST = "cells/library.toml"
@@ -26,8 +27,6 @@ KIT_CELLS = {
                   "A ^ B"),
 }
 KITREF = "build/kitref/{cell}.spice"
-# Newton iterations of each operating point of the session
-OP_ITERATIONS = 500
 
 # (SLP, SLPB) of each mode, and its word in the figure names
 MODES = {"active": (0, 1), "deep_sleep": (1, 0), "retain1": (0, 0), "retain0": (1, 1)}
@@ -146,8 +145,7 @@ def deck(library):
         lines += ["", f"* {cell} ({' '.join(own[0].ports)})"]
         for case in own:
             lines += instance_lines(case)
-    # More Newton iterations before stepping, because at gmin 1e-18 the nodes of the sleeping cells are held by
-    # leakage alone and the default of 100 can send the whole session to the transient fallback.
+    # the characteriser's Newton iterations before stepping, for the same sleeping nodes
     lines += ["", ".control", "set num_threads=1", f"option itl1={OP_ITERATIONS}"]
     for gmin in GMINS:
         tag = gmin_tag(gmin)

@@ -349,10 +349,11 @@ def test_body_pins_are_never_signal_pins(tmp_path):
 # libraries
 
 def own_gds_folder():
-    for folder in (ROOT / "build" / "gds", Path("/work/main/build/gds")):
-        if folder.is_dir():
-            return folder
-    pytest.skip(f"no GDS of our cells in {ROOT / 'build' / 'gds'} or /work/main/build/gds")
+    # make pytest draws the cells first, so this skips only a pytest run on a tree that was never built
+    folder = ROOT / "build" / "gds"
+    if not folder.is_dir():
+        pytest.skip(f"{folder} is missing: build the cells with `make gds`")
+    return folder
 
 
 @pytest.mark.parametrize("name", OWN_CELLS)

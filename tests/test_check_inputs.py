@@ -356,6 +356,19 @@ def test_template_naming_nokit_stops(kit, tmp_path):
     stops(lambda: platform(kit, template), missing, "no such file")
 
 
+def test_kit_gds_is_the_library_of_the_templates_tap(tmp_path):
+    row = inputs.load_template(TEMPLATE)
+    # the tap master sky130_fd_sc_hs__tapvpwrvgnd_1 names the library, and the template the platform
+    assert inputs.kit_gds(row, TEMPLATE, str(tmp_path)) == tmp_path / "platforms" / "sky130hs" / "gds" / \
+        "sky130_fd_sc_hs.gds"
+
+
+def test_kit_gds_without_flow_home_stops(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    row = inputs.load_template(TEMPLATE)
+    stops(lambda: inputs.kit_gds(row, TEMPLATE), TEMPLATE, "FLOW_HOME is unset")
+
+
 def test_platform_source_without_flow_home_stops(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     stops(lambda: inputs.platform_source(TEMPLATE, "cases"), TEMPLATE, "FLOW_HOME is unset")

@@ -357,10 +357,11 @@ def test_garbled_cdl_stops_the_read(tmp_path):
 # our own cells
 
 def gds_folder():
-    for folder in (ROOT / "build" / "gds", pathlib.Path("/work/main/build/gds")):
-        if folder.is_dir():
-            return folder
-    pytest.skip(f"no built GDS in {ROOT / 'build' / 'gds'} or /work/main/build/gds")
+    # make pytest draws the cells first, so this skips only a pytest run on a tree that was never built
+    folder = ROOT / "build" / "gds"
+    if not folder.is_dir():
+        pytest.skip(f"{folder} is missing: build the cells with `make gds`")
+    return folder
 
 
 def own_verdicts():

@@ -123,15 +123,26 @@ def own_source(manifest_path, gds_dir="build/gds", lef_dir="views/lef", lib_dir=
                   dict(library.cells))
 
 
+def platform_folder(row, origin, flow_home=None):
+    """The platform folder that the template names, under FLOW_HOME; origin names the file that asked."""
+    flow_home = flow_home or os.environ.get("FLOW_HOME", "")
+    if not flow_home:
+        # a relative platforms/ folder would be looked up in whatever folder the run started in
+        raise CheckError(f"{origin}: FLOW_HOME is unset, so platform {row['kit']['platform']} can't be found")
+    return pathlib.Path(flow_home) / "platforms" / row["kit"]["platform"]
+
+
+def kit_gds(row, origin, flow_home=None):
+    """The platform's GDS of the kit's own library, the one that holds the template's tap cell."""
+    library = row["taps"]["master"].split("__")[0]
+    return platform_folder(row, origin, flow_home) / "gds" / f"{library}.gds"
+
+
 def platform_source(template_path, library, flow_home=None):
     """A kit library from the platform that the template names: its GDS, merged LEF and typical Liberty. The
     platform ships no CDL, and its spacer and tap cells have no Liberty."""
     row = load_template(template_path)
-    flow_home = flow_home or os.environ.get("FLOW_HOME", "")
-    if not flow_home:
-        # a relative platforms/ folder would be looked up in whatever folder the run started in
-        raise CheckError(f"{template_path}: FLOW_HOME is unset, so platform {row['kit']['platform']} can't be found")
-    platform = pathlib.Path(flow_home) / "platforms" / row["kit"]["platform"]
+    platform = platform_folder(row, template_path, flow_home)
     gds_path = platform / "gds" / f"{library}.gds"
     lef_path = platform / "lef" / f"{library}_merged.lef"
     lib_path = platform / "lib" / f"{library}__{PLATFORM_CORNER}.lib"

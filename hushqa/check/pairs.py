@@ -2,8 +2,6 @@
 
 import math
 import multiprocessing
-import os
-import pathlib
 import time
 from dataclasses import dataclass, field
 
@@ -58,13 +56,6 @@ def spacing(row):
 def partner_cells(row):
     """The kit's tap, fill and logic cells that our cells are paired with, in that order."""
     return [row["edges"][kind]["cell"] for kind in ("tap", "fill", "logic")]
-
-
-def platform_gds(row, flow_home=None):
-    flow_home = flow_home or os.environ.get("FLOW_HOME", "")
-    if not flow_home:
-        raise CheckError(f"FLOW_HOME is unset, so the {row['kit']['platform']} platform GDS can't be found")
-    return pathlib.Path(flow_home) / "platforms" / row["kit"]["platform"] / "gds" / "sky130_fd_sc_hs.gds"
 
 
 def ordered_pairs(source, partners):
@@ -421,7 +412,7 @@ def _read_cells(source, partners):
         except CheckError as error:
             broken[name] = str(error)
     if partners:
-        path = platform_gds(source.row)
+        path = inputs.kit_gds(source.row, source.template_path)
         layout = inputs.layout(path)
         for name in partners:
             cell = layout.cell(name)

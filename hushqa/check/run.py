@@ -26,17 +26,7 @@ def rule_module(name):
 def check_cell(source, name, rules=CELL_RULES):
     """The verdicts of one cell. A rule that raises is a failed verdict that says so, never a pass."""
     cell = inputs.cell_input(source, name)
-    verdicts = []
-    for rule in rules:
-        try:
-            verdict = rule_module(rule).check(cell, source.row)
-        except CheckError:
-            raise
-        except Exception as error:
-            verdict = _crashed(rule, error)
-        if not isinstance(verdict, Verdict) or verdict.rule != rule:
-            verdict = Verdict(rule, FAIL, reason=f"the rule gave {verdict!r}, not a verdict of {rule}")
-        verdicts.append(verdict)
+    verdicts = [_judged(rule, lambda: rule_module(rule).check(cell, source.row)) for rule in rules]
     return name, verdicts
 
 
@@ -52,6 +42,24 @@ def free_cores():
         return len(os.sched_getaffinity(0))
     except AttributeError:
         return os.cpu_count() or 1
+
+
+def _checked(rule, verdict):
+    """The verdict, or a failed one when the rule gave something else."""
+    if not isinstance(verdict, Verdict) or verdict.rule != rule:
+        return Verdict(rule, FAIL, reason=f"the rule gave {verdict!r}, not a verdict of {rule}")
+    return verdict
+
+
+def _judged(rule, call):
+    """The verdict that call gives. A rule that raises is a failed verdict that says so, never a pass, while an
+    unreadable input stops the run."""
+    try:
+        return _checked(rule, call())
+    except CheckError:
+        raise
+    except Exception as error:
+        return _crashed(rule, error)
 
 
 def _crashed(rule, error):
@@ -112,10 +120,7 @@ def check_library(source, jobs=None, block_def=None, block_masters=()):
         verdicts = {name: _crashed("pairs", error) for name in results}
     seconds["pairs"] = time.monotonic() - started
     for name, found in results.items():
-        verdict = verdicts.get(name)
-        if not isinstance(verdict, Verdict) or verdict.rule != "pairs":
-            verdict = Verdict("pairs", FAIL, reason=f"the pairs rule gave {verdict!r} for {name}, not a verdict")
-        found.append(verdict)
+        found.append(_checked("pairs", verdicts.get(name)))
 
     # taps on the block
     block = None
@@ -126,14 +131,8 @@ def check_library(source, jobs=None, block_def=None, block_masters=()):
         elif not pathlib.Path(block_def).is_file():
             block = not_run(BLOCK_RULE, f"{block_def} does not exist, so there is no block")
         else:
-            try:
-                taps = rule_module("taps")
-                block = taps.check_block(block_def, source.row, taps.masters(list(block_masters)))
-            except CheckError:
-                raise
-            except Exception as error:
-                block = _crashed(BLOCK_RULE, error)
-            if not isinstance(block, Verdict) or block.rule != BLOCK_RULE:
-                block = Verdict(BLOCK_RULE, FAIL, reason=f"the taps rule gave {block!r}, not a verdict")
+            taps = rule_module("taps")
+            block = _judged(BLOCK_RULE, lambda: taps.check_block(block_def, source.row,
+                                                                 taps.masters(list(block_masters))))
         seconds["block"] = time.monotonic() - started
     return LibraryOutcome(results, outcome, block, seconds)
