@@ -49,33 +49,33 @@ figure                      slpinv_1  srinv_1  inv_1  run
 ==========================  ========  =======  =====  ===
 area (um2)                  38.36     14.39    4.795  L
 input slew (ps)             18.75     37.5     37.5   L
-load (fF)                   7.96      7.71     11.8   L
-A capacitance (fF)          1.989     1.927    2.95   L
-SLP capacitance (fF)        2.753     3.883           L
+load (fF)                   7.95      7.71     11.8   L
+A capacitance (fF)          1.988     1.927    2.95   L
+SLP capacitance (fF)        2.753     3.882           L
 SLPB capacitance (fF)       8.499     1.338           L
 rise delay (ps)             147.8     108.6    73.56  L
-fall delay (ps)             218.7     103.5    51.34  L
-rise slew (ps)              266.0     132.0    80.56  L
-fall slew (ps)              701.0     113.7    44.98  L
-leakage, active (pW)        2.902     185.9    156.3  L
-leakage, deep sleep (pW)    0.0348    0.08198         L
-tpHL in the bench (ps)      208.6     92.0            B
+fall delay (ps)             218.8     103.6    51.34  L
+rise slew (ps)              266.2     132.2    80.56  L
+fall slew (ps)              700.7     113.7    44.98  L
+leakage, active (pW)        2.898     185.9    156.3  L
+leakage, deep sleep (pW)    0.0340    0.08014         L
+tpHL in the bench (ps)      208.8     92.0            B
 tpLH in the bench (ps)      238.8     101.2           B
-tpLH / tpHL in the bench    1.145     1.099           B
+tpLH / tpHL in the bench    1.144     1.099           B
 ==========================  ========  =======  =====  ===
 
 The bench and the Liberty do not load Y alike. The bench drives four real inputs, and the Liberty's load is a
 capacitor of four times their charge over swing. They also start each edge differently. The bench reads the
 second cycle of an input that toggles every 20 ns, and the characteriser starts each edge one 10 ns step after
-the opposite one. For srinv_1 the bench delays are lower (92.0 ps against 103.5 ps falling). For slpinv_1 the two
-differ more (238.8 ps against 147.8 ps rising, 208.6 ps against 218.7 ps falling). Its delays depend on how
+the opposite one. For srinv_1 the bench delays are lower (92.0 ps against 103.6 ps falling). For slpinv_1 the two
+differ more (238.8 ps against 147.8 ps rising, 208.8 ps against 218.8 ps falling). Its delays depend on how
 earlier edges left the virtual rails, and the characteriser starts each edge from a settled state, one 10 ns step
 after the opposite change, where the rails are fuller than in a cell that keeps toggling. The slpinv_1 Liberty is
 therefore optimistic for a cell in use. ``.venv/bin/python -m pytest tests/test_bench_liberty.py`` holds srinv_1's
 bench delays to the Liberty's within 25 % and keeps slpinv_1's disagreement as a listed miss, which is also open
 in the pending list.
 
-Both cells hold the edge balance of the specification (tpLH/tpHL from 0.8 to 1.25 at tt), slpinv_1 with 1.145
+Both cells hold the edge balance of the specification (tpLH/tpHL from 0.8 to 1.25 at tt), slpinv_1 with 1.144
 and srinv_1 with 1.099. slpinv_1 needs sixteen header nfets and a logic pfet of two 0.55 um fingers for it, which
 makes it 24 sites wide, eight times the area of inv_1 (Swing study of slpinv_1, section Sizing).
 
@@ -122,9 +122,9 @@ figure                                     srinv_2/inv_2  srxor2_1/xor2_1  srxno
 area                                       3.33           2.13             2.43               K
 delay at fanout of four                    1.80           1.54             1.80               K
 leakage, active, from the Liberty files    2.51           7.49             8.22               K
-leakage, deep sleep, from the Liberty      0.0007         0.0014           0.0014             K
+leakage, deep sleep, from the Liberty      0.0007         0.0013           0.0013             K
 leakage, active, in one ngspice run        0.705          1.38                                C, S
-leakage, deep sleep, in one ngspice run    0.0002         0.00025                             C, S
+leakage, deep sleep, in one ngspice run    0.0002         0.00023                             C, S
 =========================================  =============  ===============  =================  ===
 
 The figures behind the ratios, in the same run:
@@ -132,11 +132,11 @@ The figures behind the ratios, in the same run:
 =================  =========  ===============  ==============  ================  ===================
 cell               area um2   rise delay ps    fall delay ps   active leak. pW   deep-sleep leak. pW
 =================  =========  ===============  ==============  ================  ===================
-srinv_2            15.98      107.7            106.8           371.7             0.103
+srinv_2            15.98      107.7            106.8           371.7             0.100
 inv_2              4.795      71.99            47.23           147.9
-srxor2_1           27.17      321.3            376.9           576.0             0.105
+srxor2_1           27.17      321.2            376.7           576.0             0.096
 xor2_1             12.79      285.6            167.9           76.87
-srxnor2_1          27.17      348.2            382.2           576.0             0.097
+srxnor2_1          27.17      348.0            382.0           576.0             0.091
 xnor2_1            11.19      276.9            128.9           70.04
 =================  =========  ===============  ==============  ================  ===================
 
@@ -144,8 +144,8 @@ The kit's Liberty was not made with the model files that we simulate, and it giv
 leakage than our simulation of the same cells extracted from the platform GDS (inv_1 reads 146 pA in the
 leakage session, where its Liberty gives 156 pW, about 87 pA). The leakage ratios from one ngspice run are
 therefore the ones to compare: srinv_2 against inv_2 from the sizing study (run C), srxor2_1 against xor2_1
-from the leakage session (run S, 320 pA against 233 pA active, 0.058 pA in deep sleep). The leakage session
-holds no xnor2_1 yet, so srxnor2_1 has no ratio from one run (it reads 320 pA active and 0.052 pA in deep
+from the leakage session (run S, 320 pA against 233 pA active, 0.053 pA in deep sleep). The leakage session
+holds no xnor2_1 yet, so srxnor2_1 has no ratio from one run (it reads 320 pA active and 0.049 pA in deep
 sleep there). The XOR cells lose on area, delay and active leakage. Their stage pfets of 1.22 um are the only
 width that balances their edges, and those pfets and the 0.64 um pfets of the input inverters sit in leaky
 bins (Leakage by device width). Deep sleep cuts their leakage to a thousandth of the kit cell's or less.
@@ -154,7 +154,7 @@ Retention leakage
 -----------------
 
 The Liberty holds the legal states only, so the leakage of the two retention modes comes from the leakage
-session (run S). At tt srinv_1 draws 0.0054 pA in retain 1 and 6.06 pA in retain 0, srinv_2 0.0082 pA and
+session (run S). At tt srinv_1 draws 0.0071 pA in retain 1 and 6.06 pA in retain 0, srinv_2 0.0067 pA and
 12.1 pA, srxor2_1 26.7 pA and 12.9 pA, and srxnor2_1 25.7 pA and 13.2 pA. The kit has no Liberty of the hs
 library at ss_100C_1v60 on the platform, so the kit cells are compared at tt only.
 

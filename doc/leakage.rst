@@ -67,11 +67,11 @@ figure                   tt_025C_1v80  ss_100C_1v60
 =======================  ============  ============
 hs_inv_1                 146.4         892.8
 hs_xor2_1                232.6         1716
-slpinv_1_active          1.614         33.72
-slpinv_1_sleep           0.0037        20.15
+slpinv_1_active          1.602         33.72
+slpinv_1_sleep           0.0080        20.17
 srinv_1_active           103.3         692.5
-srinv_1_sleep            0.044         6.793
-srinv_1_retain1          0.0054        7.444
+srinv_1_sleep            0.043         6.791
+srinv_1_retain1          0.0071        7.444
 srinv_1_retain0          6.064         251.8
 =======================  ============  ============
 

@@ -440,7 +440,7 @@ The edge balance of 1.064 at tt lies inside the 0.8 to 1.25 of the specification
 rows at both corners, with the charge pulse too (11.2 fC down and 10.6 fC up at tt).
 
 Two entries of the Liberty miss sign-off's arcs check. At ss, with no load and a 288.1 ps input slew, the
-table gives a rising slew of 48.96 ps for the enabling edge on SLP and on SLPB, where sign-off reads 52.47 ps
+table gives a rising slew of 48.92 ps for the enabling edge on SLP and on SLPB, where sign-off reads 52.45 ps
 (6.7 % against the 5 % allowed). With A low in deep sleep the logic pfet is on, so whatever holds Y at 0 V
 before the wake also drains the cut VVPWR. ``python3 benches/study/srinv2_wake.py`` wakes the extracted
 srinv_2 after each way of holding Y (1 ngspice run in 7 s):

@@ -136,21 +136,21 @@ corner  figure                 srxor2_1     srxnor2_1
 ======  =====================  ===========  ===========
 tt      tpLH/tpHL least        0.936        0.925
 tt      tpLH/tpHL greatest     1.025        0.964
-tt      input skew %           9.31         8.67
+tt      input skew %           9.28         8.64
 tt      retain 1               1.000        1.000
 tt      retain 0               0.000        0.000
 tt      retain 1 disturbed     1.000        1.000
 tt      retain 0 disturbed     0.000        0.000
 ss      tpLH/tpHL least        0.702        0.639
 ss      tpLH/tpHL greatest     0.781        0.762
-ss      input skew %           8.97         10.09
+ss      input skew %           8.95         10.08
 ss      retain 1               1.000        1.000
 ss      retain 0               0.000        0.000
 ======  =====================  ===========  ===========
 
 The balance and the skew are specified at tt only, where both cells meet them (0.8 to 1.25 and 10 %).
 At ss the pfets lose more drive than the nfets, so every ratio falls below 0.8 and the XNOR's skew
-reaches 10.09 %. The delays at tt lie between 313 and 351 ps for srxor2_1 and between 336 and 403 ps
+reaches 10.08 %. The delays at tt lie between 313 and 351 ps for srxor2_1 and between 336 and 403 ps
 for srxnor2_1. Both retention levels read as full rails within 1e-4 of the supply at both corners, also
 20 ns after the charge pulse.
 
