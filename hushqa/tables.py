@@ -1,0 +1,386 @@
+"""Liberty tables against a plain ngspice deck: one cell between a straight ramp and a capacitor, every side state."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+
+from hushqa import function, liberty
+from hushqa import manifest as manifest_mod
+from hushqa.liberty import LibertyError
+from hushqa.views import datasheet
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+MANIFEST = "cells/library.toml"
+LIBERTY = "build/lib/{library}__{corner}.lib"
+COMMAND = "python3 -m hushqa.tables"
+
+# Each measured edge comes this long after the opposite one, which is a sharp edge, as the library header states.
+SETTLE_NS = 10.0
+LEAD_AT_NS = 0.1
+LEAD_RAMP_NS = 0.05
+TAIL_NS = 10.0
+# Within this share or this time of the simulated figure, as the arcs check allows.
+SHARE = 0.05
+TIME_PS = 2.0
+# The side-state points: the slowest slew of the tables at one light load, where the two side states of an XOR
+# input part most.
+SIDE_SLEW_NS = 1.5
+SIDE_LOAD_PF = 0.01854
+SIDE_CELLS = ("hushqa_hs__srxor2_1", "hushqa_hs__srxnor2_1")
+# input capacitance as the library defines it: charge over swing at its fastest slew and no load
+CHARGE_SLEW_NS = 0.01
+
+
+class TablesError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    """One instance of the deck: an edge of one input with the other inputs held, driving a capacitor."""
+
+    cell: str
+    related: str
+    rising: bool          # the output's edge
+    side: tuple           # ((pin, level), ...) of the other logic inputs
+    slew_ns: float
+    load_pf: float
+
+    @property
+    def name(self):
+        held = "".join(f"_{pin.lower()}{level}" for pin, level in self.side)
+        edge = "rise" if self.rising else "fall"
+        short = self.cell.split("__")[-1]
+        return f"{short}_{self.related.lower()}_{edge}{held}_s{self.slew_ns * 1e3:.6g}_c{self.load_pf * 1e3:.6g}"
+
+    @property
+    def point(self):
+        """The arc and table point that the case belongs to, without the side state."""
+        return self.cell, self.related, self.rising, self.slew_ns, self.load_pf
+
+
+def cases_of(cell, entry, slew_ns, load_pf):
+    """Every edge of every logic input of the cell, each side state once."""
+    tree = function.parse(entry["function"])
+    found = []
+    for related in entry["inputs"]:
+        others = [pin for pin in entry["inputs"] if pin != related]
+        for side in function.vectors(others):
+            for level in (0, 1):
+                before = dict(side, **{related: 1 - level})
+                after = dict(side, **{related: level})
+                old, new = function.evaluate(tree, before), function.evaluate(tree, after)
+                if old == new:
+                    continue
+                found.append(Case(cell, related, bool(new), tuple(side.items()), slew_ns, load_pf))
+    return found
+
+
+def levels_of(case, entry):
+    """{pin: (level after the measured edge, level before it)} of every input; SLP and SLPB hold active."""
+    tree = function.parse(entry["function"])
+    side = dict(case.side)
+    for level in (0, 1):
+        after = dict(side, **{case.related: level})
+        if function.evaluate(tree, after) == int(case.rising):
+            found = {pin: (value, value) for pin, value in side.items()}
+            found[case.related] = (level, 1 - level)
+            return found | {"SLP": (0, 0), "SLPB": (1, 1)}
+    raise TablesError(f"{case.cell}: {case.related} can't make Y {'rise' if case.rising else 'fall'} "
+                      f"with {side}")
+
+
+# deck
+
+def ramp_ns(slew_ns, lower, upper):
+    """How long a straight ramp lasts whose slew between the thresholds is slew_ns."""
+    return slew_ns / (upper - lower)
+
+
+def times(case, lower, upper):
+    """(start of the measured edge, end of the window) in ns."""
+    start = LEAD_AT_NS + LEAD_RAMP_NS + SETTLE_NS
+    return start, start + ramp_ns(case.slew_ns, lower, upper) + TAIL_NS
+
+
+def deck(cases, entries, thresholds, header, netlist):
+    """One transient with every case side by side; each case has its own sources and capacitor."""
+    _, output, lower, upper = thresholds
+    end = max(times(case, lower, upper)[1] for case in cases)
+    lines = [f"Liberty tables against ngspice, one cell between a ramp and a capacitor (written by {COMMAND})",
+             f".include {header}", f".include {netlist}", ".option reltol=1e-4 chgtol=1e-16", "vpwr vpwr 0 {vdd}"]
+    for case in cases:
+        entry = entries[case.cell]
+        levels = levels_of(case, entry)
+        start, _ = times(case, lower, upper)
+        ramp = ramp_ns(case.slew_ns, lower, upper)
+        nets = []
+        for port in entry["ports"]:
+            if port in ("VPWR", "VPB"):
+                nets.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                nets.append("0")
+            elif port in entry["outputs"]:
+                nets.append(f"y_{case.name}")
+            elif port in levels:
+                nets.append(f"{port.lower()}_{case.name}")
+            else:
+                raise TablesError(f"{case.cell}: port {port} is neither a supply, an input nor the output")
+        lines.append(f"* {case.name}")
+        for pin, (after, before) in levels.items():
+            source = f"v{pin.lower()}_{case.name} {pin.lower()}_{case.name} 0"
+            if pin != case.related:
+                lines.append(f"{source} {{{after}*vdd}}")
+                continue
+            lines.append(f"{source} pwl(0 {{{after}*vdd}} {LEAD_AT_NS:g}n {{{after}*vdd}} "
+                         f"{LEAD_AT_NS + LEAD_RAMP_NS:g}n {{{before}*vdd}} {start:g}n {{{before}*vdd}} "
+                         f"{start + ramp:.6g}n {{{after}*vdd}})")
+        lines.append(f"x_{case.name} {' '.join(nets)} {case.cell}")
+        lines.append(f"c_{case.name} y_{case.name} 0 {case.load_pf:g}p")
+    lines += ["", ".control", "set num_threads=1", f"tran 2p {end:.6g}n 0 20p",
+              "meas tran supply find v(vpwr) at=1n",
+              f"let at_in = {thresholds[0]:.6g} * supply", f"let at_out = {output:.6g} * supply",
+              f"let at_low = {lower:.6g} * supply", f"let at_high = {upper:.6g} * supply"]
+    for case in cases:
+        start, stop = times(case, lower, upper)
+        name, edge = case.name, "rise" if case.rising else "fall"
+        related = f"{case.related.lower()}_{name}"
+        pin_edge = "rise" if levels_of(case, entries[case.cell])[case.related][0] else "fall"
+        first, second = ("at_low", "at_high") if case.rising else ("at_high", "at_low")
+        lines += [f"meas tran d_{name} trig v({related}) val=$&at_in {pin_edge}=1 td={start - 0.01:g}n "
+                  f"targ v(y_{name}) val=$&at_out {edge}=1 td={start - 0.01:g}n",
+                  f"meas tran t_{name} trig v(y_{name}) val=$&{first} {edge}=1 td={start - 0.01:g}n "
+                  f"targ v(y_{name}) val=$&{second} {edge}=1 td={start - 0.01:g}n",
+                  f"meas tran q_{name} integ i(v{related}) from={start:g}n to={stop:.6g}n"]
+        for kind in ("d", "t", "q"):
+            lines.append(f"echo reading {kind}_{name} $&{kind}_{name}")
+    lines.append("echo reading supply $&supply")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+READING = re.compile(r"^reading\s+(\S+)\s+(\S+)\s*$")
+FAILURES = ("simulation(s) aborted", "Timestep too small", "singular matrix", "Error", "ERROR", "failed")
+
+
+def parse(text, names):
+    """Every reading once, as a finite number; anything else raises."""
+    for marker in FAILURES:
+        if marker in text:
+            raise TablesError(f"ngspice reports {marker!r}")
+    values = {}
+    for line in text.splitlines():
+        if not line.strip().startswith("reading"):
+            continue
+        match = READING.match(line.strip())
+        if not match:
+            raise TablesError(f"garbled reading line: {line.strip()!r}")
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise TablesError(f"garbled value of {name}: {raw!r}") from None
+        if not math.isfinite(value):
+            raise TablesError(f"{name} is not finite: {raw}")
+        if name in values:
+            raise TablesError(f"{name} is read twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise TablesError(f"missing readings: {', '.join(missing)}")
+    return values
+
+
+def reading_names(cases):
+    return [f"{kind}_{case.name}" for case in cases for kind in ("d", "t", "q")] + ["supply"]
+
+
+def simulate(text, names, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "tables.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise TablesError("ngspice is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / "tables.log").write_text(log)
+    if done.returncode != 0:
+        raise TablesError(f"ngspice exit code {done.returncode}, see {folder / 'tables.log'}")
+    return parse(log, names)
+
+
+def simulate_cells(cases, entries, thresholds, header, netlist, folder):
+    """One ngspice run a cell, side by side on the free cores; every reading of every run."""
+    groups = {}
+    for case in cases:
+        groups.setdefault(case.cell, []).append(case)
+    workers = max(1, min(len(groups), len(os.sched_getaffinity(0))))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        running = [pool.submit(simulate, deck(own, entries, thresholds, header, netlist), reading_names(own),
+                               folder / cell) for cell, own in groups.items()]
+        readings = {}
+        for done in running:
+            readings |= done.result()
+    return readings
+
+
+# the Liberty's side
+
+def thresholds_of(library, path):
+    """(input, output, slew lower, slew upper) as shares of the supply; rise and fall must agree."""
+    found = []
+    for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                "slew_upper_threshold_pct"):
+        try:
+            rise, fall = (float(library.attributes[f"{key}_{edge}"]) for edge in ("rise", "fall"))
+        except (KeyError, ValueError):
+            raise LibertyError(f"{path}: no number for {key}_rise or {key}_fall") from None
+        if rise != fall:
+            raise LibertyError(f"{path}: {key}_rise {rise:g} and _fall {fall:g} differ")
+        found.append(rise / 100)
+    if float(library.attributes.get("slew_derate_from_library", 1)) != 1:
+        raise LibertyError(f"{path}: slew_derate_from_library is not 1")
+    return tuple(found)
+
+
+def combinational(cell, related, path):
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            kind = timing.attributes.get("timing_type", "combinational").strip('"')
+            if timing.attributes.get("related_pin", "").strip('"').split() == [related] and \
+                    kind == "combinational":
+                return timing
+    raise LibertyError(f"{path}: {cell.name} has no arc from {related}")
+
+
+def table_point(library, cell, path, point):
+    """(delay, transition) in ns that the tables give at a point, whose load is the index itself."""
+    name, related, rising, slew_ns, load_pf = point
+    timing = combinational(cell, related, path)
+    edge = "rise" if rising else "fall"
+    scale = liberty.time_scale(library, path)
+    unit = library.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
+    to_pf = float(unit[0]) * {"pf": 1.0, "ff": 1e-3}[unit[1].lower()]
+    found = []
+    for kind in (f"cell_{edge}", f"{edge}_transition"):
+        groups = timing.all(kind)
+        if not groups:
+            raise LibertyError(f"{path}: {name} arc from {related} has no {kind}")
+        found.append(datasheet.at(liberty.table(groups[0], library, path), slew_ns / scale, load_pf / to_pf, path))
+    return tuple(found)
+
+
+def capacitance_of(cell, pin, path):
+    group = cell.one("pin", pin)
+    if group is None or "capacitance" not in group.attributes:
+        raise LibertyError(f"{path}: {cell.name} pin {pin} has no capacitance")
+    return float(group.attributes["capacitance"])
+
+
+def miss_pct(table, simulated):
+    """How far the table lies from the simulation, in percent of the simulation; 0 within 2 ps."""
+    if abs(table - simulated) * 1e3 <= TIME_PS:
+        return 0.0
+    return 100 * abs(table - simulated) / simulated
+
+
+def side_figures(readings, cases, library, cells, path, supply):
+    """The table against the slowest side state at each point, and each input's capacitance against the
+    largest over its side states, as figures in percent."""
+    figures = {}
+    points = {}
+    for case in cases:
+        points.setdefault(case.point, []).append(case)
+    timed = [point for point in points if point[3] == SIDE_SLEW_NS]
+    for point in timed:
+        own = points[point]
+        delay = max(readings[f"d_{case.name}"] for case in own) * 1e9
+        slew = max(readings[f"t_{case.name}"] for case in own) * 1e9
+        table_delay, table_slew = table_point(library, cells[point[0]], path, point)
+        short = point[0].split("__")[-1]
+        key = f"{short}_{point[1].lower()}_{'rise' if point[2] else 'fall'}"
+        figures[f"{key}_delay_miss_pct"] = miss_pct(table_delay, delay)
+        figures[f"{key}_slew_miss_pct"] = miss_pct(table_slew, slew)
+    # capacitance: the mean of both edges in each side state, the largest side state against the Liberty
+    charged = {}
+    for point, own in points.items():
+        if point[3] != CHARGE_SLEW_NS:
+            continue
+        for case in own:
+            charge = abs(readings[f"q_{case.name}"]) / supply * 1e12
+            charged.setdefault((case.cell, case.related, case.side), []).append(charge)
+    largest = {}
+    for (cell, related, _), values in charged.items():
+        mean = sum(values) / len(values)
+        largest[cell, related] = max(largest.get((cell, related), 0.0), mean)
+    for (cell, related), value in largest.items():
+        stated = capacitance_of(cells[cell], related, path)
+        figures[f"{cell.split('__')[-1]}_{related.lower()}_capacitance_miss_pct"] = 100 * abs(stated - value) / value
+    figures["worst_miss_pct"] = max(figures.values())
+    return figures
+
+
+# sign-off run
+
+def side_cases(library):
+    cases = []
+    for cell in SIDE_CELLS:
+        entry = library.cells[cell]
+        cases += cases_of(cell, entry, SIDE_SLEW_NS, SIDE_LOAD_PF)
+        cases += cases_of(cell, entry, CHARGE_SLEW_NS, 0.0)
+    return cases
+
+
+def run_sides(root, environ):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not environ.get(name)]
+    if missing:
+        raise TablesError(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+    library = manifest_mod.load(root / MANIFEST)
+    names = {library.liberty(cell) for cell in SIDE_CELLS}
+    if len(names) != 1:
+        raise TablesError(f"{', '.join(SIDE_CELLS)} are in more than one Liberty library")
+    path = root / LIBERTY.format(library=names.pop(), corner=environ["SIGNOFF_CORNER"])
+    if not path.is_file():
+        raise TablesError(f"{path} is missing; run make lib")
+    lib = liberty.read(path, list(SIDE_CELLS))
+    cells = {}
+    for cell in SIDE_CELLS:
+        cells[cell] = lib.one("cell", cell)
+        if cells[cell] is None:
+            raise TablesError(f"{path} has no cell {cell}")
+    thresholds = thresholds_of(lib, path)
+    cases = side_cases(library)
+    readings = simulate_cells(cases, library.cells, thresholds, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+                              pathlib.Path(environ["SIGNOFF_DIR"]) / "sides")
+    return side_figures(readings, cases, lib, cells, path, readings["supply"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("action", choices=("sides",),
+                        help="sides: the XOR cells' tables and input capacitance against every side state, as "
+                             "sign-off's command bench")
+    parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        found = run_sides(ROOT, os.environ)
+    except (TablesError, LibertyError, manifest_mod.ManifestError, function.FunctionError) as error:
+        print(f"tables: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    print(f"tables: {len(found)} figures, {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

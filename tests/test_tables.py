@@ -1,0 +1,171 @@
+import pytest
+
+from hushqa import liberty, tables
+from hushqa.liberty import LibertyError
+from hushqa.tables import Case, TablesError
+
+XOR = {"function": "A^B", "inputs": ["A", "B"], "outputs": ["Y"],
+       "ports": ["A", "B", "SLP", "SLPB", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+CELL = "hushqa_hs__srxor2_1"
+
+LIB = """library ("t") {
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    lu_table_template ("delay") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+    }
+    cell ("hushqa_hs__srxor2_1") {
+        pin ("A") { direction : "input"; capacitance : 0.004; }
+        pin ("B") { direction : "input"; capacitance : 0.005; }
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_sense : non_unate;
+                cell_rise ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.4, 0.5"); }
+                rise_transition ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.3, 0.4"); }
+                cell_fall ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.4, 0.6"); }
+                fall_transition ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.3, 0.3"); }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : non_unate;
+                cell_rise ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.4, 0.5"); }
+                rise_transition ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.3, 0.4"); }
+                cell_fall ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.4, 0.6"); }
+                fall_transition ("delay") { index_1 ("0.1, 1.5"); index_2 ("0, 0.01854");
+                    values ("0.1, 0.2", "0.3, 0.3"); }
+            }
+        }
+    }
+}
+"""
+
+
+@pytest.fixture
+def library(tmp_path):
+    path = tmp_path / "t.lib"
+    path.write_text(LIB)
+    return path, liberty.read(path)
+
+
+def test_every_edge_of_every_input_in_each_side_state():
+    found = tables.cases_of(CELL, XOR, 1.5, 0.01854)
+    assert len(found) == 8
+    assert {(case.related, case.rising, case.side) for case in found} == {
+        (pin, rising, ((other, level),)) for pin, other in (("A", "B"), ("B", "A"))
+        for rising in (True, False) for level in (0, 1)}
+
+
+def test_levels_make_the_named_edge():
+    # Y = A ^ B rises when A rises with B low and when A falls with B high
+    low = tables.levels_of(Case(CELL, "A", True, (("B", 0),), 1.5, 0.01854), XOR)
+    high = tables.levels_of(Case(CELL, "A", True, (("B", 1),), 1.5, 0.01854), XOR)
+    assert low["A"] == (1, 0) and high["A"] == (0, 1)
+    assert low["SLP"] == (0, 0) and low["SLPB"] == (1, 1)
+
+
+def test_deck_ramps_over_the_slew_thresholds():
+    case = Case(CELL, "A", True, (("B", 0),), 1.5, 0.01854)
+    text = tables.deck([case], {CELL: XOR}, (0.5, 0.5, 0.2, 0.8), "h.spice", "n.spice")
+    # 1.5 ns between 20 % and 80 % is a 2.5 ns ramp, from 10.15 ns, 10 ns after the 50 ps opposite edge
+    assert "10.15n {0*vdd} 12.65n {1*vdd})" in text
+    assert "c_srxor2_1_a_rise_b0_s1500_c18.54 y_srxor2_1_a_rise_b0_s1500_c18.54 0 0.01854p" in text
+    assert "val=$&at_in rise=1 td=10.14n targ v(y_srxor2_1_a_rise_b0_s1500_c18.54) val=$&at_out rise=1" in text
+
+
+@pytest.mark.parametrize("table, simulated, pct", [(0.500, 0.500, 0.0), (0.5249, 0.500, 4.98), (0.5251, 0.500, 5.02),
+                                                   (0.4751, 0.500, 4.98), (0.4749, 0.500, 5.02),
+                                                   (0.0419, 0.040, 0.0), (0.0421, 0.040, 5.25)])
+def test_miss_past_five_percent_and_two_picoseconds(table, simulated, pct):
+    assert tables.miss_pct(table, simulated) == pytest.approx(pct, abs=0.01)
+
+
+def readings_of(cases, delays, slews, charges):
+    found = {"supply": 1.8}
+    for case in cases:
+        side = dict(case.side)
+        level = side.get("B", side.get("A"))
+        found[f"d_{case.name}"] = delays[level] * 1e-9
+        found[f"t_{case.name}"] = slews[level] * 1e-9
+        found[f"q_{case.name}"] = -charges[level] * 1.8e-12
+    return found
+
+
+@pytest.mark.parametrize("delays", [{0: 0.40, 1: 0.55}, {0: 0.55, 1: 0.40}])
+def test_slowest_side_state_is_set_against_the_table_in_either_order(library, delays):
+    path, lib = library
+    cases = tables.cases_of(CELL, XOR, 1.5, 0.01854) + tables.cases_of(CELL, XOR, 0.01, 0.0)
+    readings = readings_of(cases, delays, {0: 0.4, 1: 0.4}, {0: 0.004, 1: 0.004})
+    found = tables.side_figures(readings, cases, lib, {CELL: lib.one("cell", CELL)}, path, 1.8)
+    # the A rise table gives 0.5 ns at this point; the slower side state reads 0.55 ns, 9.09 % above it
+    assert found["srxor2_1_a_rise_delay_miss_pct"] == pytest.approx(100 * 0.05 / 0.55)
+    # fall: 0.6 ns against 0.55
+    assert found["srxor2_1_a_fall_delay_miss_pct"] == pytest.approx(100 * 0.05 / 0.55)
+    assert found["srxor2_1_a_rise_slew_miss_pct"] == 0.0
+    # the fall transition table gives 0.3 ns against 0.4, and B's capacitance 5 fF against 4
+    assert found["srxor2_1_a_fall_slew_miss_pct"] == pytest.approx(25.0)
+    assert found["srxor2_1_b_capacitance_miss_pct"] == pytest.approx(25.0)
+    assert found["worst_miss_pct"] == max(value for key, value in found.items() if key != "worst_miss_pct")
+
+
+@pytest.mark.parametrize("charges", [{0: 0.004, 1: 0.006}, {0: 0.006, 1: 0.004}])
+def test_largest_capacitance_is_set_against_the_liberty_in_either_order(library, charges):
+    path, lib = library
+    cases = tables.cases_of(CELL, XOR, 1.5, 0.01854) + tables.cases_of(CELL, XOR, 0.01, 0.0)
+    readings = readings_of(cases, {0: 0.5, 1: 0.5}, {0: 0.4, 1: 0.4}, charges)
+    found = tables.side_figures(readings, cases, lib, {CELL: lib.one("cell", CELL)}, path, 1.8)
+    # 6 fF in the larger side state against 4 fF for A and 5 fF for B in the Liberty
+    assert found["srxor2_1_a_capacitance_miss_pct"] == pytest.approx(100 * 2 / 6)
+    assert found["srxor2_1_b_capacitance_miss_pct"] == pytest.approx(100 * 1 / 6)
+
+
+def test_garbled_or_missing_readings_fail():
+    with pytest.raises(TablesError, match="missing readings: d_x"):
+        tables.parse("reading supply 1.8\n", ["d_x", "supply"])
+    with pytest.raises(TablesError, match="garbled value"):
+        tables.parse("reading d_x 1.2e-10ns\n", ["d_x"])
+    with pytest.raises(TablesError, match="garbled reading line"):
+        tables.parse("reading d_x\n", ["d_x"])
+    with pytest.raises(TablesError, match="not finite"):
+        tables.parse("reading d_x nan\n", ["d_x"])
+    with pytest.raises(TablesError, match="aborted"):
+        tables.parse("simulation(s) aborted\nreading d_x 1\n", ["d_x"])
+
+
+def test_unequal_thresholds_or_a_missing_one_fail(tmp_path):
+    path = tmp_path / "t.lib"
+    path.write_text(LIB.replace("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 70;"))
+    with pytest.raises(LibertyError, match="differ"):
+        tables.thresholds_of(liberty.read(path), path)
+    path.write_text(LIB.replace("    input_threshold_pct_rise : 50;\n", ""))
+    with pytest.raises(LibertyError, match="input_threshold_pct"):
+        tables.thresholds_of(liberty.read(path), path)
+
+
+def test_arc_missing_from_the_liberty_fails(library):
+    path, lib = library
+    cell = lib.one("cell", CELL)
+    with pytest.raises(LibertyError, match="no arc from C"):
+        tables.table_point(lib, cell, path, (CELL, "C", True, 1.5, 0.01854))
+
+
+def test_outside_sign_off_it_refuses_to_run(tmp_path):
+    with pytest.raises(TablesError, match="SIGNOFF_HEADER"):
+        tables.run_sides(tmp_path, {})
