@@ -51,8 +51,8 @@ area (um2)                  38.36     14.39    4.795  L
 input slew (ps)             18.75     37.5     37.5   L
 load (fF)                   7.95      7.71     11.8   L
 A capacitance (fF)          1.988     1.927    2.95   L
-SLP capacitance (fF)        2.753     3.882           L
-SLPB capacitance (fF)       8.499     1.338           L
+SLP capacitance (fF)        2.773     3.953           L
+SLPB capacitance (fF)       8.501     1.389           L
 rise delay (ps)             147.8     108.6    73.56  L
 fall delay (ps)             218.8     103.6    51.34  L
 rise slew (ps)              266.2     132.2    80.56  L
@@ -120,7 +120,7 @@ kit cell has no sleep mode. Each figure is a ratio, ours over the kit's.
 figure                                     srinv_2/inv_2  srxor2_1/xor2_1  srxnor2_1/xnor2_1  run
 =========================================  =============  ===============  =================  ===
 area                                       3.33           2.13             2.43               K
-delay at fanout of four                    1.80           1.54             1.80               K
+delay at fanout of four                    1.80           1.69             2.10               K
 leakage, active, from the Liberty files    2.51           7.49             8.22               K
 leakage, deep sleep, from the Liberty      0.0007         0.0013           0.0013             K
 leakage, active, in one ngspice run        0.705          1.38                                C, S
@@ -134,9 +134,9 @@ cell               area um2   rise delay ps    fall delay ps   active leak. pW  
 =================  =========  ===============  ==============  ================  ===================
 srinv_2            15.98      107.7            106.8           371.7             0.100
 inv_2              4.795      71.99            47.23           147.9
-srxor2_1           27.17      321.2            376.7           576.0             0.096
+srxor2_1           27.17      352.5            413.0           576.0             0.096
 xor2_1             12.79      285.6            167.9           76.87
-srxnor2_1          27.17      348.0            382.0           576.0             0.091
+srxnor2_1          27.17      408.9            444.7           576.0             0.091
 xnor2_1            11.19      276.9            128.9           70.04
 =================  =========  ===============  ==============  ================  ===================
 

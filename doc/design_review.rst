@@ -133,15 +133,15 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - 13 by 20 tables over 36 side states plus the three-state arcs come to about 35,000 transients. At 0.65 s
        each and 5.4 s of model loading per process, that is 48 min on 8 cores and 3.2 h on 2.
      - high
-     - One ngspice session per cell and corner that loops with ``alterparam`` under ``set num_threads=1``. Side
-       states are surveyed at the middle point and the full 5 by 5 table is run only for the slowest, which
-       makes about 2,300 transients or 3 min on 8 cores.
-     - ``hushqa char`` (``make lib``) prints its run count and wall time. For the two cells at both corners it
-       ran 1,628 transients and 16 operating points in 4 sessions, in 110 s on 8 cores and 157 s on two
-       (``taskset -c 0,1 make lib``), both with the 14-site slpinv_1. With the 24-site slpinv_1 it ran 1,589
-       transients in 179 s on 8 cores (4 sessions side by side, in ``bash .ci/run`` on a fresh clone) and in
-       197 s on two. The longest session, one cell at one corner, sets the time while there are fewer sessions
-       than cores.
+     - One ngspice session per cell and corner that loops with ``alterparam`` under ``set num_threads=1``, on
+       the 5 by 5 grid with points added only where a curve bends. The plan surveyed side states at the middle
+       point and ran the full table only for the slowest. That left the XOR tables up to 38 % fast at the
+       1.5 ns slew, where the other side state is the slower one, so every side state now runs at every entry.
+     - ``hushqa char`` (``make lib``) prints its run count and wall time. With every side state at every entry,
+       the five cells at both corners took 6,271 transients and 56 operating points in 10 sessions, in 738 s on
+       8 cores. An XOR cell at one corner takes about 1,000 transients, twice what the middle survey took, and
+       its sessions start first. The sign-off bench ``sides`` holds the XOR tables and input capacitances to
+       every side state at the 1.5 ns slew.
    * - 10
      - The 152,100 ordered hs pairs in four arrangements make 608,400 junctions (about 681 CPU-s at 1.12 ms
        each) and about 120 MB of rows, and each fault command repeats the run.

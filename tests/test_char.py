@@ -104,10 +104,61 @@ class Scripted:
 def test_slowest_side_state_fills_the_table(extra, slower):
     cell = arcs.Cell(XOR["name"], XOR)
     figures = cellchar.characterise(Scripted(cell, extra), [1e-11, 1e-10, 1e-9], [0.0, 1e-14, 1e-13])
-    for arc, chosen, table in figures.timing:
+    for arc, table in figures.timing:
         if arc.kind == "combinational" and arc.related == "A":
-            assert dict(chosen.after)["B"] == slower
             assert table.delay[1e-10, 1e-14] == pytest.approx(100e-12 + max(extra, 0) + 1e-11)
+
+
+class Crossing(Scripted):
+    """B's two levels trade places as the slowest across the slews: B high adds a tenth of the slew to 100 ps
+    and B low three tenths to 90 ps (or the reverse, with swap), so B high is slower only at 10 ps. B low's
+    slew is always the longer, its energy is twice B high's and its charge on the moving pin three times."""
+
+    def __init__(self, cell, swap):
+        super().__init__(cell, 0.0)
+        self.swap = swap
+
+    def run(self, trial):
+        final, lead = dict(trial.final), dict(trial.lead)
+        moved = [pin for pin in final if final[pin] != lead[pin]]
+        high = bool(final.get("B") if "B" not in moved else final.get("A"))
+        if self.swap:
+            high = not high
+        if high:
+            delay, slew, energy, charge = 100e-12 + 0.1 * trial.slew, 50e-12, 1e-15, 1e-15
+        else:
+            delay, slew, energy, charge = 90e-12 + 0.3 * trial.slew, 60e-12, 2e-15, 3e-15
+        found = {"starts": dict.fromkeys(moved, 1e-9), "output": 1e-9 + delay, "slew": slew, "energy": energy,
+                 **{f"charge:{pin}": charge for pin in moved}}
+        if trial.kind == "drive":
+            found["charge:Y"] = 1e-15
+        self.results[trial] = found
+        return found
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_entry_holds_the_slowest_side_state_there(swap):
+    cell = arcs.Cell(XOR["name"], XOR)
+    figures = cellchar.characterise(Crossing(cell, swap), [1e-11, 1e-10, 1e-9], [0.0, 1e-14])
+    arc, table = next((arc, table) for arc, table in figures.timing
+                      if arc.kind == "combinational" and arc.related == "A" and arc.edge == 1)
+    for (slew, load), delay in table.delay.items():
+        high, low = 100e-12 + 0.1 * slew, 90e-12 + 0.3 * slew
+        assert delay == pytest.approx(max(high, low)), slew
+        assert table.slew[slew, load] == pytest.approx(60e-12)
+        assert table.energy[slew, load] == pytest.approx(1e-15 if high >= low else 2e-15), slew
+    # the slow side state at 10 ps and the other at 100 ps and 1 ns
+    assert table.delay[1e-11, 0.0] == pytest.approx(101e-12)
+    assert table.delay[1e-9, 0.0] == pytest.approx(390e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_input_capacitance_is_the_largest_side_state(swap):
+    cell = arcs.Cell(XOR["name"], XOR)
+    figures = cellchar.characterise(Crossing(cell, swap), [1e-11, 1e-10, 1e-9], [0.0, 1e-14])
+    # 3 fC over 1.8 V in the side state of the larger charge, whichever level of the other input that is
+    assert figures.capacitance["A"] == pytest.approx(3e-15 / VDD)
+    assert figures.capacitance["B"] == pytest.approx(3e-15 / VDD)
 
 
 def test_sleep_pairs_share_their_energy():
@@ -117,7 +168,7 @@ def test_sleep_pairs_share_their_energy():
     assert sorted((pin, edge, when) for pin, edge, when, _, _ in figures.entry) == [
         ("SLP", 1, "!A"), ("SLP", 1, "A"), ("SLPB", 0, "!A"), ("SLPB", 0, "A")]
     assert {value for *_, values in figures.entry for value in values} == {0.5e-15}
-    for arc, _, table in figures.timing:
+    for arc, table in figures.timing:
         share = 1 if arc.kind == "combinational" else 0.5
         assert set(table.energy.values()) == {share * 1e-15}, arc
 

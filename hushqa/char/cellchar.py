@@ -50,7 +50,7 @@ class Step:
 class Figures:
     cell: object
     corner: object
-    timing: list = field(default_factory=list)        # (arc, the slowest change, its table)
+    timing: list = field(default_factory=list)        # (arc, its table)
     capacitance: dict = field(default_factory=dict)   # pin: farads
     entry: list = field(default_factory=list)         # (pin, edge, when, slews, joules)
     leakage: list = field(default_factory=list)       # (when, watts)
@@ -70,11 +70,20 @@ def reading(cells, arc, change, slew, load):
     return delay, found.get("slew"), found["energy"] / len(found["starts"])
 
 
-def fill(cells, arc, change, table):
+def slowest(cells, arc, slew, load):
+    """(delay, slew, energy) at one point over every side state of the arc: the longest delay, the longest
+    slew, and the energy of the side state whose delay is longest."""
+    found = {change: reading(cells, arc, change, slew, load) for change in arc.changes}
+    chosen = waves.slowest({change: values[0] for change, values in found.items()})
+    slopes = [values[1] for values in found.values() if values[1] is not None]
+    return found[chosen][0], max(slopes) if slopes else None, found[chosen][2]
+
+
+def fill(cells, arc, table):
     for slew in table.slews:
         for load in table.loads:
             if (slew, load) not in table.delay:
-                delay, slope, energy = reading(cells, arc, change, slew, load)
+                delay, slope, energy = slowest(cells, arc, slew, load)
                 table.delay[slew, load], table.energy[slew, load] = delay, energy
                 if slope is not None:
                     table.slew[slew, load] = slope
@@ -85,7 +94,7 @@ def middle(low, high, unit):
     return round((low + high) / 2 / unit, 5) * unit
 
 
-def bends(cells, arc, change, table, unit, grid):
+def bends(cells, arc, table, unit, grid):
     """Middle points where linear interpolation misses the simulation, one list for slews and one for loads,
     and the misses in intervals already split to the narrowest."""
     missed, steps = ([], []), []
@@ -100,7 +109,7 @@ def bends(cells, arc, change, table, unit, grid):
                 continue
             ends = [(value, fixed) if axis == 0 else (fixed, value) for value in (low, high)]
             here = (point, fixed) if axis == 0 else (fixed, point)
-            delay, slope, _ = reading(cells, arc, change, *here)
+            delay, slope, _ = slowest(cells, arc, *here)
             for kind, got, figures in (("delay", delay, table.delay), ("slew", slope, table.slew)):
                 if got is None:
                     continue
@@ -118,17 +127,18 @@ def bends(cells, arc, change, table, unit, grid):
     return missed, steps
 
 
-def table_of(cells, arc, change, slews, loads, unit):
-    """The full table of one change, with middle points added where the curves bend; and its steps."""
+def table_of(cells, arc, slews, loads, unit):
+    """The full table of one arc, the slowest side state at each entry, with middle points added where the curves
+    bend; and its steps."""
     table = Table(list(slews), list(loads))
-    fill(cells, arc, change, table)
+    fill(cells, arc, table)
     for _ in range(EXTRA_POINTS + 1):
-        missed, steps = bends(cells, arc, change, table, unit, (slews, loads))
+        missed, steps = bends(cells, arc, table, unit, (slews, loads))
         if not any(missed):
             return table, steps
         table.slews = sorted(set(table.slews) | set(missed[0]))
         table.loads = sorted(set(table.loads) | set(missed[1]))
-        fill(cells, arc, change, table)
+        fill(cells, arc, table)
     raise CharError(f"{cells.cell.name} at {cells.corner.name}: the {arc.kind} table of {arc.related} to "
                     f"{arc.output} still bends between points after {EXTRA_POINTS} rounds of added points")
 
@@ -138,16 +148,12 @@ def characterise(cells, slews, loads, unit=(1e-9, 1e-12)):
     cell = cells.cell
     figures = Figures(cell, cells.corner)
     light = loads[0]
-    centre = (slews[len(slews) // 2], loads[len(loads) // 2])
 
-    # arcs: every side state at the centre, the slowest over the whole table
+    # arcs: every side state at every entry
     for arc in cell.arcs():
-        survey_load = light if arc.kind == "three_state_disable" else centre[1]
-        delays = {change: reading(cells, arc, change, centre[0], survey_load)[0] for change in arc.changes}
-        chosen = waves.slowest(delays)
         table_loads = [light] if arc.kind == "three_state_disable" else loads
-        table, steps = table_of(cells, arc, chosen, slews, table_loads, unit)
-        figures.timing.append((arc, chosen, table))
+        table, steps = table_of(cells, arc, slews, table_loads, unit)
+        figures.timing.append((arc, table))
         figures.steps += steps
 
     # energy of entering the disabled state, for each state of the logic inputs
@@ -164,16 +170,18 @@ def characterise(cells, slews, loads, unit=(1e-9, 1e-12)):
             figures.entry.append((pin, edge, arcs.conjunction(logic_levels), list(slews),
                                   [joules / len(change.moved) for joules in spent]))
 
-    # input capacitance as charge over swing, at the fastest slew and lightest load
-    charges = {pin: [] for pin in cell.inputs}
+    # input capacitance as charge over swing, at the fastest slew and lightest load: the mean over both edges in
+    # each side state, and the largest side state
+    charges = {pin: {} for pin in cell.inputs}
     for done, found in cells.results.items():
         if done.slew == slews[0] and done.load == light and done.kind in ("edge", "enable", "entry"):
+            held = tuple((pin, level) for pin, level in done.final if pin not in found["starts"])
             for pin in found["starts"]:
-                charges[pin].append(abs(found[f"charge:{pin}"]) / cells.vdd)
-    for pin, values in charges.items():
-        if not values:
+                charges[pin].setdefault(held, []).append(abs(found[f"charge:{pin}"]) / cells.vdd)
+    for pin, states in charges.items():
+        if not states:
             raise CharError(f"{cell.name} at {cells.corner.name}: no trial moved {pin} at the lightest point")
-        figures.capacitance[pin] = sum(values) / len(values)
+        figures.capacitance[pin] = max(sum(values) / len(values) for values in states.values())
 
     # a three-state output's capacitance, driven from outside while the cell is disabled
     if cell.three_state:

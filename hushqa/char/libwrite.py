@@ -74,8 +74,10 @@ NOTES = [
     "Delays run from the input's {input:g} % point to the output's {output:g} % point, and slews between the",
     "{lower:g} % and {upper:g} % points, of the supply. Inputs are straight ramps whose slew between those points",
     "is the index. Each measured edge comes {settle} after the opposite change, an enabling edge after the",
-    "disabling one too, and a table holds the slowest side state. After a sleep much longer than that the",
-    "virtual rails have drifted, and an enabling edge at a light load takes some picoseconds longer.",
+    "disabling one too. After a sleep much longer than that the virtual rails have drifted, and an enabling",
+    "edge at a light load takes some picoseconds longer. Every side state is simulated at every entry. An",
+    "entry of a delay or transition table holds the slowest side state there, and an entry of an energy table",
+    "the side state whose delay is longest there.",
     "An enabled output starts at the other rail. A disable delay runs from the input's {input:g} % point until",
     "the cell's current into the output, held at half the supply, has fallen to half; the output then floats,",
     "so its transition tables are zero.",
@@ -83,7 +85,8 @@ NOTES = [
     "less leakage and less the charge that the supply puts on the load (load times supply times the output's",
     "rise). Sleep pins switch in legal pairs, so each pin holds half the energy of its pair's edge: the enabling",
     "edge on the output, the disabling edge on the pin itself.",
-    "Capacitance is charge over swing, with a three-state output's driver off. Leakage is the settled power",
+    "Capacitance is charge over swing, with a three-state output's driver off. An input's capacitance is the",
+    "mean over its rising and falling edges in the side state that gives the most. Leakage is the settled power",
     "of every source in each legal state, at gmin 1e-18.",
 ]
 
@@ -150,7 +153,7 @@ def library(name, corner, reference, thresholds, figures_list, entries, settle, 
 
 
 def figure_slews(figures_list):
-    return [slew for figures in figures_list for _, _, table in figures.timing for slew in table.slews]
+    return [slew for figures in figures_list for _, table in figures.timing for slew in table.slews]
 
 
 def cell(out, figures, entry, reference, area, time, load, energy, power):
@@ -198,14 +201,14 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
     if model.three_state:
         out.attribute("three_state", f"({expression(model.three_state)})", quoted=True)
         out.attribute("capacitance", number(figures.capacitance[output] / load))
-    loads = [each for arc, _, table in figures.timing if arc.kind != "three_state_disable" for each in table.loads]
+    loads = [each for arc, table in figures.timing if arc.kind != "three_state_disable" for each in table.loads]
     out.attribute("max_capacitance", number(max(loads) / load))
     out.attribute("related_power_pin", power_pin, quoted=True)
     out.attribute("related_ground_pin", ground_pin, quoted=True)
 
     # energies of the output's edges, by related pin
     pairs = {}
-    for arc, _, table in figures.timing:
+    for arc, table in figures.timing:
         if arc.kind != "three_state_disable":
             pairs.setdefault(arc.related, {})[arc.edge] = table
     for related, tables in pairs.items():
@@ -220,7 +223,7 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
 
     # timing groups, one a related pin and kind
     groups = {}
-    for arc, _, table in figures.timing:
+    for arc, table in figures.timing:
         groups.setdefault((arc.kind, arc.related), []).append((arc, table))
     for (kind, related), found in groups.items():
         out.open("timing")

@@ -112,6 +112,9 @@ def characterise(args, out):
             supplies = {port: corner.vdd if reference.supplies[port][1] else 0.0 for port in entry["supplies"]}
             jobs.append(Job(name, entry, corner, path.resolve(), tuple(ports), found.models, supplies, thresholds,
                             slews, loads, pathlib.Path(args.work).resolve() / name / corner.name))
+    # Every side state of every arc fills a table, so the cells with the most side states take longest. They start
+    # first, so that no long session is left to run alone at the end.
+    jobs.sort(key=lambda job: -sum(len(arc.changes) for arc in arcs.Cell(job.cell, job.entry).arcs()))
     workers = max(1, min(args.workers or free_cores(), len(jobs)))
     results = {}
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:

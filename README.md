@@ -39,11 +39,12 @@ library of its own, `hushqa_hs_rs`, with slews from 30 % to 60 %. The manifest g
 One ngspice session characterises one cell at one corner, and the sessions run side by side on the free cores
 (`hushqa char --workers N`). Inputs are straight ramps. Every measured edge comes at least 10 ns after the
 opposite change, and exactly `step_ns` after it where the manifest gives one, so slpinv_1 is read as its
-datasheet and the sign-off read it. The side states of each arc are compared at the middle of its table, and the
-slowest one fills the table. Tables start as 5 by 5 over the index range of the kit's inv_1, and a middle point
-joins the index wherever linear interpolation misses it by over 3 %. Where a curve steps rather than bends,
-`hushqa char` prints a note instead. slpinv_1's loads stop at `max_load_pf` of the manifest, beyond which its
-output does not cross its thresholds within its step.
+datasheet and the sign-off read it. Every side state of an arc is simulated at every entry of its table, and the
+entry holds the slowest of them, so the tables of an XOR input take the other input's slower level wherever
+that is. An input's capacitance is taken in the side state that gives the most. Tables start as 5 by 5 over the
+index range of the kit's inv_1, and a middle point joins the index wherever linear interpolation misses it by
+over 3 %. Where a curve steps rather than bends, `hushqa char` prints a note instead. slpinv_1's loads stop at
+`max_load_pf` of the manifest, beyond which its output does not cross its thresholds within its step.
 
 Y is a three-state output that floats in deep sleep. The header of each library says how its energies, disable
 delays, capacitances and leakage are defined. `hushqa char` prints its transient count and wall time, and a
