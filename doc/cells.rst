@@ -21,17 +21,20 @@ Y       output     !A, three-state: it floats in deep sleep
 ======  =========  =================================================================
 
 VPWR, VGND, VPB and VNB are the supplies and the wells. SLP and SLPB switch as a pair in the active and deep
-sleep modes. The two retention modes hold Y at the value that it had when the mode was entered from the
-active mode, and only srinv_1 has them.
+sleep modes. Only srinv_1 has the two retention modes, in which one virtual rail stays strong and the other is
+weak. Y follows A wherever the strong rail drives it, a high in retain 1 and a low in retain 0, so a level that
+was entered from the active mode is kept. Where only the weak rail holds Y its level is not a logic level: 20 ns
+after A moves, the weak low reads 0.72 of the supply and the weak high 0.61, and settled the weak low stays at
+0.40 (run M, at tt). The Verilog view gives x there.
 
-===========  ===  ====  ======================  ==============================
+===========  ===  ====  ======================  ===================================
 mode         SLP  SLPB  slpinv_1                srinv_1
-===========  ===  ====  ======================  ==============================
+===========  ===  ====  ======================  ===================================
 active       0    1     !A, reduced swing       !A, full swing
 deep sleep   1    0     floats                  floats
-retain 1     0    0     not a mode of the cell  holds a high, with a weak low
-retain 0     1    1     not a mode of the cell  holds a low, with a weak high
-===========  ===  ====  ======================  ==============================
+retain 1     0    0     not a mode of the cell  a high where A is low, else unknown
+retain 0     1    1     not a mode of the cell  a low where A is high, else unknown
+===========  ===  ====  ======================  ===================================
 
 Figures at tt_025C_1v80
 -----------------------
@@ -150,6 +153,13 @@ sleep there). The XOR cells lose on area, delay and active leakage. Their stage 
 width that balances their edges, and those pfets and the 0.64 um pfets of the input inverters sit in leaky
 bins (Leakage by device width). Deep sleep cuts their leakage to a thousandth of the kit cell's or less.
 
+The input inverters of srxor2_1 and srxnor2_1 sit on the virtual rails too, so in a retention mode their outputs
+are weak at one level, and that level gates the stage. Once an input moves inside a retention mode, Y comes back
+to even the strong rail slowly: with B low in retain 1, srxor2_1's Y reads 0.87 of the supply 20 ns after A
+returns high (0.88 at ss, run M). The XOR cells therefore keep only the strong level that they were entered
+with from the active mode, while the inputs stay, and their Verilog views give x in a retention mode otherwise.
+A level entered in this way holds within 10 % of its rail (Sizing of srxor2_1 and srxnor2_1).
+
 Retention leakage
 -----------------
 
@@ -179,4 +189,6 @@ B    ``signoff sim signoff/hushqa.toml slpinv_1 --corner CORNER``, and for srinv
 S    ``signoff sim signoff/hushqa.toml srinv_1 --corner CORNER``, figures retain1_high_frac,
      retain0_low_frac, retain1_disturbed_high_frac, retain0_disturbed_low_frac, sleep_kept_frac,
      pulse_down_fc and pulse_up_fc
+M    ``signoff sim signoff/hushqa.toml modes --corner CORNER``, each cell's Y in
+     ``build/signoff/hushqa.sim.modes/spec/modes/CORNER/modes/CELL/modes.log`` and ``settled.log``
 ===  ==========================================================================================================

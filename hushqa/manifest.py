@@ -13,6 +13,9 @@ LIBRARY = ("name", "template", "site")
 
 TEXT_KEYS = ("name", "family", "function", "legal")
 LIST_KEYS = ("inputs", "outputs", "sleep", "supplies", "ports", "virtual_rails", "modes")
+# how Y behaves in a retention mode: it follows the inputs to the mode's strong rail, or it keeps the strong level
+# that it was entered with while the inputs stay
+RETENTION = ("follows", "entered")
 REQUIRED = ("name", "family", "drive", "sites", "function", "inputs", "outputs", "sleep", "supplies", "ports",
             "virtual_rails", "legal", "modes")
 
@@ -105,6 +108,12 @@ def load(path):
         if entry.get("liberty", library["name"]) not in (library["name"], *libraries):
             raise ManifestError(f"{path}: cell {name}: liberty = {entry['liberty']!r} is neither "
                                 f"{library['name']} nor a [[liberty]] library")
+        retains = any(mode in ("retain1", "retain0") for mode in entry["modes"])
+        if retains and entry.get("retention") not in RETENTION:
+            raise ManifestError(f"{path}: cell {name}: retention = {entry.get('retention')!r} is not one of "
+                                f"{', '.join(RETENTION)}")
+        if not retains and "retention" in entry:
+            raise ManifestError(f"{path}: cell {name} has a retention but no retention mode")
         for key in ("step_ns", "max_load_pf"):
             if key in entry and (isinstance(entry[key], bool) or not isinstance(entry[key], (int, float))
                                  or entry[key] <= 0):

@@ -129,3 +129,36 @@ def test_step_and_heaviest_load_must_be_positive(tmp_path, old, new):
 def test_three_state_must_be_text(tmp_path):
     with pytest.raises(ManifestError, match="three_state = 1 is not a string"):
         manifest.load(real(tmp_path, 'three_state = "SLP & !SLPB"', "three_state = 1"))
+
+
+# how Y behaves in a retention mode
+
+def test_retention_of_the_real_cells():
+    cells = manifest.load(ROOT / "cells" / "library.toml").cells
+    assert {name: entry.get("retention") for name, entry in cells.items()} == {
+        "hushqa_hs__slpinv_1": None, "hushqa_hs__srinv_1": "follows", "hushqa_hs__srinv_2": "follows",
+        "hushqa_hs__srxor2_1": "entered", "hushqa_hs__srxnor2_1": "entered"}
+
+
+@pytest.mark.parametrize("extra, problem", [
+    ("", "retention = None is not one of follows, entered"),
+    ('retention = "holds"\n', "retention = 'holds' is not one of follows, entered"),
+])
+def test_retention_cell_needs_a_known_retention(tmp_path, extra, problem):
+    path = changed(tmp_path, 'modes = ["active"]\n',
+                   f'modes = ["active", "deep_sleep", "retain1", "retain0"]\n{extra}')
+    with pytest.raises(ManifestError, match=re.escape(f"{INV}: {problem}")):
+        manifest.load(path)
+
+
+@pytest.mark.parametrize("word", ["follows", "entered"])
+def test_retention_cell_with_a_known_retention_loads(tmp_path, word):
+    path = changed(tmp_path, 'modes = ["active"]\n',
+                   f'modes = ["active", "deep_sleep", "retain1", "retain0"]\nretention = "{word}"\n')
+    assert manifest.load(path).cells[INV]["retention"] == word
+
+
+def test_retention_without_a_retention_mode_fails(tmp_path):
+    path = changed(tmp_path, 'modes = ["active"]\n', 'modes = ["active"]\nretention = "follows"\n')
+    with pytest.raises(ManifestError, match="has a retention but no retention mode"):
+        manifest.load(path)

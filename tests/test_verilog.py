@@ -22,10 +22,14 @@ SLPINV = "hushqa_hs__slpinv_1"
 
 
 def generate(path, name=SRINV):
+    return generate_as(path, name)
+
+
+def generate_as(path, name, **changes):
     library = liberty.read(path)
     cell = library.one("cell", name)
     assert cell is not None
-    return verilog.model(CELLS[name], library, cell, path, "tt_025C_1v80", "hushqa verilog")
+    return verilog.model(dict(CELLS[name], **changes), library, cell, path, "tt_025C_1v80", "hushqa verilog")
 
 
 def damaged(tmp_path, source, old, new, count=1):
@@ -60,8 +64,22 @@ def test_first_line_names_the_command_and_the_point_is_stated():
 
 def test_models_keep_the_modes_of_the_manifest():
     srinv, slpinv = generate(SRINV_LIB), generate(SLPINV_LIB, SLPINV)
-    assert "held" in srinv and "(SLP && !SLPB) ? 1'bz" in srinv
+    assert "held" not in srinv and "(SLP && !SLPB) ? 1'bz" in srinv
+    assert "!SLP ? ((!A) ? 1'b1 : 1'bx) : ((!A) ? 1'bx : 1'b0);" in srinv
     assert "held" not in slpinv and "assign Y = (SLP && !SLPB) ? 1'bz : !A;" in slpinv
+    entered = generate_as(SRINV_LIB, SRINV, retention="entered")
+    assert "reg held, was_active;" in entered and "always @(A) held" in entered
+
+
+@pytest.mark.parametrize("retention", [None, "keeps", ""])
+def test_retention_cell_without_a_known_retention_fails(retention):
+    entry = dict(CELLS[SRINV])
+    entry.pop("retention")
+    if retention is not None:
+        entry["retention"] = retention
+    library = liberty.read(SRINV_LIB)
+    with pytest.raises(ModelError, match="retention"):
+        verilog.model(entry, library, library.one("cell", SRINV), SRINV_LIB, "tt_025C_1v80", "hushqa verilog")
 
 
 def side_states(tmp_path, first, second):
@@ -280,14 +298,15 @@ def test_cell_in_two_liberty_files_fails(tmp_path, capsys):
 MODES = {(0, 1): "active", (1, 0): "deep_sleep", (0, 0): "retain1", (1, 1): "retain0"}
 
 
-def simulate(tmp_path, model_text, name, lines):
+def simulate(tmp_path, model_text, name, lines, inputs=("A",)):
     (tmp_path / "model.v").write_text(model_text)
+    pins = [*inputs, "SLP", "SLPB"]
     (tmp_path / "bench.v").write_text("\n".join([
         "`timescale 1ns / 1ps",
         "module bench;",
-        "  reg A, SLP, SLPB;",
+        f"  reg {', '.join(pins)};",
         "  wire Y;",
-        f"  {name} dut (A, SLP, SLPB, Y);",
+        f"  {name} dut ({', '.join(pins)}, Y);",
         "  initial begin",
         *lines,
         "    $finish;",
@@ -300,41 +319,79 @@ def simulate(tmp_path, model_text, name, lines):
     subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "model.v"], cwd=tmp_path, check=True,
                    capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
-    return re.findall(r"^seen (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)
+    return re.findall(r"^seen (\S+) (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)
 
 
-def every_vector_from(previous):
-    """Each input vector entered from an active state with A = previous, held for 2 ns."""
+def every_vector_from(previous, inputs=("A",)):
+    """Each mode and input vector entered from an active state with the inputs at previous, held for 2 ns."""
     lines = []
-    for a in (0, 1):
+    start = " ".join(f"{pin} = {level};" for pin, level in zip(inputs, previous))
+    for levels in function.vectors(list(inputs)):
+        final = " ".join(f"{pin} = {level};" for pin, level in levels.items())
         for slp in (0, 1):
             for slpb in (0, 1):
                 lines += [
-                    f"    A = {previous}; SLP = 0; SLPB = 1; #2;",
-                    f"    SLP = {slp}; SLPB = {slpb}; #2; A = {a}; #2;",
-                    '    $display("seen %b %b %b %b", A, SLP, SLPB, Y);',
+                    f"    {start} SLP = 0; SLPB = 1; #2;",
+                    f"    SLP = {slp}; SLPB = {slpb}; #2; {final} #2;",
+                    f'    $display("seen %b 0 %b %b %b", {{{", ".join(inputs)}}}, SLP, SLPB, Y);',
                 ]
     return lines
 
 
-def expected(entry, a, slp, slpb, previous):
-    """Y by the manifest: the function when active, z in deep sleep, the last active value when retained."""
+def expected(entry, levels, slp, slpb, previous):
+    """Y by the manifest: the function when active and z in deep sleep. In a retention mode a cell that follows
+    gives the function's value where it is the mode's strong level (1 in retain 1, 0 in retain 0), and a cell that
+    keeps its entered level gives that level while the inputs are as they were entered; x otherwise."""
     tree = function.parse(entry["function"])
+    inputs = entry["inputs"]
     mode = MODES[(slp, slpb)]
+    value = function.evaluate(tree, dict(zip(inputs, levels)))
     if mode == "deep_sleep":
         return "z"
     if mode == "active" or mode not in entry["modes"]:
-        return str(function.evaluate(tree, {"A": a, "SLP": slp, "SLPB": slpb}))
-    return str(function.evaluate(tree, {"A": previous, "SLP": 0, "SLPB": 1}))
+        return str(value)
+    strong = 1 if mode == "retain1" else 0
+    if entry["retention"] == "entered":
+        held = function.evaluate(tree, dict(zip(inputs, previous)))
+        return str(strong) if tuple(levels) == tuple(previous) and held == strong else "x"
+    return str(strong) if value == strong else "x"
+
+
+def check_every_vector(tmp_path, text, name, entry, previous):
+    inputs = tuple(entry["inputs"])
+    seen = simulate(tmp_path, text, name, every_vector_from(previous, inputs), inputs)
+    assert len(seen) == 4 * 2 ** len(inputs)
+    for levels, _, slp, slpb, y in seen:
+        got = [int(level) for level in levels]
+        assert y == expected(entry, got, int(slp), int(slpb), previous), (levels, slp, slpb)
 
 
 @pytest.mark.parametrize("name, path", [(SRINV, SRINV_LIB), (SLPINV, SLPINV_LIB)])
-@pytest.mark.parametrize("previous", [0, 1])
+@pytest.mark.parametrize("previous", [(0,), (1,)])
 def test_model_floats_in_deep_sleep_over_all_vectors(tmp_path, name, path, previous):
-    seen = simulate(tmp_path, generate(path, name), name, every_vector_from(previous))
-    assert len(seen) == 8
-    for a, slp, slpb, y in seen:
-        assert y == expected(CELLS[name], int(a), int(slp), int(slpb), previous), (a, slp, slpb)
+    check_every_vector(tmp_path, generate(path, name), name, CELLS[name], previous)
+
+
+@pytest.mark.parametrize("previous", [(0,), (1,)])
+def test_model_that_keeps_its_entered_level_over_all_vectors(tmp_path, previous):
+    entry = dict(CELLS[SRINV], retention="entered")
+    check_every_vector(tmp_path, generate_as(SRINV_LIB, SRINV, retention="entered"), SRINV, entry, previous)
+
+
+def test_entered_level_is_lost_on_a_mode_change_that_skips_active(tmp_path):
+    """Retain 0 straight from retain 1, with A high throughout: Y is unknown, where entering retain 0 from active
+    gives 0."""
+    lines = [
+        "    A = 1; SLP = 0; SLPB = 1; #2;",
+        "    SLP = 0; SLPB = 0; #2;",
+        '    $display("seen r1 %b %b %b %b", A, SLP, SLPB, Y);',
+        "    SLP = 1; SLPB = 1; #2;",
+        '    $display("seen r0 %b %b %b %b", A, SLP, SLPB, Y);',
+        "    SLP = 0; SLPB = 1; #2; SLP = 1; #2;",
+        '    $display("seen r0 %b %b %b %b", A, SLP, SLPB, Y);',
+    ]
+    seen = simulate(tmp_path, generate_as(SRINV_LIB, SRINV, retention="entered"), SRINV, lines)
+    assert [row[-1] for row in seen] == ["x", "x", "0"]
 
 
 def test_specify_delays_act_with_rise_and_fall_in_place(tmp_path):
@@ -342,24 +399,24 @@ def test_specify_delays_act_with_rise_and_fall_in_place(tmp_path):
     lines = [
         "    A = 0; SLP = 0; SLPB = 1; #10;",
         "    A = 1;",
-        "    @(Y) $display(\"seen fall %0t %b 0\", $realtime, Y);",
+        "    @(Y) $display(\"seen fall %0t %b 0 0\", $realtime, Y);",
         "    #(20 - $realtime) A = 0;",
-        "    @(Y) $display(\"seen rise %0t %b 0\", $realtime, Y);",
+        "    @(Y) $display(\"seen rise %0t %b 0 0\", $realtime, Y);",
     ]
     seen = simulate(tmp_path, generate(SRINV_LIB), SRINV, lines)
-    assert seen == [("fall", "10092", "0", "0"), ("rise", "20101", "1", "0")]
+    assert seen == [("fall", "10092", "0", "0", "0"), ("rise", "20101", "1", "0", "0")]
 
 
 # the committed models
 
-@pytest.mark.parametrize("name", [SRINV, SLPINV])
-@pytest.mark.parametrize("previous", [0, 1])
-def test_committed_models_keep_the_modes(tmp_path, name, previous):
+@pytest.mark.parametrize("name", [SRINV, SLPINV, "hushqa_hs__srinv_2", "hushqa_hs__srxor2_1",
+                                  "hushqa_hs__srxnor2_1"])
+@pytest.mark.parametrize("start", [0, 1])
+def test_committed_models_keep_the_modes(tmp_path, name, start):
+    entry = CELLS[name]
     text = (ROOT / "views" / "verilog" / f"{name}.v").read_text()
-    seen = simulate(tmp_path, text, name, every_vector_from(previous))
-    assert len(seen) == 8
-    for a, slp, slpb, y in seen:
-        assert y == expected(CELLS[name], int(a), int(slp), int(slpb), previous), (a, slp, slpb)
+    previous = tuple([start] * len(entry["inputs"]))
+    check_every_vector(tmp_path, text, name, entry, previous)
 
 
 # functions in Verilog

@@ -8,6 +8,8 @@ from hushqa.liberty import LibertyError
 
 # (SLP, SLPB) of each mode of the manifest
 MODES = {"active": (0, 1), "deep_sleep": (1, 0), "retain1": (0, 0), "retain0": (1, 1)}
+# how Y behaves in a retention mode, by the manifest's `retention`
+RETENTION = ("follows", "entered")
 SLEEP = ["SLP", "SLPB"]
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
@@ -214,6 +216,9 @@ def model(entry, library, cell, path, corner, command):
     unknown = [mode for mode in entry["modes"] if mode not in MODES]
     if unknown:
         raise ModelError(f"{name}: unknown modes {', '.join(unknown)}")
+    if any(mode in entry["modes"] for mode in ("retain1", "retain0")) and \
+            entry.get("retention") not in RETENTION:
+        raise ModelError(f"{name}: retention = {entry.get('retention')!r} is not one of {', '.join(RETENTION)}")
     if len(entry["outputs"]) != 1:
         raise ModelError(f"{name}: one function for {len(entry['outputs'])} outputs")
     _check_pins(entry, cell, path)
@@ -232,13 +237,29 @@ def model(entry, library, cell, path, corner, command):
         f"  input {', '.join(inputs)};",
         f"  output {output};",
     ]
-    if retains:
+    if retains and entry["retention"] == "follows":
         lines += [
-            "  reg held;",
             "",
-            "  // the retention modes hold the last active value",
-            f"  always @(*) if (!SLP && SLPB) held = {logic};",
-            f"  assign {output} = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? {logic} : held;",
+            "  // Retain 1 keeps VVPWR strong and VVGND weak, and retain 0 the reverse. Y is the function's value",
+            "  // where the strong rail drives it, and unknown where only the weak rail holds it.",
+            f"  assign {output} = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? {logic} :",
+            f"             !SLP ? (({logic}) ? 1'b1 : 1'bx) : (({logic}) ? 1'bx : 1'b0);",
+        ]
+    elif retains:
+        sensitivity = " or ".join(entry["inputs"])
+        lines += [
+            "  reg held, was_active;",
+            "",
+            "  // Inner stages sit on the virtual rails too, so a retention mode keeps only the strong level that Y had",
+            "  // when the mode was entered straight from active, and only while the inputs stay. Y is unknown",
+            "  // otherwise, because a level that a weak rail holds, or that a stage on the weak rail gates, is slow.",
+            f"  always @({sensitivity}) held = (!SLP && SLPB) ? {logic} : 1'bx;",
+            "  always @(SLP or SLPB) begin",
+            f"    held = (!SLP && SLPB) ? {logic} : was_active ? held : 1'bx;",
+            "    was_active = !SLP && SLPB;",
+            "  end",
+            f"  assign {output} = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? {logic} :",
+            "             !SLP ? ((held === 1'b1) ? 1'b1 : 1'bx) : ((held === 1'b0) ? 1'b0 : 1'bx);",
         ]
     elif floats:
         lines += ["", f"  assign {output} = (SLP && !SLPB) ? 1'bz : {logic};"]

@@ -3,11 +3,11 @@
 module hushqa_hs__srinv_1 (A, SLP, SLPB, Y);
   input A, SLP, SLPB;
   output Y;
-  reg held;
 
-  // the retention modes hold the last active value
-  always @(*) if (!SLP && SLPB) held = !A;
-  assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? !A : held;
+  // Retain 1 keeps VVPWR strong and VVGND weak, and retain 0 the reverse. Y is the function's value
+  // where the strong rail drives it, and unknown where only the weak rail holds it.
+  assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? !A :
+             !SLP ? ((!A) ? 1'b1 : 1'bx) : ((!A) ? 1'bx : 1'b0);
 
   // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
   specify

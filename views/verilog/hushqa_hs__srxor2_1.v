@@ -3,11 +3,18 @@
 module hushqa_hs__srxor2_1 (A, B, SLP, SLPB, Y);
   input A, B, SLP, SLPB;
   output Y;
-  reg held;
+  reg held, was_active;
 
-  // the retention modes hold the last active value
-  always @(*) if (!SLP && SLPB) held = A ^ B;
-  assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? A ^ B : held;
+  // Inner stages sit on the virtual rails too, so a retention mode keeps only the strong level that Y had
+  // when the mode was entered straight from active, and only while the inputs stay. Y is unknown
+  // otherwise, because a level that a weak rail holds, or that a stage on the weak rail gates, is slow.
+  always @(A or B) held = (!SLP && SLPB) ? A ^ B : 1'bx;
+  always @(SLP or SLPB) begin
+    held = (!SLP && SLPB) ? A ^ B : was_active ? held : 1'bx;
+    was_active = !SLP && SLPB;
+  end
+  assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? A ^ B :
+             !SLP ? ((held === 1'b1) ? 1'b1 : 1'bx) : ((held === 1'b0) ? 1'b0 : 1'bx);
 
   // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
   specify

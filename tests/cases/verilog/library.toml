@@ -49,5 +49,8 @@ virtual_rails = ["VVPWR", "VVGND"]
 legal = "SLP ^ SLPB"
 three_state = "SLP & !SLPB"
 modes = ["active", "deep_sleep", "retain1", "retain0"]
-# full swing: highest low and lowest high as a share of the supply, also in the retention modes
+# In a retention mode Y follows A to the mode's strong rail and is unknown at the weak one.
+retention = "follows"
+# full swing: highest low and lowest high as a share of the supply, in the active mode and at the level that a
+# retention mode drives from its strong rail
 levels = { Y = [0.1, 0.9] }
