@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -26,8 +27,7 @@ SETTLE_NS = 10.0
 LEAD_AT_NS = 0.1
 LEAD_RAMP_NS = 0.05
 TAIL_NS = 10.0
-# Within this share or this time of the simulated figure, as the arcs check allows.
-SHARE = 0.05
+# A figure within this time of the simulation counts as met, as the arcs check allows.
 TIME_PS = 2.0
 # The side-state points: the slowest slew of the tables at one light load, where the two side states of an XOR
 # input part most.
@@ -218,13 +218,14 @@ def simulate(text, names, folder):
 
 
 def simulate_cells(cases, entries, thresholds, header, netlist, folder):
-    """One ngspice run a cell, side by side on the free cores; every reading of every run."""
+    """One ngspice run a cell, side by side on the free cores; every reading of every run. thresholds is
+    {cell: (input, output, slew lower, slew upper)}."""
     groups = {}
     for case in cases:
         groups.setdefault(case.cell, []).append(case)
     workers = max(1, min(len(groups), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        running = [pool.submit(simulate, deck(own, entries, thresholds, header, netlist), reading_names(own),
+        running = [pool.submit(simulate, deck(own, entries, thresholds[cell], header, netlist), reading_names(own),
                                folder / cell) for cell, own in groups.items()]
         readings = {}
         for done in running:
@@ -359,20 +360,147 @@ def run_sides(root, environ):
             raise TablesError(f"{path} has no cell {cell}")
     thresholds = thresholds_of(lib, path)
     cases = side_cases(library)
-    readings = simulate_cells(cases, library.cells, thresholds, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
-                              pathlib.Path(environ["SIGNOFF_DIR"]) / "sides")
+    readings = simulate_cells(cases, library.cells, dict.fromkeys(SIDE_CELLS, thresholds), environ["SIGNOFF_HEADER"],
+                              environ["SIGNOFF_NETLIST"], pathlib.Path(environ["SIGNOFF_DIR"]) / "sides")
     return side_figures(readings, cases, lib, cells, path, readings["supply"])
+
+
+# OpenSTA on the same stage
+
+def sta_script(path, cell, entry, loads_pf, slew_ns):
+    """An OpenSTA script that puts the cell between input ports and an output port, and prints the delay
+    calculation of every logic arc at each load set on the output port."""
+    lines = [f"read_liberty {{{path}}}", "read_verilog stage.v", "link_design stage",
+             f"set_input_transition {slew_ns:g} [all_inputs]"]
+    for load in loads_pf:
+        lines.append(f"set_load {load:g} [get_ports {entry['outputs'][0]}]")
+        for related in entry["inputs"]:
+            lines += [f'puts "stage {related} {load:g}"',
+                      f"report_dcalc -from u/{related} -to u/{entry['outputs'][0]} -digits 6"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_verilog(cell, entry):
+    pins = entry["inputs"] + entry["sleep"] + entry["outputs"]
+    return "\n".join([f"module stage ({', '.join(pins)});",
+                      f"  input {', '.join(entry['inputs'] + entry['sleep'])};",
+                      f"  output {', '.join(entry['outputs'])};",
+                      f"  {cell} u ({', '.join(f'.{pin}({pin})' for pin in pins)});",
+                      "endmodule", ""])
+
+
+STAGE = re.compile(r"^stage (\S+) (\S+)$")
+ARC = re.compile(r"^(\S+) ([v^]) -> (\S+) ([v^])$")
+FIGURE = re.compile(r"^(Delay|Slew) = (\S+)$")
+
+
+def parse_dcalc(text, output):
+    """{(related, rising, load in pF): (delay, slew) in the library's time unit}, the greatest over the input's
+    edges."""
+    found, stage, arc, values = {}, None, None, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if match := STAGE.match(line):
+            stage = (match.group(1), float(match.group(2)))
+            arc = None
+        elif match := ARC.match(line):
+            if stage is None or match.group(1) != stage[0] or match.group(3) != output:
+                raise TablesError(f"OpenSTA printed an arc {line!r} outside its stage")
+            arc = match.group(4) == "^"
+            values = {}
+        elif (match := FIGURE.match(line)) and arc is not None:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TablesError(f"garbled OpenSTA line {line!r}") from None
+            if len(values) == 2:
+                key = (stage[0], arc, stage[1])
+                old = found.get(key, (0.0, 0.0))
+                found[key] = (max(old[0], values["Delay"]), max(old[1], values["Slew"]))
+                arc = None
+    return found
+
+
+def sta_stage(path, cell, entry, loads_pf, slew_ns, folder):
+    if shutil.which("sta") is None:
+        raise TablesError("sta is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stage.v").write_text(stage_verilog(cell, entry))
+    (folder / "stage.tcl").write_text(sta_script(path, cell, entry, loads_pf, slew_ns))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "stage.tcl"], cwd=folder, capture_output=True,
+                          text=True)
+    text = done.stdout + done.stderr
+    (folder / "stage.log").write_text(text)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|Warning)", text):
+        raise TablesError(f"OpenSTA on {path} failed or warned, see {folder / 'stage.log'}")
+    found = parse_dcalc(text, entry["outputs"][0])
+    wanted = [(related, rising, load) for related in entry["inputs"] for rising in (True, False)
+              for load in loads_pf]
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise TablesError(f"OpenSTA gave no delay for {cell} {missing[0]}, see {folder / 'stage.log'}")
+    return found
+
+
+def stage_figures(readings, cases, sta, scales):
+    """OpenSTA's delay and slew against the slowest side state on the same stage, in percent."""
+    points = {}
+    for case in cases:
+        points.setdefault(case.point, []).append(case)
+    figures = {}
+    for point, own in points.items():
+        cell, related, rising, _, load = point
+        delay = max(readings[f"d_{case.name}"] for case in own) * 1e9
+        slew = max(readings[f"t_{case.name}"] for case in own) * 1e9
+        sta_delay, sta_slew = (value * scales[cell] for value in sta[cell][related, rising, load])
+        key = f"{cell.split('__')[-1]}_{related.lower()}_{'rise' if rising else 'fall'}_{load * 1e3:g}ff"
+        figures[f"{key}_delay_miss_pct"] = miss_pct(sta_delay, delay)
+        figures[f"{key}_slew_miss_pct"] = miss_pct(sta_slew, slew)
+    figures["worst_miss_pct"] = max(figures.values())
+    return figures
+
+
+# The stage points: the middle slew of the tables, and the loads of four srinv_1 inputs and of the tables' second
+# index point.
+STAGE_SLEW_NS = 0.13172
+STAGE_LOADS_PF = (0.0077, 0.01854)
+
+
+def run_sta(root, environ):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not environ.get(name)]
+    if missing:
+        raise TablesError(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+    library = manifest_mod.load(root / MANIFEST)
+    folder = pathlib.Path(environ["SIGNOFF_DIR"]) / "sta"
+    cases, thresholds, sta, scales = [], {}, {}, {}
+    for cell, entry in library.cells.items():
+        path = root / LIBERTY.format(library=library.liberty(cell), corner=environ["SIGNOFF_CORNER"])
+        if not path.is_file():
+            raise TablesError(f"{path} is missing; run make lib")
+        lib = liberty.read(path, [cell])
+        if lib.one("cell", cell) is None:
+            raise TablesError(f"{path} has no cell {cell}")
+        thresholds[cell] = thresholds_of(lib, path)
+        scales[cell] = liberty.time_scale(lib, path)
+        for load in STAGE_LOADS_PF:
+            cases += cases_of(cell, entry, STAGE_SLEW_NS, load)
+        sta[cell] = sta_stage(path, cell, entry, STAGE_LOADS_PF, STAGE_SLEW_NS / scales[cell], folder / cell)
+    readings = simulate_cells(cases, library.cells, thresholds, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+                              folder / "ngspice")
+    return stage_figures(readings, cases, sta, scales)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("action", choices=("sides",),
-                        help="sides: the XOR cells' tables and input capacitance against every side state, as "
-                             "sign-off's command bench")
-    parser.parse_args(argv)
+    parser.add_argument("action", choices=("sides", "sta"),
+                        help="sides: the XOR cells' tables and input capacitance against every side state; sta: "
+                             "OpenSTA's delay and slew of each cell between a ramp and a capacitor against "
+                             "ngspice; both as sign-off's command bench")
+    arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        found = run_sides(ROOT, os.environ)
+        found = (run_sides if arguments.action == "sides" else run_sta)(ROOT, os.environ)
     except (TablesError, LibertyError, manifest_mod.ManifestError, function.FunctionError) as error:
         print(f"tables: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

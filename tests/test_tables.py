@@ -169,3 +169,61 @@ def test_arc_missing_from_the_liberty_fails(library):
 def test_outside_sign_off_it_refuses_to_run(tmp_path):
     with pytest.raises(TablesError, match="SIGNOFF_HEADER"):
         tables.run_sides(tmp_path, {})
+
+
+# OpenSTA on the same stage
+
+DCALC = """stage A 0.0077
+Library: hushqa_hs__tt_025C_1v80
+A v -> Y v
+Table value = 0.423789
+Delay = 0.423789
+Table value = 0.365851
+Slew = 0.365851
+A ^ -> Y v
+Delay = {fall_other}
+Slew = 0.3
+A ^ -> Y ^
+Delay = 0.365434
+Slew = 0.389023
+A v -> Y ^
+Delay = 0.365434
+Slew = 0.389023
+"""
+
+
+@pytest.mark.parametrize("fall_other, delay", [(0.4, 0.423789), (0.5, 0.5)])
+def test_dcalc_takes_the_greater_input_edge_in_either_order(fall_other, delay):
+    found = tables.parse_dcalc(DCALC.format(fall_other=fall_other), "Y")
+    assert found["A", False, 0.0077] == (pytest.approx(delay), pytest.approx(0.365851))
+    assert found["A", True, 0.0077] == (pytest.approx(0.365434), pytest.approx(0.389023))
+
+
+def test_dcalc_garbled_or_astray_fails():
+    with pytest.raises(TablesError, match="garbled"):
+        tables.parse_dcalc(DCALC.format(fall_other="0.4ns"), "Y")
+    with pytest.raises(TablesError, match="outside its stage"):
+        tables.parse_dcalc(DCALC.format(fall_other=0.4).replace("stage A 0.0077\n", ""), "Y")
+    with pytest.raises(TablesError, match="outside its stage"):
+        tables.parse_dcalc(DCALC.format(fall_other=0.4).replace("A v -> Y v", "B v -> Y v"), "Y")
+
+
+def test_stage_script_sets_the_load_on_the_output_port():
+    entry = dict(XOR, sleep=["SLP", "SLPB"])
+    text = tables.sta_script("x.lib", CELL, entry, (0.0077,), 0.13172)
+    assert "set_input_transition 0.13172 [all_inputs]" in text
+    assert "set_load 0.0077 [get_ports Y]" in text
+    assert text.count("report_dcalc") == 2
+    assert ".A(A), .B(B), .SLP(SLP), .SLPB(SLPB), .Y(Y)" in tables.stage_verilog(CELL, entry)
+
+
+@pytest.mark.parametrize("delays", [{0: 0.30, 1: 0.25}, {0: 0.25, 1: 0.30}])
+def test_stage_sets_sta_against_the_slower_side_state(delays):
+    cases = tables.cases_of(CELL, XOR, 0.13172, 0.0077)
+    readings = readings_of(cases, delays, {0: 0.2, 1: 0.2}, {0: 0.0, 1: 0.0})
+    sta = {CELL: {(pin, rising, 0.0077): (0.33, 0.2) for pin in ("A", "B") for rising in (True, False)}}
+    found = tables.stage_figures(readings, cases, sta, {CELL: 1.0})
+    # OpenSTA's 0.33 ns against the slower 0.30 ns is 10 % over; the slews agree
+    assert found["srxor2_1_a_rise_7.7ff_delay_miss_pct"] == pytest.approx(10.0)
+    assert found["srxor2_1_b_fall_7.7ff_slew_miss_pct"] == 0.0
+    assert found["worst_miss_pct"] == pytest.approx(10.0)
