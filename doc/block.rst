@@ -103,14 +103,14 @@ instances                          105: 10 of ours, 11 taps and 84 fill cells
 die and core                       36.185 um square, core 31.68 um by 29.97 um (9 rows of 66 sites)
 utilisation                        27.3 % of the core for our cells, 29 % with the taps
 detailed-route violations          14, 5, 2 and 0 after passes 0 to 3
-worst path at tt_025C_1v80         d[4] to odd_rs, 2.228 ns, slack 7.772 ns against 10 ns
-worst path at ss_100C_1v60         d[4] to odd_rs, 3.964 ns, slack 6.036 ns against 10 ns
+worst path at tt_025C_1v80         d[4] to odd_rs, 1.543 ns, slack 8.457 ns against 10 ns
+worst path at ss_100C_1v60         d[4] to odd_rs, 2.577 ns, slack 7.424 ns against 10 ns
 wall time, 8 cores                 3.9 s (``/usr/bin/time make block``, with the library built)
 wall time, two cores               5.2 s (``/usr/bin/time taskset -c 0,1 make block``), 3.7 s of it in OpenROAD
 =================================  ====================================================================
 
 The worst path at both corners runs through srxor2_1 (``u_pair2``), srxnor2_1 (``u_quad1``), srxor2_1 again
-(``u_parity``), srinv_1 and slpinv_1. slpinv_1 alone takes 1.10 ns of it at ss, because its reduced swing is slow
+(``u_parity``), srinv_1 and slpinv_1. slpinv_1 alone takes 0.72 ns of it at ss, because its reduced swing is slow
 to cross half the supply.
 
 ``signoff run signoff/hushqa.toml --only routed`` passes routed on this block: every cell of the library is

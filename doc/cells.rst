@@ -41,7 +41,8 @@ Figures at tt_025C_1v80
 
 Every timing figure is taken at one point for each cell: an input ramp of 62.5 ps from 0 to 100 % of the
 supply (the benches' ramp, 50 ps from 10 % to 90 %), which each library measures between its own slew
-thresholds, and a load of four of the cell's own A inputs, at the capacitance that its Liberty gives for A.
+thresholds, and a load of four of the cell's own A inputs, at the capacitance that its Liberty gives for A, on a
+net that also carries the capacitance that the Liberty gives for Y, as STA counts it.
 Delays run from 50 % to 50 % of the supply. Slews run from 20 % to 80 %, except for slpinv_1, whose library
 (hushqa_hs_rs) measures them from 30 % to 60 % because Y never reaches 20 % or 80 %. Leakage is the mean over
 the values of A (inv_1 has no modes, so its figure is the mean of its two states). The run column names the
@@ -52,7 +53,7 @@ figure                      slpinv_1  srinv_1  inv_1  run
 ==========================  ========  =======  =====  ===
 area (um2)                  38.36     14.39    4.795  L
 input slew (ps)             18.75     37.5     37.5   L
-load (fF)                   7.95      7.71     11.8   L
+load (fF)                   14.4      10.7     11.8   L
 A capacitance (fF)          1.988     1.927    2.95   L
 SLP capacitance (fF)        2.773     3.953           L
 SLPB capacitance (fF)       8.501     1.389           L
@@ -115,7 +116,7 @@ srinv_2, srxor2_1 and srxnor2_1 beside the kit
 srinv_2 is srinv_1 at twice the drive, and srxor2_1 and srxnor2_1 (Y = A ^ B and Y = !(A ^ B)) put the retention
 network of srinv_1 in front of two input inverters and a four-plus-four stage (Sizing of srxor2_1 and
 srxnor2_1). The table sets each beside its kit equivalent at tt_025C_1v80, from the Liberty files, with the
-benches' 62.5 ps input ramp and a load of four of the cell's own A inputs (run K). The delay is the mean of
+benches' 62.5 ps input ramp and a load of four of the cell's own A inputs and Y's own capacitance (run K). The delay is the mean of
 the rise and fall delays. Our cells' deep-sleep leakage is set against the kit cell's mean leakage, since the
 kit cell has no sleep mode. Each figure is a ratio, ours over the kit's.
 

@@ -29,9 +29,11 @@ times and sizes of cases 9 and 10, and the load and leakage of case S1.
      - slpinv_1 gets a separate Liberty file at each corner, with slew thresholds at 30 % and 60 %. The
        characteriser fails when an output does not cross a threshold.
      - ``make lib`` writes slpinv_1 into its own library, hushqa_hs_rs, with slew thresholds at 30 % and 60 %.
-       ``signoff run signoff/hushqa.toml`` passes the logic and liberty items of slpinv_1 at both corners, and
-       every arcs item but one leakage state, where sign-off's gmin carries more current than the cell (an open
-       item with its reason in the pending list). The spec rows of slpinv_1 pass at both corners.
+       ``signoff run signoff/hushqa.toml`` passes the logic and liberty items of slpinv_1 at both corners. Its
+       arcs check reads the load index without Y's own capacitance, and misses one leakage state at its gmin,
+       both open items with their reasons in the pending list. The bench stage holds slpinv_1's tables to
+       ngspice through OpenSTA at both corners, with its 30 % and 60 % slews. The spec rows of slpinv_1 pass
+       at both corners.
        ``tests/test_char.py`` holds the characteriser to a failure when an output reaches 79.9 % of an 80 %
        threshold and to a pass at 80.1 %.
    * - 2

@@ -439,10 +439,10 @@ ss_100C_1v60    154.3    122.7    0.796      1.000           0.000           1.0
 The edge balance of 1.064 at tt lies inside the 0.8 to 1.25 of the specification, as do both retention
 rows at both corners, with the charge pulse too (11.2 fC down and 10.6 fC up at tt).
 
-Two entries of the Liberty miss sign-off's arcs check. At ss, with no load and a 288.1 ps input slew, the
-table gives a rising slew of 48.92 ps for the enabling edge on SLP and on SLPB, where sign-off reads 52.45 ps
-(6.7 % against the 5 % allowed). With A low in deep sleep the logic pfet is on, so whatever holds Y at 0 V
-before the wake also drains the cut VVPWR. ``python3 benches/study/srinv2_wake.py`` wakes the extracted
+Two entries of the Liberty depend on a history that the characteriser does not yet state. At ss, with no load
+and a 288.1 ps input slew, the table gives a rising slew of 48.92 ps for the enabling edge on SLP and on SLPB,
+and a shorter hold of Y before the wake, as sign-off's arcs deck uses, gives 7 % more. With A low in deep sleep
+the logic pfet is on, so whatever holds Y at 0 V before the wake also drains the cut VVPWR. ``python3 benches/study/srinv2_wake.py`` wakes the extracted
 srinv_2 after each way of holding Y (1 ngspice run in 7 s):
 
 =======  ======================================================================  =======  =====  =======
@@ -456,7 +456,7 @@ signoff  deep sleep at the operating point, Y held through 0.154 mS for 1.5 ns, 
 
 The first row is the characteriser's hold and the last one sign-off's, and each gives its own figure
 within 1.5 %. How long the cell has slept makes no difference, but how far the hold has drained VVPWR does.
-Both entries stand in ``signoff/pending``, and ``tests/test_srinv2_wake.py`` holds the first row to the
+The open item stands in ``signoff/pending``, and ``tests/test_srinv2_wake.py`` holds the first row to the
 Liberty and the last one to more than 5 % above it.
 
 Reproducing the tables

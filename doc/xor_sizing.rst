@@ -177,4 +177,5 @@ deep sleep ns  SLP to Y rise ps
 =============  ================
 
 ``make lib`` sleeps at least 10 ns before each enabling edge, while the sign-off's arcs deck sleeps about
-3.2 ns, so four table points of srxnor2_1 miss the sign-off's 5 % and stand in ``signoff/pending``.
+3.2 ns, so at 1500 ps the table's 207.4 ps lies 22.7 % above a cell that slept 3.2 ns. The history is not yet
+stated in the Liberty, and the open item stands in ``signoff/pending``.

@@ -44,21 +44,24 @@ class TablesError(Exception):
 
 @dataclass(frozen=True)
 class Case:
-    """One instance of the deck: an edge of one input with the other inputs held, driving a capacitor."""
+    """One instance of the deck: an edge of one input, or an enabling edge of SLP and SLPB, with the other inputs
+    held, driving a capacitor."""
 
     cell: str
     related: str
     rising: bool          # the output's edge
-    side: tuple           # ((pin, level), ...) of the other logic inputs
+    side: tuple           # ((pin, level), ...) of the logic inputs that do not move
     slew_ns: float
     load_pf: float
+    kind: str = "edge"    # or enable
 
     @property
     def name(self):
         held = "".join(f"_{pin.lower()}{level}" for pin, level in self.side)
         edge = "rise" if self.rising else "fall"
         short = self.cell.split("__")[-1]
-        return f"{short}_{self.related.lower()}_{edge}{held}_s{self.slew_ns * 1e3:.6g}_c{self.load_pf * 1e3:.6g}"
+        related = "en" if self.kind == "enable" else self.related.lower()
+        return f"{short}_{related}_{edge}{held}_s{self.slew_ns * 1e3:.6g}_c{self.load_pf * 1e3:.6g}"
 
     @property
     def point(self):
@@ -83,8 +86,18 @@ def cases_of(cell, entry, slew_ns, load_pf):
     return found
 
 
+def enable_cases(cell, entry, slew_ns, load_pf):
+    """The enabling edge of SLP and SLPB at every vector of the logic inputs."""
+    tree = function.parse(entry["function"])
+    return [Case(cell, "SLP", bool(function.evaluate(tree, levels)), tuple(levels.items()), slew_ns, load_pf,
+                 "enable") for levels in function.vectors(entry["inputs"])]
+
+
 def levels_of(case, entry):
-    """{pin: (level after the measured edge, level before it)} of every input; SLP and SLPB hold active."""
+    """{pin: (level after the measured edge, level before it)} of every input. SLP and SLPB hold active, or for an
+    enabling edge go from deep sleep to active."""
+    if case.kind == "enable":
+        return {pin: (value, value) for pin, value in case.side} | {"SLP": (0, 1), "SLPB": (1, 0)}
     tree = function.parse(entry["function"])
     side = dict(case.side)
     for level in (0, 1):
@@ -108,6 +121,13 @@ def times(case, lower, upper):
     """(start of the measured edge, end of the window) in ns."""
     start = LEAD_AT_NS + LEAD_RAMP_NS + SETTLE_NS
     return start, start + ramp_ns(case.slew_ns, lower, upper) + TAIL_NS
+
+
+# A disabled output is pulled to the rail that it does not enable to, through 1 kohm, from a tenth of the settling
+# time after the disabling edge until a fiftieth of it before the enabling one.
+PULL_SIEMENS = 1e-3
+PULL_START = 0.1
+PULL_RELEASE = 0.02
 
 
 def deck(cases, entries, thresholds, header, netlist):
@@ -136,7 +156,7 @@ def deck(cases, entries, thresholds, header, netlist):
         lines.append(f"* {case.name}")
         for pin, (after, before) in levels.items():
             source = f"v{pin.lower()}_{case.name} {pin.lower()}_{case.name} 0"
-            if pin != case.related:
+            if after == before:
                 lines.append(f"{source} {{{after}*vdd}}")
                 continue
             lines.append(f"{source} pwl(0 {{{after}*vdd}} {LEAD_AT_NS:g}n {{{after}*vdd}} "
@@ -144,6 +164,13 @@ def deck(cases, entries, thresholds, header, netlist):
                          f"{start + ramp:.6g}n {{{after}*vdd}})")
         lines.append(f"x_{case.name} {' '.join(nets)} {case.cell}")
         lines.append(f"c_{case.name} y_{case.name} 0 {case.load_pf:g}p")
+        if case.kind == "enable":
+            on = LEAD_AT_NS + LEAD_RAMP_NS + PULL_START * SETTLE_NS
+            off = start - PULL_RELEASE * SETTLE_NS
+            lines += [f"vpull_{case.name} pull_{case.name} 0 pwl(0 0 {on:g}n 0 {on + 0.01:g}n 1 {off:g}n 1 "
+                      f"{off + 0.01:g}n 0)",
+                      f"bpull_{case.name} y_{case.name} 0 i={PULL_SIEMENS:g}*v(pull_{case.name})*"
+                      f"(v(y_{case.name})-{0 if case.rising else 1}*v(vpwr))"]
     lines += ["", ".control", "set num_threads=1", f"tran 2p {end:.6g}n 0 20p",
               "meas tran supply find v(vpwr) at=1n",
               f"let at_in = {thresholds[0]:.6g} * supply", f"let at_out = {output:.6g} * supply",
@@ -218,15 +245,15 @@ def simulate(text, names, folder):
 
 
 def simulate_cells(cases, entries, thresholds, header, netlist, folder):
-    """One ngspice run a cell, side by side on the free cores; every reading of every run. thresholds is
-    {cell: (input, output, slew lower, slew upper)}."""
+    """One ngspice run a cell and input slew, side by side on the free cores; every reading of every run.
+    thresholds is {cell: (input, output, slew lower, slew upper)}."""
     groups = {}
     for case in cases:
-        groups.setdefault(case.cell, []).append(case)
+        groups.setdefault((case.cell, case.slew_ns), []).append(case)
     workers = max(1, min(len(groups), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         running = [pool.submit(simulate, deck(own, entries, thresholds[cell], header, netlist), reading_names(own),
-                               folder / cell) for cell, own in groups.items()]
+                               folder / f"{cell}_{slew * 1e3:g}ps") for (cell, slew), own in groups.items()]
         readings = {}
         for done in running:
             readings |= done.result()
@@ -263,19 +290,26 @@ def combinational(cell, related, path):
 
 
 def table_point(library, cell, path, point):
-    """(delay, transition) in ns that the tables give at a point, whose load is the index itself."""
+    """(delay, transition) in ns that the tables give at a point, read as STA reads them: at the capacitor plus the
+    capacitance that the output pin states."""
     name, related, rising, slew_ns, load_pf = point
     timing = combinational(cell, related, path)
     edge = "rise" if rising else "fall"
     scale = liberty.time_scale(library, path)
     unit = library.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
     to_pf = float(unit[0]) * {"pf": 1.0, "ff": 1e-3}[unit[1].lower()]
+    try:
+        own = sum(float(pin.attributes.get("capacitance", 0)) for pin in cell.all("pin")
+                  if pin.attributes.get("direction", "").strip('"') == "output")
+    except ValueError:
+        raise LibertyError(f"{path}: {name} has an output capacitance that is not a number") from None
     found = []
     for kind in (f"cell_{edge}", f"{edge}_transition"):
         groups = timing.all(kind)
         if not groups:
             raise LibertyError(f"{path}: {name} arc from {related} has no {kind}")
-        found.append(datasheet.at(liberty.table(groups[0], library, path), slew_ns / scale, load_pf / to_pf, path))
+        found.append(datasheet.at(liberty.table(groups[0], library, path), slew_ns / scale, load_pf / to_pf + own,
+                                  path))
     return tuple(found)
 
 
@@ -367,16 +401,18 @@ def run_sides(root, environ):
 
 # OpenSTA on the same stage
 
-def sta_script(path, cell, entry, loads_pf, slew_ns):
+def sta_script(path, cell, entry, slews_ns, loads_pf):
     """An OpenSTA script that puts the cell between input ports and an output port, and prints the delay
-    calculation of every logic arc at each load set on the output port."""
-    lines = [f"read_liberty {{{path}}}", "read_verilog stage.v", "link_design stage",
-             f"set_input_transition {slew_ns:g} [all_inputs]"]
-    for load in loads_pf:
-        lines.append(f"set_load {load:g} [get_ports {entry['outputs'][0]}]")
-        for related in entry["inputs"]:
-            lines += [f'puts "stage {related} {load:g}"',
-                      f"report_dcalc -from u/{related} -to u/{entry['outputs'][0]} -digits 6"]
+    calculation of every arc from each input at each slew and at each load set on the output port."""
+    output = entry["outputs"][0]
+    lines = [f"read_liberty {{{path}}}", "read_verilog stage.v", "link_design stage"]
+    for slew in slews_ns:
+        lines.append(f"set_input_transition {slew:g} [all_inputs]")
+        for load in loads_pf:
+            lines.append(f"set_load {load:g} [get_ports {output}]")
+            for related in entry["inputs"] + entry["sleep"]:
+                lines += [f'puts "stage {related} {slew:.10g} {load:.10g}"',
+                          f"report_dcalc -from u/{related} -to u/{output} -digits 6"]
     return "\n".join(lines) + "\n"
 
 
@@ -389,24 +425,31 @@ def stage_verilog(cell, entry):
                       "endmodule", ""])
 
 
-STAGE = re.compile(r"^stage (\S+) (\S+)$")
-ARC = re.compile(r"^(\S+) ([v^]) -> (\S+) ([v^])$")
+STAGE = re.compile(r"^stage (\S+) (\S+) (\S+)$")
+ARC = re.compile(r"^(\S+) ([v^]) -> (\S+) (\S+)$")
 FIGURE = re.compile(r"^(Delay|Slew) = (\S+)$")
+# the output's transition in OpenSTA's words: an edge, an enabling edge from Z, or a disabling one to Z
+RISES = {"^": True, "Z1": True, "v": False, "Z0": False, "0Z": None, "1Z": None}
 
 
 def parse_dcalc(text, output):
-    """{(related, rising, load in pF): (delay, slew) in the library's time unit}, the greatest over the input's
-    edges."""
+    """{(related, rising, slew, load in pF): (delay, slew) in the library's time unit} of every edge and
+    enabling edge, the greatest over the input's edges."""
     found, stage, arc, values = {}, None, None, {}
     for line in text.splitlines():
         line = line.strip()
         if match := STAGE.match(line):
-            stage = (match.group(1), float(match.group(2)))
+            try:
+                stage = (match.group(1), round(float(match.group(2)), 9), round(float(match.group(3)), 9))
+            except ValueError:
+                raise TablesError(f"garbled OpenSTA line {line!r}") from None
             arc = None
         elif match := ARC.match(line):
             if stage is None or match.group(1) != stage[0] or match.group(3) != output:
                 raise TablesError(f"OpenSTA printed an arc {line!r} outside its stage")
-            arc = match.group(4) == "^"
+            if match.group(4) not in RISES:
+                raise TablesError(f"OpenSTA printed an output transition {match.group(4)!r} that is not known here")
+            arc = RISES[match.group(4)]
             values = {}
         elif (match := FIGURE.match(line)) and arc is not None:
             try:
@@ -414,19 +457,21 @@ def parse_dcalc(text, output):
             except ValueError:
                 raise TablesError(f"garbled OpenSTA line {line!r}") from None
             if len(values) == 2:
-                key = (stage[0], arc, stage[1])
+                key = (stage[0], arc, stage[1], stage[2])
                 old = found.get(key, (0.0, 0.0))
                 found[key] = (max(old[0], values["Delay"]), max(old[1], values["Slew"]))
                 arc = None
     return found
 
 
-def sta_stage(path, cell, entry, loads_pf, slew_ns, folder):
+def sta_stage(path, cell, entry, slews_ns, loads_pf, folder):
+    """OpenSTA's figures of every edge and enabling edge of the cell at each slew (the library's time unit) and
+    load."""
     if shutil.which("sta") is None:
         raise TablesError("sta is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stage.v").write_text(stage_verilog(cell, entry))
-    (folder / "stage.tcl").write_text(sta_script(path, cell, entry, loads_pf, slew_ns))
+    (folder / "stage.tcl").write_text(sta_script(path, cell, entry, slews_ns, loads_pf))
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "stage.tcl"], cwd=folder, capture_output=True,
                           text=True)
     text = done.stdout + done.stderr
@@ -434,35 +479,41 @@ def sta_stage(path, cell, entry, loads_pf, slew_ns, folder):
     if done.returncode != 0 or re.search(r"(?m)^(Error|Warning)", text):
         raise TablesError(f"OpenSTA on {path} failed or warned, see {folder / 'stage.log'}")
     found = parse_dcalc(text, entry["outputs"][0])
-    wanted = [(related, rising, load) for related in entry["inputs"] for rising in (True, False)
-              for load in loads_pf]
+    wanted = [(related, rising, round(slew, 9), round(load, 9)) for related in entry["inputs"] + entry["sleep"]
+              for rising in (True, False) for slew in slews_ns for load in loads_pf]
     missing = [key for key in wanted if key not in found]
     if missing:
         raise TablesError(f"OpenSTA gave no delay for {cell} {missing[0]}, see {folder / 'stage.log'}")
     return found
 
 
-def stage_figures(readings, cases, sta, scales):
-    """OpenSTA's delay and slew against the slowest side state on the same stage, in percent."""
+def stage_figures(readings, cases, sta, scales, sleep=("SLP", "SLPB")):
+    """OpenSTA's delay and slew against the slowest side state on the same stage, in percent. An enabling edge is
+    set against the arcs of both sleep pins."""
     points = {}
     for case in cases:
-        points.setdefault(case.point, []).append(case)
+        points.setdefault((case.kind, *case.point), []).append(case)
     figures = {}
-    for point, own in points.items():
-        cell, related, rising, _, load = point
+    for (kind, cell, related, rising, slew_ns, load), own in points.items():
         delay = max(readings[f"d_{case.name}"] for case in own) * 1e9
         slew = max(readings[f"t_{case.name}"] for case in own) * 1e9
-        sta_delay, sta_slew = (value * scales[cell] for value in sta[cell][related, rising, load])
-        key = f"{cell.split('__')[-1]}_{related.lower()}_{'rise' if rising else 'fall'}_{load * 1e3:g}ff"
-        figures[f"{key}_delay_miss_pct"] = miss_pct(sta_delay, delay)
-        figures[f"{key}_slew_miss_pct"] = miss_pct(sta_slew, slew)
+        for pin in sleep if kind == "enable" else (related,):
+            key = (pin, rising, round(slew_ns / scales[cell], 9), round(load, 9))
+            sta_delay, sta_slew = (value * scales[cell] for value in sta[cell][key])
+            key = (f"{cell.split('__')[-1]}_{pin.lower()}_{'rise' if rising else 'fall'}_{slew_ns * 1e3:g}ps_"
+                   f"{load * 1e3:g}ff")
+            figures[f"{key}_delay_miss_pct"] = miss_pct(sta_delay, delay)
+            figures[f"{key}_slew_miss_pct"] = miss_pct(sta_slew, slew)
+    middle = [value for key, value in figures.items() if f"_{MIDDLE_SLEW_NS * 1e3:g}ps_" in key]
+    figures["middle_worst_miss_pct"] = max(middle, default=0.0)
     figures["worst_miss_pct"] = max(figures.values())
     return figures
 
 
-# The stage points: the middle slew of the tables, and the loads of four srinv_1 inputs and of the tables' second
-# index point.
-STAGE_SLEW_NS = 0.13172
+# The stage points: the tables' fastest, middle and slowest slews, and the loads of four srinv_1 inputs and of the
+# tables' second index point.
+MIDDLE_SLEW_NS = 0.13172
+STAGE_SLEWS_NS = (0.01, MIDDLE_SLEW_NS, 1.5)
 STAGE_LOADS_PF = (0.0077, 0.01854)
 
 
@@ -483,9 +534,11 @@ def run_sta(root, environ):
             raise TablesError(f"{path} has no cell {cell}")
         thresholds[cell] = thresholds_of(lib, path)
         scales[cell] = liberty.time_scale(lib, path)
-        for load in STAGE_LOADS_PF:
-            cases += cases_of(cell, entry, STAGE_SLEW_NS, load)
-        sta[cell] = sta_stage(path, cell, entry, STAGE_LOADS_PF, STAGE_SLEW_NS / scales[cell], folder / cell)
+        for slew in STAGE_SLEWS_NS:
+            for load in STAGE_LOADS_PF:
+                cases += cases_of(cell, entry, slew, load) + enable_cases(cell, entry, slew, load)
+        sta[cell] = sta_stage(path, cell, entry, [slew / scales[cell] for slew in STAGE_SLEWS_NS], STAGE_LOADS_PF,
+                              folder / cell)
     readings = simulate_cells(cases, library.cells, thresholds, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                               folder / "ngspice")
     return stage_figures(readings, cases, sta, scales)

@@ -459,6 +459,16 @@ def test_written_library_reads_back():
                      ("SLPB", "three_state_disable"), ("SLPB", "three_state_enable")]
     rise = pin.all("timing")[0].all("cell_rise")[0]
     assert liberty.numbers(rise.complex["index_1"][0][0], "written") == [0.01, 0.1, 1.0]
+    # Y's own capacitance with the driver off is 1 fC over 1.8 V, and every load index adds it, as STA does
+    own = 1e-3 / VDD
+    assert float(pin.attributes["capacitance"]) == pytest.approx(own)
+    fall = pin.all("timing")[0].all("fall_transition")[0]
+    for table in (rise, fall, pin.all("internal_power")[0].all("rise_power")[0]):
+        index = liberty.numbers(table.complex["index_2"][0][0], "written")
+        assert index == pytest.approx([own, 0.01 + own, 0.1 + own], rel=1e-6)
+    assert float(pin.attributes["max_capacitance"]) == pytest.approx(0.1 + own, rel=1e-6)
+    # the table's first entry is the one simulated with no capacitor
+    assert liberty.numbers(rise.complex["values"][0][0], "written")[0] == pytest.approx(0.1)
     assert [leakage.attributes.get("when") for leakage in group.all("leakage_power")] == [
         "!A&!SLP&SLPB", "!A&SLP&!SLPB", "A&!SLP&SLPB", "A&SLP&!SLPB"]
 

@@ -101,3 +101,16 @@ def test_command_sets_the_named_kit_cells_first(capsys):
 def test_kit_cell_that_the_kit_lacks_fails(capsys):
     assert datasheet.main(["--lib", str(LIB), "--kit", "sky130_fd_sc_hs__nokit_1", "--", CELL]) == 1
     assert "has no cell sky130_fd_sc_hs__nokit_1" in capsys.readouterr().err
+
+
+def test_load_holds_the_output_pins_own_capacitance(tmp_path):
+    # STA sums Y's stated capacitance into the net: four A inputs of 2.5 fF and Y's 2 fF make 12 fF
+    path = tmp_path / LIB.name
+    text = LIB.read_text()
+    start = text.index('pin ("Y")')
+    marker = 'direction : "output";'
+    at = text.index(marker, start) + len(marker)
+    path.write_text(text[:at] + "\n            capacitance : 0.002;" + text[at:])
+    library = liberty.read(path)
+    _, load = datasheet.point(library, library.one("cell", CELL), 0.0625, 4, path)
+    assert load == pytest.approx(0.012)

@@ -173,7 +173,7 @@ def test_outside_sign_off_it_refuses_to_run(tmp_path):
 
 # OpenSTA on the same stage
 
-DCALC = """stage A 0.0077
+DCALC = """stage A 0.13172 0.0077
 Library: hushqa_hs__tt_025C_1v80
 A v -> Y v
 Table value = 0.423789
@@ -195,25 +195,47 @@ Slew = 0.389023
 @pytest.mark.parametrize("fall_other, delay", [(0.4, 0.423789), (0.5, 0.5)])
 def test_dcalc_takes_the_greater_input_edge_in_either_order(fall_other, delay):
     found = tables.parse_dcalc(DCALC.format(fall_other=fall_other), "Y")
-    assert found["A", False, 0.0077] == (pytest.approx(delay), pytest.approx(0.365851))
-    assert found["A", True, 0.0077] == (pytest.approx(0.365434), pytest.approx(0.389023))
+    assert found["A", False, 0.13172, 0.0077] == (pytest.approx(delay), pytest.approx(0.365851))
+    assert found["A", True, 0.13172, 0.0077] == (pytest.approx(0.365434), pytest.approx(0.389023))
+
+
+ENABLE = """stage SLP 0.13172 0.0077
+SLP ^ -> Y 0Z
+Delay = 0.027461
+Slew = 0.000000
+SLP v -> Y Z1
+Delay = 0.254660
+Slew = 0.231526
+SLP v -> Y Z0
+Delay = 0.259284
+Slew = 0.234468
+"""
+
+
+def test_dcalc_reads_enabling_edges_and_leaves_out_disabling_ones():
+    found = tables.parse_dcalc(ENABLE, "Y")
+    assert found == {("SLP", True, 0.13172, 0.0077): (0.25466, 0.231526),
+                     ("SLP", False, 0.13172, 0.0077): (0.259284, 0.234468)}
+    with pytest.raises(TablesError, match="not known here"):
+        tables.parse_dcalc(ENABLE.replace("Y Z0", "Y X0"), "Y")
 
 
 def test_dcalc_garbled_or_astray_fails():
     with pytest.raises(TablesError, match="garbled"):
         tables.parse_dcalc(DCALC.format(fall_other="0.4ns"), "Y")
     with pytest.raises(TablesError, match="outside its stage"):
-        tables.parse_dcalc(DCALC.format(fall_other=0.4).replace("stage A 0.0077\n", ""), "Y")
+        tables.parse_dcalc(DCALC.format(fall_other=0.4).replace("stage A 0.13172 0.0077\n", ""), "Y")
     with pytest.raises(TablesError, match="outside its stage"):
         tables.parse_dcalc(DCALC.format(fall_other=0.4).replace("A v -> Y v", "B v -> Y v"), "Y")
 
 
 def test_stage_script_sets_the_load_on_the_output_port():
     entry = dict(XOR, sleep=["SLP", "SLPB"])
-    text = tables.sta_script("x.lib", CELL, entry, (0.0077,), 0.13172)
+    text = tables.sta_script("x.lib", CELL, entry, (0.13172,), (0.0077,))
     assert "set_input_transition 0.13172 [all_inputs]" in text
     assert "set_load 0.0077 [get_ports Y]" in text
-    assert text.count("report_dcalc") == 2
+    # A, B, SLP and SLPB
+    assert text.count("report_dcalc") == 4
     assert ".A(A), .B(B), .SLP(SLP), .SLPB(SLPB), .Y(Y)" in tables.stage_verilog(CELL, entry)
 
 
@@ -221,9 +243,44 @@ def test_stage_script_sets_the_load_on_the_output_port():
 def test_stage_sets_sta_against_the_slower_side_state(delays):
     cases = tables.cases_of(CELL, XOR, 0.13172, 0.0077)
     readings = readings_of(cases, delays, {0: 0.2, 1: 0.2}, {0: 0.0, 1: 0.0})
-    sta = {CELL: {(pin, rising, 0.0077): (0.33, 0.2) for pin in ("A", "B") for rising in (True, False)}}
+    sta = {CELL: {(pin, rising, 0.13172, 0.0077): (0.33, 0.2) for pin in ("A", "B") for rising in (True, False)}}
     found = tables.stage_figures(readings, cases, sta, {CELL: 1.0})
     # OpenSTA's 0.33 ns against the slower 0.30 ns is 10 % over; the slews agree
-    assert found["srxor2_1_a_rise_7.7ff_delay_miss_pct"] == pytest.approx(10.0)
-    assert found["srxor2_1_b_fall_7.7ff_slew_miss_pct"] == 0.0
-    assert found["worst_miss_pct"] == pytest.approx(10.0)
+    assert found["srxor2_1_a_rise_131.72ps_7.7ff_delay_miss_pct"] == pytest.approx(10.0)
+    assert found["srxor2_1_b_fall_131.72ps_7.7ff_slew_miss_pct"] == 0.0
+    assert found["worst_miss_pct"] == found["middle_worst_miss_pct"] == pytest.approx(10.0)
+
+
+def test_table_is_read_as_sta_reads_it_with_the_output_capacitance(tmp_path):
+    # Y states 9.27 fF, so a 9.27 fF capacitor puts 18.54 fF on the net, the table's second load point
+    path = tmp_path / "t.lib"
+    path.write_text(LIB.replace('direction : "output";', 'direction : "output";\n            capacitance : 0.00927;'))
+    lib = liberty.read(path)
+    delay, slew = tables.table_point(lib, lib.one("cell", CELL), path, (CELL, "A", True, 1.5, 0.00927))
+    assert (delay, slew) == (pytest.approx(0.5), pytest.approx(0.4))
+
+
+def test_enabling_edges_at_every_vector_with_y_pulled_to_the_other_rail():
+    found = tables.enable_cases(CELL, XOR, 0.13172, 0.0077)
+    assert [(dict(case.side)["A"], dict(case.side)["B"], case.rising) for case in found] == [
+        (0, 0, False), (0, 1, True), (1, 0, True), (1, 1, False)]
+    text = tables.deck(found[1:2], {CELL: XOR}, (0.5, 0.5, 0.2, 0.8), "h.spice", "n.spice")
+    name = found[1].name
+    # SLP falls and SLPB rises over 0.13172 / 0.6 ns from 10.15 ns; Y is pulled low, away from the high it enables to
+    assert f"vslp_{name} slp_{name} 0 pwl(0 {{0*vdd}} 0.1n {{0*vdd}} 0.15n {{1*vdd}} 10.15n {{1*vdd}} 10.3695n" in text
+    assert f"vslpb_{name} slpb_{name} 0 pwl(0 {{1*vdd}}" in text
+    assert f"vpull_{name} pull_{name} 0 pwl(0 0 1.15n 0 1.16n 1 9.95n 1 9.96n 0)" in text
+    assert f"(v(y_{name})-0*v(vpwr))" in text
+    assert f"trig v(slp_{name}) val=$&at_in fall=1" in text
+
+
+def test_an_enabling_edge_is_set_against_both_sleep_pins():
+    cases = tables.enable_cases(CELL, XOR, 0.13172, 0.0077)
+    readings = {"supply": 1.8}
+    for case in cases:
+        readings |= {f"d_{case.name}": 0.25e-9, f"t_{case.name}": 0.2e-9, f"q_{case.name}": 0.0}
+    sta = {CELL: {(pin, rising, 0.13172, 0.0077): (0.25 if pin == "SLP" else 0.30, 0.2)
+                  for pin in ("SLP", "SLPB") for rising in (True, False)}}
+    found = tables.stage_figures(readings, cases, sta, {CELL: 1.0})
+    assert found["srxor2_1_slp_rise_131.72ps_7.7ff_delay_miss_pct"] == 0.0
+    assert found["srxor2_1_slpb_rise_131.72ps_7.7ff_delay_miss_pct"] == pytest.approx(20.0)

@@ -53,11 +53,12 @@ class Writer:
         self.depth -= 1
         self.line("}")
 
-    def table(self, kind, template, index_1, index_2, values, time=1.0, load=1.0, value_unit=1.0):
+    def table(self, kind, template, index_1, index_2, values, time=1.0, load=1.0, value_unit=1.0, own=0.0):
+        """A table whose values are keyed by (slew, load); the load index is printed with own added."""
         self.open(kind, template)
         self.line(f"index_1 ({joined([slew / time for slew in index_1])});")
         if index_2 is not None:
-            self.line(f"index_2 ({joined([each / load for each in index_2])});")
+            self.line(f"index_2 ({joined([(each + own) / load for each in index_2])});")
             rows = [", ".join(number(values[slew, each] / value_unit) for each in index_2) for slew in index_1]
         else:
             rows = [", ".join(number(values[slew] / value_unit) for slew in index_1)]
@@ -85,6 +86,9 @@ NOTES = [
     "less leakage and less the charge that the supply puts on the load (load times supply times the output's",
     "rise). Sleep pins switch in legal pairs, so each pin holds half the energy of its pair's edge: the enabling",
     "edge on the output, the disabling edge on the pin itself.",
+    "The load index is the total capacitance of the output's net, as STA sums it: the capacitor that the entry",
+    "was simulated with, plus the output's own capacitance, which its pin states. A net with nothing on it but",
+    "the output is the first index point.",
     "Capacitance is charge over swing, with a three-state output's driver off. An input's capacitance is the",
     "mean over its rising and falling edges in the side state that gives the most. Leakage is the settled power",
     "of every source in each legal state, at gmin 1e-18.",
@@ -201,8 +205,10 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
     if model.three_state:
         out.attribute("three_state", f"({expression(model.three_state)})", quoted=True)
         out.attribute("capacitance", number(figures.capacitance[output] / load))
+    # OpenSTA counts the output pin's own capacitance on its net, so the load index does too.
+    own = figures.capacitance[output] if model.three_state else 0.0
     loads = [each for arc, table in figures.timing if arc.kind != "three_state_disable" for each in table.loads]
-    out.attribute("max_capacitance", number(max(loads) / load))
+    out.attribute("max_capacitance", number((max(loads) + own) / load))
     out.attribute("related_power_pin", power_pin, quoted=True)
     out.attribute("related_ground_pin", ground_pin, quoted=True)
 
@@ -218,7 +224,7 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
             if edge in tables:
                 table = tables[edge]
                 out.table(f"{'rise' if edge else 'fall'}_power", "energy", table.slews, table.loads, table.energy,
-                          time, load, energy)
+                          time, load, energy, own)
         out.close()
 
     # timing groups, one a related pin and kind
@@ -239,8 +245,8 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
                 out.table(f"{edge}_transition", "delay_by_slew", table.slews, None,
                           dict.fromkeys(table.slews, 0.0), time, load, time)
             else:
-                out.table(f"cell_{edge}", "delay", table.slews, table.loads, table.delay, time, load, time)
-                out.table(f"{edge}_transition", "delay", table.slews, table.loads, table.slew, time, load, time)
+                out.table(f"cell_{edge}", "delay", table.slews, table.loads, table.delay, time, load, time, own)
+                out.table(f"{edge}_transition", "delay", table.slews, table.loads, table.slew, time, load, time, own)
         out.close()
     out.close()
     out.close()

@@ -54,18 +54,21 @@ MODES = {(0, 1): "active", (1, 0): "deep_sleep", (0, 0): "retain1", (1, 1): "ret
 
 def point(library, cell, ramp_ns, fanout, path):
     """(slew in ns as the library measures it, load in pF) of a linear ramp of ramp_ns from 0 to 100 % driving
-    fanout copies of the cell's input A."""
+    fanout copies of the cell's input A. The load is the net's, as STA sums it, so it holds the capacitance that
+    the output pin states too (a three-state output's)."""
     attributes = library.attributes
     try:
         lower = float(attributes["slew_lower_threshold_pct_rise"])
         upper = float(attributes["slew_upper_threshold_pct_rise"])
         derate = float(attributes.get("slew_derate_from_library", 1))
         capacitance = float(cell.one("pin", "A").attributes["capacitance"])
+        own = sum(float(pin.attributes.get("capacitance", 0)) for pin in cell.all("pin")
+                  if pin.attributes.get("direction", "").strip('"') == "output")
     except (KeyError, AttributeError, ValueError) as error:
         raise LibertyError(f"{path}: no slew thresholds or no capacitance of {cell.name} pin A ({error})") from None
     unit = library.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
     to_pf = float(unit[0]) * {"pf": 1.0, "ff": 1e-3}[unit[1].lower()]
-    return ramp_ns * (upper - lower) / 100 / derate, fanout * capacitance * to_pf
+    return ramp_ns * (upper - lower) / 100 / derate, (fanout * capacitance + own) * to_pf
 
 
 def _mode(when, path):
@@ -151,7 +154,7 @@ def main(argv=None):
         print(f"datasheet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(f"{arguments.corner}, input ramp {arguments.ramp * 1000:g} ps from 0 to 100 %, load {arguments.fanout} "
-          f"of the cell's own input A")
+          f"of the cell's own input A and the output's own capacitance")
     for name, path, slew, load, found in rows:
         print(f"{name} ({path}): slew {slew * 1000:.4g} ps, load {load * 1000:.4g} fF")
         for key, value in found.items():

@@ -11,8 +11,8 @@ module hushqa_hs__srinv_1 (A, SLP, SLPB, Y);
 
   // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
   specify
-    (A => Y) = (0.2497, 0.2365);  // 0.1317 ns slew, 0.01854 pF load
-    (SLP => Y) = (0.2863, 0.2827, 0, 0.2863, 0.005143, 0.2827);  // enable at 0.2881 ns slew, 0.01854 pF load, disable at 0.1317 ns slew, negative entries as 0
-    (SLPB => Y) = (0.2863, 0.2827, 0, 0.2863, 0.005143, 0.2827);  // enable at 0.2881 ns slew, 0.01854 pF load, disable at 0.1317 ns slew, negative entries as 0
+    (A => Y) = (0.2497, 0.2365);  // 0.1317 ns slew, 0.02153 pF load
+    (SLP => Y) = (0.2863, 0.2827, 0, 0.2863, 0.005143, 0.2827);  // enable at 0.2881 ns slew, 0.02153 pF load, disable at 0.1317 ns slew, negative entries as 0
+    (SLPB => Y) = (0.2863, 0.2827, 0, 0.2863, 0.005143, 0.2827);  // enable at 0.2881 ns slew, 0.02153 pF load, disable at 0.1317 ns slew, negative entries as 0
   endspecify
 endmodule

@@ -18,9 +18,9 @@ module hushqa_hs__srxor2_1 (A, B, SLP, SLPB, Y);
 
   // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
   specify
-    (A => Y) = (0.7544, 0.8329);  // 0.1317 ns slew, 0.04614 pF load
-    (B => Y) = (0.7518, 0.8162);  // 0.1317 ns slew, 0.04614 pF load
-    (SLP => Y) = (0.8389, 0.5006, 0.02746, 0.8389, 0.0646, 0.5006);  // enable at 0.4445 ns slew, 0.04614 pF load, disable at 0.1317 ns slew
-    (SLPB => Y) = (0.8389, 0.5006, 0.02746, 0.8389, 0.0646, 0.5006);  // enable at 0.4445 ns slew, 0.04614 pF load, disable at 0.1317 ns slew
+    (A => Y) = (0.7544, 0.8329);  // 0.1317 ns slew, 0.05487 pF load
+    (B => Y) = (0.7518, 0.8162);  // 0.1317 ns slew, 0.05487 pF load
+    (SLP => Y) = (0.8389, 0.5006, 0.02746, 0.8389, 0.0646, 0.5006);  // enable at 0.4445 ns slew, 0.05487 pF load, disable at 0.1317 ns slew
+    (SLPB => Y) = (0.8389, 0.5006, 0.02746, 0.8389, 0.0646, 0.5006);  // enable at 0.4445 ns slew, 0.05487 pF load, disable at 0.1317 ns slew
   endspecify
 endmodule

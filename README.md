@@ -50,8 +50,11 @@ index range of the kit's inv_1, and a middle point joins the index wherever line
 over 3 %. Where a curve steps rather than bends, `hushqa char` prints a note instead. slpinv_1's loads stop at
 `max_load_pf` of the manifest, beyond which its output does not cross its thresholds within its step.
 
-Y is a three-state output that floats in deep sleep. The header of each library says how its energies, disable
-delays, capacitances and leakage are defined. `hushqa char` prints its transient count and wall time, and a
+Y is a three-state output that floats in deep sleep, and its pin states its capacitance with the driver off.
+OpenSTA adds that capacitance to the net that Y drives, so the load index of every table is the whole net's
+capacitance, Y's own included, as in the kit's three-state cells: an entry simulated with a capacitor C stands at
+C plus Y's capacitance, and the first index point is Y alone. The header of each library says how its energies,
+disable delays, capacitances and leakage are defined. `hushqa char` prints its transient count and wall time, and a
 failed measurement leaves no library behind.
 
 ## Layout
