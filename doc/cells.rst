@@ -42,11 +42,11 @@ Figures at tt_025C_1v80
 Every timing figure is taken at one point for each cell: an input ramp of 62.5 ps from 0 to 100 % of the
 supply (the benches' ramp, 50 ps from 10 % to 90 %), which each library measures between its own slew
 thresholds, and a load of four of the cell's own A inputs, at the capacitance that its Liberty gives for A, on a
-net that also carries the capacitance that the Liberty gives for Y, as STA counts it.
-Delays run from 50 % to 50 % of the supply. Slews run from 20 % to 80 %, except for slpinv_1, whose library
-(hushqa_hs_rs) measures them from 30 % to 60 % because Y never reaches 20 % or 80 %. Leakage is the mean over
-the values of A (inv_1 has no modes, so its figure is the mean of its two states). The run column names the
-command below that made each figure.
+net that also carries the capacitance that the Liberty gives for Y, as STA counts it, for the Liberty rows
+(run L); the bench rows (run B) drive four real inputs. Delays run from 50 % to 50 % of the supply. Slews run
+from 20 % to 80 %, except for slpinv_1, whose library (hushqa_hs_rs) measures them from 30 % to 60 % because Y
+never reaches 20 % or 80 %. Leakage is the mean over the values of A (inv_1 has no modes, so its figure is the
+mean of its two states). The run column names the command below that made each figure.
 
 ==========================  ========  =======  =====  ===
 figure                      slpinv_1  srinv_1  inv_1  run
@@ -106,6 +106,9 @@ output towards the other rail with a current pulse that moves a floating Y by 30
 sized on the two deep-sleep outputs in the same run (6.07 fC down and 5.51 fC up at tt, 5.49 fC and 4.93 fC at
 ss). In deep sleep Y keeps the shift, which shows that it floats, and in both retention modes the cell drives
 it back to the rail within 20 ns.
+
+The library is characterised, and its levels are stated, at tt_025C_1v80 and ss_100C_1v60 only. At a slow corner
+at -40 C and 1.6 V, slpinv_1 fails its stated swing 10 ns after an edge.
 
 The swing of slpinv_1 is a reading 10 ns after the edge, not a settled level. Its levels keep moving towards
 the rails for microseconds (Swing study of slpinv_1, section Creep).

@@ -58,8 +58,28 @@ def test_delays_are_the_middle_entries():
 def test_first_line_names_the_command_and_the_point_is_stated():
     text = generate(SRINV_LIB)
     assert text.splitlines()[0] == f"// Written by hushqa verilog from {SRINV_LIB}, do not edit."
-    assert "(A => Y) = (0.101, 0.092);  // 0.1 ns slew, 0.01 pF load" in text
-    assert "// enable at 0.1 ns slew, 0.01 pF load, disable at 0.1 ns slew, 0.01 pF load" in text
+    assert "  // every table of tt_025C_1v80 at 0.1 ns input slew and 0.01 pF on Y's net,\n" in text
+    assert "    (A => Y) = (0.101, 0.092);\n" in text
+
+
+def test_every_delay_is_read_at_the_cells_one_point(tmp_path):
+    """The enabling rise gets an index of its own, whose middle entry lies at 0.05 pF; it is read at A's point,
+    0.1 ns and 0.01 pF, all the same."""
+    path = damaged(tmp_path, SRINV_LIB, 'cell_rise ("delay_3x3") {\n                    values ("0.040, 0.080, 0.420", '
+                   '"0.050, 0.121, 0.470", "0.120, 0.220, 0.620");',
+                   'cell_rise ("delay_3x3") {\n                    index_2 ("0.0, 0.01, 0.05, 0.1");\n'
+                   '                    values ("0.040, 0.080, 0.300, 0.420", "0.050, 0.121, 0.300, 0.470", '
+                   '"0.120, 0.220, 0.300, 0.620");')
+    assert specify(generate(path))[("SLP", "Y")][0] == 0.121
+
+
+def test_delay_between_grid_points_is_interpolated(tmp_path):
+    """The enabling rise is indexed at 0, 5 fF and 0.1 pF, so A's 0.01 pF lies between its points: 0.121 ns plus
+    5/95 of the way to 0.470 ns is 0.1394 ns."""
+    path = damaged(tmp_path, SRINV_LIB, 'cell_rise ("delay_3x3") {\n                    values ("0.040, 0.080, 0.420", ',
+                   'cell_rise ("delay_3x3") {\n                    index_2 ("0.0, 0.005, 0.1");\n'
+                   '                    values ("0.040, 0.080, 0.420", ')
+    assert specify(generate(path))[("SLP", "Y")][0] == 0.1394
 
 
 def test_models_keep_the_modes_of_the_manifest():

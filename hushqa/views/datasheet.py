@@ -25,7 +25,11 @@ def _bracket(axis, value, what, path):
 
 
 def at(table, slew, load, path):
-    """The table's value at slew (its index unit) and load, bilinear between grid points."""
+    """The table's value at slew (its index unit) and load, bilinear between grid points. A table over the slew
+    alone is read at the slew."""
+    if len(table.variables) == 1 and table.variables[0] in SLEW:
+        low, high, share = _bracket(table.axes[0], slew, "slew", path)
+        return table.values[low] * (1 - share) + table.values[high] * share
     if [variable in SLEW for variable in table.variables] != [True, False] or table.variables[1] not in LOAD:
         raise LibertyError(f"{path}: a table over {', '.join(table.variables)} is not one of slew and load")
     first, second = table.axes

@@ -5,6 +5,7 @@ import pathlib
 
 from hushqa import function, liberty
 from hushqa.liberty import LibertyError
+from hushqa.views import datasheet
 
 # (SLP, SLPB) of each mode of the manifest
 MODES = {"active": (0, 1), "deep_sleep": (1, 0), "retain1": (0, 0), "retain0": (1, 1)}
@@ -108,37 +109,43 @@ def _related(timing):
 CAPACITANCE_UNITS = {"pf": "pF", "ff": "fF"}
 
 
-def _point(table, library, path):
-    """Words for the middle entry of a table: its slew and load."""
-    value, point = table.middle()
+def _point(timings, library, path, cell, output, source):
+    """The one point of a cell, (slew, load) in the library's units: the middle entry of its first input's
+    cell_rise table."""
+    groups = timings[0].all("cell_rise")
+    if not groups:
+        raise LibertyError(f"{path}: line {timings[0].line}: {cell} arc {source} to {output} has no cell_rise table")
+    _, point = liberty.table(groups[0], library, path).middle()
+    slews = [level for variable, level in point.items() if variable in SLEW_VARIABLES]
+    loads = [level for variable, level in point.items() if variable in LOAD_VARIABLES]
+    if len(slews) != 1 or len(loads) != 1:
+        raise LibertyError(f"{path}: line {groups[0].line}: {cell} arc {source} to {output} has a cell_rise table "
+                           f"over {', '.join(point)}, not one of slew and load")
+    return slews[0], loads[0]
+
+
+def _words(library, path, slew, load):
     scale = liberty.time_scale(library, path)
     unit = library.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
     if len(unit) != 2 or unit[1].lower() not in CAPACITANCE_UNITS:
         raise LibertyError(f"{path}: line {library.line}: capacitive_load_unit {unit} is not one this reader knows")
-    words = []
-    for variable, level in point.items():
-        if variable in SLEW_VARIABLES:
-            words.append(f"{level * scale:.4g} ns slew")
-        elif variable in LOAD_VARIABLES:
-            words.append(f"{level * float(unit[0]):.4g} {CAPACITANCE_UNITS[unit[1].lower()]} load")
-        else:
-            words.append(f"{variable} {level:.4g}")
-    return value, ", ".join(words)
+    return f"{slew * scale:.4g} ns input slew and {load * float(unit[0]):.4g} {CAPACITANCE_UNITS[unit[1].lower()]}"
 
 
-def _middle(timings, kind, library, path, cell, pin, related):
-    """The greatest middle entry of the kind of table over the timing groups (the slowest side state)."""
+def _at(timings, kind, library, path, cell, pin, related, point):
+    """The greatest value of the kind of table over the timing groups (the slowest side state) at the point."""
     found = []
     for timing in timings:
         groups = timing.all(kind)
         if not groups:
             raise LibertyError(f"{path}: line {timing.line}: {cell} arc {related} to {pin} has no {kind} table")
-        found.append(_point(liberty.table(groups[0], library, path), library, path))
-    return max(found, key=lambda pair: pair[0])
+        found.append(datasheet.at(liberty.table(groups[0], library, path), *point, path))
+    return max(found)
 
 
 def delays(entry, library, cell, path):
-    """[(related pin, output, [delays in ns], comment)] for every arc of the cell."""
+    """([(related pin, output, [delays in ns])] for every arc of the cell, the words for the one point that every
+    delay is read at)."""
     name = entry["name"]
     paths = []
     for output in entry["outputs"]:
@@ -154,14 +161,16 @@ def delays(entry, library, cell, path):
             if unknown:
                 raise ModelError(f"{path}: line {timing.line}: {name} arc from {' '.join(unknown)} to {output}, "
                                  f"which is no input of the manifest")
+        point = None
         for source in entry["inputs"]:
             logic = [timing for timing in timings if source in _related(timing)
                      and timing.attributes.get("timing_type", "combinational").strip('"') == "combinational"]
             if not logic:
                 raise LibertyError(f"{path}: {name} has no arc from {source} to {output}")
-            rise, point = _middle(logic, "cell_rise", library, path, name, output, source)
-            fall, _ = _middle(logic, "cell_fall", library, path, name, output, source)
-            paths.append((source, output, [rise, fall], point))
+            point = point or _point(logic, library, path, name, output, source)
+            rise = _at(logic, "cell_rise", library, path, name, output, source, point)
+            fall = _at(logic, "cell_fall", library, path, name, output, source, point)
+            paths.append((source, output, [rise, fall]))
         if "deep_sleep" not in entry["modes"]:
             continue
         for source in entry["sleep"]:
@@ -172,18 +181,16 @@ def delays(entry, library, cell, path):
                 if not chosen:
                     raise LibertyError(f"{path}: {name} has no {kind} arc from {source} to {output}")
                 kinds[kind] = chosen
-            enable_rise, enabling = _middle(kinds["three_state_enable"], "cell_rise", library, path, name, output,
-                                            source)
-            enable_fall, _ = _middle(kinds["three_state_enable"], "cell_fall", library, path, name, output, source)
+            enable = kinds["three_state_enable"]
+            enable_rise = _at(enable, "cell_rise", library, path, name, output, source, point)
+            enable_fall = _at(enable, "cell_fall", library, path, name, output, source, point)
             # In a disable arc, cell_rise is the delay from low to Z and cell_fall from high to Z.
-            low_to_z, disabling = _middle(kinds["three_state_disable"], "cell_rise", library, path, name, output,
-                                          source)
-            high_to_z, _ = _middle(kinds["three_state_disable"], "cell_fall", library, path, name, output, source)
-            point = f"enable at {enabling}, disable at {disabling}"
+            disable = kinds["three_state_disable"]
+            low_to_z = _at(disable, "cell_rise", library, path, name, output, source, point)
+            high_to_z = _at(disable, "cell_fall", library, path, name, output, source, point)
             # Verilog's six path delays: 0->1, 1->0, 0->z, z->1, 1->z, z->0
-            paths.append((source, output, [enable_rise, enable_fall, low_to_z, enable_rise, high_to_z, enable_fall],
-                          point))
-    return paths
+            paths.append((source, output, [enable_rise, enable_fall, low_to_z, enable_rise, high_to_z, enable_fall]))
+    return paths, _words(library, path, *point)
 
 
 def expression(tree):
@@ -223,7 +230,7 @@ def model(entry, library, cell, path, corner, command):
         raise ModelError(f"{name}: one function for {len(entry['outputs'])} outputs")
     _check_pins(entry, cell, path)
     _check_function(entry, cell, path)
-    arcs = delays(entry, library, cell, path)
+    arcs, point = delays(entry, library, cell, path)
 
     output = entry["outputs"][0]
     logic = expression(function.parse(entry["function"]))
@@ -267,14 +274,14 @@ def model(entry, library, cell, path, corner, command):
         lines += ["", f"  assign {output} = {logic};"]
     lines += [
         "",
-        f"  // middle entry of each table at {corner}, the slowest side state where there are several",
+        f"  // every table of {corner} at {point} on {output}'s net,",
+        "  // the slowest side state where there are several",
         "  specify",
     ]
-    for source, target, values, point in arcs:
+    for source, target, values in arcs:
         # Verilog takes no negative path delay, so a negative entry (a disable that is over before the input's
         # 50 % point) is written as 0.
-        if min(values) < 0:
-            point += ", negative entries as 0"
-        lines.append(f"    ({source} => {target}) = ({', '.join(map(_number, values))});  // {point}")
+        note = "  // negative entries as 0" if min(values) < 0 else ""
+        lines.append(f"    ({source} => {target}) = ({', '.join(map(_number, values))});{note}")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)

@@ -6,10 +6,11 @@ module hushqa_hs__slpinv_1 (A, SLP, SLPB, Y);
 
   assign Y = (SLP && !SLPB) ? 1'bz : !A;
 
-  // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
+  // every table of tt_025C_1v80 at 0.2881 ns input slew and 0.01102 pF on Y's net,
+  // the slowest side state where there are several
   specify
-    (A => Y) = (0.3565, 0.192);  // 0.2881 ns slew, 0.01102 pF load
-    (SLP => Y) = (0.4101, 0.7976, 0, 0.4101, 0, 0.7976);  // enable at 0.1317 ns slew, 0.01102 pF load, disable at 0.1317 ns slew, negative entries as 0
-    (SLPB => Y) = (0.4101, 0.7976, 0, 0.4101, 0, 0.7976);  // enable at 0.1317 ns slew, 0.01102 pF load, disable at 0.1317 ns slew, negative entries as 0
+    (A => Y) = (0.3565, 0.4662);
+    (SLP => Y) = (0.6116, 0.6466, 0, 0.6116, 0, 0.6466);  // negative entries as 0
+    (SLPB => Y) = (0.6116, 0.6466, 0, 0.6116, 0, 0.6466);  // negative entries as 0
   endspecify
 endmodule

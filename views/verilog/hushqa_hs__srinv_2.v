@@ -9,10 +9,11 @@ module hushqa_hs__srinv_2 (A, SLP, SLPB, Y);
   assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? !A :
              !SLP ? ((!A) ? 1'b1 : 1'bx) : ((!A) ? 1'bx : 1'b0);
 
-  // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
+  // every table of tt_025C_1v80 at 0.1317 ns input slew and 0.02339 pF on Y's net,
+  // the slowest side state where there are several
   specify
-    (A => Y) = (0.1582, 0.1553);  // 0.1317 ns slew, 0.02339 pF load
-    (SLP => Y) = (0.1916, 0.1951, 0, 0.1916, 0.009045, 0.1951);  // enable at 0.2881 ns slew, 0.02339 pF load, disable at 0.1317 ns slew, negative entries as 0
-    (SLPB => Y) = (0.1916, 0.1951, 0, 0.1916, 0.009045, 0.1951);  // enable at 0.2881 ns slew, 0.02339 pF load, disable at 0.1317 ns slew, negative entries as 0
+    (A => Y) = (0.1582, 0.1553);
+    (SLP => Y) = (0.1629, 0.1542, 0, 0.1629, 0.009045, 0.1542);  // negative entries as 0
+    (SLPB => Y) = (0.1629, 0.1542, 0, 0.1629, 0.009045, 0.1542);  // negative entries as 0
   endspecify
 endmodule

@@ -16,11 +16,12 @@ module hushqa_hs__srxnor2_1 (A, B, SLP, SLPB, Y);
   assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? !(A ^ B) :
              !SLP ? ((held === 1'b1) ? 1'b1 : 1'bx) : ((held === 1'b0) ? 1'b0 : 1'bx);
 
-  // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
+  // every table of tt_025C_1v80 at 0.1317 ns input slew and 0.02787 pF on Y's net,
+  // the slowest side state where there are several
   specify
-    (A => Y) = (0.4043, 0.8734);  // 0.1317 ns slew, 0.02787 pF load
-    (B => Y) = (0.7457, 0.8084);  // 0.1317 ns slew, 0.05547 pF load
-    (SLP => Y) = (0.3972, 0.8105, 0.03004, 0.3972, 0.07528, 0.8105);  // enable at 0.1317 ns slew, 0.02787 pF load, disable at 0.08537 ns slew
-    (SLPB => Y) = (0.3972, 0.8105, 0.03004, 0.3972, 0.07528, 0.8105);  // enable at 0.1317 ns slew, 0.02787 pF load, disable at 0.08537 ns slew
+    (A => Y) = (0.4043, 0.4456);
+    (B => Y) = (0.377, 0.4297);
+    (SLP => Y) = (0.3972, 0.4287, 0.02296, 0.3972, 0.07528, 0.4287);
+    (SLPB => Y) = (0.3972, 0.4287, 0.02296, 0.3972, 0.07528, 0.4287);
   endspecify
 endmodule

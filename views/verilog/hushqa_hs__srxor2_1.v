@@ -16,11 +16,12 @@ module hushqa_hs__srxor2_1 (A, B, SLP, SLPB, Y);
   assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? A ^ B :
              !SLP ? ((held === 1'b1) ? 1'b1 : 1'bx) : ((held === 1'b0) ? 1'b0 : 1'bx);
 
-  // middle entry of each table at tt_025C_1v80, the slowest side state where there are several
+  // every table of tt_025C_1v80 at 0.1317 ns input slew and 0.05487 pF on Y's net,
+  // the slowest side state where there are several
   specify
-    (A => Y) = (0.7544, 0.8329);  // 0.1317 ns slew, 0.05487 pF load
-    (B => Y) = (0.7518, 0.8162);  // 0.1317 ns slew, 0.05487 pF load
-    (SLP => Y) = (0.8389, 0.5006, 0.02746, 0.8389, 0.0646, 0.5006);  // enable at 0.4445 ns slew, 0.05487 pF load, disable at 0.1317 ns slew
-    (SLPB => Y) = (0.8389, 0.5006, 0.02746, 0.8389, 0.0646, 0.5006);  // enable at 0.4445 ns slew, 0.05487 pF load, disable at 0.1317 ns slew
+    (A => Y) = (0.7544, 0.8329);
+    (B => Y) = (0.7518, 0.8162);
+    (SLP => Y) = (0.7702, 0.7946, 0.02746, 0.7702, 0.0646, 0.7946);
+    (SLPB => Y) = (0.7702, 0.7946, 0.02746, 0.7702, 0.0646, 0.7946);
   endspecify
 endmodule

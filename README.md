@@ -34,6 +34,8 @@ Each cell is characterised after extraction, with RC parasitics, at the two corn
 (tt_025C_1v80 and ss_100C_1v60). The libraries follow the kit's hs Liberty in units and thresholds, with delays
 from 50 % to 50 % of the supply and slews from 20 % to 80 %. slpinv_1 never reaches 20 % or 80 %, so it has a
 library of its own, `hushqa_hs_rs`, with slews from 30 % to 60 %. The manifest gives each cell its library.
+The library is characterised, and its levels are stated, at tt_025C_1v80 and ss_100C_1v60 only. At a slow corner
+at -40 C and 1.6 V, slpinv_1 fails its stated swing 10 ns after an edge.
 
 | library | cells | slews between |
 |---|---|---|
@@ -93,7 +95,7 @@ it. `.ci/run` also installs `make` and `rsync` from Debian's packages and starts
 | `extract` | `signoff extract signoff/hushqa.toml`, the netlists that the benches simulate | `build/extracted/CELL.spice` |
 | `kitref` | extracts the kit's inv_1, inv_2, xor2_1 and xnor2_1 from the platform GDS with Magic, as references for the benches (the kit ships no netlist of its hs cells) | `build/kitref/CELL.spice` |
 | `lib` | `hushqa char`: characterises every cell at every corner of the locked limits from the extracted netlists, all libraries or none | `build/lib/LIBRARY__CORNER.lib` |
-| `verilog` | writes each cell's Verilog model, with its function and modes from the manifest and its `specify` delays from the middle entry of each table of the tt_025C_1v80 Liberty in `build/lib/` | `build/verilog/CELL.v` |
+| `verilog` | writes each cell's Verilog model, with its function and modes from the manifest and its `specify` delays from every table of the tt_025C_1v80 Liberty in `build/lib/`, all read at one slew and load for each cell (the middle entry of its first input's cell_rise table), which the model names | `build/verilog/CELL.v` |
 | `block` | checks the netlist of the routed block and simulates it over all 256 words with Icarus Verilog, places and routes it with OpenROAD (at most `BLOCK_THREADS`, default 4), streams its GDS with KLayout, lists its masters and times it with OpenSTA at both corners (Routed block, in `doc/`) | `build/block/` (`placed.odb`, `placed.def`, `block.odb`, `block.def`, `block.gds`, `block.spef`, the logs and the timing reports) |
 | `views` | copies the built LEF, Liberty and Verilog models over the committed copies, after a change to a layout or a model | `views/lef/`, `views/lib/`, `views/verilog/` |
 | `qa` | `hushqa check` on hushqa_hs: the kit's rules (grid, sites, views, access, edges, rails, pairs) on every cell and pair with the kit's tap, fill and inv_1, and taps on the routed block; any finding fails (Kit rules, in `doc/`) | `build/hushqa/hushqa_hs/` (a report and a KLayout marker database a cell, `pairs.txt`, `block.txt`, `summary.txt`) |
