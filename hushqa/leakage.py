@@ -4,14 +4,13 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
 from dataclasses import dataclass
 
 from hushqa import manifest as manifest_mod
-from hushqa import function
+from hushqa import function, spicerun
 from hushqa.char.session import OP_ITERATIONS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -168,40 +167,9 @@ def reading_names(cases):
 
 # readings and figures
 
-READING = re.compile(r"^reading\b(.*)$")
-# When gmin and source stepping both fail, ngspice takes the end of a short transient as the operating point and
-# goes on, which is exactly the unsettled state that the session avoids.
-ABORTS = ("simulation(s) aborted", "Timestep too small", "singular matrix", "source stepping failed",
-          "Transient op", "Error", "ERROR")
-
-
 def parse(text, names):
     """Every name once, as a finite number, from the session's log; anything else raises."""
-    for marker in ABORTS:
-        if marker in text:
-            raise LeakageError(f"ngspice reports {marker!r}")
-    values = {}
-    for line in text.splitlines():
-        match = READING.match(line.strip())
-        if not match:
-            continue
-        fields = match.group(1).split()
-        if len(fields) != 2:
-            raise LeakageError(f"garbled reading line: {line.strip()!r}")
-        name, raw = fields
-        try:
-            value = float(raw)
-        except ValueError:
-            raise LeakageError(f"garbled value of {name}: {raw!r}") from None
-        if not math.isfinite(value):
-            raise LeakageError(f"{name} is not finite: {raw}")
-        if name in values:
-            raise LeakageError(f"{name} is read twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise LeakageError(f"missing readings: {', '.join(missing)}")
-    return values
+    return spicerun.parse(text, names, LeakageError)
 
 
 def gmin_share_pa(low, high):
@@ -280,9 +248,7 @@ def read(path, what):
 
 def run(root, environ):
     """Runs the committed deck with sign-off's header and netlist; returns the readings and the figures."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
-    if missing:
-        raise LeakageError(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+    spicerun.command_bench(environ, LeakageError, ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     library = manifest_mod.load(root / MANIFEST)
     committed = read(root / DECK, "deck")
     if committed != deck(library):

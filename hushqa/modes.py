@@ -3,7 +3,6 @@ inside each sleep and retention mode."""
 
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
@@ -13,7 +12,7 @@ import sys
 import time
 from dataclasses import dataclass
 
-from hushqa import function, liberty
+from hushqa import function, liberty, spicerun
 from hushqa import manifest as manifest_mod
 from hushqa.char.session import LEAKAGE_GMIN, OP_ITERATIONS
 from hushqa.liberty import LibertyError
@@ -170,59 +169,12 @@ def op_names(cell, entry):
     return ["supply_op"] + [f"op_{state.name}" for state in statics(cell, entry)]
 
 
-READING = re.compile(r"^reading\s+(\S+)\s+(\S+)\s*$")
-FAILURES = ("simulation(s) aborted", "Timestep too small", "singular matrix", "Transient op", "Error", "ERROR",
-            "failed")
-
-
-def parse(text, names):
-    """Every reading once, as a finite number; anything else raises."""
-    for marker in FAILURES:
-        if marker in text:
-            raise ModesError(f"ngspice reports {marker!r}")
-    values = {}
-    for line in text.splitlines():
-        if not line.strip().startswith("reading"):
-            continue
-        match = READING.match(line.strip())
-        if not match:
-            raise ModesError(f"garbled reading line: {line.strip()!r}")
-        name, raw = match.groups()
-        try:
-            value = float(raw)
-        except ValueError:
-            raise ModesError(f"garbled value of {name}: {raw!r}") from None
-        if not math.isfinite(value):
-            raise ModesError(f"{name} is not finite: {raw}")
-        if name in values:
-            raise ModesError(f"{name} is read twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModesError(f"missing readings: {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
-    return values
-
-
-def ngspice(text, names, folder, deck_name):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / f"{deck_name}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ModesError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
-    (folder / f"{deck_name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ModesError(f"ngspice exit code {done.returncode}, see {folder / f'{deck_name}.log'}")
-    return parse(log, names)
-
-
 def spice(cell, entry, load_pf, header, netlist, folder):
     """The readings of the transient and of the settled states."""
-    readings = ngspice(op_deck(cell, entry, load_pf, header, netlist), op_names(cell, entry), folder, "settled")
-    return readings | ngspice(deck(cell, entry, load_pf, header, netlist), reading_names(cell, entry), folder,
-                              "modes")
+    readings = spicerun.batch(op_deck(cell, entry, load_pf, header, netlist), op_names(cell, entry), folder,
+                              "settled", ModesError)
+    return readings | spicerun.batch(deck(cell, entry, load_pf, header, netlist), reading_names(cell, entry), folder,
+                                     "modes", ModesError)
 
 
 # the view
@@ -330,10 +282,7 @@ def input_capacitance(root, library, cell, entry, corner):
 
 
 def run(root, environ, cells=None):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-               if not environ.get(name)]
-    if missing:
-        raise ModesError(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+    spicerun.command_bench(environ, ModesError)
     library = manifest_mod.load(root / MANIFEST)
     names = cells or [name for name, entry in library.cells.items()
                       if any(mode.startswith("retain") for mode in entry["modes"])]

@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
@@ -12,7 +11,7 @@ import sys
 import time
 from dataclasses import dataclass
 
-from hushqa import function, liberty
+from hushqa import function, liberty, spicerun
 from hushqa import manifest as manifest_mod
 from hushqa.liberty import LibertyError
 from hushqa.views import datasheet
@@ -193,55 +192,8 @@ def deck(cases, entries, thresholds, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-READING = re.compile(r"^reading\s+(\S+)\s+(\S+)\s*$")
-FAILURES = ("simulation(s) aborted", "Timestep too small", "singular matrix", "Error", "ERROR", "failed")
-
-
-def parse(text, names):
-    """Every reading once, as a finite number; anything else raises."""
-    for marker in FAILURES:
-        if marker in text:
-            raise TablesError(f"ngspice reports {marker!r}")
-    values = {}
-    for line in text.splitlines():
-        if not line.strip().startswith("reading"):
-            continue
-        match = READING.match(line.strip())
-        if not match:
-            raise TablesError(f"garbled reading line: {line.strip()!r}")
-        name, raw = match.groups()
-        try:
-            value = float(raw)
-        except ValueError:
-            raise TablesError(f"garbled value of {name}: {raw!r}") from None
-        if not math.isfinite(value):
-            raise TablesError(f"{name} is not finite: {raw}")
-        if name in values:
-            raise TablesError(f"{name} is read twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise TablesError(f"missing readings: {', '.join(missing)}")
-    return values
-
-
 def reading_names(cases):
     return [f"{kind}_{case.name}" for case in cases for kind in ("d", "t", "q")] + ["supply"]
-
-
-def simulate(text, names, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "tables.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise TablesError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
-    (folder / "tables.log").write_text(log)
-    if done.returncode != 0:
-        raise TablesError(f"ngspice exit code {done.returncode}, see {folder / 'tables.log'}")
-    return parse(log, names)
 
 
 def simulate_cells(cases, entries, thresholds, header, netlist, folder):
@@ -252,8 +204,9 @@ def simulate_cells(cases, entries, thresholds, header, netlist, folder):
         groups.setdefault((case.cell, case.slew_ns), []).append(case)
     workers = max(1, min(len(groups), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        running = [pool.submit(simulate, deck(own, entries, thresholds[cell], header, netlist), reading_names(own),
-                               folder / f"{cell}_{slew * 1e3:g}ps") for (cell, slew), own in groups.items()]
+        running = [pool.submit(spicerun.batch, deck(own, entries, thresholds[cell], header, netlist),
+                               reading_names(own), folder / f"{cell}_{slew * 1e3:g}ps", "tables", TablesError)
+                   for (cell, slew), own in groups.items()]
         readings = {}
         for done in running:
             readings |= done.result()
@@ -375,10 +328,7 @@ def side_cases(library):
 
 
 def run_sides(root, environ):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-               if not environ.get(name)]
-    if missing:
-        raise TablesError(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+    spicerun.command_bench(environ, TablesError)
     library = manifest_mod.load(root / MANIFEST)
     names = {library.liberty(cell) for cell in SIDE_CELLS}
     if len(names) != 1:
@@ -518,10 +468,7 @@ STAGE_LOADS_PF = (0.0077, 0.01854)
 
 
 def run_sta(root, environ):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-               if not environ.get(name)]
-    if missing:
-        raise TablesError(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+    spicerun.command_bench(environ, TablesError)
     library = manifest_mod.load(root / MANIFEST)
     folder = pathlib.Path(environ["SIGNOFF_DIR"]) / "sta"
     cases, thresholds, sta, scales = [], {}, {}, {}

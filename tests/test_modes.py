@@ -92,17 +92,6 @@ def test_misses_counted_by_hand():
     assert unknown == count - 5 - 1
 
 
-def test_garbled_or_missing_readings_fail():
-    with pytest.raises(ModesError, match="missing readings: p0_x"):
-        modes.parse("reading supply 1.8\n", ["p0_x", "supply"])
-    with pytest.raises(ModesError, match="garbled value"):
-        modes.parse("reading p0_x 1.2V\n", ["p0_x"])
-    with pytest.raises(ModesError, match="not finite"):
-        modes.parse("reading p0_x inf\n", ["p0_x"])
-    with pytest.raises(ModesError, match="Transient op"):
-        modes.parse("Transient op\nreading p0_x 1\n", ["p0_x"])
-
-
 def view_of(tmp_path, text):
     path = tmp_path / f"{CELL}.v"
     path.write_text(text)

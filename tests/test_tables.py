@@ -136,19 +136,6 @@ def test_largest_capacitance_is_set_against_the_liberty_in_either_order(library,
     assert found["srxor2_1_b_capacitance_miss_pct"] == pytest.approx(100 * 1 / 6)
 
 
-def test_garbled_or_missing_readings_fail():
-    with pytest.raises(TablesError, match="missing readings: d_x"):
-        tables.parse("reading supply 1.8\n", ["d_x", "supply"])
-    with pytest.raises(TablesError, match="garbled value"):
-        tables.parse("reading d_x 1.2e-10ns\n", ["d_x"])
-    with pytest.raises(TablesError, match="garbled reading line"):
-        tables.parse("reading d_x\n", ["d_x"])
-    with pytest.raises(TablesError, match="not finite"):
-        tables.parse("reading d_x nan\n", ["d_x"])
-    with pytest.raises(TablesError, match="aborted"):
-        tables.parse("simulation(s) aborted\nreading d_x 1\n", ["d_x"])
-
-
 def test_unequal_thresholds_or_a_missing_one_fail(tmp_path):
     path = tmp_path / "t.lib"
     path.write_text(LIB.replace("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 70;"))
