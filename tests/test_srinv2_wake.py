@@ -55,9 +55,10 @@ def liberty_entry_ns(related):
     for timing in pin.all("timing"):
         if timing.attributes.get("related_pin", "").strip('"') == related and \
                 "three_state_enable" in timing.attributes.get("timing_type", ""):
+            # the entry simulated with no capacitor is the first load point, Y's own capacitance
             table = liberty.table(timing.one("rise_transition", "delay"), library, LIB)
             slews, loads = table.axes
-            return table.values[slews.index(ENTRY_SLEW_NS) * len(loads) + loads.index(0.0)]
+            return table.values[slews.index(ENTRY_SLEW_NS) * len(loads)]
     pytest.fail(f"{LIB} has no enabling arc from {related}")
 
 
@@ -69,7 +70,7 @@ def extracted():
 
 
 # second simulation of a Liberty entry: the characteriser's hold gives the table's slew; sign-off's hold gives
-# a slew more than 5 % above it, which is the open arcs item
+# a slew more than 5 % above it, which stands in the pending list
 def test_holds_against_the_liberty(extracted, tmp_path):
     found = srinv2_wake.slews(run_job(Job(tmp_path, srinv2_wake.deck(), srinv2_wake.names())))
     for related in ("SLP", "SLPB"):
