@@ -25,15 +25,17 @@ sleep modes. Only srinv_1 has the two retention modes, in which one virtual rail
 weak. Y follows A wherever the strong rail drives it, a high in retain 1 and a low in retain 0, so a level that
 was entered from the active mode is kept. Where only the weak rail holds Y its level is not a logic level: 20 ns
 after A moves, the weak low reads 0.72 of the supply and the weak high 0.61, and settled the weak low stays at
-0.40 (run M, at tt). The Verilog view gives x there.
+0.40 (run M, at tt). The Verilog view gives x there. slpinv_1 has no retention mode. With SLP equal to SLPB
+one of its virtual rails is cut and the other joined, so Y no longer follows A (with both high, Y reads 0.83 of
+the supply 20 ns after A rises, run M at tt), and its view gives x.
 
 ===========  ===  ====  ======================  ===================================
 mode         SLP  SLPB  slpinv_1                srinv_1
 ===========  ===  ====  ======================  ===================================
 active       0    1     !A, reduced swing       !A, full swing
 deep sleep   1    0     floats                  floats
-retain 1     0    0     not a mode of the cell  a high where A is low, else unknown
-retain 0     1    1     not a mode of the cell  a low where A is high, else unknown
+retain 1     0    0     no mode, unknown        a high where A is low, else unknown
+retain 0     1    1     no mode, unknown        a low where A is high, else unknown
 ===========  ===  ====  ======================  ===================================
 
 Figures at tt_025C_1v80

@@ -32,8 +32,6 @@ PHASE_NS = 20.0
 READ_BEFORE_NS = 0.1
 RAMP_NS = 0.0625
 LOADS = 4
-# Y reads as a level within this share of a rail, as the sign-off's logic check reads it.
-RAIL_SHARE = 0.1
 
 
 class ModesError(Exception):
@@ -61,22 +59,21 @@ def vector_tag(levels):
 
 
 def sequences(cell, entry):
-    """Each mode other than active entered from active at every input vector, the first input changed and
-    changed back inside it, then active again; and, for a cell with both retention modes, a tour from retain 1
-    to retain 0, deep sleep and back without the active mode between."""
+    """Each pair of SLP and SLPB other than active entered from active at every input vector, the first input
+    changed and changed back inside it, then active again; and a tour from retain 1 to retain 0, deep sleep and
+    back without the active mode between. A pair that is no mode of the cell is visited as well."""
     found = []
     first = entry["inputs"][0]
     for levels in function.vectors(entry["inputs"]):
         start = tuple(levels.items())
         changed = tuple(dict(levels, **{first: 1 - levels[first]}).items())
-        for mode in entry["modes"]:
+        for mode in MODES:
             if mode == "active":
                 continue
             phases = (("active", start), (mode, start), (mode, changed), (mode, start), ("active", start))
             found.append(Sequence(cell, f"{mode}_{vector_tag(levels)}", phases))
-        if {"retain1", "retain0", "deep_sleep"} <= set(entry["modes"]):
-            tour = ("active", "retain1", "retain0", "deep_sleep", "retain0", "retain1", "active")
-            found.append(Sequence(cell, f"tour_{vector_tag(levels)}", tuple((mode, start) for mode in tour)))
+        tour = ("active", "retain1", "retain0", "deep_sleep", "retain0", "retain1", "active")
+        found.append(Sequence(cell, f"tour_{vector_tag(levels)}", tuple((mode, start) for mode in tour)))
     return found
 
 
@@ -171,8 +168,10 @@ def op_names(cell, entry):
 
 def spice(cell, entry, load_pf, header, netlist, folder):
     """The readings of the transient and of the settled states."""
-    readings = spicerun.batch(op_deck(cell, entry, load_pf, header, netlist), op_names(cell, entry), folder,
-                              "settled", ModesError)
+    readings = {}
+    if statics(cell, entry):
+        readings = spicerun.batch(op_deck(cell, entry, load_pf, header, netlist), op_names(cell, entry), folder,
+                                  "settled", ModesError)
     return readings | spicerun.batch(deck(cell, entry, load_pf, header, netlist), reading_names(cell, entry), folder,
                                      "modes", ModesError)
 
@@ -236,24 +235,38 @@ def verilog(cell, entry, view, folder):
 
 # comparison
 
-def level(volts, supply):
-    """'0' or '1' within RAIL_SHARE of a rail, else 'mid'."""
+def stated_levels(cell, entry):
+    """(highest low, lowest high) of the output as shares of the supply, from the manifest's levels."""
+    output = entry["outputs"][0]
+    try:
+        low, high = (float(share) for share in entry["levels"][output])
+    except (KeyError, TypeError, ValueError):
+        raise ModesError(f"{cell}: the manifest states no levels for {output}") from None
+    if not 0 <= low < high <= 1:
+        raise ModesError(f"{cell}: levels {low} and {high} of {output} are not two shares of the supply")
+    return low, high
+
+
+def level(volts, supply, levels):
+    """'0' at or below the stated low, '1' at or above the stated high, else 'mid'."""
     share = volts / supply
-    if share <= RAIL_SHARE:
+    low, high = levels
+    if share <= low:
         return "0"
-    if share >= 1 - RAIL_SHARE:
+    if share >= high:
         return "1"
     return "mid"
 
 
-def agrees(view, volts, supply):
+def agrees(view, volts, supply, levels):
     """A view's 0 or 1 must be that level on the cell; x and z claim nothing."""
-    return view in ("x", "z") or level(volts, supply) == view
+    return view in ("x", "z") or level(volts, supply, levels) == view
 
 
 def compare(cell, entry, readings, seen):
     """(misses as lines, number of readings compared, number of x) over the transient and the settled states."""
     misses, count, unknown = [], 0, 0
+    levels = stated_levels(cell, entry)
     pairs = [(name, seen[name], readings[name], readings["supply"]) for name in seen]
     # a settled state is the view's reading just after the mode was entered from active with the same inputs
     pairs += [(f"op_{state.name}", seen[f"p1_{state.name}"], readings[f"op_{state.name}"], readings["supply_op"])
@@ -261,7 +274,7 @@ def compare(cell, entry, readings, seen):
     for name, view, volts, supply in pairs:
         count += 1
         unknown += view == "x"
-        if not agrees(view, volts, supply):
+        if not agrees(view, volts, supply, levels):
             misses.append(f"{name}: view {view}, cell {volts / supply:.2f} of the supply")
     return misses, count, unknown
 
@@ -284,8 +297,7 @@ def input_capacitance(root, library, cell, entry, corner):
 def run(root, environ, cells=None):
     spicerun.command_bench(environ, ModesError)
     library = manifest_mod.load(root / MANIFEST)
-    names = cells or [name for name, entry in library.cells.items()
-                      if any(mode.startswith("retain") for mode in entry["modes"])]
+    names = cells or list(library.cells)
     unknown = [name for name in names if name not in library.cells]
     if unknown:
         raise ModesError(f"{library.path} has no cell {', '.join(unknown)}")
@@ -306,7 +318,7 @@ def run(root, environ, cells=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("cell", nargs="*", help="cells of the manifest (default: every cell with a retention mode)")
+    parser.add_argument("cell", nargs="*", help="cells of the manifest (default: every cell)")
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:

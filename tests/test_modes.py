@@ -7,7 +7,9 @@ from hushqa.modes import ModesError
 
 INV = {"function": "!A", "inputs": ["A"], "outputs": ["Y"], "sleep": ["SLP", "SLPB"],
        "ports": ["A", "SLP", "SLPB", "VGND", "VNB", "VPB", "VPWR", "Y"],
-       "modes": ["active", "deep_sleep", "retain1", "retain0"]}
+       "modes": ["active", "deep_sleep", "retain1", "retain0"], "levels": {"Y": [0.1, 0.9]}}
+# a cell without retention modes and with a reduced swing
+SLPINV = dict(INV, modes=["active", "deep_sleep"], levels={"Y": [0.25, 0.65]})
 XOR = dict(INV, function="A^B", inputs=["A", "B"], ports=["A", "B", "SLP", "SLPB", "VGND", "VNB", "VPB", "VPWR", "Y"])
 CELL = "hushqa_hs__srinv_1"
 
@@ -41,6 +43,13 @@ def test_every_mode_at_every_vector_and_the_tours():
                                                  "active"]
 
 
+def test_pairs_that_are_no_mode_of_the_cell_are_visited_too():
+    found = modes.sequences("hushqa_hs__slpinv_1", SLPINV)
+    assert [run.tag for run in found] == ["deep_sleep_a0", "retain1_a0", "retain0_a0", "tour_a0", "deep_sleep_a1",
+                                          "retain1_a1", "retain0_a1", "tour_a1"]
+    assert modes.statics("hushqa_hs__slpinv_1", SLPINV) == []
+
+
 def test_settled_states_are_the_retention_modes():
     assert [state.tag for state in modes.statics(CELL, INV)] == ["retain1_a0", "retain1_a1", "retain0_a0",
                                                                   "retain0_a1"]
@@ -61,16 +70,28 @@ def test_deck_loads_y_with_four_inputs_and_reads_before_each_phase_ends():
     assert "tran" not in settled and "\nop\n" in settled
 
 
-@pytest.mark.parametrize("share, level", [(0.0999, "0"), (0.1001, "mid"), (0.8999, "mid"), (0.9001, "1")])
-def test_levels_just_either_side_of_the_rail_shares(share, level):
-    assert modes.level(share * 1.8, 1.8) == level
+@pytest.mark.parametrize("levels, share, level", [((0.1, 0.9), 0.0999, "0"), ((0.1, 0.9), 0.1001, "mid"),
+                                                  ((0.1, 0.9), 0.8999, "mid"), ((0.1, 0.9), 0.9001, "1"),
+                                                  ((0.25, 0.65), 0.2499, "0"), ((0.25, 0.65), 0.2501, "mid"),
+                                                  ((0.25, 0.65), 0.6499, "mid"), ((0.25, 0.65), 0.6501, "1")])
+def test_levels_just_either_side_of_the_stated_shares(levels, share, level):
+    assert modes.level(share * 1.8, 1.8, levels) == level
 
 
 @pytest.mark.parametrize("view, share, agree", [("1", 0.95, True), ("1", 0.85, False), ("0", 0.05, True),
                                                 ("0", 0.15, False), ("0", 0.95, False), ("x", 0.5, True),
                                                 ("x", 0.0, True), ("z", 0.4, True)])
 def test_a_level_of_the_view_must_be_met_and_x_or_z_claims_nothing(view, share, agree):
-    assert modes.agrees(view, share * 1.6, 1.6) == agree
+    assert modes.agrees(view, share * 1.6, 1.6, (0.1, 0.9)) == agree
+
+
+@pytest.mark.parametrize("levels", [None, {"Y": [0.9, 0.1]}, {"Y": ["low", 0.9]}, {"Y": [0.1]}, {"Z": [0.1, 0.9]}])
+def test_missing_or_garbled_levels_fail(levels):
+    entry = {key: value for key, value in INV.items() if key != "levels"}
+    if levels is not None:
+        entry["levels"] = levels
+    with pytest.raises(ModesError, match="levels"):
+        modes.stated_levels(CELL, entry)
 
 
 def test_misses_counted_by_hand():
@@ -106,6 +127,38 @@ def test_a_latching_view_keeps_its_entered_level_and_a_following_view_does_not(t
     assert [latching[name] for name in names] == ["0", "0", "0"]
     assert [following[name] for name in names] == ["x", "1", "x"]
     assert following["p2_srinv_1_deep_sleep_a0"] == "z"
+
+
+# slpinv_1 as an inverter in every pair but deep sleep, and as its cut rail leaves it
+SLPINV_INVERTS = """module hushqa_hs__slpinv_1 (A, SLP, SLPB, Y);
+  input A, SLP, SLPB;
+  output Y;
+  assign Y = (SLP && !SLPB) ? 1'bz : !A;
+endmodule
+"""
+SLPINV_UNKNOWN = SLPINV_INVERTS.replace("1'bz : !A;", "1'bz : (!SLP && SLPB) ? !A : 1'bx;")
+
+
+def test_a_view_that_inverts_where_a_rail_is_cut_misses(tmp_path):
+    cell = "hushqa_hs__slpinv_1"
+    runs = modes.sequences(cell, SLPINV)
+    # the cell: 0.21 and 0.69 of the supply when active, high with VVGND cut (SLP and SLPB high) whatever A is,
+    # and mid with VVPWR cut
+    readings = {"supply": 1.8}
+    for run in runs:
+        for name, (mode, vector) in zip(run.readings(), run.phases):
+            active = 0.21 if dict(vector)["A"] else 0.69
+            readings[name] = 1.8 * {"active": active, "retain0": 0.83, "retain1": 0.45}.get(mode, 0.5)
+    for text, wanted in ((SLPINV_INVERTS, 1), (SLPINV_UNKNOWN, 0)):
+        path = tmp_path / f"{cell}.v"
+        path.write_text(text)
+        seen = modes.verilog(cell, SLPINV, path, tmp_path / str(wanted))
+        misses, count, _ = modes.compare(cell, SLPINV, readings, seen)
+        # Retain 1 reads mid, so its three readings in each of two sequences and its two in each tour miss (10).
+        # Retain 0 reads high and misses where A is high: p2 entered with A low, p1 and p3 entered with A high,
+        # and two in the tour with A high (5).
+        assert len(misses) == 15 * wanted, misses
+        assert count == 6 * 5 + 2 * 7
 
 
 def test_missing_view_or_simulator_fails(tmp_path, monkeypatch):

@@ -86,7 +86,7 @@ def test_models_keep_the_modes_of_the_manifest():
     srinv, slpinv = generate(SRINV_LIB), generate(SLPINV_LIB, SLPINV)
     assert "held" not in srinv and "(SLP && !SLPB) ? 1'bz" in srinv
     assert "!SLP ? ((!A) ? 1'b1 : 1'bx) : ((!A) ? 1'bx : 1'b0);" in srinv
-    assert "held" not in slpinv and "assign Y = (SLP && !SLPB) ? 1'bz : !A;" in slpinv
+    assert "held" not in slpinv and "assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? !A : 1'bx;" in slpinv
     entered = generate_as(SRINV_LIB, SRINV, retention="entered")
     assert "reg held, was_active;" in entered and "always @(A) held" in entered
 
@@ -359,16 +359,19 @@ def every_vector_from(previous, inputs=("A",)):
 
 
 def expected(entry, levels, slp, slpb, previous):
-    """Y by the manifest: the function when active and z in deep sleep. In a retention mode a cell that follows
-    gives the function's value where it is the mode's strong level (1 in retain 1, 0 in retain 0), and a cell that
-    keeps its entered level gives that level while the inputs are as they were entered; x otherwise."""
+    """Y by the manifest: the function when active, z in deep sleep and x in a pair of SLP and SLPB that is no mode
+    of the cell. In a retention mode a cell that follows gives the function's value where it is the mode's strong
+    level (1 in retain 1, 0 in retain 0), and a cell that keeps its entered level gives that level while the inputs
+    are as they were entered; x otherwise."""
     tree = function.parse(entry["function"])
     inputs = entry["inputs"]
     mode = MODES[(slp, slpb)]
     value = function.evaluate(tree, dict(zip(inputs, levels)))
     if mode == "deep_sleep":
         return "z"
-    if mode == "active" or mode not in entry["modes"]:
+    if mode not in entry["modes"]:
+        return "x"
+    if mode == "active":
         return str(value)
     strong = 1 if mode == "retain1" else 0
     if entry["retention"] == "entered":

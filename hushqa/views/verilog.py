@@ -269,7 +269,12 @@ def model(entry, library, cell, path, corner, command):
             "             !SLP ? ((held === 1'b1) ? 1'b1 : 1'bx) : ((held === 1'b0) ? 1'b0 : 1'bx);",
         ]
     elif floats:
-        lines += ["", f"  assign {output} = (SLP && !SLPB) ? 1'bz : {logic};"]
+        lines += [
+            "",
+            "  // SLP equal to SLPB is no mode of this cell, where one virtual rail is cut and the other kept, so Y",
+            "  // is unknown there.",
+            f"  assign {output} = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? {logic} : 1'bx;",
+        ]
     else:
         lines += ["", f"  assign {output} = {logic};"]
     lines += [

@@ -4,7 +4,9 @@ module hushqa_hs__slpinv_1 (A, SLP, SLPB, Y);
   input A, SLP, SLPB;
   output Y;
 
-  assign Y = (SLP && !SLPB) ? 1'bz : !A;
+  // SLP equal to SLPB is no mode of this cell, where one virtual rail is cut and the other kept, so Y
+  // is unknown there.
+  assign Y = (SLP && !SLPB) ? 1'bz : (!SLP && SLPB) ? !A : 1'bx;
 
   // every table of tt_025C_1v80 at 0.2881 ns input slew and 0.01102 pF on Y's net,
   // the slowest side state where there are several

@@ -23,7 +23,8 @@ SLP low and SLPB high is the active mode, SLP high and SLPB low is deep sleep, i
 pairs are the retention modes of every cell but slpinv_1. Retain 1 keeps VVPWR strong and VVGND weak, and retain 0
 the reverse, so Y holds only the level that the strong rail drives. The manifest's `retention` says how each cell
 gets there: srinv_1 and srinv_2 follow A to it, and the XOR cells keep it only as they entered it from the active
-mode, while the inputs stay. In a retention mode the Verilog views give x wherever Y holds no such level. The
+mode, while the inputs stay. In a retention mode the Verilog views give x wherever Y holds no such level, and
+slpinv_1's view gives x in both pairs, because one of its virtual rails is cut there and Y no longer follows A. The
 sizes come from two schematic studies, the slpinv_1 swing study and the srinv_1 sizing study (`doc/`), whose
 benches also run on the extracted netlists (`make extract && python3 benches/study/extracted_check.py`). The open
 items are in `signoff/pending`.
