@@ -108,18 +108,7 @@ def instance(run, entry, load_pf, static):
         node = f"{pin.lower()}_{run.name}"
         lines.append(f"v{node} {node} 0 " + (f"{{{levels[0]}*vdd}}" if static else pwl(levels)))
         nets[pin] = node
-    ports = []
-    for port in entry["ports"]:
-        if port in ("VPWR", "VPB"):
-            ports.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            ports.append("0")
-        elif port in entry["outputs"]:
-            ports.append(f"y_{run.name}")
-        elif port in nets:
-            ports.append(nets[port])
-        else:
-            raise ModesError(f"{run.cell}: port {port} is neither a supply, an input nor the output")
+    ports = spicerun.port_nets(run.cell, entry, f"y_{run.name}", nets, ModesError)
     lines += [f"x_{run.name} {' '.join(ports)} {run.cell}", f"c_{run.name} y_{run.name} 0 {load_pf * LOADS:.6g}p"]
     return lines
 

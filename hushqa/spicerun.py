@@ -62,3 +62,21 @@ def command_bench(environ, error, names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "S
     missing = [name for name in names if not environ.get(name)]
     if missing:
         raise error(f"{', '.join(missing)} not set: this runs as sign-off's command bench")
+
+
+def port_nets(cell, entry, output, inputs, error):
+    """The nets of the cell's ports in the manifest's order: VPWR and VPB on vpwr, VGND and VNB on ground, the
+    output on output and each input on its net in inputs."""
+    nets = []
+    for port in entry["ports"]:
+        if port in ("VPWR", "VPB"):
+            nets.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            nets.append("0")
+        elif port in entry["outputs"]:
+            nets.append(output)
+        elif port in inputs:
+            nets.append(inputs[port])
+        else:
+            raise error(f"{cell}: port {port} is neither a supply, an input nor the output")
+    return nets

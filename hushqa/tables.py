@@ -140,18 +140,8 @@ def deck(cases, entries, thresholds, header, netlist):
         levels = levels_of(case, entry)
         start, _ = times(case, lower, upper)
         ramp = ramp_ns(case.slew_ns, lower, upper)
-        nets = []
-        for port in entry["ports"]:
-            if port in ("VPWR", "VPB"):
-                nets.append("vpwr")
-            elif port in ("VGND", "VNB"):
-                nets.append("0")
-            elif port in entry["outputs"]:
-                nets.append(f"y_{case.name}")
-            elif port in levels:
-                nets.append(f"{port.lower()}_{case.name}")
-            else:
-                raise TablesError(f"{case.cell}: port {port} is neither a supply, an input nor the output")
+        nets = spicerun.port_nets(case.cell, entry, f"y_{case.name}",
+                                  {pin: f"{pin.lower()}_{case.name}" for pin in levels}, TablesError)
         lines.append(f"* {case.name}")
         for pin, (after, before) in levels.items():
             source = f"v{pin.lower()}_{case.name} {pin.lower()}_{case.name} 0"

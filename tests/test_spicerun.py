@@ -35,3 +35,17 @@ def test_a_deck_that_fails_in_ngspice_fails(tmp_path):
 def test_a_deck_that_prints_its_reading_passes(tmp_path):
     text = "plain deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet d_x = v(a)\necho reading d_x $&d_x\n.endc\n.end\n"
     assert spicerun.batch(text, ["d_x"], tmp_path, "plain", Failed) == {"d_x": 1.0}
+
+
+ENTRY = {"ports": ["A", "SLP", "SLPB", "VGND", "VNB", "VPB", "VPWR", "Y"], "outputs": ["Y"]}
+
+
+def test_ports_in_the_manifest_order():
+    inputs = {"A": "a_1", "SLP": "slp_1", "SLPB": "slpb_1"}
+    assert spicerun.port_nets("cell", ENTRY, "y_1", inputs, Failed) == ["a_1", "slp_1", "slpb_1", "0", "0", "vpwr",
+                                                                        "vpwr", "y_1"]
+
+
+def test_a_port_without_a_net_fails():
+    with pytest.raises(Failed, match="port SLPB is neither"):
+        spicerun.port_nets("cell", ENTRY, "y_1", {"A": "a_1", "SLP": "slp_1"}, Failed)
