@@ -427,13 +427,14 @@ def sta_stage(path, cell, entry, slews_ns, loads_pf, folder):
     return found
 
 
-def stage_figures(readings, cases, sta, scales, sleep=("SLP", "SLPB")):
+def stage_figures(readings, cases, sta, scales, sleep=("SLP", "SLPB"), between=()):
     """OpenSTA's delay and slew against the slowest side state on the same stage, in percent. An enabling edge is
-    set against the arcs of both sleep pins."""
+    set against the arcs of both sleep pins. Points whose (slew in ns, load in pF) is in between have a worst
+    figure of their own."""
     points = {}
     for case in cases:
         points.setdefault((case.kind, *case.point), []).append(case)
-    figures = {}
+    figures, off_index = {}, set()
     for (kind, cell, related, rising, slew_ns, load), own in points.items():
         delay = max(readings[f"d_{case.name}"] for case in own) * 1e9
         slew = max(readings[f"t_{case.name}"] for case in own) * 1e9
@@ -444,17 +445,26 @@ def stage_figures(readings, cases, sta, scales, sleep=("SLP", "SLPB")):
                    f"{load * 1e3:g}ff")
             figures[f"{key}_delay_miss_pct"] = miss_pct(sta_delay, delay)
             figures[f"{key}_slew_miss_pct"] = miss_pct(sta_slew, slew)
-    middle = [value for key, value in figures.items() if f"_{MIDDLE_SLEW_NS * 1e3:g}ps_" in key]
+            if (slew_ns, load) in between:
+                off_index.update({f"{key}_delay_miss_pct", f"{key}_slew_miss_pct"})
+    grid = {key: value for key, value in figures.items() if key not in off_index}
+    middle = [value for key, value in grid.items() if f"_{MIDDLE_SLEW_NS * 1e3:g}ps_" in key]
     figures["middle_worst_miss_pct"] = max(middle, default=0.0)
-    figures["worst_miss_pct"] = max(figures.values())
+    figures["worst_miss_pct"] = max(grid.values(), default=0.0)
+    if between:
+        figures["between_worst_miss_pct"] = max((figures[key] for key in off_index), default=0.0)
     return figures
 
 
 # The stage points: the tables' fastest, middle and slowest slews, and the loads of four srinv_1 inputs and of the
-# tables' second index point.
+# tables' second index point. A second set lies between the index points of every table, at about one input of
+# load and at a light fan-out.
 MIDDLE_SLEW_NS = 0.13172
 STAGE_SLEWS_NS = (0.01, MIDDLE_SLEW_NS, 1.5)
 STAGE_LOADS_PF = (0.0077, 0.01854)
+BETWEEN_SLEWS_NS = (0.25, 0.8)
+BETWEEN_LOADS_PF = (0.002, 0.013)
+STAGE_GROUPS = ((STAGE_SLEWS_NS, STAGE_LOADS_PF), (BETWEEN_SLEWS_NS, BETWEEN_LOADS_PF))
 
 
 def run_sta(root, environ):
@@ -471,14 +481,17 @@ def run_sta(root, environ):
             raise TablesError(f"{path} has no cell {cell}")
         thresholds[cell] = thresholds_of(lib, path)
         scales[cell] = liberty.time_scale(lib, path)
-        for slew in STAGE_SLEWS_NS:
-            for load in STAGE_LOADS_PF:
-                cases += cases_of(cell, entry, slew, load) + enable_cases(cell, entry, slew, load)
-        sta[cell] = sta_stage(path, cell, entry, [slew / scales[cell] for slew in STAGE_SLEWS_NS], STAGE_LOADS_PF,
-                              folder / cell)
+        sta[cell] = {}
+        for group, (slews, loads) in enumerate(STAGE_GROUPS):
+            for slew in slews:
+                for load in loads:
+                    cases += cases_of(cell, entry, slew, load) + enable_cases(cell, entry, slew, load)
+            sta[cell] |= sta_stage(path, cell, entry, [slew / scales[cell] for slew in slews], loads,
+                                   folder / cell / str(group))
     readings = simulate_cells(cases, library.cells, thresholds, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                               folder / "ngspice")
-    return stage_figures(readings, cases, sta, scales)
+    between = {(slew, load) for slew in BETWEEN_SLEWS_NS for load in BETWEEN_LOADS_PF}
+    return stage_figures(readings, cases, sta, scales, between=between)
 
 
 def main(argv=None):

@@ -271,3 +271,15 @@ def test_an_enabling_edge_is_set_against_both_sleep_pins():
     found = tables.stage_figures(readings, cases, sta, {CELL: 1.0})
     assert found["srxor2_1_slp_rise_131.72ps_7.7ff_delay_miss_pct"] == 0.0
     assert found["srxor2_1_slpb_rise_131.72ps_7.7ff_delay_miss_pct"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("grid, off", [(0.33, 0.36), (0.36, 0.33)])
+def test_points_between_the_index_have_a_worst_figure_of_their_own(grid, off):
+    cases = tables.cases_of(CELL, XOR, 0.13172, 0.0077) + tables.cases_of(CELL, XOR, 0.25, 0.002)
+    readings = readings_of(cases, {0: 0.30, 1: 0.30}, {0: 0.2, 1: 0.2}, {0: 0.0, 1: 0.0})
+    sta = {CELL: {(pin, rising, slew, load): (value, 0.2) for pin in ("A", "B") for rising in (True, False)
+                  for slew, load, value in ((0.13172, 0.0077, grid), (0.25, 0.002, off))}}
+    found = tables.stage_figures(readings, cases, sta, {CELL: 1.0}, between={(0.25, 0.002)})
+    # 0.33 ns against 0.30 ns is 10 % over, and 0.36 ns 20 %
+    assert found["worst_miss_pct"] == found["middle_worst_miss_pct"] == pytest.approx(100 * (grid - 0.3) / 0.3)
+    assert found["between_worst_miss_pct"] == pytest.approx(100 * (off - 0.3) / 0.3)
