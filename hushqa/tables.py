@@ -303,6 +303,8 @@ def side_figures(readings, cases, library, cells, path, supply):
         stated = capacitance_of(cells[cell], related, path)
         figures[f"{cell.split('__')[-1]}_{related.lower()}_capacitance_miss_pct"] = 100 * abs(stated - value) / value
     figures["worst_miss_pct"] = max(figures.values())
+    figures["capacitance_worst_miss_pct"] = max(value for key, value in figures.items()
+                                                if key.endswith("_capacitance_miss_pct"))
     return figures
 
 

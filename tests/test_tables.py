@@ -122,7 +122,8 @@ def test_slowest_side_state_is_set_against_the_table_in_either_order(library, de
     # the fall transition table gives 0.3 ns against 0.4, and B's capacitance 5 fF against 4
     assert found["srxor2_1_a_fall_slew_miss_pct"] == pytest.approx(25.0)
     assert found["srxor2_1_b_capacitance_miss_pct"] == pytest.approx(25.0)
-    assert found["worst_miss_pct"] == max(value for key, value in found.items() if key != "worst_miss_pct")
+    assert found["worst_miss_pct"] == max(value for key, value in found.items() if key.endswith("_miss_pct")
+                                          and "worst" not in key)
 
 
 @pytest.mark.parametrize("charges", [{0: 0.004, 1: 0.006}, {0: 0.006, 1: 0.004}])
@@ -134,6 +135,24 @@ def test_largest_capacitance_is_set_against_the_liberty_in_either_order(library,
     # 6 fF in the larger side state against 4 fF for A and 5 fF for B in the Liberty
     assert found["srxor2_1_a_capacitance_miss_pct"] == pytest.approx(100 * 2 / 6)
     assert found["srxor2_1_b_capacitance_miss_pct"] == pytest.approx(100 * 1 / 6)
+    assert found["capacitance_worst_miss_pct"] == pytest.approx(100 * 2 / 6)
+
+
+@pytest.mark.parametrize("stated", [0.00503, 0.00521])
+def test_capacitance_of_the_mean_side_state_misses(library, stated):
+    # B reads 4.84 fF in one side state and 5.22 fF in the other; a Liberty at their mean misses by 3.6 %, and
+    # one at the larger state passes
+    path, lib = library
+    text = path.read_text().replace('pin ("B") { direction : "input"; capacitance : 0.005; }',
+                                    f'pin ("B") {{ direction : "input"; capacitance : {stated}; }}')
+    assert text != path.read_text()
+    path.write_text(text)
+    lib = liberty.read(path)
+    cases = tables.cases_of(CELL, XOR, 1.5, 0.01854) + tables.cases_of(CELL, XOR, 0.01, 0.0)
+    readings = readings_of(cases, {0: 0.5, 1: 0.5}, {0: 0.4, 1: 0.4}, {0: 0.00484, 1: 0.00522})
+    found = tables.side_figures(readings, cases, lib, {CELL: lib.one("cell", CELL)}, path, 1.8)
+    assert found["srxor2_1_b_capacitance_miss_pct"] == pytest.approx(100 * abs(stated - 0.00522) / 0.00522)
+    assert (found["srxor2_1_b_capacitance_miss_pct"] > 1) == (stated < 0.0051)
 
 
 def test_unequal_thresholds_or_a_missing_one_fail(tmp_path):
