@@ -161,6 +161,41 @@ def test_input_capacitance_is_the_largest_side_state(swap):
     assert figures.capacitance["B"] == pytest.approx(3e-15 / VDD)
 
 
+class MiddleBend(Scripted):
+    """Delays that grow linearly with the load, plus a bend of height amplitude that is zero along the first and
+    last rows and columns of a table over slews 10 ps to 1 ns and loads 0 to 100 fF, and greatest in its middle.
+    The output slew is a flat 50 ps."""
+
+    def __init__(self, cell, amplitude):
+        super().__init__(cell, 0.0)
+        self.amplitude = amplitude
+
+    def run(self, trial):
+        found = super().run(trial)
+        across = (trial.slew - 1e-11) / (1e-9 - 1e-11)
+        down = trial.load / 1e-13
+        bend = self.amplitude * 16 * across * (1 - across) * down * (1 - down)
+        found.update({"output": 1e-9 + 100e-12 + trial.load * 1e3 + bend, "slew": 50e-12})
+        return found
+
+
+# A listed miss stays in and must keep failing (strict), so that it leaves the list once it is mended.
+INNER_BEND_MISS = ("the bend test looks along the first and last row and column of a table only, so a bend inside "
+                   "the table adds no point; open in the pending list as hushqa:spec:sta_stage_between_points")
+
+
+@pytest.mark.parametrize("amplitude, added", [
+    (8.0e-12, False), pytest.param(9.0e-12, True, marks=pytest.mark.xfail(strict=True, reason=INNER_BEND_MISS))])
+def test_a_bend_inside_the_table_adds_a_point(amplitude, added):
+    # At 505 ps and 50 fF the bend is amplitude on 150 ps, and the allowance is 3 % of the delay plus a quarter
+    # of the slew: 8.5 ps, passed by 8 ps and missed by 9 ps. The first and last rows and columns are straight.
+    cell = arcs.Cell("hushqa_hs__inv_1", dict(XOR, inputs=["A"], function="!A"))
+    figures = cellchar.characterise(MiddleBend(cell, amplitude), [1e-11, 5.05e-10, 1e-9], [0.0, 1e-13])
+    arc, table = next((arc, table) for arc, table in figures.timing
+                      if arc.kind == "combinational" and arc.edge == 1)
+    assert (5e-14 in table.loads) == added, table.loads
+
+
 def test_sleep_pairs_share_their_energy():
     cell = arcs.Cell("hushqa_hs__inv_1", dict(XOR, inputs=["A"], function="!A"))
     figures = cellchar.characterise(Scripted(cell, 0.0), [1e-11, 1e-10, 1e-9], [0.0, 1e-14, 1e-13])

@@ -49,8 +49,10 @@ opposite change, and exactly `step_ns` after it where the manifest gives one, so
 datasheet and the sign-off read it. Every side state of an arc is simulated at every entry of its table, and the
 entry holds the slowest of them, so the tables of an XOR input take the other input's slower level wherever
 that is. An input's capacitance is taken in the side state that gives the most. Tables start as 5 by 5 over the
-index range of the kit's inv_1, and a middle point joins the index wherever linear interpolation misses it by
-over 3 %. Where a curve steps rather than bends, `hushqa char` prints a note instead. slpinv_1's loads stop at
+index range of the kit's inv_1, and a middle point joins the index wherever linear interpolation along the first
+or last row or column misses it by over 3 % (of the figure plus a quarter of the input slew). Rows and columns
+inside the table are not tested, and there OpenSTA can read the table fast (see `signoff/pending`). Where a curve
+steps rather than bends, `hushqa char` prints a note instead. slpinv_1's loads stop at
 `max_load_pf` of the manifest, beyond which its output does not cross its thresholds within its step.
 
 Y is a three-state output that floats in deep sleep, and its pin states its capacitance with the driver off.
