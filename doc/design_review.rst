@@ -282,3 +282,86 @@ the sign-off run of CI named there.
      - low
      - The document names views alone.
      - Kit rules, section Tests, says that only views catches the fault.
+
+Review of the characterisation and the views
+--------------------------------------------
+
+After the Liberty came to hold every side state at every entry and to count Y's own capacitance in its load
+index, after the Verilog views came to give x where a retention mode holds Y on a weak rail, and after the benches
+sides, modes and stage joined the sign-off, one reviewer who had not worked on them read the plan, both earlier
+review tables, the README, the datasheet, the pending list, the help of ``signoff``, the characteriser and the
+code of the three benches and the Verilog writer. It built the project in a scratch copy, set OpenSTA against
+ngspice at 590 points off the benches' grid, ran the XOR views through 220 sequences of retention entries that
+race an input edge, runts, short wakes and re-entries at tt and ss, and ran the project's benches on altered
+copies of the Liberty. Its seven cases are numbered D1 to D7. It ran no ``signoff run``, no ``make block`` and no
+corner other than tt and ss, and read the energy tables and disable arcs in the code only. The retention
+sequences found no view that gives a level which the extracted cell does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Between the index points OpenSTA read the Liberty up to 14.6 % fast: srinv_2's A rise at 800 ps and 2 fF
+       on Y reads 121.3 ps in ngspice and 103.6 ps in OpenSTA at ss. The bend test looks only along the first
+       and last row and column of each table. At 2.32 fF srinv_1's A rise misses by 2.0 % on the 10 ps row,
+       which the test reads, and by 7.1 % and 7.0 % on the 131.7 ps and 444.5 ps rows, which it does not.
+     - high
+     - Not fixed. A trial characteriser that tested every row and column, and dropped the quarter of the input
+       slew for slews, took 13,460 transients in 2,231 s on 8 cores against 6,271, and still left srinv_2's
+       enabling rise 14.6 % fast at ss, so it was not kept. The README states which rows and columns are tested.
+     - The bench stage reads points between the index points, and its row ``sta_stage_between_points`` reads
+       13.3 % at tt and 14.6 % at ss (``signoff sim signoff/hushqa.toml stage --corner CORNER``). The row
+       stays in the pending list with the trial's figures. ``tests/test_char.py`` keeps a bend inside a table
+       that adds no point as a listed miss.
+   * - D2
+     - The bench stage, which stands in for sign-off's arcs check of delays and slews, reads 9 of the 35
+       entries of a table. A copy of the Liberty with 46 of srinv_1's A delays 40 % fast (at 39.0 ps and
+       444.5 ps, and from 46.14 fF up) gave the same stage figures as the clean one.
+     - high
+     - The bench stage also reads four points between the index points of every table (250 ps and 800 ps, 2 fF
+       and 13 fF). It still reads no entry at most index points.
+     - The rows ``hushqa:arcs:*/delay/*`` and ``*/slew/*`` of the pending list name the points that the benches
+       read, and say that an entry elsewhere is read by neither.
+   * - D3
+     - CI does not fit in 60 minutes on two cores. ``make lib`` alone took 3,064 s on cores 0 and 1.
+     - high
+     - Not fixed.
+     - On two cores (``taskset -c 0,1``) ``bash .ci/run`` on a clean clone took 5,216 s, of which ``make lib``
+       3,064 s, pytest 524 s and ``signoff run`` 1,517 s. The pending list holds the budget.
+   * - D4
+     - max_capacitance is the largest load index, where srxor2_1's output slew is 4.57 ns at tt and 8.06 ns
+       at ss against the inputs' max_transition of 1.5 ns. The kit's inv_1 and xor2_1 stop near 1.1 ns.
+     - medium
+     - Not fixed. The limit should be the net at which the slowest logic edge, driven at the slowest input
+       slew, reaches max_transition. slpinv_1's enabling slews pass 1.5 ns at every load, so they must be left
+       out.
+     - The pending list holds the limit.
+   * - D5
+     - Each Verilog model reads its delays at the middle of its own first table, which moves as points are
+       added. srxor2_1's lies at 54.9 fF and srxnor2_1's at 27.9 fF, so a gate-level simulation shows srxor2_1
+       the slower, though it is the faster at a fan-out of four.
+     - low
+     - Not fixed. Each model names the slew and load that its delays are read at.
+     - The pending list holds the point.
+   * - D6
+     - The bench modes can't catch a view that gives x too often. A view that is x in every retention mode
+       passes it, and the committed XOR views give x at 28 and 27 of 38 readings where the cell is within
+       10 % of a rail.
+     - low
+     - Not fixed. An x view is pessimistic but never wrong.
+     - ``signoff sim signoff/hushqa.toml modes --corner CORNER`` prints each cell's count of x readings, and the
+       pending list holds the missing bound.
+   * - D7
+     - The bench sides passed an input capacitance at the mean of two side states (3.8 % low) within its 5 %.
+     - low
+     - A row of its own holds each XOR input's capacitance within 1 % of the side state that gives the most.
+     - The row ``xor_input_capacitance`` reads 0.53 % at tt and 0.43 % at ss
+       (``signoff sim signoff/hushqa.toml sides --corner CORNER``). ``tests/test_tables.py`` fails a B
+       capacitance at the mean of 4.84 fF and 5.22 fF and passes one at the larger.
+
