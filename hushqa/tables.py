@@ -451,10 +451,12 @@ def stage_figures(readings, cases, sta, scales, sleep=("SLP", "SLPB"), between=(
                 off_index.update({f"{key}_delay_miss_pct", f"{key}_slew_miss_pct"})
     grid = {key: value for key, value in figures.items() if key not in off_index}
     middle = [value for key, value in grid.items() if f"_{MIDDLE_SLEW_NS * 1e3:g}ps_" in key]
+    if not grid or (between and not off_index):
+        raise TablesError("the stage has no point " + ("between the index points" if grid else "on the grid"))
     figures["middle_worst_miss_pct"] = max(middle, default=0.0)
-    figures["worst_miss_pct"] = max(grid.values(), default=0.0)
+    figures["worst_miss_pct"] = max(grid.values())
     if between:
-        figures["between_worst_miss_pct"] = max((figures[key] for key in off_index), default=0.0)
+        figures["between_worst_miss_pct"] = max(figures[key] for key in off_index)
     return figures
 
 

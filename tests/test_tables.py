@@ -302,3 +302,13 @@ def test_points_between_the_index_have_a_worst_figure_of_their_own(grid, off):
     # 0.33 ns against 0.30 ns is 10 % over, and 0.36 ns 20 %
     assert found["worst_miss_pct"] == found["middle_worst_miss_pct"] == pytest.approx(100 * (grid - 0.3) / 0.3)
     assert found["between_worst_miss_pct"] == pytest.approx(100 * (off - 0.3) / 0.3)
+
+
+def test_a_stage_without_its_points_fails():
+    cases = tables.cases_of(CELL, XOR, 0.13172, 0.0077)
+    readings = readings_of(cases, {0: 0.30, 1: 0.30}, {0: 0.2, 1: 0.2}, {0: 0.0, 1: 0.0})
+    sta = {CELL: {(pin, rising, 0.13172, 0.0077): (0.3, 0.2) for pin in ("A", "B") for rising in (True, False)}}
+    with pytest.raises(TablesError, match="no point between"):
+        tables.stage_figures(readings, cases, sta, {CELL: 1.0}, between={(0.25, 0.002)})
+    with pytest.raises(TablesError, match="no point on the grid"):
+        tables.stage_figures({}, [], {}, {})
