@@ -335,13 +335,16 @@ sequences found no view that gives a level which the extracted cell does not hol
      - On two cores (``taskset -c 0,1``) ``bash .ci/run`` on a clean clone took 5,216 s, of which ``make lib``
        3,064 s, pytest 524 s and ``signoff run`` 1,517 s. The pending list holds the budget.
    * - D4
-     - max_capacitance is the largest load index, where srxor2_1's output slew is 4.57 ns at tt and 8.06 ns
+     - max_capacitance was the largest load index, where srxor2_1's output slew is 4.57 ns at tt and 8.06 ns
        at ss against the inputs' max_transition of 1.5 ns. The kit's inv_1 and xor2_1 stop near 1.1 ns.
      - medium
-     - Not fixed. The limit should be the net at which the slowest logic edge, driven at the slowest input
-       slew, reaches max_transition. slpinv_1's enabling slews pass 1.5 ns at every load, so they must be left
-       out.
-     - The pending list holds the limit.
+     - max_capacitance is the net at which the slowest logic edge, driven at the tables' slowest input slew,
+       reaches the inputs' max_transition. Enabling edges are left out, because slpinv_1's pass 1.5 ns at
+       every load.
+     - ``make lib`` gives srxor2_1 81.1 fF at tt and 48.8 fF at ss, and slpinv_1 19.2 fF and 13.9 fF.
+       ``tests/test_char.py`` holds the limit to hand figures, just inside and past the last load, with two
+       edges in both orders, and ``tests/test_max_capacitance.py`` simulates srinv_1 at its limit at tt in the
+       stage bench's deck, where its slower slew reads 1.497 ns.
    * - D5
      - Each Verilog model reads its delays at the middle of its own first table, which moves as points are
        added. srxor2_1's lies at 54.9 fF and srxnor2_1's at 27.9 fF, so a gate-level simulation shows srxor2_1

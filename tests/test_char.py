@@ -508,6 +508,51 @@ def test_written_library_reads_back():
         "!A&!SLP&SLPB", "!A&SLP&!SLPB", "A&!SLP&SLPB", "A&SLP&!SLPB"]
 
 
+class Arc:
+    def __init__(self, kind="combinational"):
+        self.kind = kind
+
+
+def slew_table(slews_at_1500ps):
+    """A table over slews 10 ps and 1.5 ns and loads 0, 10 fF and 100 fF, with these output slews at 1.5 ns."""
+    table = cellchar.Table([1e-11, 1.5e-9], [0.0, 1e-14, 1e-13])
+    for load, slew in zip(table.loads, slews_at_1500ps):
+        table.slew[1.5e-9, load] = slew
+        table.slew[1e-11, load] = slew / 2
+    return table
+
+
+def limited(*tables, kinds=None):
+    figures = cellchar.Figures(arcs.Cell("hushqa_hs__inv_1", dict(XOR, inputs=["A"], function="!A")), None)
+    figures.timing = [(Arc(kind), table) for kind, table in zip(kinds or ["combinational"] * len(tables), tables)]
+    return libwrite.slew_limited_load(figures, 1.5e-9)
+
+
+def test_max_capacitance_where_the_output_slew_reaches_the_input_limit():
+    # 1.0 ns at 10 fF and 2.0 ns at 100 fF: 1.5 ns halfway, at 55 fF
+    assert limited(slew_table([0.5e-9, 1.0e-9, 2.0e-9])) == pytest.approx(5.5e-14)
+    # just short of the limit at the last load, the last load; just past it, just under
+    assert limited(slew_table([0.5e-9, 1.0e-9, 1.499e-9])) == pytest.approx(1e-13)
+    assert limited(slew_table([0.5e-9, 1.0e-9, 1.501e-9])) < 1e-13
+    # past it at the first load, the first load
+    assert limited(slew_table([1.6e-9, 1.8e-9, 2.0e-9])) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_takes_the_slowest_output_edge_in_either_order(order):
+    tables = [slew_table([0.5e-9, 1.0e-9, 2.0e-9]), slew_table([0.5e-9, 1.25e-9, 2.0e-9])][::order]
+    # the second reaches 1.5 ns at 10 fF plus a third of 90 fF
+    assert limited(*tables) == pytest.approx(1e-14 + 9e-14 / 3)
+
+
+def test_max_capacitance_reads_logic_edges_only_and_needs_one():
+    fast, slow = slew_table([0.5e-9, 1.0e-9, 1.2e-9]), slew_table([1.6e-9, 1.8e-9, 2.0e-9])
+    for kind in ("three_state_enable", "three_state_disable"):
+        assert limited(fast, slow, kinds=["combinational", kind]) == pytest.approx(1e-13)
+    with pytest.raises(CharError, match="no table of a logic edge"):
+        limited(slow, kinds=["three_state_enable"])
+
+
 def stops(job):
     """A session whose output stops short, as the pool's workers see it."""
     raise CharError(f"{job.cell} at {job.corner.name}: v(y) does not rise through 0.96 V")

@@ -1,5 +1,7 @@
 """The Liberty text of one library at one corner."""
 
+from hushqa.char import CharError
+
 INDENT = "    "
 
 
@@ -88,7 +90,8 @@ NOTES = [
     "edge on the output, the disabling edge on the pin itself.",
     "The load index is the total capacitance of the output's net, as STA sums it: the capacitor that the entry",
     "was simulated with, plus the output's own capacitance, which its pin states. A net with nothing on it but",
-    "the output is the first index point.",
+    "the output is the first index point. An output's max_capacitance is the net at which its slowest logic",
+    "edge, driven at the tables' slowest input slew, reaches the inputs' max_transition.",
     "Capacitance is charge over swing, with a three-state output's driver off. An input's capacitance is the",
     "mean over its rising and falling edges in the side state that gives the most. Leakage is the settled power",
     "of every source in each legal state, at gmin 1e-18.",
@@ -160,6 +163,29 @@ def figure_slews(figures_list):
     return [slew for figures in figures_list for _, table in figures.timing for slew in table.slews]
 
 
+def slew_limited_load(figures, limit):
+    """The load at which the output's slowest logic edge, driven at the tables' slowest input slew, reaches limit,
+    between load points as OpenSTA reads them; the largest load where no table reaches it. Enabling edges are left
+    out, because slpinv_1's pass the limit at every load."""
+    found = []
+    for arc, table in figures.timing:
+        if arc.kind != "combinational":
+            continue
+        slew = max(table.slews)
+        found.append(table.loads[-1])
+        for low, high in zip(table.loads, table.loads[1:]):
+            below, above = table.slew[slew, low], table.slew[slew, high]
+            if below >= limit:
+                found.append(low)
+                break
+            if above >= limit:
+                found.append(low + (high - low) * (limit - below) / (above - below))
+                break
+    if not found:
+        raise CharError(f"{figures.cell.name}: no table of a logic edge")
+    return min(found)
+
+
 def cell(out, figures, entry, reference, area, time, load, energy, power):
     model = figures.cell
     power_pin, ground_pin = reference.related
@@ -207,8 +233,7 @@ def cell(out, figures, entry, reference, area, time, load, energy, power):
         out.attribute("capacitance", number(figures.capacitance[output] / load))
     # OpenSTA counts the output pin's own capacitance on its net, so the load index does too.
     own = figures.capacitance[output] if model.three_state else 0.0
-    loads = [each for arc, table in figures.timing if arc.kind != "three_state_disable" for each in table.loads]
-    out.attribute("max_capacitance", number((max(loads) + own) / load))
+    out.attribute("max_capacitance", number((slew_limited_load(figures, max(slews)) + own) / load))
     out.attribute("related_power_pin", power_pin, quoted=True)
     out.attribute("related_ground_pin", ground_pin, quoted=True)
 

@@ -58,9 +58,10 @@ steps rather than bends, `hushqa char` prints a note instead. slpinv_1's loads s
 Y is a three-state output that floats in deep sleep, and its pin states its capacitance with the driver off.
 OpenSTA adds that capacitance to the net that Y drives, so the load index of every table is the whole net's
 capacitance, Y's own included, as in the kit's three-state cells: an entry simulated with a capacitor C stands at
-C plus Y's capacitance, and the first index point is Y alone. The header of each library says how its energies,
-disable delays, capacitances and leakage are defined. `hushqa char` prints its transient count and wall time, and a
-failed measurement leaves no library behind.
+C plus Y's capacitance, and the first index point is Y alone. Y's max_capacitance is the net at which its slowest
+logic edge, driven at the tables' slowest input slew, reaches the inputs' max_transition. The header of each
+library says how its energies, disable delays, capacitances and leakage are defined. `hushqa char` prints its
+transient count and wall time, and a failed measurement leaves no library behind.
 
 ## Layout
 
