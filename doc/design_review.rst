@@ -333,7 +333,8 @@ sequences found no view that gives a level which the extracted cell does not hol
      - high
      - Not fixed.
      - On two cores (``taskset -c 0,1``) ``bash .ci/run`` on a clean clone took 5,216 s, of which ``make lib``
-       3,064 s, pytest 524 s and ``signoff run`` 1,517 s. The pending list holds the budget.
+       3,064 s, pytest 524 s and ``signoff run`` 1,517 s, before the benches modes and stage grew. The pending
+       list holds the budget.
    * - D4
      - max_capacitance was the largest load index, where srxor2_1's output slew is 4.57 ns at tt and 8.06 ns
        at ss against the inputs' max_transition of 1.5 ns. The kit's inv_1 and xor2_1 stop near 1.1 ns.
