@@ -6,7 +6,7 @@ import pytest
 
 from hushqa import liberty, tables
 from hushqa import manifest as manifest_mod
-from hushqa.char import kit
+from test_leakage import header
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "hushqa_hs__srinv_1"
@@ -21,17 +21,12 @@ def test_slower_output_slew_at_max_capacitance_is_the_input_limit(tmp_path):
     pin = library.one("cell", CELL).one("pin", "Y")
     limit, own = float(pin.attributes["max_capacitance"]), float(pin.attributes["capacitance"])
     slowest = float(library.one("cell", CELL).one("pin", "A").attributes["max_transition"])
-    corner = next(corner for corner in kit.corners(ROOT / "signoff" / "hushqa.limits.toml")[1]
-                  if corner.process == "tt")
-    header = tmp_path / "header.spice"
-    header.write_text(f"* {corner.name}\n.lib {kit.locate('sky130').models} {corner.process}\n"
-                      f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
     entry = manifest_mod.load(ROOT / "cells" / "library.toml").cells[CELL]
 
     # a capacitor of the limit less Y's own, driven at the slowest input slew of the tables
     cases = tables.cases_of(CELL, entry, slowest, limit - own)
-    readings = tables.simulate_cells(cases, {CELL: entry}, {CELL: tables.thresholds_of(library, LIBERTY)}, header,
-                                     NETLIST, tmp_path / "run")
+    readings = tables.simulate_cells(cases, {CELL: entry}, {CELL: tables.thresholds_of(library, LIBERTY)},
+                                     header(tmp_path, "tt"), NETLIST, tmp_path / "run")
     slower = max(readings[f"t_{case.name}"] for case in cases) * 1e9
     # 1.497 ns when the limit was set
     assert slower == pytest.approx(slowest, rel=0.05)
